@@ -1,0 +1,274 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# ntf_map.py    NTF synthesis and NRZ loop mapping to kit sizes
+# ==============================================================================
+"""Synthesise the second-order NTF, map it to the continuous-time loop
+L(s) = A/(sT)^2 + B/(sT) with a delayed NRZ DAC pulse, and write the
+res_high_po lengths and cap_mim_m3_1 sizes as .param lines."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import signal
+from scipy.optimize import brentq
+
+# ------------------------------------------------------------------------------
+# Loop constants
+# ------------------------------------------------------------------------------
+
+ORDER = 2
+OSR = 128
+H_INF = 1.5
+T_FAST = 1.0 / 2.048e6
+T_SLOW = 1.0 / 256e3
+TD_FAST = 20e-9            # retiming delay plus latch and driver
+TD_SLOW = 20e-9
+
+R_IN = 500e3
+R_2 = 2e6
+A1 = 0.5                   # x1 swing
+Y2_SCALE = 0.4             # keeps the comparator input small
+SLOW_BANK = 8
+
+RC_SPREAD = {"rc_low": 0.78, "nominal": 1.0, "rc_high": 1.24}
+
+# ------------------------------------------------------------------------------
+# Kit device equations (nominal corner)
+# ------------------------------------------------------------------------------
+
+RES_SHEET = 325.0          # res_high_po body, Ohm/sq
+RES_HEAD = 345.8312        # head resistance, Ohm um
+RES_W = 0.35
+MIM_CA = 2e-15             # F/um2
+MIM_DW = 0.15              # um
+
+
+def res_weff(width):
+    return width - 0.001 - 0.0672 * max(0.69 - width, 0.0)
+
+
+def res_value(width, length):
+    weff = res_weff(width)
+    return RES_SHEET * (length + 0.247) / weff + RES_HEAD / (weff + 0.1558)
+
+
+def res_length(width, ohms):
+    weff = res_weff(width)
+    return (ohms - RES_HEAD / (weff + 0.1558)) * weff / RES_SHEET - 0.247
+
+
+def mim_value(side_w, side_l):
+    return MIM_CA * (side_w + MIM_DW) * (side_l + MIM_DW)
+
+
+def mim_side(farads):
+    return np.sqrt(farads / MIM_CA) - MIM_DW
+
+
+# ------------------------------------------------------------------------------
+# NTF synthesis
+# ------------------------------------------------------------------------------
+
+def butterworth_ntf(cutoff):
+    """Maximally flat high-pass, normalised so that NTF(z = inf) = 1."""
+    num, den = signal.butter(ORDER, cutoff, "high")
+    return num / num[0], den / den[0]
+
+
+def synthesise_ntf(h_inf=H_INF):
+    """Zeros at DC; cutoff set so that |NTF(-1)| = h_inf."""
+
+    def excess(cutoff):
+        num, den = butterworth_ntf(cutoff)
+        return np.polyval(num, -1) / np.polyval(den, -1) - h_inf
+
+    return butterworth_ntf(brentq(excess, 1e-3, 0.9))
+
+
+# ------------------------------------------------------------------------------
+# Pulse responses
+# ------------------------------------------------------------------------------
+
+def pulse_samples(td, count):
+    """Samples n = 1..count of 1/(sT)^2 and 1/(sT) driven by an NRZ pulse
+    of one period starting at td (in periods, 0 <= td < 1)."""
+    n = np.arange(1, count + 1, dtype=float)
+    double = np.where(n <= td, 0.0, np.where(n <= td + 1,
+                      (n - td) ** 2 / 2, (n - td) - 0.5))
+    single = np.where(n <= td, 0.0, np.where(n <= td + 1, n - td, 1.0))
+    return double, single
+
+
+def target_samples(num, den, count):
+    """Impulse response of L(z) = den/num - 1, samples n = 1..count."""
+    top = np.polysub(den, num)
+    response = np.zeros(count + 1)
+    impulse = np.zeros(count + 1)
+    impulse[0] = 1.0
+    for n in range(count + 1):
+        acc = sum(top[k] * impulse[n - k] for k in range(len(top)) if n - k >= 0)
+        acc -= sum(num[k] * response[n - k] for k in range(1, len(num)) if n - k >= 0)
+        response[n] = acc / num[0]
+    return response[1:]
+
+
+def fit_coefficients(num, den, td, count=16):
+    """Least-squares A and B of the delayed NRZ loop against L(z)."""
+    target = target_samples(num, den, count)
+    double, single = pulse_samples(td, count)
+    basis = np.column_stack([double, single])
+    (a_coef, b_coef), *_ = np.linalg.lstsq(basis, target, rcond=None)
+    return a_coef, b_coef
+
+
+def realised_loop(a_coef, b_coef, td, taps=6):
+    """Numerator of the realised L(z) over (1 - z^-1)^2, from z^0."""
+    double, single = pulse_samples(td, taps + 4)
+    samples = np.concatenate([[0.0], a_coef * double + b_coef * single])
+    numerator = np.convolve(samples, [1.0, -2.0, 1.0])[:taps]
+    return numerator
+
+
+def realised_ntf(a_coef, b_coef, td):
+    loop_num = realised_loop(a_coef, b_coef, td)
+    base = np.zeros(len(loop_num))
+    base[:3] = [1.0, -2.0, 1.0]
+    return base, base + loop_num
+
+
+def out_of_band_gain(num, den, points=4096):
+    z = np.exp(1j * np.linspace(0, np.pi, points))
+    return np.max(np.abs(np.polyval(num[::-1], 1 / z) / np.polyval(den[::-1], 1 / z)))
+
+
+# ------------------------------------------------------------------------------
+# Ideal single-bit simulation
+# ------------------------------------------------------------------------------
+
+def simulate(loop_num, amplitude, points, cycles):
+    """Single-bit loop with y (1 - z^-1)^2 = N(z) (u - v)."""
+    n = np.arange(points)
+    u = amplitude * np.sin(2 * np.pi * cycles * n / points)
+    v = np.zeros(points)
+    e = np.zeros(points)
+    y1 = y2 = 0.0
+    taps = len(loop_num)
+    for k in range(points):
+        acc = 2 * y1 - y2
+        for j in range(1, taps):
+            if k - j >= 0:
+                acc += loop_num[j] * e[k - j]
+        v[k] = 1.0 if acc >= 0 else -1.0
+        e[k] = u[k] - v[k]
+        y2, y1 = y1, acc
+    return v
+
+
+def sqnr_db(bits, cycles, osr=OSR):
+    points = len(bits)
+    window = np.hanning(points)
+    spectrum = np.abs(np.fft.rfft(bits * window)) ** 2
+    band = points // (2 * osr)
+    signal = spectrum[cycles - 2:cycles + 3].sum()
+    noise = spectrum[3:band + 1].sum() - signal
+    return 10 * np.log10(signal / noise)
+
+
+def peak_sqnr(loop_num, points=1 << 16):
+    cycles = 37                  # prime, well inside the band
+    best = -np.inf
+    for level_db in (-12, -9, -6, -4.5, -3, -2, -1.5):
+        bits = simulate(loop_num, 10 ** (level_db / 20), points, cycles)
+        best = max(best, sqnr_db(bits, cycles))
+    return best
+
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+def component_values(a_coef, b_coef):
+    a2 = a_coef * Y2_SCALE / A1
+    b = b_coef * Y2_SCALE / A1
+    c1 = T_FAST / (A1 * R_IN)
+    c2 = T_FAST / (a2 * R_2)
+    r_z = b * R_2
+    return {"a2": a2, "b": b, "c1": c1, "c2": c2, "r_z": r_z}
+
+
+def param_lines(values):
+    sizes = {
+        "rin": (RES_W, res_length(RES_W, R_IN)),
+        "r2": (RES_W, res_length(RES_W, R_2)),
+        "rz": (RES_W, res_length(RES_W, values["r_z"])),
+        "c1": (mim_side(values["c1"]),) * 2,
+        "c2": (mim_side(values["c2"]),) * 2,
+    }
+    lines = []
+    for name, (width, length) in sizes.items():
+        lines.append(f".param {name}_w = {width:<8.4g} {name}_l = {length:.5g}")
+    return lines
+
+
+def write_values(path, values, a_coef, b_coef):
+    banner = "* " + "=" * 78
+    text = [
+        banner,
+        "* loop_values.spice    loop coefficients as kit device sizes",
+        banner,
+        "* Generated by loop/ntf_map.py from A = %.4f, B = %.4f; do not edit." % (a_coef, b_coef),
+        "* C1 and C2 are one bank unit (fast speed); slow adds seven more.",
+        *param_lines(values),
+        "",
+    ]
+    Path(path).write_text("\n".join(text))
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="cells/loop_values.spice")
+    parser.add_argument("--td-fast", type=float, default=TD_FAST)
+    parser.add_argument("--td-slow", type=float, default=TD_SLOW)
+    parser.add_argument("--points", type=int, default=1 << 16)
+    parser.add_argument("--no-sqnr", action="store_true")
+    args = parser.parse_args(argv)
+
+    num, den = synthesise_ntf()
+    print("NTF(z) = (1 - z^-1)^2 / (1 %+.4f z^-1 %+.4f z^-2)" % (den[1], den[2]))
+    print("out-of-band gain %.3f" % out_of_band_gain(num, den))
+    a0, b0 = fit_coefficients(num, den, 0.0)
+    print("zero delay:        A = %.4f  B = %.4f" % (a0, b0))
+
+    td_fast = args.td_fast / T_FAST
+    a_coef, b_coef = fit_coefficients(num, den, td_fast)
+    print("fitted at td = %.1f %% of T: A = %.4f  B = %.4f" % (100 * td_fast, a_coef, b_coef))
+
+    values = component_values(a_coef, b_coef)
+    print("a1 = %.3f  a2 = %.4f  b = %.4f  C1 = %.3f pF  C2 = %.3f pF  R_z = %.4g Ohm"
+          % (A1, values["a2"], values["b"], values["c1"] * 1e12, values["c2"] * 1e12, values["r_z"]))
+
+    for speed, td_s, period in (("fast", args.td_fast, T_FAST), ("slow", args.td_slow, T_SLOW)):
+        td = td_s / period
+        for label, scale in RC_SPREAD.items():
+            a_k, b_k = a_coef / scale ** 2, b_coef / scale
+            base, full = realised_ntf(a_k, b_k, td)
+            gain = out_of_band_gain(base, full)
+            line = "%s %-8s RC x%.2f  NTF den %s  |NTF|max %.3f" % (
+                speed, label, scale, np.array2string(full[:4], precision=4), gain)
+            if not args.no_sqnr:
+                line += "  peak SQNR %.1f dB" % peak_sqnr(realised_loop(a_k, b_k, td), args.points)
+            print(line)
+
+    write_values(args.out, values, a_coef, b_coef)
+    print("wrote", args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,53 @@
+# ==============================================================================
+# test_ntf_map.py    NTF synthesis, loop mapping and kit sizing
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+import ntf_map
+
+
+def test_ntf_is_maximally_flat_with_gain_1p5():
+    num, den = ntf_map.synthesise_ntf()
+    assert np.allclose(num, [1, -2, 1])
+    assert den[1] == pytest.approx(-1.2190, abs=1e-4)
+    assert den[2] == pytest.approx(0.4477, abs=1e-4)
+    assert ntf_map.out_of_band_gain(num, den) == pytest.approx(1.5, abs=1e-3)
+
+
+def test_zero_delay_coefficients_have_the_closed_form():
+    num, den = ntf_map.synthesise_ntf()
+    a_coef, b_coef = ntf_map.fit_coefficients(num, den, 0.0)
+    assert 0.5 * a_coef + b_coef == pytest.approx(den[1] + 2, abs=1e-9)
+    assert 0.5 * a_coef - b_coef == pytest.approx(den[2] - 1, abs=1e-9)
+
+
+def test_realised_ntf_at_zero_delay_is_the_target():
+    num, den = ntf_map.synthesise_ntf()
+    a_coef, b_coef = ntf_map.fit_coefficients(num, den, 0.0)
+    _, realised = ntf_map.realised_ntf(a_coef, b_coef, 0.0)
+    assert np.allclose(realised[:3], den, atol=1e-9)
+    assert np.allclose(realised[3:], 0, atol=1e-9)
+
+
+def test_delay_moves_the_fit():
+    num, den = ntf_map.synthesise_ntf()
+    a0, b0 = ntf_map.fit_coefficients(num, den, 0.0)
+    a1, b1 = ntf_map.fit_coefficients(num, den, 0.1)
+    assert b1 > b0
+
+
+def test_kit_sizes_invert():
+    length = ntf_map.res_length(0.35, 500e3)
+    assert ntf_map.res_value(0.35, length) == pytest.approx(500e3, rel=1e-9)
+    assert 480 < length < 520
+    side = ntf_map.mim_side(1.953e-12)
+    assert ntf_map.mim_value(side, side) == pytest.approx(1.953e-12, rel=1e-9)
+
+
+def test_ideal_loop_reaches_high_sqnr():
+    num, den = ntf_map.synthesise_ntf()
+    a_coef, b_coef = ntf_map.fit_coefficients(num, den, 0.04)
+    loop = ntf_map.realised_loop(a_coef, b_coef, 0.04)
+    assert ntf_map.peak_sqnr(loop, points=1 << 14) > 75
