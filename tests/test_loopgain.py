@@ -77,6 +77,17 @@ def test_positive_feedback_reads_as_zero_margin():
     assert worst_margin(FREQUENCY, gain)[1] < 5
 
 
+def test_loop_with_a_zero_at_dc_counts_the_downward_crossing():
+    s = 2j * np.pi * FREQUENCY
+    gain = (s / (2 * np.pi * 10)) * 1e4 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 1e5))
+                                           * (1 + s / (2 * np.pi * 3e6)))
+    margins = phase_margins(FREQUENCY, gain)
+    assert len(margins) == 1
+    crossing, margin = margins[0]
+    expected = 90 - np.degrees(np.arctan(crossing / 100) + np.arctan(crossing / 1e5) + np.arctan(crossing / 3e6))
+    assert margin == pytest.approx(180 + expected, abs=0.5)
+
+
 def test_no_crossing_fails():
     with pytest.raises(DataError):
         phase_margins(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e3))

@@ -1,0 +1,74 @@
+* ==============================================================================
+* startup.sp    bias and DAC reference settling after a supply ramp
+* ==============================================================================
+
+.include ../cells/bias.spice
+.include ../cells/dac_bias.spice
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+vsupply vsrc  0     pwl(0 0 10u {vdd})
+rsupply vsrc  vdd   10
+vss     vss   0     0
+vvref   vrsrc 0     {vref}
+rvref   vrsrc vref  1k
+rslow   slow  vss   1k
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+
+xbias   vdd   vss   slow  ib_ota1 ib_ota2 ib_gm ib_comp ib_servo bias
+xdacref vdd   vss   ib_servo vref sg sg ng pg dac_bias
+
+* ------------------------------------------------------------------------------
+* Consumer diodes
+* ------------------------------------------------------------------------------
+
+vm_ota1 ld_ota1 ib_ota1 0
+xld1    ld_ota1 ld_ota1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xld2    ib_ota2 ib_ota2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xld3    ib_gm   ib_gm   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xld4    ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.control
+set num_threads=1
+save i(vm_ota1) v(xdacref.ref) v(vdd)
+tran 5n 60u 0 20n
+
+* ------------------------------------------------------------------------------
+* Settling of the master bias and the DAC reference
+* ------------------------------------------------------------------------------
+
+* The R_ref voltage stands for the DAC reference current, since R_ref is
+* linear. A reference that never started prints 1000 us.
+let settle = 1000
+let ibias_end = i(vm_ota1)[length(i(vm_ota1)) - 1]
+let vref_end = v(xdacref.ref)[length(v(xdacref.ref)) - 1]
+let ibias_end_ua = 1e6 * ibias_end
+echo "ibias_end_ua = $&ibias_end_ua"
+echo "vref_leg_end_v = $&vref_end"
+if ibias_end > 0.3u and vref_end > 0.3
+  let ebias = abs(i(vm_ota1) / ibias_end - 1) - 0.01
+  let eref = abs(v(xdacref.ref) / vref_end - 1) - 0.01
+  let tbias = -1
+  let tref = -1
+  meas tran tbias when ebias = 0 fall = last
+  meas tran tref when eref = 0 fall = last
+  if tbias > 0 and tref > 0
+    let settle = 1e6 * tbias
+    if tref > tbias
+      let settle = 1e6 * tref
+    end
+    let tbias_us = 1e6 * tbias
+    let tref_us = 1e6 * tref
+    echo "bias_settle_us = $&tbias_us"
+    echo "dacref_settle_us = $&tref_us"
+  end
+end
+echo "settle_us = $&settle"
+
+.endc
+.end

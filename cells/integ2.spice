@@ -1,0 +1,47 @@
+* ==============================================================================
+* integ2.spice    second integrator, R2 into C2 with R_z
+* ==============================================================================
+
+.include loop_values.spice
+.include ota.spice
+.include cap_bank.spice
+
+.subckt integ2 vdd vss slow vcm x1p x1n ib_ota2 o2p o2n y2p y2n
+
+* ------------------------------------------------------------------------------
+* Input resistors
+* ------------------------------------------------------------------------------
+
+xr2p    x1p   s2p   vss  sky130_fd_pr__res_high_po w={r2_w} l={r2_l}
+xr2n    x1n   s2n   vss  sky130_fd_pr__res_high_po w={r2_w} l={r2_l}
+
+* ------------------------------------------------------------------------------
+* Amplifier
+* ------------------------------------------------------------------------------
+
+xota    vdd   vss   slow ib_ota2 vcm s2n s2p o2p o2n y2p y2n ota
+
+* ------------------------------------------------------------------------------
+* Feedback networks
+* ------------------------------------------------------------------------------
+
+xc2p    vdd   vss   slow vcm s2p zp cap_bank w={c2_w} l={c2_l}
+xc2n    vdd   vss   slow vcm s2n zn cap_bank w={c2_w} l={c2_l}
+xrzp    zp    y2p   vss  sky130_fd_pr__res_high_po w={rz_w} l={rz_l}
+xrzn    zn    y2n   vss  sky130_fd_pr__res_high_po w={rz_w} l={rz_l}
+
+* 0.2 pF lead, cancels the summing-node pole against R_z
+xclp    y2p   s2p   sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcln    y2n   s2n   sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+* estimated wire load
+cw_s2p  s2p   vss   20f
+cw_s2n  s2n   vss   20f
+cw_y2p  y2p   vss   20f
+cw_y2n  y2n   vss   20f
+
+.ends integ2
