@@ -1,0 +1,63 @@
+* ==============================================================================
+* servo_loop.sp    DAC bias servo loop gain, Tian injection
+* ==============================================================================
+
+.include ../cells/dac_bias.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+vdd   vdd   0  {vdd}
+vref  vref  0  {vref}
+ibias ib    0  1u
+
+* ------------------------------------------------------------------------------
+* Servo with its break
+* ------------------------------------------------------------------------------
+xservo vdd 0 ib vref so sg ng pg  dac_bias
+
+vsa   so  brka  0
+vinj  brkb brka dc 0 ac 1
+vsb   brkb sg   0
+iinj  0   brkb  dc 0 ac 0
+
+* ------------------------------------------------------------------------------
+* DAC cells of integ1 as gate load
+* ------------------------------------------------------------------------------
+vdp   dpsrc 0  0
+vdn   dnsrc 0  {vdd}
+rdp   dpsrc dp 1k
+rdn   dnsrc dn 1k
+
+xcopybias vdd 0 pg ng pgc ngc  dac_copy_bias
+xmain vdd 0 pg  ng  dp dn sp sn  dac_cell  pdeg_l={dac_main_pdeg_l} ndeg_l={dac_main_ndeg_l}
+xcopy vdd 0 pgc ngc dp dn xn xp  dac_cell  pdeg_l={dac_copy_pdeg_l} ndeg_l={dac_copy_ndeg_l}
+vsp   sp 0  {vcm}
+vsn   sn 0  {vcm}
+vxp   xp 0  {vcm}
+vxn   xn 0  {vcm}
+
+.control
+set num_threads=1
+op
+echo "servo_so_v = $&v(so)"
+echo "servo_ref_v = $&v(xservo.ref)"
+
+* voltage injection
+ac dec 50 10 1G
+let va_v = v(so)
+let vb_v = v(sg)
+setplot ac1
+
+* current injection
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 50 10 1G
+let va_v = ac1.va_v
+let vb_v = ac1.vb_v
+let ia_i = i(vsa)
+let ib_i = i(vsb)
+wrdata loop_servo.txt va_v vb_v ia_i ib_i
+.endc
+
+.end

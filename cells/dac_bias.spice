@@ -1,0 +1,55 @@
+* ==============================================================================
+* dac_bias.spice    resistor servo setting the DAC cell gates
+* ==============================================================================
+
+.include dac_cell.spice
+
+.subckt dac_bias vdd vss ib vref so sg ng pg
+
+* ------------------------------------------------------------------------------
+* Tail bias from ib_servo
+* ------------------------------------------------------------------------------
+xmpdio ib   ib   vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* unit mirror into the tail diode
+xmpmir nb   ib   vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmndio nb   nb   vss vss  sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtail tail nb   vss vss  sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* Servo amplifier
+* ------------------------------------------------------------------------------
+* The pair's flicker reaches the input one to one, so it gets a large area.
+xmin1 d1 ref  tail vss  sky130_fd_pr__nfet_01v8      w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmin2 so vref tail vss  sky130_fd_pr__nfet_01v8      w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* long L for gain and flicker
+xmld1 d1 d1   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmld2 so d1   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Dominant pole on the gate net, split between the rails so that sg powers
+* up near mid-supply and the 1 uA tail slews it only about 0.45 V.
+xcca  sg vdd  sky130_fd_pr__cap_mim_m3_1  w=56.9 l=56.9
+xccb  sg vss  sky130_fd_pr__cap_mim_m3_1  w=56.9 l=56.9
+
+* ------------------------------------------------------------------------------
+* Reference leg, replica of a main P source
+* ------------------------------------------------------------------------------
+xpref vdd vss sg ref  dac_psource  deg_l={dac_main_pdeg_l}
+xrref ref vss vss  sky130_fd_pr__res_high_po  w={rin_w} l={rin_l}
+
+* ------------------------------------------------------------------------------
+* N sink gate
+* ------------------------------------------------------------------------------
+xpng  vdd vss sg ng  dac_psource  deg_l={dac_main_pdeg_l}
+xndia vss ng  ng     dac_nsink    deg_l={dac_main_ndeg_l}
+xndib vss ng  ng     dac_nsink    deg_l={dac_main_ndeg_l}
+* kickback filter, corner near 250 kHz
+xcng  ng vss  sky130_fd_pr__cap_mim_m3_1  w=38 l=38
+
+* ------------------------------------------------------------------------------
+* P source gate
+* ------------------------------------------------------------------------------
+* A series filter resistor here would put its full thermal noise on every
+* P source, so pg only takes a short link and rides on the 10 pF at sg.
+xrpg  sg pg vss  sky130_fd_pr__res_high_po  w=2 l=2
+
+.ends dac_bias

@@ -1,0 +1,68 @@
+* ==============================================================================
+* dac_cell.spice    NRZ current-steering DAC cells and copy bias
+* ==============================================================================
+
+.include loop_values.spice
+
+* ------------------------------------------------------------------------------
+* Degeneration lengths
+* ------------------------------------------------------------------------------
+* Fractions of the R_in unit, which carries 1.8 uA at vref = 0.9 V, so the
+* degeneration drop tracks the reference over every corner.
+.param dac_main_pdeg_l = {0.444*rin_l}
+.param dac_main_ndeg_l = {0.889*rin_l}
+.param dac_copy_pdeg_l = {0.2*rin_l}
+.param dac_copy_ndeg_l = {0.4*rin_l}
+
+* ------------------------------------------------------------------------------
+* Degenerated P source, 2 I_DAC
+* ------------------------------------------------------------------------------
+.subckt dac_psource vdd vss g d params: deg_l=100
+xr1 vdd s vss  sky130_fd_pr__res_high_po  w=0.35 l={deg_l}
+* own well at the source and W/L 4 for ss_cold headroom, area for flicker
+xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+.ends dac_psource
+
+* ------------------------------------------------------------------------------
+* Degenerated N sink, I_DAC
+* ------------------------------------------------------------------------------
+.subckt dac_nsink vss g d params: deg_l=100
+* lvt keeps ng low enough for the ng leg at ss_cold, area for flicker
+xm1 d g s vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xr1 s vss vss  sky130_fd_pr__res_high_po  w=0.35 l={deg_l}
+.ends dac_nsink
+
+* ------------------------------------------------------------------------------
+* DAC cell
+* ------------------------------------------------------------------------------
+* The source current goes to outa while ga is low and to outb while gb is
+* low. The drivers never hold ga and gb high together.
+.subckt dac_cell vdd vss pg ng ga gb outa outb params: pdeg_l=100 ndeg_l=100
+xsource vdd vss pg tail  dac_psource  deg_l={pdeg_l}
+
+* small switches for low charge injection
+xswa outa ga tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswb outb gb tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xsinka vss ng outa  dac_nsink  deg_l={ndeg_l}
+xsinkb vss ng outb  dac_nsink  deg_l={ndeg_l}
+.ends dac_cell
+
+* ------------------------------------------------------------------------------
+* Copy DAC gate bias
+* ------------------------------------------------------------------------------
+* The copy cells have less degeneration than the main cells, so they get
+* their own gate voltages. Main-cell replicas set the current of each leg.
+.subckt dac_copy_bias vdd vss pg ng pgc ngc
+xpmain  vdd vss pg  ngc  dac_psource  deg_l={dac_main_pdeg_l}
+xndioa  vss ngc ngc      dac_nsink    deg_l={dac_copy_ndeg_l}
+xndiob  vss ngc ngc      dac_nsink    deg_l={dac_copy_ndeg_l}
+
+xpdio   vdd vss pgc pgc  dac_psource  deg_l={dac_copy_pdeg_l}
+xnmaina vss ng  pgc      dac_nsink    deg_l={dac_main_ndeg_l}
+xnmainb vss ng  pgc      dac_nsink    deg_l={dac_main_ndeg_l}
+
+* kickback filters, corners near 800 kHz
+xcpg pgc vdd  sky130_fd_pr__cap_mim_m3_1  w=31 l=31
+xcng ngc vss  sky130_fd_pr__cap_mim_m3_1  w=31 l=31
+.ends dac_copy_bias

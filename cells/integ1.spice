@@ -1,0 +1,58 @@
+* ==============================================================================
+* integ1.spice    assisted first integrator with DAC and Gm copy
+* ==============================================================================
+
+.include loop_values.spice
+.include ota.spice
+.include cap_bank.spice
+.include dac_cell.spice
+.include gm_assist.spice
+
+.subckt integ1 vdd vss slow vcm inp inn dp dn ng pg ib_ota1 ib_gm o1p o1n x1p x1n
+
+* ------------------------------------------------------------------------------
+* Input resistors
+* ------------------------------------------------------------------------------
+
+xrinp   inp   sp    vss  sky130_fd_pr__res_high_po w={rin_w} l={rin_l}
+xrinn   inn   sn    vss  sky130_fd_pr__res_high_po w={rin_w} l={rin_l}
+
+* ------------------------------------------------------------------------------
+* Amplifier
+* ------------------------------------------------------------------------------
+
+xota    vdd   vss   slow ib_ota1 vcm sn sp o1p o1n x1p x1n ota
+
+* ------------------------------------------------------------------------------
+* Integrating capacitors
+* ------------------------------------------------------------------------------
+
+xc1p    vdd   vss   slow vcm sp x1p cap_bank w={c1_w} l={c1_l}
+xc1n    vdd   vss   slow vcm sn x1n cap_bank w={c1_w} l={c1_l}
+
+* ------------------------------------------------------------------------------
+* Feedback DAC and its copy
+* ------------------------------------------------------------------------------
+
+xdacm   vdd   vss   pg   ng   dp dn sp  sn  dac_cell pdeg_l={dac_main_pdeg_l} ndeg_l={dac_main_ndeg_l}
+
+xcbias  vdd   vss   pg   ng   pgc ngc  dac_copy_bias
+xdacc   vdd   vss   pgc  ngc  dp dn x1n x1p dac_cell pdeg_l={dac_copy_pdeg_l} ndeg_l={dac_copy_ndeg_l}
+
+* ------------------------------------------------------------------------------
+* Input current copy
+* ------------------------------------------------------------------------------
+
+xgm     vdd   vss   ib_gm vcm inp inn x1p x1n gm_assist
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+* estimated wire load
+cw_sp   sp    vss   20f
+cw_sn   sn    vss   20f
+cw_x1p  x1p   vss   40f
+cw_x1n  x1n   vss   40f
+
+.ends integ1
