@@ -17,12 +17,15 @@ xmtail  tail  ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2   ad=4.64  as
 * First stage
 * ------------------------------------------------------------------------------
 
-* weak inversion, large area for flicker
-xmin1   d1    inp   tail vdd  sky130_fd_pr__pfet_01v8_lvt w=48 l=2   ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmin2   d2    inn   tail vdd  sky130_fd_pr__pfet_01v8_lvt w=48 l=2   ad=13.92 as=13.92 pd=96.58 ps=96.58
-* long loads, low gm against the pair
-xmld1   d1    cmfb  vss  vss  sky130_fd_pr__nfet_01v8     w=2  l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
-xmld2   d2    cmfb  vss  vss  sky130_fd_pr__nfet_01v8     w=2  l=2   ad=0.58  as=0.58  pd=4.58  ps=4.58
+* weak inversion, area for flicker; width capped by the summing-node pole in integ2
+xmin1   d1    inp   tail vdd  sky130_fd_pr__pfet_01v8_lvt w=36 l=2   ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmin2   d2    inn   tail vdd  sky130_fd_pr__pfet_01v8_lvt w=36 l=2   ad=10.44 as=10.44 pd=72.58 ps=72.58
+* long and degenerated, low gm against the pair for flicker
+xmld1   d1    cmfb  s1   vss  sky130_fd_pr__nfet_01v8     w=2  l=5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmld2   d2    cmfb  s2   vss  sky130_fd_pr__nfet_01v8     w=2  l=5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+* about 232 kOhm, 0.25 V drop at the fast current
+xrs1    s1    vss   vss  sky130_fd_pr__res_high_po w=0.35 l=250
+xrs2    s2    vss   vss  sky130_fd_pr__res_high_po w=0.35 l=250
 
 * ------------------------------------------------------------------------------
 * Second stage
@@ -73,16 +76,19 @@ xminvp  slowb slow  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.243
 * about 3.4 MOhm, light load on the network
 xrsp    senp  mid   vss  sky130_fd_pr__res_high_po w=0.35 l=3700
 xrsn    senn  mid   vss  sky130_fd_pr__res_high_po w=0.35 l=3700
-* bypass, keeps the sense pole off the CM loop
-xcsp    senp  mid   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcsn    senn  mid   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 0.2 pF bypass, keeps the sense pole off the slow CM loop
+xcsp    senp  mid   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcsn    senn  mid   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * tail, 1 unit
 xmctail ctail ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58
 xmcm1   cmfb  mid   ctail vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
 xmcm2   cref  vcm   ctail vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
 * half of a load, mirrors 1:2 into the first stage
-xmcd1   cmfb  cmfb  vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=2   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmcd2   cref  cref  vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=2   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmcd1   cmfb  cmfb  sc1  vss  sky130_fd_pr__nfet_01v8     w=1  l=5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xmcd2   cref  cref  sc2  vss  sky130_fd_pr__nfet_01v8     w=1  l=5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+* twice a load's degeneration, same drop
+xrsc1   sc1   vss   vss  sky130_fd_pr__res_high_po w=0.35 l=500
+xrsc2   sc2   vss   vss  sky130_fd_pr__res_high_po w=0.35 l=500
 
 .ends ota
