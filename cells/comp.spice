@@ -1,0 +1,152 @@
+* ==============================================================================
+* comp.spice    StrongARM comparator with retimed non-overlapping DAC drive
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Logic gates
+* ------------------------------------------------------------------------------
+
+* Gate PMOS are 0.25 um long, because at minimum length pfet_01v8 leaks
+* about 45 nA per um at ff_hot, as much as the whole slow-speed bias.
+.subckt comp_inv a y vdd vss wn=0.42 wp=0.84 lenn=0.15 lenp=0.25
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lenn} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lenp} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends comp_inv
+
+.subckt comp_nand2 a b y vdd vss wn=0.84 wp=0.84
+xmna y   a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmpa y   a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb y   b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends comp_nand2
+
+.subckt comp_nor2 a b y vdd vss wn=0.42 wp=1.68
+xmna y   a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnb y   b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb y   b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends comp_nor2
+
+.subckt comp vdd vss clk y2p y2n ib_comp dp dn dout
+
+* ------------------------------------------------------------------------------
+* Clock buffer
+* ------------------------------------------------------------------------------
+
+* long first stage limits crowbar current on the 5 ns pin edges
+xclk1 clk  clkb vdd vss comp_inv wn=0.42 wp=0.84 lenn=0.5 lenp=0.5
+* drives the tail, precharge and delay-line gates
+xclk2 clkb clki vdd vss comp_inv wn=0.84 wp=1.68
+* estimated wire load
+cw_clk clki vss 10f
+
+* ------------------------------------------------------------------------------
+* Preamp bias
+* ------------------------------------------------------------------------------
+
+* takes the whole ib_comp sink
+xmb1 ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2 ad=0.58   as=0.58   pd=4.58 ps=4.58
+* one tenth of ib_comp to save current
+xmb2 nbias   ib_comp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long for mirror accuracy at 0.1 uA
+xmb3 nbias   nbias   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Preamp
+* ------------------------------------------------------------------------------
+
+* five times the diode, half of ib_comp
+xma0 ptail nbias vss   vss sky130_fd_pr__nfet_01v8     w=2.1  l=4 ad=0.609  as=0.609  pd=4.78 ps=4.78
+* weak inversion pair, fits vcm = 0.81 V
+xma1 an    y2p   ptail vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+xma2 ap    y2n   ptail vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+* strong inversion diode loads set the gain
+xma3 an    an    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xma4 ap    ap    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* StrongARM latch
+* ------------------------------------------------------------------------------
+
+* clocked tail, strong for fast regeneration
+xms0  stail clki vss   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+* lvt input pair, the preamp output sits at 0.75 V at ss_cold
+xms1  sd1   ap   stail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms2  sd2   an   stail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt NMOS pair starts regeneration early at ss_cold; an lvt PMOS pair
+* gains little and leaks 0.2 uA at ff_hot
+xms3  outn  outp sd1   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms4  outp  outn sd2   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms5  outn  outp vdd   vdd sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms6  outp  outn vdd   vdd sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* precharge while clk is low, long against leakage
+xms7  outn  clki vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms8  outp  clki vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms9  sd1   clki vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms10 sd2   clki vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* minimum size, equal loads on both latch outputs
+xdec1 outn dec1 vdd vss comp_inv
+xdec0 outp dec0 vdd vss comp_inv
+
+* ------------------------------------------------------------------------------
+* Retiming delay line
+* ------------------------------------------------------------------------------
+
+* The dly node is discharged through a poly resistor while clk is high, so
+* t_r is about 0.7 RC and follows neither vdd nor the MOS corner.
+* fast precharge while clk is low
+xmd1 dly  clki vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.65 MOhm sets t_r with the receiver gate
+xrd  dly  dmid vss  sky130_fd_pr__res_high_po w=0.35 l=700
+* gates the discharge with clk
+xmd2 dmid clki vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long receiver limits crowbar on the slow ramp
+xdly1 dly  dlyb vdd vss comp_inv wn=0.42 wp=0.42 lenn=1 lenp=1
+* minimum size edge restore
+xdly2 dlyb dlyr vdd vss comp_inv
+xdly3 dlyr clkd vdd vss comp_inv
+
+* ------------------------------------------------------------------------------
+* SR latch gated by clkd
+* ------------------------------------------------------------------------------
+
+* The latch has no reset. Benches start it with .ic on q and qb, since a
+* failed operating point would leave it metastable.
+* minimum size, light loads
+xset  clkd  dec1 set_b vdd vss comp_nand2
+xrst  clkd  dec0 rst_b vdd vss comp_nand2
+xsrq  set_b qb   q     vdd vss comp_nand2
+xsrqb rst_b q    qb    vdd vss comp_nand2
+
+* ------------------------------------------------------------------------------
+* DAC drivers
+* ------------------------------------------------------------------------------
+
+* Each NOR waits for the other driver's output to fall, so dp and dn are
+* never high together at the DAC switches.
+* minimum size, delay only sets the non-overlap gap
+xnorp qb    dn   dpg vdd vss comp_nor2
+xnorn q     dp   dng vdd vss comp_nor2
+xdpb  dpg   dpb  vdd vss comp_inv
+xdnb  dng   dnb  vdd vss comp_inv
+* about 100 fF of PMOS switch gates and wire
+xdpo  dpb   dp   vdd vss comp_inv wn=1 wp=2
+xdno  dnb   dn   vdd vss comp_inv wn=1 wp=2
+* estimated wire load
+cw_dp dp vss 20f
+* estimated wire load
+cw_dn dn vss 20f
+
+* ------------------------------------------------------------------------------
+* Logic output
+* ------------------------------------------------------------------------------
+
+* minimum size on q
+xdo1 q     doutb vdd vss comp_inv
+* same load on qb, so dp and dn switch alike
+xdo0 qb    qdummy vdd vss comp_inv
+* 50 fF pad and logic load
+xdo2 doutb dout  vdd vss comp_inv wn=0.84 wp=1.68
+
+.ends comp
