@@ -19,7 +19,7 @@
 .include loop_bench.inc
 
 .control
-save clk dout vdd vsup#branch
+save clk dout vdd_src vsup#branch
 tran 10n 312.65u 0 9.7n
 let supply = -v(vdd_src)*vsup#branch
 meas tran power_w avg supply from=31.25u to=312.5u

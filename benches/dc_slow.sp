@@ -19,7 +19,7 @@
 .include loop_bench.inc
 
 .control
-save clk dout vdd vsup#branch
+save clk dout vdd_src vsup#branch
 tran 80n 1251.2u 0 78n
 let supply = -v(vdd_src)*vsup#branch
 meas tran power_w avg supply from=250u to=1250u

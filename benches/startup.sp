@@ -12,7 +12,9 @@
 vsupply vsrc  0     pwl(0 0 10u {vdd})
 rsupply vsrc  vdd   10
 vss     vss   0     0
-vvref   vrsrc 0     {vref}
+* vref present from the start, or arriving at tlate after the supply
+.param tlate = 0
+vvref   vrsrc 0     pwl(0 0 {tlate} 0 {tlate+1u} {vref})
 rvref   vrsrc vref  1k
 rslow   slow  vss   1k
 
@@ -69,6 +71,27 @@ if ibias_end > 0.3u and vref_end > 0.3
   end
 end
 echo "settle_us = $&settle"
+
+* ------------------------------------------------------------------------------
+* DAC reference when vref arrives 30 us after the supply
+* ------------------------------------------------------------------------------
+
+* The servo's tail comes from the master bias, so a late vref must still
+* bring the DAC up. Time counts from vref reaching its final value.
+alterparam tlate = 30u
+reset
+tran 5n 90u 0 20n
+let late = 1000
+let vlate_end = v(xdacref.ref)[length(v(xdacref.ref)) - 1]
+if vlate_end > 0.3
+  let elate = abs(v(xdacref.ref) / vlate_end - 1) - 0.01
+  let tlate_ref = -1
+  meas tran tlate_ref when elate = 0 fall = last
+  if tlate_ref > 31u
+    let late = 1e6 * (tlate_ref - 31u)
+  end
+end
+echo "late_vref_settle_us = $&late"
 
 .endc
 .end
