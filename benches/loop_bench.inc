@@ -16,10 +16,11 @@ rinp   inp_src inp 1k
 rinn   inn_src inn 1k
 
 * clock, 50 Ohm source with 5 ns edges; first rising edge at T/4
-* The tight truncation-error tolerance is needed because a trapezoidal step
-* longer than about twice the StrongARM's regeneration constant flips the sign
-* of its decision while the latch's differential voltage is still microvolts.
-.option trtol=0.5
+* Tight error control. A trapezoidal step longer than about twice the
+* StrongARM's regeneration constant flips the sign of its decision, and the
+* default charge tolerance (10 fC) leaves the femtofarad latch nodes outside
+* the error control, so a held decision can jump at the next breakpoint.
+.option trtol=0.5 chgtol=1e-15
 vclk   clk_src 0  pulse(0 {vdd} {tclk/4} 5n 5n {tclk/2-5n} {tclk})
 rclk   clk_src clk 50
 
@@ -32,6 +33,8 @@ cdout  dout 0 50f
 
 xdut   vdd 0 clk slow vref vcm inp inn dout ctdsm
 
-* defined start: integrators at vcm, retiming latch at 0
+* defined start: integrators empty at vcm, retiming latch at 0
 .ic v(xdut.x1p)={vcm} v(xdut.x1n)={vcm} v(xdut.y2p)={vcm} v(xdut.y2n)={vcm}
+.ic v(xdut.xinteg1.sp)={vcm} v(xdut.xinteg1.sn)={vcm}
+.ic v(xdut.xinteg2.s2p)={vcm} v(xdut.xinteg2.s2n)={vcm}
 .ic v(xdut.xcomp.q)=0 v(xdut.xcomp.qb)={vdd}

@@ -20,6 +20,15 @@ xmpa y   a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.2
 xmpb y   b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends comp_nand2
 
+.subckt comp_nand3 a b c y vdd vss wn=0.84 wp=0.84
+xmna y    a mid1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnc mid2 c vss  vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmpa y    a vdd  vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb y    b vdd  vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpc y    c vdd  vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends comp_nand3
+
 .subckt comp_nor2 a b y vdd vss wn=0.42 wp=1.68
 xmna y   a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmnb y   b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -39,6 +48,11 @@ xclk1 clk  clkb vdd vss comp_inv wn=0.42 wp=0.84 lenn=0.5 lenp=0.5
 xclk2 clkb clki vdd vss comp_inv wn=0.84 wp=1.68
 * estimated wire load
 cw_clk clki vss 10f
+* The latch clock lags clki by two stages. On the falling edge the SR gates
+* close before precharge starts, because precharge pulls the losing output
+* down for a moment through the cross pair and would reset the latch.
+xclk3 clki clkm vdd vss comp_inv
+xclk4 clkm clks vdd vss comp_inv wn=0.84 wp=1.68
 
 * ------------------------------------------------------------------------------
 * Preamp bias
@@ -69,7 +83,7 @@ xma4 ap    ap    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0
 * ------------------------------------------------------------------------------
 
 * clocked tail, strong for fast regeneration
-xms0  stail clki vss   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xms0  stail clks vss   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 * lvt input pair, the preamp output sits at 0.75 V at ss_cold
 xms1  sd1   ap   stail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms2  sd2   an   stail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -80,10 +94,10 @@ xms4  outp  outn sd2   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.2
 xms5  outn  outp vdd   vdd sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xms6  outp  outn vdd   vdd sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * precharge while clk is low, long against leakage
-xms7  outn  clki vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms8  outp  clki vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms9  sd1   clki vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms10 sd2   clki vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms7  outn  clks vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms8  outp  clks vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms9  sd1   clks vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms10 sd2   clks vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * minimum size, equal loads on both latch outputs
 xdec1 outn dec1 vdd vss comp_inv
@@ -108,14 +122,14 @@ xdly2 dlyb dlyr vdd vss comp_inv
 xdly3 dlyr clkd vdd vss comp_inv
 
 * ------------------------------------------------------------------------------
-* SR latch gated by clkd
+* SR latch gated by clkd and clk
 * ------------------------------------------------------------------------------
 
 * The latch has no reset. Benches start it with .ic on q and qb, since a
 * failed operating point would leave it metastable.
 * minimum size, light loads
-xset  clkd  dec1 set_b vdd vss comp_nand2
-xrst  clkd  dec0 rst_b vdd vss comp_nand2
+xset  clki  clkd dec1 set_b vdd vss comp_nand3
+xrst  clki  clkd dec0 rst_b vdd vss comp_nand3
 xsrq  set_b qb   q     vdd vss comp_nand2
 xsrqb rst_b q    qb    vdd vss comp_nand2
 
