@@ -26,7 +26,7 @@ meas tran power_w avg supply from=250u to=1250u
 let power_uw = power_w*1e6
 echo "power_uw = $&power_uw"
 wrdata dout.txt v(clk) v(dout)
-rusage totaltime
+rusage time
 .endc
 
 .end

@@ -43,7 +43,7 @@ set num_threads=1
 save clk dout
 tran {tstep:.4g} {tstop:.6g} 0 {tmax:.4g}
 wrdata dout.txt v(clk) v(dout)
-rusage totaltime
+rusage time
 .endc
 .end
 """
