@@ -1,4 +1,3 @@
-* dc_fast: whole loop, fast speed, DC inputs of +0.5 then -0.3 FS
 * ==============================================================================
 * dc_fast.sp    whole-loop DC accuracy and power, fast speed
 * ==============================================================================

@@ -1,4 +1,3 @@
-* dc_slow: whole loop, slow speed, DC input of +0.5 FS
 * ==============================================================================
 * dc_slow.sp    whole-loop DC accuracy and power, slow speed
 * ==============================================================================
