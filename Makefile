@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/ctdsm.toml
 CORNER  ?= tt
 
-.PHONY: all values check-values run test signoff clean
+.PHONY: all values check-values run test review signoff clean
 
 # ------------------------------------------------------------------------------
 # Default: whole loop at the typical corner in both speeds
@@ -36,6 +36,9 @@ check-values:
 
 test: check-values
 	$(PYTHON) -m pytest -q tests
+
+review:
+	bash benches/review/run_review.sh
 
 signoff:
 	signoff run $(CONFIG)
