@@ -36,20 +36,20 @@ The findings are listed with severity, fix and coverage in the table below.
      - The assist takes the input current through R_g, a copy of R_in, into
        a class-AB conveyor held at vcm, and mirrors it to x1
        (``cells/gm_assist.spice``).
-     - Scratch DC sweep of the assist over vin_d = +-0.72 V with its outputs
-       at vcm, tt, ss_cold and ff_hot, both speeds: gain error +0.1 to
-       +3.8 %, inside 10 %. The sweep is not yet a committed bench, and the
-       OTA1 output-stage current under the sweep was not recorded: open.
+     - ``make review`` (benches/review/assist_sweep.sp), tt, ss_cold and
+       ff_hot, both speeds, vin_d = +-0.72 V with x1 held at vcm: largest
+       assist error 3.4 % (limit 10 %), OTA1 output current change at most
+       46 nA over the sweep.
    * - R2
      - ss_cold: standard pfet_01v8 needs about 1.2 V of \|Vgs\|, so the
        servo rails and the DAC P cells have no room.
      - high
      - pfet_01v8_lvt in every PMOS signal and bias stack; the DAC P source
        sits in its own well.
-     - Scratch ``.op`` of dac_bias with integ1 at ss_cold and ff_hot: servo
-       output 0.47 V and 1.14 V (at least 0.47 V from either rail), each
-       DAC cell within 0.35 % of the reference leg in either switch state.
-       Not yet a committed bench: open.
+     - ``make review`` (benches/review/dac_op.sp), tt, ss_cold and ff_hot:
+       servo output at least 471 mV from either rail (limit 100 mV), main
+       DAC cells within 0.24 % of the reference leg in either switch state
+       (limit 1 %), copy cells within 0.73 %.
    * - R3
      - Slow speed: gm falls by four with Cc fixed while beta rises, so
        60 degrees fast becomes about 53 slow.
@@ -64,7 +64,9 @@ The findings are listed with severity, fix and coverage in the table below.
        at the x1 peaks.
      - medium
      - Copy cells take 0.18 V of degeneration, main cells 0.40 V.
-     - The integ1 transient at ff_hot with a 0.8 FS input was not run: open.
+     - ``make review`` (benches/review/copy_swing.sp), ff_hot, 0.8 FS, x1
+       forced to vcm +-0.48 V as DC points rather than a transient: copy
+       cells within 1.95 % (limit 5 %).
    * - R5
      - The RC product spans -22 % (ff_hot) to +24 % (ss_cold), and +24 %
        was never examined.
@@ -116,8 +118,10 @@ The findings are listed with severity, fix and coverage in the table below.
      - medium
      - Double injection at the break, differential and common mode
        separately.
-     - The comparison of an L-C break against double injection at tt was
-       not run: open.
+     - ``make review`` (benches/review/lc_break.sp), tt, fast: double
+       injection 110.0 degrees at 9.7 MHz; the L-C break reads -32.6 degrees
+       at 318 MHz, because OTA1 then drives almost nothing and its loop gain
+       stays near one up to 300 MHz. The single break is meaningless here.
    * - R11
      - The planned OTA gain-cut fault fails no row.
      - medium
