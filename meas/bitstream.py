@@ -19,8 +19,13 @@ def falling_edges(time, clock, threshold):
 def sample_bits(time, clock, dout, vdd):
     """+-1 for each falling clock edge; a level between 10 and 90 % of
     vdd at the edge is an unresolved bit and an error."""
-    if np.any(np.diff(time) <= 0):
-        raise DataError("time is not increasing")
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise DataError("time decreases")
+
+    # ngspice repeats a time point where it cuts a step; keep the last one
+    last = np.append(step > 0, True)
+    time, clock, dout = time[last], clock[last], dout[last]
     edges = falling_edges(time, clock, vdd / 2)
     levels = np.interp(edges, time, dout)
     unresolved = (levels > 0.1 * vdd) & (levels < 0.9 * vdd)

@@ -74,6 +74,22 @@ def test_inverted_clock_shifts_the_stream():
     assert list(sampled) != bits
 
 
+def test_repeated_time_points_are_accepted():
+    bits = [1, -1, 1, 1, -1]
+    time, clock, dout = clock_and_dout(bits)
+    time = np.insert(time, 7, time[7])
+    clock = np.insert(clock, 7, clock[7])
+    dout = np.insert(dout, 7, dout[7])
+    assert list(sample_bits(time, clock, dout, VDD)) == bits
+
+
+def test_decreasing_time_fails():
+    time, clock, dout = clock_and_dout([1, -1, 1])
+    time[5], time[6] = time[6], time[5]
+    with pytest.raises(DataError):
+        sample_bits(time, clock, dout, VDD)
+
+
 def test_unresolved_bit_fails():
     time, clock, dout = clock_and_dout([1, -1, 1, -1])
     dout = np.where((time > 1.7 * PERIOD) & (time < 1.8 * PERIOD), VDD / 2, dout)

@@ -128,3 +128,8 @@ lowest frequency. An integrator's loop in place has its capacitor in the
 path, so the differential loop gain of OTA2 rises through one near 10 Hz
 before it falls through one at crossover. Only downward crossings are judged
 now, and the worst of them is reported.
+
+6.2 One mismatch sample of dc_fast gave no figure: the bit reader refused the
+data because ngspice repeats a time point where it cuts a step. Repeated
+points are now dropped (the last one is kept), and only time that runs
+backwards is an error.
