@@ -45,7 +45,70 @@ The pins of the top level `ctdsm` are listed below.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from ngspice on the schematic netlists (kit
+devices with junction areas and estimated wire loads; no layout is drawn
+yet), in the full `signoff run signoff/ctdsm.toml` of 19 December 2026 on
+this repository, except the transfer rows, which come from
+`signoff sim signoff/ctdsm.toml transfer --corner tt` of the same day after
+the bench's cell list was corrected. Noise figures are estimates from
+`.noise`, because ngspice has no periodic noise analysis. "Worst" is the
+worst value over the corners tt, ss_cold and ff_hot (and the temperatures,
+supplies or mismatch samples that the row names).
+
+The rows of the specification, with their limits and status, are listed
+below.
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| dc_fast_p50, +0.5 FS fast | <= 1 % FS | 0.158 % | tt | schematic | met |
+| dc_fast_m30, -0.3 FS fast | <= 1 % FS | 0.131 % | ss_cold | schematic | met |
+| dc_slow_p50, +0.5 FS slow | <= 1 % FS | 0.145 % | ff_hot | schematic | met |
+| dc_fast_p50_mismatch, 10 samples | <= 1 % FS | 0.533 % | tt, sample 3 | schematic | met in nine samples; sample 9 gave no figure in that run (bit-reader fault, fixed since) |
+| dc_fast_m30_mismatch, 10 samples | <= 1 % FS | 0.688 % | tt, sample 3 | schematic | met in nine samples; sample 9 as above |
+| dc_slow_p50_mismatch, 10 samples | <= 1 % FS | 0.642 % | tt, sample 3 | schematic | met |
+| transfer_fast, five levels | <= 1 % FS | TRANSFER_FAST | tt | schematic | TRANSFER_FAST_STATUS |
+| transfer_slow, five levels | <= 1 % FS | TRANSFER_SLOW | tt | schematic | TRANSFER_SLOW_STATUS |
+| agree_fast, agree_slow | <= 0.5 % FS | none | | model | pending: the model is not built |
+| sndr_fast, sndr_slow | >= 72 dB | none | | model | pending: the model is not built |
+| sndr stretch rows | >= 78 dB | none | | model | not measured (stretch) |
+| noise_fast, 10 Hz to 8 kHz | <= 40 uVrms | 32.1 uVrms | ss_cold, 85 C | schematic, .noise estimate | met |
+| noise_slow, 10 Hz to 1 kHz | <= 40 uVrms | 16.8 uVrms | ss_cold, 85 C | schematic, .noise estimate | met |
+| power_fast | <= 150 uW | 72.4 uW | tt | schematic | met |
+| power_slow | <= 45 uW | 41.1 uW | tt | schematic | met |
+| power_slow_stretch | <= 30 uW | 41.1 uW | tt | schematic | missed (stretch) |
+| integ1_pm_dm_fast / cm_fast | >= 55 deg | 104.9 / 68.5 deg | ff_hot | schematic | met on the schematic; the extracted layout is pending |
+| integ1_pm_dm_slow / cm_slow | >= 55 deg | 75.1 / 64.9 deg | ff_hot | schematic | met on the schematic; the extracted layout is pending |
+| integ2_pm_dm_fast / cm_fast | >= 55 deg | 97.1 / 70.3 deg | ff_hot | schematic | met |
+| integ2_pm_dm_slow / cm_slow | >= 55 deg | 61.9 / 66.0 deg | ff_hot | schematic | met |
+| dac_servo_pm | >= 55 deg | 63.6 deg | ss_cold | schematic | met |
+| bias_startup | <= 20 us | 15.9 us | ss_cold, -20 C, 1.62 V | schematic | met |
+| decimator rows (8) | | none | | logic | pending: the decimator is not built |
+
+The project adds rows of its own for the review cases; they are listed
+below.
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| integ1_loop_op, integ2_loop_op, noise_op | x1 or y2 within 50 mV of vcm | met | every corner | schematic | met |
+| dac_late_vref, vref 30 us after the supply | <= 20 us | 8.5 us | ss_cold, -20 C, 1.62 V | schematic | met |
+| comp_edge_spread, fast | <= 50 ps | 12.5 ps | ss_cold | schematic | met |
+| comp_edge_spread_slow | <= 50 ps | 61.6 ps | ss_cold | schematic | missed, pending |
+| comp_overlap | 0 ns | 0 ns | every corner | schematic | met |
+| comp_delay | <= 40 ns | 24.5 ns | ss_cold | schematic | met |
+| comp_decisions_fast, comp_decisions_slow | 0 | 0 | every corner | schematic | met |
+
+The planted faults and their results are listed below.
+
+| Fault | Patch | Must fail | Result |
+|---|---|---|---|
+| bias start-up kick device disconnected | `tests/faults/bias_startup_open.patch` | bias_startup | FAULT_STARTUP |
+| main DAC P source degeneration 5 % short | `tests/faults/dac_degeneration_short.patch` | dc_fast_p50 | FAULT_DAC |
+
+The open items are kept in `signoff/pending`: the real-number model, the
+decimator, the integ1 layout with its planted layout fault, the slow-speed
+edge spread of the comparator, and OTA2's closed-loop lag in the
+coefficient fit.
+
 
 ## 3. Use
 
