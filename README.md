@@ -66,8 +66,8 @@ below.
 | dc_fast_p50_mismatch, 10 samples | <= 1 % FS | 0.533 % | tt, sample 3 | schematic | met in nine samples; sample 9 gave no figure in that run (bit-reader fault, fixed since) |
 | dc_fast_m30_mismatch, 10 samples | <= 1 % FS | 0.688 % | tt, sample 3 | schematic | met in nine samples; sample 9 as above |
 | dc_slow_p50_mismatch, 10 samples | <= 1 % FS | 0.642 % | tt, sample 3 | schematic | met |
-| transfer_fast, five levels | <= 1 % FS | TRANSFER_FAST | tt | schematic | TRANSFER_FAST_STATUS |
-| transfer_slow, five levels | <= 1 % FS | TRANSFER_SLOW | tt | schematic | TRANSFER_SLOW_STATUS |
+| transfer_fast, five levels | <= 1 % FS | 0.196 % (at -0.7 FS) | tt | schematic | met |
+| transfer_slow, five levels | <= 1 % FS | 0.172 % | tt | schematic | met |
 | agree_fast, agree_slow | <= 0.5 % FS | none | | model | pending: the model is not built |
 | sndr_fast, sndr_slow | >= 72 dB | none | | model | pending: the model is not built |
 | sndr stretch rows | >= 78 dB | none | | model | not measured (stretch) |
@@ -97,12 +97,13 @@ below.
 | comp_delay | <= 40 ns | 24.5 ns | ss_cold | schematic | met |
 | comp_decisions_fast, comp_decisions_slow | 0 | 0 | every corner | schematic | met |
 
-The planted faults and their results are listed below.
+The planted faults were planted in copies of the project by the same full
+run; their results are listed below.
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
-| bias start-up kick device disconnected | `tests/faults/bias_startup_open.patch` | bias_startup | FAULT_STARTUP |
-| main DAC P source degeneration 5 % short | `tests/faults/dac_degeneration_short.patch` | dc_fast_p50 | FAULT_DAC |
+| bias start-up kick device disconnected | `tests/faults/bias_startup_open.patch` | bias_startup | caught: settle_us 1000 (no start) in 10 of 12 runs, 34.8 and 41.9 us in the other two (limit 20 us) |
+| main DAC P source degeneration 5 % short | `tests/faults/dac_degeneration_short.patch` | dc_fast_p50 | caught: err_p50_pct 2.14 to 2.28 % FS at tt, ss_cold and ff_hot (limit 1 %) |
 
 The open items are kept in `signoff/pending`: the real-number model, the
 decimator, the integ1 layout with its planted layout fault, the slow-speed
@@ -110,7 +111,18 @@ edge spread of the comparator, and OTA2's closed-loop lag in the
 coefficient fit.
 
 
-## 3. Use
+## 3. Verification time
+
+The full `signoff run` of 19 December 2026 on 8 cores took 2752 s for the
+benches and 1110 s for the two planted faults, 64 minutes in all, above
+the 30 minutes aimed at. The slowest bench is dc_fast: 640 clocks of the
+whole loop at about 1.6 s of CPU per clock, about 17 minutes a run, and it
+runs 13 times (three corners and ten mismatch samples) plus three times for
+the DAC fault. The whole-loop benches cost five times the planned 0.3 s a
+clock because of the tight error control that the comparator's latches
+need (`doc/design_notes.md`, Section 5). CI_TIME
+
+## 4. Use
 
 The project needs the sign-off command `signoff` (on the PATH of this
 machine), ngspice 45, the SKY130 kit under `$PDK_ROOT`, GNU make and
@@ -133,7 +145,7 @@ configuration. `.ci/run` installs the packages, runs `make test` and runs
 `signoff run` on every configuration in `signoff/`, then prints
 `signoff/pending`.
 
-## 4. Files
+## 5. Files
 
 The files are laid out as follows.
 
