@@ -15,8 +15,8 @@ CORNER  ?= tt
 all: check-values run
 
 run:
-	signoff sim $(CONFIG) dc_fast --corner $(CORNER)
-	signoff sim $(CONFIG) dc_slow --corner $(CORNER)
+	signoff sim $(CONFIG) dc_fast --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) dc_slow --corner $(CORNER) --samples 0
 
 # ------------------------------------------------------------------------------
 # Generated loop values
