@@ -31,8 +31,8 @@ devices in series.
 a 28 kOhm nulling resistor and a 0.1 pF lead capacitor. In slow speed 1/gm2
 rises fourfold and moved the Miller zero into the right half-plane, and the
 summing-node pole (input-pair gate and wire against R2 in parallel with R_z,
-near 450 kHz) was cancelled too late by the lead zero at 1.5 MHz. The
-nulling resistor is now 84 kOhm and the lead capacitor 0.2 pF. The lowest
+near 450 kHz) was cancelled too late by the phase-lead zero at 1.5 MHz. The
+nulling resistor is now 84 kOhm and the phase-lead capacitor 0.2 pF. The lowest
 margin is 62 degrees over tt, ss_cold and ff_hot.
 
 2.4 The first capacitor-bank switches gave R_on times 7 C of 35 ns, 0.9 % of
