@@ -120,7 +120,15 @@ whole loop at about 1.6 s of CPU per clock, about 17 minutes a run, and it
 runs 13 times (three corners and ten mismatch samples) plus three times for
 the DAC fault. The whole-loop benches cost five times the planned 0.3 s a
 clock because of the tight error control that the comparator's latches
-need (`doc/design_notes.md`, Section 5). CI_TIME
+need (`doc/design_notes.md`, Section 5).
+
+`.ci/run` was timed once in a clean clone of this repository with an empty
+HOME on 8 cores, on 19 December 2026: 4664 s (78 minutes) in all, of which
+3654 s for the benches, 959 s for the planted faults and under a minute for
+the packages, `make test` and `make review`. Its verdict was
+`SIGNOFF OPEN`, with every failing item in `signoff/pending`. The slowest
+single run was a dc_fast run at 1132 s of CPU; the transfer bench, one job
+of ten ngspice runs four at a time, took 25 minutes.
 
 ## 4. Use
 
