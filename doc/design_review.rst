@@ -136,9 +136,9 @@ The findings are listed with severity, fix and coverage in the table below.
      - transfer runs one ngspice process per level and speed, four at a
        time; transient decks set the maximum step to T/50; the whole-loop
        decks print CPU seconds per clock.
-     - Full ``signoff run`` on 8 cores: 64 minutes, over the 30 minutes
-       aimed at. The whole-loop decks cost 1.5 to 2.0 s of CPU a clock,
-       five times the plan, because of the error control that the
+     - ``.ci/run`` in a clean clone on 8 cores: 78 minutes, over the 30
+       minutes aimed at. The whole-loop decks cost 1.5 to 2.0 s of CPU a
+       clock, five times the plan, because of the error control that the
        comparator's latches need; dc_fast is the slowest bench.
    * - C1
      - The model takes one bandwidth per integrator, so a slow OTA2 adds
@@ -168,13 +168,10 @@ The findings are listed with severity, fix and coverage in the table below.
 2. Results of the whole run
 ===========================
 
-The full ``signoff run signoff/ctdsm.toml`` of 19 December 2026 (schematic
-netlists) met every locked row whose part exists, at every corner, with
-these exceptions. One dc_fast mismatch sample gave no figure because the bit
-reader refused a repeated ngspice time point; the reader was corrected and
-the sample reads 0.31 % FS. The transfer bench received only one cell in
-that run; after the correction it met both rows at tt (0.196 % and
-0.172 % FS). The project row comp_edge_spread_slow missed at ss_cold
-(61.6 ps against 50 ps) and is listed in ``signoff/pending``. Both planted
-faults were caught. The rows of the model and the decimator are pending,
-because those parts are not built yet.
+The ``signoff run signoff/ctdsm.toml`` made by ``.ci/run`` in a clean clone
+on 19 December 2026 (schematic netlists) met every locked row whose part
+exists, at every corner and under mismatch, and ended ``SIGNOFF OPEN``. The
+project row comp_edge_spread_slow missed at ss_cold (61.6 ps against
+50 ps) and is listed in ``signoff/pending``. Both planted faults were
+caught. The rows of the model and the decimator are pending, because those
+parts are not built yet.

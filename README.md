@@ -47,10 +47,8 @@ The pins of the top level `ctdsm` are listed below.
 
 Every figure below comes from ngspice on the schematic netlists (kit
 devices with junction areas and estimated wire loads; no layout is drawn
-yet), in the full `signoff run signoff/ctdsm.toml` of 19 December 2026 on
-this repository, except the transfer rows, which come from
-`signoff sim signoff/ctdsm.toml transfer --corner tt` of the same day after
-the bench's cell list was corrected. Noise figures are estimates from
+yet), in the `signoff run signoff/ctdsm.toml` that `.ci/run` made in a clean
+clone on 19 December 2026 (Section 3). Noise figures are estimates from
 `.noise`, because ngspice has no periodic noise analysis. "Worst" is the
 worst value over the corners tt, ss_cold and ff_hot (and the temperatures,
 supplies or mismatch samples that the row names).
@@ -63,8 +61,8 @@ below.
 | dc_fast_p50, +0.5 FS fast | <= 1 % FS | 0.158 % | tt | schematic | met |
 | dc_fast_m30, -0.3 FS fast | <= 1 % FS | 0.131 % | ss_cold | schematic | met |
 | dc_slow_p50, +0.5 FS slow | <= 1 % FS | 0.145 % | ff_hot | schematic | met |
-| dc_fast_p50_mismatch, 10 samples | <= 1 % FS | 0.533 % | tt, sample 3 | schematic | met in nine samples; sample 9 gave no figure in that run (bit-reader fault, fixed since) |
-| dc_fast_m30_mismatch, 10 samples | <= 1 % FS | 0.688 % | tt, sample 3 | schematic | met in nine samples; sample 9 as above |
+| dc_fast_p50_mismatch, 10 samples | <= 1 % FS | 0.533 % | tt, sample 3 | schematic | met |
+| dc_fast_m30_mismatch, 10 samples | <= 1 % FS | 0.688 % | tt, sample 3 | schematic | met |
 | dc_slow_p50_mismatch, 10 samples | <= 1 % FS | 0.642 % | tt, sample 3 | schematic | met |
 | transfer_fast, five levels | <= 1 % FS | 0.196 % (at -0.7 FS) | tt | schematic | met |
 | transfer_slow, five levels | <= 1 % FS | 0.172 % | tt | schematic | met |
@@ -97,8 +95,8 @@ below.
 | comp_delay | <= 40 ns | 24.5 ns | ss_cold | schematic | met |
 | comp_decisions_fast, comp_decisions_slow | 0 | 0 | every corner | schematic | met |
 
-The planted faults were planted in copies of the project by the same full
-run; their results are listed below.
+The planted faults were planted in copies of the project by the same run;
+their results are listed below.
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
@@ -113,22 +111,20 @@ coefficient fit.
 
 ## 3. Verification time
 
-The full `signoff run` of 19 December 2026 on 8 cores took 2752 s for the
-benches and 1110 s for the two planted faults, 64 minutes in all, above
-the 30 minutes aimed at. The slowest bench is dc_fast: 640 clocks of the
-whole loop at about 1.6 s of CPU per clock, about 17 minutes a run, and it
-runs 13 times (three corners and ten mismatch samples) plus three times for
-the DAC fault. The whole-loop benches cost five times the planned 0.3 s a
-clock because of the tight error control that the comparator's latches
-need (`doc/design_notes.md`, Section 5).
-
 `.ci/run` was timed once in a clean clone of this repository with an empty
 HOME on 8 cores, on 19 December 2026: 4664 s (78 minutes) in all, of which
 3654 s for the benches, 959 s for the planted faults and under a minute for
-the packages, `make test` and `make review`. Its verdict was
-`SIGNOFF OPEN`, with every failing item in `signoff/pending`. The slowest
-single run was a dc_fast run at 1132 s of CPU; the transfer bench, one job
-of ten ngspice runs four at a time, took 25 minutes.
+the packages, `make test` and `make review`. That is over the 30 minutes
+aimed at. Its verdict was `SIGNOFF OPEN`, with every failing item in
+`signoff/pending`.
+
+The whole-loop benches dominate. dc_fast runs 640 clocks of the whole loop
+at about 1.6 s of CPU per clock (the slowest single run took 1132 s), 13
+times (three corners and ten mismatch samples) plus three times for the DAC
+fault. The transfer bench, one job of ten ngspice runs four at a time, took
+25 minutes. The cost per clock is five times the planned 0.3 s because of
+the tight error control that the comparator's latches need
+(`doc/design_notes.md`, Section 5).
 
 ## 4. Use
 
