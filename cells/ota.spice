@@ -23,7 +23,7 @@ xmin2   d2    inn   tail vdd  sky130_fd_pr__pfet_01v8_lvt w=36 l=2   ad=10.44 as
 * long and degenerated, low gm against the pair for flicker
 xmld1   d1    cmfb  s1   vss  sky130_fd_pr__nfet_01v8     w=2  l=5   ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmld2   d2    cmfb  s2   vss  sky130_fd_pr__nfet_01v8     w=2  l=5   ad=0.58  as=0.58  pd=4.58  ps=4.58
-* about 232 kOhm, 0.25 V drop at the fast current
+* about 250 kOhm, 0.25 V drop at the fast current
 xrs1    s1    vss   vss  sky130_fd_pr__res_high_po w=0.35 l=250
 xrs2    s2    vss   vss  sky130_fd_pr__res_high_po w=0.35 l=250
 

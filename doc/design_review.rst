@@ -85,7 +85,7 @@ The findings are listed with severity, fix and coverage in the table below.
        the master bias and the DAC reference.
      - noise at tt, ss_cold and ff_hot, -20 and 85 C: 24.7 to 32.0 uVrms
        fast and 15.1 to 16.8 uVrms slow (estimate from ``.noise``). startup
-       at every corner, 1.62 and 1.98 V, -20 and 85 C: 11.4 to 15.4 us.
+       at every corner, 1.62 and 1.98 V, -20 and 85 C: 11.4 to 15.9 us.
    * - R7
      - ss_cold: a StrongARM delay that follows ln(1/overdrive) moves every
        DAC edge, about 10 dB of SNDR lost.
@@ -163,7 +163,8 @@ The findings are listed with severity, fix and coverage in the table below.
      - bias has an undivided ``ib_servo`` output that feeds the servo's
        tail through a new ``ib`` port of dac_bias.
      - startup, second run with vref arriving 30 us after the supply
-       (project row dac_late_vref, at most 20 us): 4.0 to 6.2 us at tt.
+       (project row dac_late_vref, at most 20 us): 4.0 to 8.5 us over the
+       three corners, both supplies and both temperatures.
 
 2. Results of the whole run
 ===========================

@@ -41,9 +41,10 @@ pfet_01v8_lvt 24/0.35, which gives 21.6 ns at ss_cold.
 
 2.5 The noise rows first read 51 to 55 uVrms in the fast band and 41 to 44
 in the slow band, almost all flicker noise of OTA1's first-stage NMOS loads
-(2/2 um). The loads are now 2/5 um with about 232 kOhm of source
+(2/2 um). The loads are now 2/5 um with about 250 kOhm of source
 degeneration each, and the CMFB diodes carry the same degeneration so the
-1:2 mirror holds. OTA1's share fell to about 7.5 uV fast and 10.5 uV slow.
+1:2 mirror holds. OTA1's share, from a scratch breakdown of the noise run, fell to about
+7.5 uV fast and 10.5 uV slow.
 
 2.6 Loads at L = 8 um with 200 kOhm cut the noise further but put a pole at
 the CMFB node, and the common-mode margin fell to 44 to 50 degrees. L = 5 um
@@ -108,8 +109,9 @@ the next clock breakpoint. A trapezoidal step longer than about twice the
 StrongARM's regeneration constant flips the sign of a microvolt imbalance,
 and the default charge tolerance (10 fC) leaves femtofarad latch nodes
 outside the truncation-error control. The loop benches set trtol = 0.5 and
-chgtol = 1e-15. A comparator level test over large and small inputs gave
-no wrong decision at tt, ss_cold and ff_hot with a 78 ns maximum step.
+chgtol = 1e-15. A scratch level test of the comparator over large and small
+inputs (not a committed bench) gave no wrong decision at tt, ss_cold and
+ff_hot with a 78 ns maximum step.
 The cost is about 1.4 s of CPU per clock in fast speed and 1.6 s in slow
 speed, against 0.3 s planned.
 
