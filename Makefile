@@ -2,11 +2,16 @@
 # Makefile    build, run and test the CTDSM2 modulator
 # ==============================================================================
 
-PYTHON  ?= python3
-CONFIG  := signoff/ctdsm.toml
-CORNER  ?= tt
+SYSTEM_PYTHON ?= /usr/bin/python3
+VENV          := build/venv
+PYTHON        := $(VENV)/bin/python
+CONFIG        := signoff/ctdsm.toml
+CORNER        ?= tt
 
-.PHONY: all values check-values run test review signoff clean
+# benches' post scripts call python3, which must be the one of the venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup values check-values run test signoff clean
 
 # ------------------------------------------------------------------------------
 # Default: whole loop at the typical corner in both speeds
@@ -14,7 +19,18 @@ CORNER  ?= tt
 
 all: check-values run
 
-run:
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+run: setup
 	signoff sim $(CONFIG) dc_fast --corner $(CORNER) --samples 0
 	signoff sim $(CONFIG) dc_slow --corner $(CORNER) --samples 0
 
@@ -22,10 +38,10 @@ run:
 # Generated loop values
 # ------------------------------------------------------------------------------
 
-values:
+values: setup
 	$(PYTHON) loop/ntf_map.py --out cells/loop_values.spice
 
-check-values:
+check-values: setup
 	mkdir -p build
 	$(PYTHON) loop/ntf_map.py --out build/loop_values.spice
 	cmp build/loop_values.spice cells/loop_values.spice
@@ -37,10 +53,7 @@ check-values:
 test: check-values
 	$(PYTHON) -m pytest -q tests
 
-review:
-	bash benches/review/run_review.sh
-
-signoff:
+signoff: setup
 	signoff run $(CONFIG)
 
 clean:

@@ -110,17 +110,15 @@ def test_report_reads_the_data_file(tmp_path):
     time, clock, dout = clock_and_dout(pattern)
     table = np.column_stack([time, clock, time, dout])
     np.savetxt(tmp_path / "dout.txt", table)
-    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 64\n")
-    lines = dict(line.split(" = ") for line in report(tmp_path, [0.5, -0.3], VDD))
+    lines = dict(line.split(" = ") for line in report(tmp_path, [0.5, -0.3], VDD, 64, 256))
     assert float(lines["err_p50_pct"]) < 0.2
     assert float(lines["err_m30_pct"]) < 0.2
     assert float(lines["mean_m30"]) == pytest.approx(-0.3, abs=2e-3)
-    assert float(lines["cpu_s_per_clock"]) == pytest.approx(0.1)
 
 
 def test_report_fails_on_missing_or_garbled_data(tmp_path):
     with pytest.raises(DataError):
-        report(tmp_path, [0.5], VDD, log=False)
+        report(tmp_path, [0.5], VDD, 64, 256)
     (tmp_path / "dout.txt").write_text("1e-9 0.0 1e-9 garbage\n")
     with pytest.raises(DataError):
-        report(tmp_path, [0.5], VDD, log=False)
+        report(tmp_path, [0.5], VDD, 64, 256)

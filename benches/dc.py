@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# dc.py    whole-loop DC accuracy and power at the specified levels
+# ==============================================================================
+"""Runs the modulator at each DC level of a speed, one ngspice process a
+level from the defined start, and prints each level's error in % of FS,
+the power and the CPU seconds a clock."""
+
+import argparse
+import sys
+
+from loop_run import (DataError, complete, level_figures, level_name, signoff_arguments,
+                      simulate_all, write_deck)
+
+SCHEDULES = {
+    "fast": (0.5, -0.3),
+    "slow": (0.5,),
+}
+
+
+def main(argv=None, simulate=simulate_all):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--speed", choices=sorted(SCHEDULES), required=True)
+    signoff_arguments(parser)
+    args = parser.parse_args(argv)
+    if not complete(args):
+        print("dc: needs the run folder, header, netlist and supply", file=sys.stderr)
+        return 2
+
+    levels = SCHEDULES[args.speed]
+    folders = [write_deck(f"{args.dir}/{level_name(level)}", args.speed, level,
+                          args.header, args.netlist) for level in levels]
+    codes = simulate(folders, len(folders))
+
+    status = 0
+    figures = []
+    for level, folder, code in zip(levels, folders, codes):
+        if code != 0:
+            print(f"dc: ngspice failed in {folder}", file=sys.stderr)
+            status = 1
+            continue
+        try:
+            figure = level_figures(folder, level, args.vdd)
+        except DataError as error:
+            print(f"dc: {error}", file=sys.stderr)
+            status = 1
+            continue
+        name = level_name(level)
+        print(f"mean_{name} = {figure['mean']:.5f}")
+        print(f"err_{name}_pct = {figure['err_pct']:.4f}")
+        print(f"power_{name}_uw = {figure['power_uw']:.3f}")
+        print(f"cpu_s_per_clock_{name} = {figure['cpu_s_per_clock']:.4f}")
+        figures.append(figure)
+
+    if status == 0:
+        print(f"power_uw = {max(figure['power_uw'] for figure in figures):.3f}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
