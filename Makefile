@@ -11,7 +11,7 @@ CORNER        ?= tt
 # benches' post scripts call python3, which must be the one of the venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup values check-values run test signoff clean
+.PHONY: all setup values check-values run test signoff crossed clean
 
 # ------------------------------------------------------------------------------
 # Default: whole loop at the typical corner in both speeds
@@ -55,6 +55,20 @@ test: check-values
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ------------------------------------------------------------------------------
+
+comma   := ,
+CROSSED := ss_cold_nomrc ss_hot ff_low_hot ff_cold tt_rchigh_low tt_rchigh_high \
+           tt_rclow_low tt_rclow_high sf_cold sf_hot fs_cold fs_hot
+BLOCK_BENCHES := startup servo_loop integ1_loop integ2_loop comp_timing
+
+crossed: setup
+	mkdir -p build
+	signoff sim benches/crossed.toml $(BLOCK_BENCHES) --samples 0 --out build/crossed \
+	  --corner $(subst $(eval) ,$(comma),$(strip $(CROSSED))) | tee build/crossed.log
 
 clean:
 	rm -rf build

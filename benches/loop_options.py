@@ -18,7 +18,7 @@ from spicedata import read_real
 
 CLOCKS = 40
 LARGE, SMALL = 0.7, -0.05
-TIGHT = ".option trtol=0.05 chgtol=1e-16 reltol=1e-4"
+TIGHT = ".option trtol=0.05 chgtol=1e-16"
 
 
 def bits_of(folder, vdd):
