@@ -1,43 +1,82 @@
 * ==============================================================================
-* integ2_loop.sp    OTA2 loop gain by double injection
+* integ2_loop.sp    OTA2 loop gain in place by double injection
 * ==============================================================================
 
+.include ../cells/bias.spice
+.include ../cells/dac_bias.spice
+.include ../cells/integ1.spice
 .include ../cells/integ2.spice
+.include ../cells/comp.spice
 
 * ------------------------------------------------------------------------------
-* Supplies and speed
+* Supplies, references and logic pins
 * ------------------------------------------------------------------------------
 
-vdd     vdd   0     {vdd}
-vss     vss   0     0
-vcm     vcm   0     {vcm}
-vspeed  speed 0     0
-eslow   slow  0     speed 0 {vdd}
-iib     ib_ota2 0   1u
+vdd     vdd      0     {vdd}
+vss     vss      0     0
+vcm     vcm      0     {vcm}
+vref    vref     0     {vref}
+
+* speed pin from a logic driver
+vslow   slow_src 0     0
+rslow   slow_src slow  1k
+
+* clock held low, StrongARM precharged
+vclk    clk_src  0     0
+rclk    clk_src  clk   50
 
 * ------------------------------------------------------------------------------
-* First integrator stand-in with DC servo
+* Bias, DAC reference and the modulator around OTA2
 * ------------------------------------------------------------------------------
 
-* The servo pole sits near 1e-10 Hz, so the loop above 10 Hz is the
-* integrator's alone while y2 is held at vcm for the operating point.
-eyd     yd    0     y2p y2n 0.5
-rlp     yd    ylp   1g
-clp     ylp   0     1
-ex1p    x1sp  vcm   ylp 0 1
-ex1n    x1sn  vcm   ylp 0 -1
-rs1p    x1sp  x1p   1k
-rs1n    x1sn  x1n   1k
+xbias   vdd   vss   slow ib_ota1 ib_ota2 ib_gm ib_comp ib_servo bias
+xdacref vdd   vss   ib_servo vref sg sg ng pg dac_bias
+
+xint1   vdd   vss   slow vcm inp inn dp dn ng pg ib_ota1 ib_gm x1p x1n x1p x1n integ1
+xint2   vdd   vss   slow vcm x1p x1n ib_ota2 o2p o2n y2p y2n integ2
+xcomp   vdd   vss   clk y2p y2n ib_comp cdp cdn dout comp
+
+* pad and logic load on dout
+cdout   dout  vss   50f
 
 * ------------------------------------------------------------------------------
-* Device under test
+* Held decision
 * ------------------------------------------------------------------------------
 
-xint    vdd   vss   slow vcm x1p x1n ib_ota2 o2p o2n y2p y2n integ2
+* The DAC switches take the held decision from the bench, since no DC
+* solution puts the SR latch in a defined state. The comparator stays on y2
+* as its load, with its own drivers left on cdp and cdn.
+vdps    dp_src   0     0
+vdns    dn_src   0     {vdd}
+rdp     dp_src   dp    1k
+rdn     dn_src   dn    1k
 
-* comparator preamp gate and kickback
-cpre_p  y2p   vss   30f
-cpre_n  y2n   vss   30f
+* ------------------------------------------------------------------------------
+* Input with DC servo
+* ------------------------------------------------------------------------------
+
+* The held DAC is balanced by -vref at the input, which is fed forward. The
+* servo trims it until y2 sits at its balance, so both integrators sit at
+* their running operating point. It is a noiseless integrator through both
+* stages, with its unity gain far below 10 Hz.
+exd     xd       0     y2n y2p 0.5
+gsv     0        xs    xd 0 1m
+rsv     xs       0     1g
+csv     xs       0     1e8
+vffp    ffp      vcm   {-vref/2}
+vffn    ffn      vcm   {vref/2}
+einp    inp_src  ffp   xs 0 1
+einn    inn_src  ffn   xs 0 -1
+rsrcp   inp_src  inp   1k
+rsrcn   inn_src  inn   1k
+
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+
+* No nodesets. Nodesets on x1, y2 and the bias nets that were not exact to
+* about a millivolt sent ss_cold into the transient fallback, while the
+* free start converges by gmin stepping at every corner.
 
 * ------------------------------------------------------------------------------
 * Loop break
@@ -56,18 +95,22 @@ vmbn    bn    y2n   0
 .control
 set num_threads=1
 let op_ok = 1
+let vdd_v = @vdd[dc]
 
 * ------------------------------------------------------------------------------
 * Fast speed
 * ------------------------------------------------------------------------------
 
-alter vspeed dc = 0
-alter iib dc = 1u
+alter vslow dc = 0
 op
 let y2p_mv = 1000 * (v(y2p) - v(vcm))
 let y2n_mv = 1000 * (v(y2n) - v(vcm))
+let x1_mv = 1000 * (v(x1p) - v(x1n))
+let in_mv = 1000 * (v(inp) - v(inn))
 echo "y2p_op_fast_mv = $&y2p_mv"
 echo "y2n_op_fast_mv = $&y2n_mv"
+echo "x1_op_fast_mv = $&x1_mv"
+echo "vin_op_fast_mv = $&in_mv"
 if abs(y2p_mv) > 50 or abs(y2n_mv) > 50
   let op_ok = 0
 end
@@ -114,17 +157,19 @@ alter @iinjn[acmag] = 0
 * Slow speed
 * ------------------------------------------------------------------------------
 
-alter vspeed dc = 1
-alter iib dc = 0.25u
+alter vslow dc = $&vdd_v
 op
 let y2p_mv = 1000 * (v(y2p) - v(vcm))
 let y2n_mv = 1000 * (v(y2n) - v(vcm))
+let x1_mv = 1000 * (v(x1p) - v(x1n))
+let in_mv = 1000 * (v(inp) - v(inn))
 echo "y2p_op_slow_mv = $&y2p_mv"
 echo "y2n_op_slow_mv = $&y2n_mv"
+echo "x1_op_slow_mv = $&x1_mv"
+echo "vin_op_slow_mv = $&in_mv"
 if abs(y2p_mv) > 50 or abs(y2n_mv) > 50
   let op_ok = 0
 end
-
 * differential
 alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = -0.5
@@ -164,11 +209,12 @@ alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
 
 * ------------------------------------------------------------------------------
-* Operating point check
+* Operating point checks
 * ------------------------------------------------------------------------------
 
 * A y2 more than 50 mV from vcm means a saturated OTA, whose loop gain is void.
 echo "y2_op_ok = $&op_ok"
+rusage time
 
 .endc
 .end

@@ -5,81 +5,104 @@
 .include ../cells/bias.spice
 .include ../cells/dac_bias.spice
 .include ../cells/integ1.spice
+.include ../cells/integ2.spice
+.include ../cells/comp.spice
 
 * ------------------------------------------------------------------------------
-* Supplies, references and speed
+* Supplies, references and logic pins
 * ------------------------------------------------------------------------------
 
-vdd     vdd   0     {vdd}
-vss     vss   0     0
-vcm     vcm   0     {vcm}
-vref    vref  0     {vref}
-vspeed  speed 0     0
-eslow   slow  0     speed 0 {vdd}
+vdd     vdd      0     {vdd}
+vss     vss      0     0
+vcm     vcm      0     {vcm}
+vref    vref     0     {vref}
+
+* speed pin from a logic driver
+vslow   slow_src 0     0
+rslow   slow_src slow  1k
+
+* clock held low, StrongARM precharged
+vclk    clk_src  0     0
+rclk    clk_src  clk   50
 
 * ------------------------------------------------------------------------------
-* Bias and DAC reference
+* Bias, DAC reference and the modulator around integ1
 * ------------------------------------------------------------------------------
 
 xbias   vdd   vss   slow ib_ota1 ib_ota2 ib_gm ib_comp ib_servo bias
-* sinks of other blocks
-vota2   vdd   ib_ota2 0
-vcomp   vdd   ib_comp 0
+xdacref vdd   vss   ib_servo vref sg sg ng pg dac_bias
 
-xservo  vdd   vss   ib_servo vref sg sg ng pg dac_bias
+xint1   vdd   vss   slow vcm inp inn dp dn ng pg ib_ota1 ib_gm x1p x1n x1p x1n integ1
+xint2   vdd   vss   slow vcm x1p x1n ib_ota2 y2p y2n y2p y2n integ2
+xcomp   vdd   vss   clk y2p y2n ib_comp cdp cdn dout comp
+
+* pad and logic load on dout
+cdout   dout  vss   50f
 
 * ------------------------------------------------------------------------------
 * Held decision
 * ------------------------------------------------------------------------------
 
-vdps    dp_src 0    0
-vdns    dn_src 0    {vdd}
-rdp     dp_src dp   1k
-rdn     dn_src dn   1k
+* The DAC switches take the held decision from the bench, since no DC
+* solution puts the SR latch in a defined state. The comparator stays on y2
+* as its load, with its own drivers left on cdp and cdn.
+vdps    dp_src   0     0
+vdns    dn_src   0     {vdd}
+rdp     dp_src   dp    1k
+rdn     dn_src   dn    1k
 
 * ------------------------------------------------------------------------------
 * Differential input with DC servo
 * ------------------------------------------------------------------------------
 
-* The servo integrates x1 into the input level that balances the held DAC.
-* Its controlled sources are noiseless and its unity gain sits near 1e-7 Hz.
-vdiff   vd    0     dc 0 ac 1
-exd     xd    0     x1p x1n 0.5
-gsv     0     xs    xd 0 1m
-rsv     xs    0     1g
-csv     xs    0     1k
-einp    inp_src vcm poly(2) xs 0 vd 0 0 1 0.5
-einn    inn_src vcm poly(2) xs 0 vd 0 0 -1 -0.5
-rsrcp   inp_src inp 1k
-rsrcn   inn_src inn 1k
+* The held DAC is balanced by -vref at the input, which is fed forward. The
+* servo trims it until y2 sits at its balance. Its controlled sources are
+* noiseless and its unity gain sits far below 10 Hz.
+vdiff   vd       0     dc 0 ac 1
+exd     xd       0     y2n y2p 0.5
+gsv     0        xs    xd 0 1m
+rsv     xs       0     1g
+csv     xs       0     1e8
+vffp    ffp      vcm   {-vref/2}
+vffn    ffn      vcm   {vref/2}
+einp    inp_src  ffp   poly(2) xs 0 vd 0 0 1 0.5
+einn    inn_src  ffn   poly(2) xs 0 vd 0 0 -1 -0.5
+rsrcp   inp_src  inp   1k
+rsrcn   inn_src  inn   1k
 
 * ------------------------------------------------------------------------------
-* Device under test and next stage
+* Operating point
 * ------------------------------------------------------------------------------
 
-xint    vdd   vss   slow vcm inp inn dp dn ng pg ib_ota1 ib_gm x1p x1n x1p x1n integ1
-
-* R2 of integ2 into its virtual ground
-xr2p    x1p   vcm   vss  sky130_fd_pr__res_high_po w={r2_w} l={r2_l}
-xr2n    x1n   vcm   vss  sky130_fd_pr__res_high_po w={r2_w} l={r2_l}
+* No nodesets. Nodesets on x1, y2 and the bias nets that were not exact to
+* about a millivolt sent ss_cold into the transient fallback, while the
+* free start converges by gmin stepping at every corner.
 
 .control
 set num_threads=1
 let op_ok = 1
+let vin_err = 1000
+let vdd_v = @vdd[dc]
+let vref_v = @vref[dc]
 
 * ------------------------------------------------------------------------------
 * Fast speed
 * ------------------------------------------------------------------------------
 
-alter vspeed dc = 0
+alter vslow dc = 0
 op
 let x1p_mv = 1000 * (v(x1p) - v(vcm))
 let x1n_mv = 1000 * (v(x1n) - v(vcm))
+let in_mv = 1000 * (v(inp) - v(inn))
+let in_err = 100 * abs(v(inp) - v(inn) + vref_v) / vref_v
 echo "x1p_op_fast_mv = $&x1p_mv"
 echo "x1n_op_fast_mv = $&x1n_mv"
+echo "vin_op_fast_mv = $&in_mv"
+echo "vin_err_fast_pct = $&in_err"
 if abs(x1p_mv) > 50 or abs(x1n_mv) > 50
   let op_ok = 0
 end
+let vin_err = in_err
 noise v(x1p, x1n) vdiff dec 20 1 100k
 setplot noise1
 wrdata noise_fast.txt inoise_spectrum
@@ -88,25 +111,36 @@ wrdata noise_fast.txt inoise_spectrum
 * Slow speed
 * ------------------------------------------------------------------------------
 
-alter vspeed dc = 1
+alter vslow dc = $&vdd_v
 op
 let x1p_mv = 1000 * (v(x1p) - v(vcm))
 let x1n_mv = 1000 * (v(x1n) - v(vcm))
+let in_mv = 1000 * (v(inp) - v(inn))
+let in_err = 100 * abs(v(inp) - v(inn) + vref_v) / vref_v
 echo "x1p_op_slow_mv = $&x1p_mv"
 echo "x1n_op_slow_mv = $&x1n_mv"
+echo "vin_op_slow_mv = $&in_mv"
+echo "vin_err_slow_pct = $&in_err"
 if abs(x1p_mv) > 50 or abs(x1n_mv) > 50
   let op_ok = 0
+end
+if in_err > vin_err
+  let vin_err = in_err
 end
 noise v(x1p, x1n) vdiff dec 20 1 100k
 setplot noise3
 wrdata noise_slow.txt inoise_spectrum
 
 * ------------------------------------------------------------------------------
-* Operating point check
+* Operating point checks
 * ------------------------------------------------------------------------------
 
-* An x1 more than 50 mV from vcm means a saturated OTA, whose noise gain is void.
+* An x1 more than 50 mV from vcm means a saturated OTA, whose noise gain is
+* void. The balancing input shows whether the held DAC carries its current,
+* because the servo would absorb a dead DAC and its noise with it.
 echo "x1_op_ok = $&op_ok"
+echo "vin_fs_err_pct = $&vin_err"
+rusage time
 
 .endc
 .end

@@ -3,7 +3,8 @@
 # loop_report.py    phase margins from double-injection data
 # ==============================================================================
 """Reads loop_NAME.txt files (wrdata of va vb ia ib) from the run folder
-and prints `FIGURE = degrees` for each FILE=FIGURE argument."""
+and prints `FIGURE = degrees` for each FILE=FIGURE argument, then the
+operating-point figures of run.log."""
 
 import argparse
 import os
@@ -11,6 +12,7 @@ import sys
 from pathlib import Path
 
 from loopgain import loop_gain, worst_margin
+from oplog import report as op_report
 from spicedata import DataError, read_complex
 
 
@@ -38,6 +40,8 @@ def main(argv=None):
             continue
         print(f"{figure} = {margin:.2f}")
         print(f"{figure.replace('_deg', '')}_crossing_hz = {crossing:.4g}")
+    if op_report(args.dir):
+        status = 1
     return status
 
 

@@ -3,8 +3,9 @@
 # noise_report.py    input noise of the first integrator per band
 # ==============================================================================
 """Reads noise_fast.txt and noise_slow.txt (wrdata of inoise_spectrum)
-from the run folder and prints the integrated input noise in uVrms. An
-estimate from .noise: ngspice has no periodic noise analysis."""
+from the run folder and prints the integrated input noise in uVrms, then
+the operating-point figures of run.log. An estimate from .noise: ngspice
+has no periodic noise analysis."""
 
 import argparse
 import os
@@ -12,6 +13,7 @@ import sys
 from pathlib import Path
 
 from noise import integrated_rms
+from oplog import report as op_report
 from spicedata import DataError, read_real
 
 BANDS = {"fast": 8e3, "slow": 1e3}
@@ -32,6 +34,8 @@ def main(argv=None):
             status = 1
             continue
         print(f"vn_{speed}_uv = {value * 1e6:.3f}")
+    if op_report(args.dir):
+        status = 1
     return status
 
 

@@ -2,6 +2,9 @@
 # test_loopgain.py    double injection against a known loop
 # ==============================================================================
 
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -10,6 +13,7 @@ from loopgain import loop_gain, phase_margins, worst_margin
 from spicedata import DataError
 
 FREQUENCY = np.logspace(1, 9, 801)
+CASES = Path(__file__).parent / "cases"
 
 
 def injections(g, z_out, z_load):
@@ -107,6 +111,18 @@ def test_report_reads_wrdata_columns(tmp_path, capsys):
         columns += [FREQUENCY, value.real, value.imag]
     table = np.column_stack(columns[:1] + columns[2:4] + columns[4:])
     np.savetxt(tmp_path / "loop_servo.txt", table)
+    shutil.copy(CASES / "op_stepping.log", tmp_path / "run.log")
     assert loop_main(["loop_servo.txt=pm_deg", "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["pm_deg"]) == pytest.approx(worst_margin(FREQUENCY, truth)[1], abs=0.5)
+    assert printed["op_fallbacks"] == "0"
+    assert printed["op_steppings"] == "3"
+
+
+def test_report_without_run_log_fails(tmp_path):
+    g, z_out, z_load, _ = two_pole_loop()
+    columns = [FREQUENCY]
+    for value in injections(g, z_out, z_load):
+        columns += [value.real, value.imag]
+    np.savetxt(tmp_path / "loop_servo.txt", np.column_stack(columns))
+    assert loop_main(["loop_servo.txt=pm_deg", "--dir", str(tmp_path)]) == 1

@@ -2,6 +2,9 @@
 # test_noise.py    noise integration against closed forms
 # ==============================================================================
 
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -10,6 +13,7 @@ from noise_report import main as noise_main
 from spicedata import DataError
 
 FREQUENCY = np.logspace(0, 5, 101)
+CASES = Path(__file__).parent / "cases"
 
 
 def test_white_noise():
@@ -30,8 +34,10 @@ def test_band_outside_the_sweep_fails():
 def test_report_per_band(tmp_path, capsys):
     for speed in ("fast", "slow"):
         np.savetxt(tmp_path / f"noise_{speed}.txt", np.column_stack([FREQUENCY, np.full_like(FREQUENCY, 100e-9)]))
+    shutil.copy(CASES / "op_fallback.log", tmp_path / "run.log")
     assert noise_main(["--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["op_fallbacks"] == "1"
     assert float(printed["vn_fast_uv"]) == pytest.approx(0.1 * np.sqrt(7990), rel=1e-3)
     assert float(printed["vn_slow_uv"]) == pytest.approx(0.1 * np.sqrt(990), rel=1e-3)
 
