@@ -2,37 +2,50 @@
 * dac_op.sp    DAC servo headroom and cell currents at the operating point
 * ==============================================================================
 
-.include corner.spice
-.include ../../cells/integ1.spice
-.include ../../cells/dac_bias.spice
-.include ../../cells/bias.spice
+.include ../cells/bias.spice
+.include ../cells/dac_bias.spice
+.include ../cells/integ1.spice
+.include ../cells/integ2.spice
+.include ../cells/comp.spice
 
 * ------------------------------------------------------------------------------
-* Supplies, references and speed
+* Supplies, references and logic pins
 * ------------------------------------------------------------------------------
 
 vdd     vdd      0     {vdd}
 vss     vss      0     0
 vcm     vcm      0     {vcm}
 vref    vref     0     {vref}
+
+* fast speed from a logic driver
 vslow   slow_src 0     0
 rslow   slow_src slow  1k
 
+* clock held low, StrongARM precharged
+vclk    clk_src  0     0
+rclk    clk_src  clk   50
+
 * ------------------------------------------------------------------------------
-* Master bias and DAC reference, servo joined to its gate net
+* Bias, DAC reference and the modulator around the DAC
 * ------------------------------------------------------------------------------
 
-xbias   vdd   vss   slow ib_ota1 vdd ib_gm vdd ib_servo bias
-xservo  vdd   vss   ib_servo vref sg sg ng pg dac_bias
+xbias   vdd   vss   slow ib_ota1 ib_ota2 ib_gm ib_comp ib_servo bias
+xdacref vdd   vss   ib_servo vref sg sg ng pg dac_bias
 
-* Start the bias core near its running point. From a zero start the
-* operating point of the whole bench does not converge at ss_cold.
-.nodeset v(xbias.pg)={vdd-0.75} v(xbias.nd)=0.6
+xint1   vdd   vss   slow vcm inp inn dp dn ng pg ib_ota1 ib_gm x1p x1n x1p x1n integ1
+xint2   vdd   vss   slow vcm x1p x1n ib_ota2 y2p y2n y2p y2n integ2
+xcomp   vdd   vss   clk y2p y2n ib_comp cdp cdn dout comp
+
+* pad and logic load on dout
+cdout   dout  vss   50f
 
 * ------------------------------------------------------------------------------
 * Held decision
 * ------------------------------------------------------------------------------
 
+* The DAC switches take each decision from the bench, since no DC solution
+* puts the SR latch in a defined state. The comparator stays on y2 as its
+* load, with its own drivers left on cdp and cdn.
 vdps    dp_src   0     0
 vdns    dn_src   0     {vdd}
 rdp     dp_src   dp    1k
@@ -42,13 +55,14 @@ rdn     dn_src   dn    1k
 * Input with DC servo
 * ------------------------------------------------------------------------------
 
-* The servo sets the input that balances the held DAC, so that the summing
-* nodes and x1 sit near vcm as in the running loop. I_DAC R_in is vref / 2
-* by design, so that level is fed forward and the servo only trims it.
-exd     xd       0     x1p x1n 0.5
+* The held DAC is balanced by vref at the input, with the sign of the
+* decision, which is fed forward. The servo trims it until y2 sits at its
+* balance, so that the summing nodes and x1 sit where the running loop
+* holds them.
+exd     xd       0     y2n y2p 0.5
 gsv     0        xs    xd 0 1m
 rsv     xs       0     1g
-csv     xs       0     1k
+csv     xs       0     1e8
 vffp    ffp      vcm   {-vref/2}
 vffn    ffn      vcm   {vref/2}
 einp    inp_src  ffp   xs 0 1
@@ -57,116 +71,123 @@ rsrcp   inp_src  inp   1k
 rsrcn   inn_src  inn   1k
 
 * ------------------------------------------------------------------------------
-* Device under test and next stage
+* Operating point
 * ------------------------------------------------------------------------------
 
-xint    vdd   vss   slow vcm inp inn dp dn ng pg ib_ota1 ib_gm x1p x1n x1p x1n integ1
-
-* R2 of integ2 into its virtual ground
-xr2p    x1p   vcm   vss  sky130_fd_pr__res_high_po w={r2_w} l={r2_l}
-xr2n    x1n   vcm   vss  sky130_fd_pr__res_high_po w={r2_w} l={r2_l}
+* Only the bench servo gets a nodeset. Nodesets on x1, y2 and the bias nets
+* that were not exact to about a millivolt sent ss_cold into the transient
+* fallback, and without any nodeset integ2_loop fell back at ss_cold in
+* slow speed.
+.nodeset v(xs)=0
 
 .control
 set num_threads=1
-let pass = 1
-let headroom_mv = 1e6
-let main_pct = 0
-let copy_pct = 0
-let vdd_v = 0
-let high_v = 0
-let low_v = 0
+let headroom_mv = -1
+let main_pct = -1
+let copy_pct = -1
+let x1_mv = -1
+let vin_err = -1
+let vdd_v = @vdd[dc]
+let vref_v = @vref[dc]
+let high_v = vref_v / 2
+let low_v = -vref_v / 2
 
 * ------------------------------------------------------------------------------
 * Both decisions
 * ------------------------------------------------------------------------------
 
-op
-let vdd_v = v(vdd)
-let high_v = v(vref) / 2
-let low_v = -v(vref) / 2
-
+* dp low steers the P source to the positive summing node, which the input
+* balances at -vref.
 foreach state 0 1
   if $state = 0
     alter vdps dc = 0
     alter vdns dc = $&vdd_v
     alter vffp dc = $&low_v
     alter vffn dc = $&high_v
+    let vin_fs = -vref_v
   else
     alter vdps dc = $&vdd_v
     alter vdns dc = 0
     alter vffp dc = $&high_v
     alter vffn dc = $&low_v
+    let vin_fs = vref_v
   end
   op
 
-  * servo output
-  let so_room = -1
-  let so_room = 1000 * v(sg)
-  if 1000 * (v(vdd) - v(sg)) < so_room
-    let so_room = 1000 * (v(vdd) - v(sg))
+  * servo output from the nearer rail
+  let room = 1000 * v(sg)
+  if 1000 * (v(vdd) - v(sg)) < room
+    let room = 1000 * (v(vdd) - v(sg))
   end
-  if so_room < headroom_mv
-    let headroom_mv = so_room
+  if headroom_mv < 0 or room < headroom_mv
+    let headroom_mv = room
   end
-  echo "servo_so_v_dp$state = $&v(sg)"
-  echo "inp_v_dp$state = $&v(inp)"
+  echo "servo_sg_v_dp$state = $&v(sg)"
 
   * reference leg, 2 I_DAC
-  let iref = @m.xservo.xpref.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
+  let iref = @m.xdacref.xpref.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
   let iref_ua = 1e6 * iref
   echo "iref_ua_dp$state = $&iref_ua"
 
-  * main cell against the reference leg, a failed expression counts as out
-  let worst = 1e9
-  let ep = abs(@m.xint.xdacm.xsource.xm1.msky130_fd_pr__pfet_01v8_lvt[id] / iref - 1)
-  let ea = abs(@m.xint.xdacm.xsinka.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
-  let eb = abs(@m.xint.xdacm.xsinkb.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
-  let worst = 100 * ep
-  if 100 * ea > worst
-    let worst = 100 * ea
+  * main cell against the reference leg
+  let ep = 100 * abs(@m.xint1.xdacm.xsource.xm1.msky130_fd_pr__pfet_01v8_lvt[id] / iref - 1)
+  let ea = 100 * abs(@m.xint1.xdacm.xsinka.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
+  let eb = 100 * abs(@m.xint1.xdacm.xsinkb.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
+  let worst = ep
+  if ea > worst
+    let worst = ea
   end
-  if 100 * eb > worst
-    let worst = 100 * eb
+  if eb > worst
+    let worst = eb
   end
-  echo "dac_main_err_pct_dp$state = $&worst"
+  echo "main_p_err_pct_dp$state = $&ep"
+  echo "main_n_err_pct_dp$state = $&ea"
   if worst > main_pct
     let main_pct = worst
   end
 
   * copy cell against the reference leg
-  let worst = 1e9
-  let ep = abs(@m.xint.xdacc.xsource.xm1.msky130_fd_pr__pfet_01v8_lvt[id] / iref - 1)
-  let ea = abs(@m.xint.xdacc.xsinka.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
-  let eb = abs(@m.xint.xdacc.xsinkb.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
-  let worst = 100 * ep
-  if 100 * ea > worst
-    let worst = 100 * ea
+  let ep = 100 * abs(@m.xint1.xdacc.xsource.xm1.msky130_fd_pr__pfet_01v8_lvt[id] / iref - 1)
+  let ea = 100 * abs(@m.xint1.xdacc.xsinka.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
+  let eb = 100 * abs(@m.xint1.xdacc.xsinkb.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
+  let worst = ep
+  if ea > worst
+    let worst = ea
   end
-  if 100 * eb > worst
-    let worst = 100 * eb
+  if eb > worst
+    let worst = eb
   end
-  echo "dac_copy_err_pct_dp$state = $&worst"
+  echo "copy_err_pct_dp$state = $&worst"
   if worst > copy_pct
     let copy_pct = worst
   end
 
-  * operating point of x1
-  let x1_mv = 1000 * abs(v(x1p) - v(vcm))
-  if abs(v(x1n) - v(vcm)) * 1000 > x1_mv
-    let x1_mv = 1000 * abs(v(x1n) - v(vcm))
+  * x1 and the balancing input
+  let x1p_mv = 1000 * abs(v(x1p) - v(vcm))
+  let x1n_mv = 1000 * abs(v(x1n) - v(vcm))
+  if x1p_mv > x1_mv
+    let x1_mv = x1p_mv
   end
-  echo "x1_op_mv_dp$state = $&x1_mv"
-  if x1_mv > 50
-    let pass = 0
+  if x1n_mv > x1_mv
+    let x1_mv = x1n_mv
+  end
+  let in_err = 100 * abs((v(inp) - v(inn)) / vin_fs - 1)
+  let in_mv = 1000 * (v(inp) - v(inn))
+  echo "vin_op_mv_dp$state = $&in_mv"
+  if in_err > vin_err
+    let vin_err = in_err
   end
 end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
 
 echo "servo_headroom_mv = $&headroom_mv"
 echo "dac_cell_err_pct = $&main_pct"
 echo "dac_copy_err_pct = $&copy_pct"
-if headroom_mv < 100 or main_pct > 1
-  let pass = 0
-end
-echo "pass = $&pass"
+echo "x1_op_mv = $&x1_mv"
+echo "vin_fs_err_pct = $&vin_err"
+rusage time
 .endc
 .end

@@ -74,9 +74,11 @@ rsrcn   inn_src  inn   1k
 * Operating point
 * ------------------------------------------------------------------------------
 
-* No nodesets. Nodesets on x1, y2 and the bias nets that were not exact to
-* about a millivolt sent ss_cold into the transient fallback, while the
-* free start converges by gmin stepping at every corner.
+* Only the bench servo gets a nodeset. Nodesets on x1, y2 and the bias nets
+* that were not exact to about a millivolt sent ss_cold into the transient
+* fallback, and without any nodeset integ2_loop fell back at ss_cold in
+* slow speed.
+.nodeset v(xs)=0
 
 * ------------------------------------------------------------------------------
 * Loop break

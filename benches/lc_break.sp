@@ -2,30 +2,50 @@
 * lc_break.sp    OTA1 loop by L-C break against double injection
 * ==============================================================================
 
-.include corner.spice
-.include ../../cells/integ1.spice
-.include ../../cells/dac_bias.spice
+.include ../cells/bias.spice
+.include ../cells/dac_bias.spice
+.include ../cells/integ1.spice
+.include ../cells/integ2.spice
+.include ../cells/comp.spice
 
 * ------------------------------------------------------------------------------
-* Supplies, references and speed
+* Supplies, references and logic pins
 * ------------------------------------------------------------------------------
 
 vdd     vdd      0     {vdd}
 vss     vss      0     0
 vcm     vcm      0     {vcm}
 vref    vref     0     {vref}
+
+* fast speed from a logic driver
 vslow   slow_src 0     0
 rslow   slow_src slow  1k
-iota1   ib_ota1  0     1u
-igm     ib_gm    0     1u
-iservo  ib_servo 0     1u
+
+* clock held low, StrongARM precharged
+vclk    clk_src  0     0
+rclk    clk_src  clk   50
 
 * ------------------------------------------------------------------------------
-* DAC reference and held decision
+* Bias, DAC reference and the modulator around OTA1
 * ------------------------------------------------------------------------------
 
-xservo  vdd   vss   ib_servo vref sg sg ng pg dac_bias
+xbias   vdd   vss   slow ib_ota1 ib_ota2 ib_gm ib_comp ib_servo bias
+xdacref vdd   vss   ib_servo vref sg sg ng pg dac_bias
 
+xint1   vdd   vss   slow vcm inp inn dp dn ng pg ib_ota1 ib_gm o1p o1n x1p x1n integ1
+xint2   vdd   vss   slow vcm x1p x1n ib_ota2 y2p y2n y2p y2n integ2
+xcomp   vdd   vss   clk y2p y2n ib_comp cdp cdn dout comp
+
+* pad and logic load on dout
+cdout   dout  vss   50f
+
+* ------------------------------------------------------------------------------
+* Held decision
+* ------------------------------------------------------------------------------
+
+* The DAC switches take the held decision from the bench, since no DC
+* solution puts the SR latch in a defined state. The comparator stays on y2
+* as its load, with its own drivers left on cdp and cdn.
 vdps    dp_src   0     0
 vdns    dn_src   0     {vdd}
 rdp     dp_src   dp    1k
@@ -35,26 +55,30 @@ rdn     dn_src   dn    1k
 * Input with DC servo
 * ------------------------------------------------------------------------------
 
-* The servo integrates x1 into the input level that balances the held DAC.
-* Its unity gain sits near 1e-7 Hz, so it adds nothing to the loop above 10 Hz.
-exd     xd       0     x1p x1n 0.5
+* The held DAC is balanced by -vref at the input, which is fed forward. The
+* servo trims it until y2 sits at its balance, so both integrators sit at
+* their running operating point. It is a noiseless integrator through both
+* stages, with its unity gain far below 10 Hz.
+exd     xd       0     y2n y2p 0.5
 gsv     0        xs    xd 0 1m
 rsv     xs       0     1g
-csv     xs       0     1k
-einp    inp_src  vcm   xs 0 1
-einn    inn_src  vcm   xs 0 -1
+csv     xs       0     1e8
+vffp    ffp      vcm   {-vref/2}
+vffn    ffn      vcm   {vref/2}
+einp    inp_src  ffp   xs 0 1
+einn    inn_src  ffn   xs 0 -1
 rsrcp   inp_src  inp   1k
 rsrcn   inn_src  inn   1k
 
 * ------------------------------------------------------------------------------
-* Device under test and next stage
+* Operating point
 * ------------------------------------------------------------------------------
 
-xint    vdd   vss   slow vcm inp inn dp dn ng pg ib_ota1 ib_gm o1p o1n x1p x1n integ1
-
-* R2 of integ2 into its virtual ground
-xr2p    x1p   vcm   vss  sky130_fd_pr__res_high_po w={r2_w} l={r2_l}
-xr2n    x1n   vcm   vss  sky130_fd_pr__res_high_po w={r2_w} l={r2_l}
+* Only the bench servo gets a nodeset. Nodesets on x1, y2 and the bias nets
+* that were not exact to about a millivolt sent ss_cold into the transient
+* fallback, and without any nodeset integ2_loop fell back at ss_cold in
+* slow speed.
+.nodeset v(xs)=0
 
 * ------------------------------------------------------------------------------
 * Loop break, both methods in series
@@ -82,13 +106,16 @@ vlcn    lcn   vcm   0 ac 0
 
 .control
 set num_threads=1
-let pass = 1
+let meas_ok = 1
 let pm_tian_deg = 0
 let pm_lc_deg = 0
+let ph_tian = -1e9
 
 op
 let x1_mv = 1000 * (v(x1p) - v(x1n)) / 2
+let in_mv = 1000 * (v(inp) - v(inn))
 echo "x1_dm_op_mv = $&x1_mv"
+echo "vin_op_mv = $&in_mv"
 
 * ------------------------------------------------------------------------------
 * Double injection, differential
@@ -114,20 +141,25 @@ alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
 
 * The loop gain starts below one (C1 blocks DC), so the margin is read at
-* the last downward unity crossing.
+* the last downward unity crossing. Both readings start from values that
+* no measurement gives, because a failed meas keeps its old value.
 let loop_mag = mag(loop)
 let loop_deg = 180 / pi * cph(loop)
 let f_unity = -1
+let ph_unity = -1e9
 meas ac f_unity when loop_mag=1 fall=last
 if f_unity > 0
   meas ac ph_unity find loop_deg at=f_unity
+end
+if f_unity > 0 and ph_unity > -1e9
   let pm_tian_deg = ph_unity - 360 * floor(ph_unity / 360) - 180
   let f_tian_mhz = f_unity / 1e6
   echo "f_tian_mhz = $&f_tian_mhz"
 else
-  let pass = 0
+  let meas_ok = 0
 end
 echo "pm_tian_deg = $&pm_tian_deg"
+let ph_tian = ph_unity
 
 * ------------------------------------------------------------------------------
 * L-C break, differential
@@ -145,17 +177,25 @@ let loop = -(v(o1p) - v(o1n)) / (v(x1p) - v(x1n))
 let loop_mag = mag(loop)
 let loop_deg = 180 / pi * cph(loop)
 let f_unity = -1
+let ph_unity = -1e9
 meas ac f_unity when loop_mag=1 fall=last
 if f_unity > 0
   meas ac ph_unity find loop_deg at=f_unity
+end
+if f_unity > 0 and ph_unity > -1e9 and ph_unity <> ph_tian
   let pm_lc_deg = ph_unity - 360 * floor(ph_unity / 360) - 180
   let f_lc_mhz = f_unity / 1e6
   echo "f_lc_mhz = $&f_lc_mhz"
 else
-  let pass = 0
+  let meas_ok = 0
 end
 echo "pm_lc_deg = $&pm_lc_deg"
 
-echo "pass = $&pass"
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+echo "meas_ok = $&meas_ok"
+rusage time
 .endc
 .end

@@ -2,14 +2,21 @@
 * servo_loop.sp    DAC bias servo loop gain, Tian injection
 * ==============================================================================
 
+.include ../cells/bias.spice
 .include ../cells/dac_bias.spice
 
 * ------------------------------------------------------------------------------
-* Supplies and references
+* Supplies, references and bias
 * ------------------------------------------------------------------------------
 vdd   vdd   0  {vdd}
 vref  vref  0  {vref}
-ibias ib    0  1u
+
+* speed pin held low by a logic driver; ib_servo is never divided
+vslow slowsrc 0 0
+rslow slowsrc slow 1k
+
+* The other sinks draw from vdd, as their consumers would.
+xbias vdd 0 slow vdd vdd vdd vdd ib bias
 
 * ------------------------------------------------------------------------------
 * Servo with its break
@@ -42,6 +49,8 @@ set num_threads=1
 op
 echo "servo_so_v = $&v(so)"
 echo "servo_ref_v = $&v(xservo.ref)"
+let ib_ua = 1e6 * @m.xbias.xmo5a.msky130_fd_pr__nfet_01v8[id] * 4
+echo "ib_servo_ua = $&ib_ua"
 
 * voltage injection
 ac dec 50 10 1G

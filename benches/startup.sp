@@ -4,6 +4,9 @@
 
 .include ../cells/bias.spice
 .include ../cells/dac_bias.spice
+.include ../cells/integ1.spice
+.include ../cells/integ2.spice
+.include ../cells/comp.spice
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -16,44 +19,60 @@ vss     vss   0     0
 .param tlate = 0
 vvref   vrsrc 0     pwl(0 0 {tlate} 0 {tlate+1u} {vref})
 rvref   vrsrc vref  1k
-rslow   slow  vss   1k
+* vcm follows the supply ramp
+vvcm    vcsrc 0     pwl(0 0 10u {vcm})
+rvcm    vcsrc vcm   1k
 
 * ------------------------------------------------------------------------------
-* Device under test
+* Logic pins and inputs
+* ------------------------------------------------------------------------------
+
+* fast speed, clock held low, inputs at vcm
+rslow   slow  vss   1k
+rclk    clk   vss   50
+rinp    vcm   inp   1k
+rinn    vcm   inn   1k
+
+* ------------------------------------------------------------------------------
+* Device under test and its consumers
 * ------------------------------------------------------------------------------
 
 xbias   vdd   vss   slow  ib_ota1 ib_ota2 ib_gm ib_comp ib_servo bias
 xdacref vdd   vss   ib_servo vref sg sg ng pg dac_bias
 
-* ------------------------------------------------------------------------------
-* Consumer diodes
-* ------------------------------------------------------------------------------
+* Every bias output and both DAC gate nets carry the blocks that use them.
+* With the clock stopped the integrators drift to a rail, which moves
+* neither the bias diodes nor the DAC gates.
+xint1   vdd   vss   slow vcm inp inn dp dn ng pg ib_ota1 ib_gm x1p x1n x1p x1n integ1
+xint2   vdd   vss   slow vcm x1p x1n ib_ota2 y2p y2n y2p y2n integ2
+xcomp   vdd   vss   clk y2p y2n ib_comp dp dn dout comp
+* pad and logic load on dout
+cdout   dout  vss   50f
 
-vm_ota1 ld_ota1 ib_ota1 0
-xld1    ld_ota1 ld_ota1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xld2    ib_ota2 ib_ota2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xld3    ib_gm   ib_gm   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xld4    ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* transient deck
+.option klu
 
 .control
 set num_threads=1
-save i(vm_ota1) v(xdacref.ref) v(vdd)
+save @m.xint1.xota.xmref.msky130_fd_pr__pfet_01v8_lvt[id] v(xdacref.ref) v(vdd)
 tran 5n 60u 0 20n
+let iota1 = abs(@m.xint1.xota.xmref.msky130_fd_pr__pfet_01v8_lvt[id])
 
 * ------------------------------------------------------------------------------
 * Settling of the master bias and the DAC reference
 * ------------------------------------------------------------------------------
 
-* The R_ref voltage stands for the DAC reference current, since R_ref is
-* linear. A reference that never started prints 1000 us.
+* The master bias is read in OTA1's input diode, and the R_ref voltage
+* stands for the DAC reference current, since R_ref is linear. A reference
+* that never started prints 1000 us.
 let settle = 1000
-let ibias_end = i(vm_ota1)[length(i(vm_ota1)) - 1]
+let ibias_end = iota1[length(iota1) - 1]
 let vref_end = v(xdacref.ref)[length(v(xdacref.ref)) - 1]
 let ibias_end_ua = 1e6 * ibias_end
 echo "ibias_end_ua = $&ibias_end_ua"
 echo "vref_leg_end_v = $&vref_end"
 if ibias_end > 0.3u and vref_end > 0.3
-  let ebias = abs(i(vm_ota1) / ibias_end - 1) - 0.01
+  let ebias = abs(iota1 / ibias_end - 1) - 0.01
   let eref = abs(v(xdacref.ref) / vref_end - 1) - 0.01
   let tbias = -1
   let tref = -1
@@ -80,6 +99,7 @@ echo "settle_us = $&settle"
 * bring the DAC up. Time counts from vref reaching its final value.
 alterparam tlate = 30u
 reset
+save v(xdacref.ref)
 tran 5n 90u 0 20n
 let late = 1000
 let vlate_end = v(xdacref.ref)[length(v(xdacref.ref)) - 1]
