@@ -74,10 +74,9 @@ rsrcn   inn_src  inn   1k
 * Operating point
 * ------------------------------------------------------------------------------
 
-* Only the bench servo gets a nodeset. Nodesets on x1, y2 and the bias nets
-* that were not exact to about a millivolt sent ss_cold into the transient
-* fallback, and without any nodeset integ2_loop fell back at ss_cold in
-* slow speed.
+* Only the bench servo gets a nodeset, as in integ2_loop. Nodesets on x1,
+* y2 or the bias nets that were not exact to about a millivolt sent the same
+* circuit at ss_cold into the transient fallback.
 .nodeset v(xs)=0
 
 .control

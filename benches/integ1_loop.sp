@@ -74,11 +74,10 @@ rsrcn   inn_src  inn   1k
 * Operating point
 * ------------------------------------------------------------------------------
 
-* Only the bench servo gets a nodeset. Nodesets on x1, y2 and the bias nets
-* that were not exact to about a millivolt sent ss_cold into the transient
-* fallback, and without any nodeset integ2_loop fell back at ss_cold in
-* slow speed.
-.nodeset v(xs)=0
+* No nodesets. The gmin-stepping path is sensitive to every start value:
+* nodesets on x1, y2, the summing nodes or the bias nets, and even the
+* nodeset on the servo alone that the other integ1 benches take, sent this
+* bench at ss_cold in fast speed into the transient fallback.
 
 * ------------------------------------------------------------------------------
 * Loop break

@@ -74,10 +74,9 @@ rsrcn   inn_src  inn   1k
 * Operating point
 * ------------------------------------------------------------------------------
 
-* Only the bench servo gets a nodeset. Nodesets on x1, y2 and the bias nets
-* that were not exact to about a millivolt sent ss_cold into the transient
-* fallback, and without any nodeset integ2_loop fell back at ss_cold in
-* slow speed.
+* Only the bench servo gets a nodeset. Without it this bench fell back to a
+* transient at ss_cold in slow speed, and nodesets on x1, y2 or the bias
+* nets that were not exact to about a millivolt did the same.
 .nodeset v(xs)=0
 
 * ------------------------------------------------------------------------------
