@@ -50,7 +50,7 @@ def read_notes(path):
 
 
 def report(folder):
-    """Prints the figure; returns 0, or 1 when the log can't be judged."""
+    """Prints both figures; returns 0, or 1 when the log can't be judged."""
     try:
         fallbacks, steppings = read_notes(Path(folder) / "run.log")
     except LogError as error:
