@@ -11,7 +11,7 @@
 vdd   vdd   0  {vdd}
 vref  vref  0  {vref}
 
-* speed pin held low by a logic driver; ib_servo is never divided
+* speed pin held low by a logic driver, ib_servo is never divided
 vslow slowsrc 0 0
 rslow slowsrc slow 1k
 
