@@ -1,0 +1,192 @@
+* ==============================================================================
+* dac_op.sp    DAC servo headroom and cell currents at the operating point
+* ==============================================================================
+
+.include ../cells/bias.spice
+.include ../cells/dac_bias.spice
+.include ../cells/integ1.spice
+.include ../cells/integ2.spice
+.include ../cells/comp.spice
+
+* ------------------------------------------------------------------------------
+* Supplies, references and logic pins
+* ------------------------------------------------------------------------------
+
+vdd     vdd      0     {vdd}
+vss     vss      0     0
+vcm     vcm      0     {vcm}
+vref    vref     0     {vref}
+
+* fast speed from a logic driver
+vslow   slow_src 0     0
+rslow   slow_src slow  1k
+
+* clock held low, StrongARM precharged
+vclk    clk_src  0     0
+rclk    clk_src  clk   50
+
+* ------------------------------------------------------------------------------
+* Bias, DAC reference and the modulator around the DAC
+* ------------------------------------------------------------------------------
+
+xbias   vdd   vss   slow ib_ota1 ib_ota2 ib_gm ib_comp ib_servo bias
+xdacref vdd   vss   ib_servo vref sg sg ng pg dac_bias
+
+xint1   vdd   vss   slow vcm inp inn dp dn ng pg ib_ota1 ib_gm x1p x1n x1p x1n integ1
+xint2   vdd   vss   slow vcm x1p x1n ib_ota2 y2p y2n y2p y2n integ2
+xcomp   vdd   vss   clk y2p y2n ib_comp cdp cdn dout comp
+
+* pad and logic load on dout
+cdout   dout  vss   50f
+
+* ------------------------------------------------------------------------------
+* Held decision
+* ------------------------------------------------------------------------------
+
+* The DAC switches take each decision from the bench, since no DC solution
+* puts the SR latch in a defined state. The comparator stays on y2 as its
+* load, with its own drivers left on cdp and cdn.
+vdps    dp_src   0     0
+vdns    dn_src   0     {vdd}
+rdp     dp_src   dp    1k
+rdn     dn_src   dn    1k
+
+* ------------------------------------------------------------------------------
+* Input with DC servo
+* ------------------------------------------------------------------------------
+
+* The held DAC is balanced by vref at the input, with the sign of the
+* decision, which is fed forward. The servo trims it until y2 sits at its
+* balance, so that the summing nodes and x1 sit where the running loop
+* holds them.
+exd     xd       0     y2n y2p 0.5
+gsv     0        xs    xd 0 1m
+rsv     xs       0     1g
+csv     xs       0     1e8
+vffp    ffp      vcm   {-vref/2}
+vffn    ffn      vcm   {vref/2}
+einp    inp_src  ffp   xs 0 1
+einn    inn_src  ffn   xs 0 -1
+rsrcp   inp_src  inp   1k
+rsrcn   inn_src  inn   1k
+
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+
+* Only the bench servo gets a nodeset, as in integ2_loop. Nodesets on x1,
+* y2 or the bias nets that were not exact to about a millivolt sent the same
+* circuit at ss_cold into the transient fallback.
+.nodeset v(xs)=0
+
+.control
+set num_threads=1
+let headroom_mv = -1
+let main_pct = -1
+let copy_pct = -1
+let x1_mv = -1
+let vin_err = -1
+let vdd_v = @vdd[dc]
+let vref_v = @vref[dc]
+let high_v = vref_v / 2
+let low_v = -vref_v / 2
+
+* ------------------------------------------------------------------------------
+* Both decisions
+* ------------------------------------------------------------------------------
+
+* dp low steers the P source to the positive summing node, which the input
+* balances at -vref.
+foreach state 0 1
+  if $state = 0
+    alter vdps dc = 0
+    alter vdns dc = $&vdd_v
+    alter vffp dc = $&low_v
+    alter vffn dc = $&high_v
+    let vin_fs = -vref_v
+  else
+    alter vdps dc = $&vdd_v
+    alter vdns dc = 0
+    alter vffp dc = $&high_v
+    alter vffn dc = $&low_v
+    let vin_fs = vref_v
+  end
+  op
+
+  * servo output from the nearer rail
+  let room = 1000 * v(sg)
+  if 1000 * (v(vdd) - v(sg)) < room
+    let room = 1000 * (v(vdd) - v(sg))
+  end
+  if headroom_mv < 0 or room < headroom_mv
+    let headroom_mv = room
+  end
+  echo "servo_sg_v_dp$state = $&v(sg)"
+
+  * reference leg, 2 I_DAC
+  let iref = @m.xdacref.xpref.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
+  let iref_ua = 1e6 * iref
+  echo "iref_ua_dp$state = $&iref_ua"
+
+  * main cell against the reference leg
+  let ep = 100 * abs(@m.xint1.xdacm.xsource.xm1.msky130_fd_pr__pfet_01v8_lvt[id] / iref - 1)
+  let ea = 100 * abs(@m.xint1.xdacm.xsinka.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
+  let eb = 100 * abs(@m.xint1.xdacm.xsinkb.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
+  let worst = ep
+  if ea > worst
+    let worst = ea
+  end
+  if eb > worst
+    let worst = eb
+  end
+  echo "main_p_err_pct_dp$state = $&ep"
+  echo "main_n_err_pct_dp$state = $&ea"
+  if worst > main_pct
+    let main_pct = worst
+  end
+
+  * copy cell against the reference leg
+  let ep = 100 * abs(@m.xint1.xdacc.xsource.xm1.msky130_fd_pr__pfet_01v8_lvt[id] / iref - 1)
+  let ea = 100 * abs(@m.xint1.xdacc.xsinka.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
+  let eb = 100 * abs(@m.xint1.xdacc.xsinkb.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
+  let worst = ep
+  if ea > worst
+    let worst = ea
+  end
+  if eb > worst
+    let worst = eb
+  end
+  echo "copy_err_pct_dp$state = $&worst"
+  if worst > copy_pct
+    let copy_pct = worst
+  end
+
+  * x1 and the balancing input
+  let x1p_mv = 1000 * abs(v(x1p) - v(vcm))
+  let x1n_mv = 1000 * abs(v(x1n) - v(vcm))
+  if x1p_mv > x1_mv
+    let x1_mv = x1p_mv
+  end
+  if x1n_mv > x1_mv
+    let x1_mv = x1n_mv
+  end
+  let in_err = 100 * abs((v(inp) - v(inn)) / vin_fs - 1)
+  let in_mv = 1000 * (v(inp) - v(inn))
+  echo "vin_op_mv_dp$state = $&in_mv"
+  if in_err > vin_err
+    let vin_err = in_err
+  end
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+echo "servo_headroom_mv = $&headroom_mv"
+echo "dac_cell_err_pct = $&main_pct"
+echo "dac_copy_err_pct = $&copy_pct"
+echo "x1_op_mv = $&x1_mv"
+echo "vin_fs_err_pct = $&vin_err"
+rusage time
+.endc
+.end
