@@ -48,6 +48,7 @@ def main(argv=None, simulate=simulate_all):
         name = level_name(level)
         print(f"mean_{name} = {figure['mean']:.5f}")
         print(f"err_{name}_pct = {figure['err_pct']:.4f}")
+        print(f"off_{name}_pct = {100.0 * (figure['mean'] - level):.4f}")
         print(f"power_{name}_uw = {figure['power_uw']:.3f}")
         print(f"cpu_s_per_clock_{name} = {figure['cpu_s_per_clock']:.4f}")
         figures.append(figure)

@@ -86,6 +86,15 @@ def test_an_offset_stream_reads_as_its_error(tmp_path, capsys):
     figures = printed(capsys)
     assert float(figures["err_p50_pct"]) == pytest.approx(2.0, abs=0.4)
     assert float(figures["err_m30_pct"]) == pytest.approx(2.0, abs=0.4)
+    assert float(figures["off_p50_pct"]) == pytest.approx(-2.0, abs=0.4)
+    assert float(figures["off_m30_pct"]) == pytest.approx(-2.0, abs=0.4)
+
+
+def test_offset_keeps_its_sign(tmp_path, capsys):
+    assert dc.main(["--speed", "fast"] + arguments(tmp_path), simulate=fake_simulator(0.02)) == 0
+    figures = printed(capsys)
+    assert float(figures["off_p50_pct"]) == pytest.approx(2.0, abs=0.4)
+    assert float(figures["off_m30_pct"]) == pytest.approx(2.0, abs=0.4)
 
 
 def test_failed_simulation_or_missing_power_fails(tmp_path, capsys):
