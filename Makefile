@@ -43,7 +43,7 @@ values: setup
 
 check-values: setup
 	mkdir -p build
-	$(PYTHON) loop/ntf_map.py --out build/loop_values.spice
+	$(PYTHON) loop/ntf_map.py --no-sqnr --out build/loop_values.spice
 	cmp build/loop_values.spice cells/loop_values.spice
 
 # ------------------------------------------------------------------------------

@@ -34,6 +34,15 @@ SLOW_BANK = 8
 
 RC_SPREAD = {"rc_low": 0.78, "nominal": 1.0, "rc_high": 1.24}
 
+# OTA2's closed-loop lag, 1 / (2 pi f_c) at the differential crossover f_c
+# that integ2_loop gives on the schematic at each corner (fast, slow), s
+OTA2_LAG = {
+    "tt":      (51.8e-9, 308e-9),
+    "ss_cold": (65.2e-9, 371e-9),
+    "ff_hot":  (42.9e-9, 245e-9),
+}
+CORNER_RC = {"tt": 1.0, "ss_cold": 1.24, "ff_hot": 0.78}
+
 # ------------------------------------------------------------------------------
 # Kit device equations (nominal corner)
 # ------------------------------------------------------------------------------
@@ -91,14 +100,32 @@ def synthesise_ntf(h_inf=H_INF):
 # Pulse responses
 # ------------------------------------------------------------------------------
 
-def pulse_samples(td, count):
+def pulse_samples(td, count, lag=0.0):
     """Samples n = 1..count of 1/(sT)^2 and 1/(sT) driven by an NRZ pulse
-    of one period starting at td (in periods, 0 <= td < 1)."""
+    of one period starting at td (in periods, 0 <= td < 1), each through
+    a first-order lag of `lag` periods."""
     n = np.arange(1, count + 1, dtype=float)
     double = np.where(n <= td, 0.0, np.where(n <= td + 1,
                       (n - td) ** 2 / 2, (n - td) - 0.5))
     single = np.where(n <= td, 0.0, np.where(n <= td + 1, n - td, 1.0))
-    return double, single
+    if lag <= 0:
+        return double, single
+    return lagged(double, td, lag, count, True), lagged(single, td, lag, count, False)
+
+
+def lagged(samples, td, lag, count, double, steps=2000):
+    """The pulse response through 1 / (1 + s lag), on a fine grid with the
+    exact step of the first-order lag."""
+    t = np.linspace(0.0, count, count * steps + 1)
+    if double:
+        x = np.where(t <= td, 0.0, np.where(t <= td + 1, (t - td) ** 2 / 2, (t - td) - 0.5))
+    else:
+        x = np.where(t <= td, 0.0, np.where(t <= td + 1, t - td, 1.0))
+    decay = np.exp(-(t[1] - t[0]) / lag)
+    y = np.zeros_like(x)
+    for k in range(1, len(t)):
+        y[k] = decay * y[k - 1] + (1 - decay) * 0.5 * (x[k] + x[k - 1])
+    return y[steps::steps]
 
 
 def target_samples(num, den, count):
@@ -114,25 +141,25 @@ def target_samples(num, den, count):
     return response[1:]
 
 
-def fit_coefficients(num, den, td, count=16):
+def fit_coefficients(num, den, td, count=16, lag=0.0):
     """Least-squares A and B of the delayed NRZ loop against L(z)."""
     target = target_samples(num, den, count)
-    double, single = pulse_samples(td, count)
+    double, single = pulse_samples(td, count, lag)
     basis = np.column_stack([double, single])
     (a_coef, b_coef), *_ = np.linalg.lstsq(basis, target, rcond=None)
     return a_coef, b_coef
 
 
-def realised_loop(a_coef, b_coef, td, taps=6):
+def realised_loop(a_coef, b_coef, td, taps=6, lag=0.0):
     """Numerator of the realised L(z) over (1 - z^-1)^2, from z^0."""
-    double, single = pulse_samples(td, taps + 4)
+    double, single = pulse_samples(td, taps + 4, lag)
     samples = np.concatenate([[0.0], a_coef * double + b_coef * single])
     numerator = np.convolve(samples, [1.0, -2.0, 1.0])[:taps]
     return numerator
 
 
-def realised_ntf(a_coef, b_coef, td):
-    loop_num = realised_loop(a_coef, b_coef, td)
+def realised_ntf(a_coef, b_coef, td, lag=0.0):
+    loop_num = realised_loop(a_coef, b_coef, td, lag=lag)
     base = np.zeros(len(loop_num))
     base[:3] = [1.0, -2.0, 1.0]
     return base, base + loop_num
@@ -249,21 +276,36 @@ def main(argv=None):
     a_coef, b_coef = fit_coefficients(num, den, td_fast)
     print("fitted at td = %.1f %% of T: A = %.4f  B = %.4f" % (100 * td_fast, a_coef, b_coef))
 
+    # A fit that takes OTA2's lag in gives no better loop at the corners
+    # (fast, 2^16 points: peak SQNR -0.6 dB at tt, -1.0 dB at ss_cold and
+    # +0.2 dB at ff_hot), so the sizes stay those of the fit without it and
+    # the lag is shown below.
+    lag_fast = OTA2_LAG["tt"][0] / T_FAST
+    a_lag, b_lag = fit_coefficients(num, den, td_fast, lag=lag_fast)
+    print("fitted with OTA2's lag of %.1f %% of T (tt, fast): A = %.4f  B = %.4f, not used"
+          % (100 * lag_fast, a_lag, b_lag))
+
     values = component_values(a_coef, b_coef)
     print("a1 = %.3f  a2 = %.4f  b = %.4f  C1 = %.3f pF  C2 = %.3f pF  R_z = %.4g Ohm"
           % (A1, values["a2"], values["b"], values["c1"] * 1e12, values["c2"] * 1e12, values["r_z"]))
 
-    for speed, td_s, period in (("fast", args.td_fast, T_FAST), ("slow", args.td_slow, T_SLOW)):
-        td = td_s / period
-        for label, scale in RC_SPREAD.items():
-            a_k, b_k = a_coef / scale ** 2, b_coef / scale
-            base, full = realised_ntf(a_k, b_k, td)
-            gain = out_of_band_gain(base, full)
-            line = "%s %-8s RC x%.2f  NTF den %s  |NTF|max %.3f" % (
-                speed, label, scale, np.array2string(full[:4], precision=4), gain)
-            if not args.no_sqnr:
-                line += "  peak SQNR %.1f dB" % peak_sqnr(realised_loop(a_k, b_k, td), args.points)
-            print(line)
+    # Each corner's OTA2 lag over the whole RC spread, the corner's own RC marked
+    for corner, lags in OTA2_LAG.items():
+        for speed, td_s, period, lag_s in (("fast", args.td_fast, T_FAST, lags[0]),
+                                           ("slow", args.td_slow, T_SLOW, lags[1])):
+            td, lag = td_s / period, lag_s / period
+            for label, scale in RC_SPREAD.items():
+                a_k, b_k = a_coef / scale ** 2, b_coef / scale
+                base, full = realised_ntf(a_k, b_k, td, lag)
+                gain = out_of_band_gain(base, full)
+                own = "*" if scale == CORNER_RC[corner] else " "
+                line = "%-7s %s lag %4.1f %% %-8s RC x%.2f%s NTF den %s  |NTF|max %.3f" % (
+                    corner, speed, 100 * lag, label, scale, own,
+                    np.array2string(full[:4], precision=4), gain)
+                if not args.no_sqnr:
+                    line += "  peak SQNR %.1f dB" % peak_sqnr(
+                        realised_loop(a_k, b_k, td, lag=lag), args.points)
+                print(line)
 
     write_values(args.out, values, a_coef, b_coef)
     print("wrote", args.out)
