@@ -51,3 +51,11 @@ def test_ideal_loop_reaches_high_sqnr():
     a_coef, b_coef = ntf_map.fit_coefficients(num, den, 0.04)
     loop = ntf_map.realised_loop(a_coef, b_coef, 0.04)
     assert ntf_map.peak_sqnr(loop, points=1 << 14) > 75
+
+
+def test_lag_delays_the_ramp_by_its_time_constant():
+    double, single = ntf_map.pulse_samples(0.04, 6)
+    lag_double, lag_single = ntf_map.pulse_samples(0.04, 6, lag=0.1)
+    assert lag_double[2:] == pytest.approx(double[2:] - 0.1, abs=1e-3)
+    assert lag_single[2:] == pytest.approx(single[2:], abs=1e-3)
+    assert lag_single[0] == pytest.approx(0.96 - 0.1 * (1 - np.exp(-9.6)), abs=1e-3)
