@@ -2,7 +2,7 @@
 * ota.spice    two-stage Miller OTA with resistor-sensed CMFB
 * ==============================================================================
 
-.subckt ota vdd vss slow ib vcm inp inn outp outn senp senn
+.subckt ota vdd vss slow ib vcm inp inn outp outn senp senn params: pair_w=36 pair_l=2
 
 * ------------------------------------------------------------------------------
 * Bias mirror
@@ -17,9 +17,10 @@ xmtail  tail  ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2   ad=4.64  as
 * First stage
 * ------------------------------------------------------------------------------
 
-* weak inversion, area for flicker; width capped by the summing-node pole in integ2
-xmin1   d1    inp   tail vdd  sky130_fd_pr__pfet_01v8_lvt w=36 l=2   ad=10.44 as=10.44 pd=72.58 ps=72.58
-xmin2   d2    inn   tail vdd  sky130_fd_pr__pfet_01v8_lvt w=36 l=2   ad=10.44 as=10.44 pd=72.58 ps=72.58
+* weak inversion, area for flicker and offset; 36/2 by default, because the
+* summing-node pole in integ2 caps the width there
+xmin1   d1    inp   tail vdd  sky130_fd_pr__pfet_01v8_lvt w={pair_w} l={pair_l} ad={0.29*pair_w} as={0.29*pair_w} pd={2*pair_w+0.58} ps={2*pair_w+0.58}
+xmin2   d2    inn   tail vdd  sky130_fd_pr__pfet_01v8_lvt w={pair_w} l={pair_l} ad={0.29*pair_w} as={0.29*pair_w} pd={2*pair_w+0.58} ps={2*pair_w+0.58}
 * long and degenerated, low gm against the pair for flicker
 xmld1   d1    cmfb  s1   vss  sky130_fd_pr__nfet_01v8     w=2  l=5   ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmld2   d2    cmfb  s2   vss  sky130_fd_pr__nfet_01v8     w=2  l=5   ad=0.58  as=0.58  pd=4.58  ps=4.58
