@@ -1,302 +1,350 @@
 * ==============================================================================
-* comp_timing.sp    comparator delay, edge spread, overlap and supply current
+* comp_timing.sp    comparator delay, edge spread, overlap and hold window
 * ==============================================================================
 
+.include ../cells/bias.spice
+.include ../cells/dac_bias.spice
+.include ../cells/integ2.spice
 .include ../cells/comp.spice
 
 * ------------------------------------------------------------------------------
-* Stimulus levels
+* Run settings
 * ------------------------------------------------------------------------------
 
-* Overdrive y2p - y2n for each clock cycle, stepped 3/8 T before the rising
-* edge. The signs alternate, so dp and dn change at every edge. Cycle 0 only
-* sets the latch.
-.param tclk = 488.28n
-.param ibc  = 1u
-.param od0 = -300m  od1 = 10u    od2 = -10u   od3 = 100u   od4 = -100u  od5 = 1m
-.param od6 = -1m    od7 = 10m    od8 = -10m   od9 = 100m   od10 = -100m  od11 = 300m
-.param od12 = -300m  od13 = 10u   od14 = -10u  od15 = 1m    od16 = -1m
+* Each run holds one overdrive on y2 and starts both latches at the opposite
+* bit, so every resolved decision moves the DAC at the first clock edge.
+.param tclk    = 488.28125n
+.param slowsel = 0
+.param od      = 1u
+.param bit0    = 0
 
 * ------------------------------------------------------------------------------
-* Supplies and bias
+* Supplies and references
 * ------------------------------------------------------------------------------
 
-vsup  vdd  0 {vdd}
-vss   vss  0 0
-ibias ib_comp vss {ibc}
+vsup   vdd_src 0  {vdd}
+rsup   vdd_src vdd 2
+* comparator supply current
+vicomp vdd vddc   0
+vrefs  vref 0     {vref}
+vcms   vcm 0      {vcm}
 
 * ------------------------------------------------------------------------------
-* Clock through 50 Ohm with 5 ns edges
+* Clock and speed pin
 * ------------------------------------------------------------------------------
 
-* The rising ramp carries a point every 25 ps from 2 to 4.5 ns, where the
-* latch regenerates. Each point is a breakpoint that caps the time step, since
-* a trapezoidal step longer than twice the regeneration constant flips the
-* sign of the decision and the error control does not see it.
-vclk  clks 0 pwl(0 0 {tclk/4} 0
-+ {tclk/4+2.000n} {vdd*0.400}  {tclk/4+2.025n} {vdd*0.405}  {tclk/4+2.050n} {vdd*0.410}
-+ {tclk/4+2.075n} {vdd*0.415}  {tclk/4+2.100n} {vdd*0.420}  {tclk/4+2.125n} {vdd*0.425}
-+ {tclk/4+2.150n} {vdd*0.430}  {tclk/4+2.175n} {vdd*0.435}  {tclk/4+2.200n} {vdd*0.440}
-+ {tclk/4+2.225n} {vdd*0.445}  {tclk/4+2.250n} {vdd*0.450}  {tclk/4+2.275n} {vdd*0.455}
-+ {tclk/4+2.300n} {vdd*0.460}  {tclk/4+2.325n} {vdd*0.465}  {tclk/4+2.350n} {vdd*0.470}
-+ {tclk/4+2.375n} {vdd*0.475}  {tclk/4+2.400n} {vdd*0.480}  {tclk/4+2.425n} {vdd*0.485}
-+ {tclk/4+2.450n} {vdd*0.490}  {tclk/4+2.475n} {vdd*0.495}  {tclk/4+2.500n} {vdd*0.500}
-+ {tclk/4+2.525n} {vdd*0.505}  {tclk/4+2.550n} {vdd*0.510}  {tclk/4+2.575n} {vdd*0.515}
-+ {tclk/4+2.600n} {vdd*0.520}  {tclk/4+2.625n} {vdd*0.525}  {tclk/4+2.650n} {vdd*0.530}
-+ {tclk/4+2.675n} {vdd*0.535}  {tclk/4+2.700n} {vdd*0.540}  {tclk/4+2.725n} {vdd*0.545}
-+ {tclk/4+2.750n} {vdd*0.550}  {tclk/4+2.775n} {vdd*0.555}  {tclk/4+2.800n} {vdd*0.560}
-+ {tclk/4+2.825n} {vdd*0.565}  {tclk/4+2.850n} {vdd*0.570}  {tclk/4+2.875n} {vdd*0.575}
-+ {tclk/4+2.900n} {vdd*0.580}  {tclk/4+2.925n} {vdd*0.585}  {tclk/4+2.950n} {vdd*0.590}
-+ {tclk/4+2.975n} {vdd*0.595}  {tclk/4+3.000n} {vdd*0.600}  {tclk/4+3.025n} {vdd*0.605}
-+ {tclk/4+3.050n} {vdd*0.610}  {tclk/4+3.075n} {vdd*0.615}  {tclk/4+3.100n} {vdd*0.620}
-+ {tclk/4+3.125n} {vdd*0.625}  {tclk/4+3.150n} {vdd*0.630}  {tclk/4+3.175n} {vdd*0.635}
-+ {tclk/4+3.200n} {vdd*0.640}  {tclk/4+3.225n} {vdd*0.645}  {tclk/4+3.250n} {vdd*0.650}
-+ {tclk/4+3.275n} {vdd*0.655}  {tclk/4+3.300n} {vdd*0.660}  {tclk/4+3.325n} {vdd*0.665}
-+ {tclk/4+3.350n} {vdd*0.670}  {tclk/4+3.375n} {vdd*0.675}  {tclk/4+3.400n} {vdd*0.680}
-+ {tclk/4+3.425n} {vdd*0.685}  {tclk/4+3.450n} {vdd*0.690}  {tclk/4+3.475n} {vdd*0.695}
-+ {tclk/4+3.500n} {vdd*0.700}  {tclk/4+3.525n} {vdd*0.705}  {tclk/4+3.550n} {vdd*0.710}
-+ {tclk/4+3.575n} {vdd*0.715}  {tclk/4+3.600n} {vdd*0.720}  {tclk/4+3.625n} {vdd*0.725}
-+ {tclk/4+3.650n} {vdd*0.730}  {tclk/4+3.675n} {vdd*0.735}  {tclk/4+3.700n} {vdd*0.740}
-+ {tclk/4+3.725n} {vdd*0.745}  {tclk/4+3.750n} {vdd*0.750}  {tclk/4+3.775n} {vdd*0.755}
-+ {tclk/4+3.800n} {vdd*0.760}  {tclk/4+3.825n} {vdd*0.765}  {tclk/4+3.850n} {vdd*0.770}
-+ {tclk/4+3.875n} {vdd*0.775}  {tclk/4+3.900n} {vdd*0.780}  {tclk/4+3.925n} {vdd*0.785}
-+ {tclk/4+3.950n} {vdd*0.790}  {tclk/4+3.975n} {vdd*0.795}  {tclk/4+4.000n} {vdd*0.800}
-+ {tclk/4+4.025n} {vdd*0.805}  {tclk/4+4.050n} {vdd*0.810}  {tclk/4+4.075n} {vdd*0.815}
-+ {tclk/4+4.100n} {vdd*0.820}  {tclk/4+4.125n} {vdd*0.825}  {tclk/4+4.150n} {vdd*0.830}
-+ {tclk/4+4.175n} {vdd*0.835}  {tclk/4+4.200n} {vdd*0.840}  {tclk/4+4.225n} {vdd*0.845}
-+ {tclk/4+4.250n} {vdd*0.850}  {tclk/4+4.275n} {vdd*0.855}  {tclk/4+4.300n} {vdd*0.860}
-+ {tclk/4+4.325n} {vdd*0.865}  {tclk/4+4.350n} {vdd*0.870}  {tclk/4+4.375n} {vdd*0.875}
-+ {tclk/4+4.400n} {vdd*0.880}  {tclk/4+4.425n} {vdd*0.885}  {tclk/4+4.450n} {vdd*0.890}
-+ {tclk/4+4.475n} {vdd*0.895}  {tclk/4+4.500n} {vdd*0.900}
-+ {tclk/4+5n} {vdd}  {tclk*3/4} {vdd}  {tclk*3/4+5n} 0  {tclk} 0  r=0)
-rclk  clks clk 50
+* 50 Ohm source with 5 ns edges, first rising edge at T/4
+vclk   clk_src 0  pulse(0 {vdd} {tclk/4} 5n 5n {tclk/2-5n} {tclk})
+rclk   clk_src clk 50
+
+* speed pin from a logic driver
+vslow  slow_src 0 {slowsel*vdd}
+rslow  slow_src slow 1k
 
 * ------------------------------------------------------------------------------
-* y2 from the OTA output network
+* Bias block
 * ------------------------------------------------------------------------------
 
-vy2p  y2ps 0 pwl(
-+ 0 {vcm+od0/2}
-+ {tclk*0.625} {vcm+od0/2} {tclk*0.625+1n} {vcm+od1/2}
-+ {tclk*1.625} {vcm+od1/2} {tclk*1.625+1n} {vcm+od2/2}
-+ {tclk*2.625} {vcm+od2/2} {tclk*2.625+1n} {vcm+od3/2}
-+ {tclk*3.625} {vcm+od3/2} {tclk*3.625+1n} {vcm+od4/2}
-+ {tclk*4.625} {vcm+od4/2} {tclk*4.625+1n} {vcm+od5/2}
-+ {tclk*5.625} {vcm+od5/2} {tclk*5.625+1n} {vcm+od6/2}
-+ {tclk*6.625} {vcm+od6/2} {tclk*6.625+1n} {vcm+od7/2}
-+ {tclk*7.625} {vcm+od7/2} {tclk*7.625+1n} {vcm+od8/2}
-+ {tclk*8.625} {vcm+od8/2} {tclk*8.625+1n} {vcm+od9/2}
-+ {tclk*9.625} {vcm+od9/2} {tclk*9.625+1n} {vcm+od10/2}
-+ {tclk*10.625} {vcm+od10/2} {tclk*10.625+1n} {vcm+od11/2}
-+ {tclk*11.625} {vcm+od11/2} {tclk*11.625+1n} {vcm+od12/2}
-+ {tclk*12.625} {vcm+od12/2} {tclk*12.625+1n} {vcm+od13/2}
-+ {tclk*13.625} {vcm+od13/2} {tclk*13.625+1n} {vcm+od14/2}
-+ {tclk*14.625} {vcm+od14/2} {tclk*14.625+1n} {vcm+od15/2}
-+ {tclk*15.625} {vcm+od15/2} {tclk*15.625+1n} {vcm+od16/2} )
-vy2n  y2ns 0 pwl(
-+ 0 {vcm-od0/2}
-+ {tclk*0.625} {vcm-od0/2} {tclk*0.625+1n} {vcm-od1/2}
-+ {tclk*1.625} {vcm-od1/2} {tclk*1.625+1n} {vcm-od2/2}
-+ {tclk*2.625} {vcm-od2/2} {tclk*2.625+1n} {vcm-od3/2}
-+ {tclk*3.625} {vcm-od3/2} {tclk*3.625+1n} {vcm-od4/2}
-+ {tclk*4.625} {vcm-od4/2} {tclk*4.625+1n} {vcm-od5/2}
-+ {tclk*5.625} {vcm-od5/2} {tclk*5.625+1n} {vcm-od6/2}
-+ {tclk*6.625} {vcm-od6/2} {tclk*6.625+1n} {vcm-od7/2}
-+ {tclk*7.625} {vcm-od7/2} {tclk*7.625+1n} {vcm-od8/2}
-+ {tclk*8.625} {vcm-od8/2} {tclk*8.625+1n} {vcm-od9/2}
-+ {tclk*9.625} {vcm-od9/2} {tclk*9.625+1n} {vcm-od10/2}
-+ {tclk*10.625} {vcm-od10/2} {tclk*10.625+1n} {vcm-od11/2}
-+ {tclk*11.625} {vcm-od11/2} {tclk*11.625+1n} {vcm-od12/2}
-+ {tclk*12.625} {vcm-od12/2} {tclk*12.625+1n} {vcm-od13/2}
-+ {tclk*13.625} {vcm-od13/2} {tclk*13.625+1n} {vcm-od14/2}
-+ {tclk*14.625} {vcm-od14/2} {tclk*14.625+1n} {vcm-od15/2}
-+ {tclk*15.625} {vcm-od15/2} {tclk*15.625+1n} {vcm-od16/2})
-ry2p  y2ps y2p 10k
-ry2n  y2ns y2n 10k
-cy2p  y2p  0   30f
-cy2n  y2n  0   30f
+* first-integrator sinks return to the supply
+xbias  vdd 0 slow vdd ib_ota2 vdd ib_comp ib_servo bias
 
 * ------------------------------------------------------------------------------
-* Comparator and its loads
+* y2 from the second integrator
 * ------------------------------------------------------------------------------
 
-xcomp vdd vss clk y2p y2n ib_comp dp dn dout comp
+* A bench servo sets integ2's input so that y2p - y2n sits at od in the
+* operating point, within 1e-4 of it since OTA2 adds its own DC gain. The
+* servo's gain is only ten, because a stiffer loop fails the operating
+* point, and its 0.16 uHz pole holds x1 for the run, so OTA2 alone takes
+* the comparator's kickback.
+gsrv   0 srv  y2p y2n 10u
+isrv   srv 0  {10u*od}
+rsrv   srv 0  1meg
+csrv   srv 0  1
+ex1p   x1p_src vcm srv 0  0.5
+ex1n   x1n_src vcm srv 0 -0.5
+rx1p   x1p_src x1p 10k
+rx1n   x1n_src x1n 10k
 
-* Four PMOS steering switches on each DAC gate net, as in integ1.
-vdacs dacs 0 {vdd-0.4}
-vdacd dacd 0 {vcm}
-xswp1 dacd dp dacs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswp2 dacd dp dacs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswp3 dacd dp dacs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswp4 dacd dp dacs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn1 dacd dn dacs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn2 dacd dn dacs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn3 dacd dn dacs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn4 dacd dn dacs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cdout dout 0 50f
+xinteg2 vdd 0 slow vcm x1p x1n ib_ota2 y2p y2n y2p y2n integ2
 
-* defined start of the SR latch
-.ic v(xcomp.q)=0 v(xcomp.qb)={vdd}
+* ------------------------------------------------------------------------------
+* Comparator
+* ------------------------------------------------------------------------------
+
+xcomp  vddc 0 clk y2p y2n ib_comp dp dn dout comp
+
+* next stage: pad and logic load on dout
+cdout  dout 0 50f
+
+* ------------------------------------------------------------------------------
+* DAC cells on dp and dn
+* ------------------------------------------------------------------------------
+
+* Main and copy cells with their own gate bias, outputs at the first
+* integrator's virtual ground and x1, both held at vcm here.
+xdacref vdd 0 ib_servo vref sg sg ng pg dac_bias
+xdacm   vdd 0 pg  ng  dp dn vcm vcm dac_cell pdeg_l={dac_main_pdeg_l} ndeg_l={dac_main_ndeg_l}
+xcbias  vdd 0 pg  ng  pgc ngc dac_copy_bias
+xdacc   vdd 0 pgc ngc dp dn vcm vcm dac_cell pdeg_l={dac_copy_pdeg_l} ndeg_l={dac_copy_ndeg_l}
+
+* defined start of both latches
+.ic v(xcomp.cq)={bit0*vdd} v(xcomp.cqb)={(1-bit0)*vdd}
+.ic v(xcomp.q)={bit0*vdd}  v(xcomp.qb)={(1-bit0)*vdd}
 
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
 
-* tighter truncation-error control for the edge timing
-.options trtol=1
+* Loop-bench error control. A trapezoidal step longer than about twice the
+* StrongARM's regeneration constant flips a microvolt decision, and the
+* default charge tolerance leaves the latch nodes outside the error control.
+.option trtol=0.5 chgtol=1e-15
+.option klu
+.option noinit
 
 .control
 set num_threads=1
-save clk dp dn vdd i(vsup)
-compose level values 0.3 1e-5 1e-5 1e-4 1e-4 1e-3 1e-3 1e-2 1e-2 0.1 0.1 0.3 0.3 1e-5 1e-5 1e-3 1e-3
+save clk dp dn dout y2p y2n xcomp.dec1 xcomp.dec0 xcomp.dlyr vicomp#branch vdd
+compose level values 1e-6 1e-5 1e-4 1e-3 1e-2 0.1 0.3
+let nlevel = length(level)
 let td_worst = 0
 let overlap_worst = 0
 
-let run = 0
-while run lt 2
+let speed = 0
+while speed lt 2
 
   * speed setting
-  * The slow run stops after the 10 mV cycles and keeps a 0.25 ns step.
-  if run = 0
-    alterparam tclk = 488.28n
-    alterparam ibc = 1u
-    let tclk = 488.28e-9
-    let ncycle = 17
-    let tmax = tclk/4000
+  if speed = 0
+    let tclk = 488.28125e-9
+    alterparam tclk = 488.28125n
+    alterparam slowsel = 0
   else
-    alterparam tclk = 3906.25n
-    alterparam ibc = 0.25u
     let tclk = 3906.25e-9
-    let ncycle = 9
-    let tmax = tclk/16000
+    alterparam tclk = 3906.25n
+    alterparam slowsel = 1
   end
-  reset
-  let tstop = tclk*(ncycle + 0.25)
-  tran $&tmax $&tstop 0 $&tmax
+  let tstop = 1.25*tclk
+  let tmax = tclk/100
 
-  * edge delays per cycle
-  let vh = v(vdd)[0]/2
-  let trise = vector(ncycle)*0
-  let tfall = vector(ncycle)*0
-  let failures = 0
-  let k = 1
-  while k lt ncycle
-    let kk = k + 1
-    let tc = -1
-    let tr = -1
-    let tf = -1
-    meas tran tc when v(clk)=$&vh rise=$&kk
-    let positive = k - 2*floor(k/2)
-    if positive gt 0.5
-      meas tran tr trig v(clk) val=$&vh rise=$&kk targ v(dp) val=$&vh rise=1 td=$&tc
-      meas tran tf trig v(clk) val=$&vh rise=$&kk targ v(dn) val=$&vh fall=1 td=$&tc
-    else
-      meas tran tr trig v(clk) val=$&vh rise=$&kk targ v(dn) val=$&vh rise=1 td=$&tc
-      meas tran tf trig v(clk) val=$&vh rise=$&kk targ v(dp) val=$&vh fall=1 td=$&tc
-    end
-    let trise[k] = tr
-    let tfall[k] = tf
-    let overdrive_mv = 1e3*(2*positive - 1)*level[k]
-    let rise_ns = 1e9*trise[k]
-    let fall_ns = 1e9*tfall[k]
-    echo "cycle $&k overdrive_mv $&overdrive_mv rise_ns $&rise_ns fall_ns $&fall_ns"
-    let late = tclk/2
-    if (tc lt 0) or (tr le 0) or (tf le 0) or (trise[k] gt late) or (tfall[k] gt late)
-      let failures = failures + 1
-      let trise[k] = tclk
-    end
-    let k = k + 1
-  end
-
-  * spread above 1 mV, both signs
-  let rmin = tclk
+  let rmin = 1
   let rmax = 0
-  let fmin = tclk
+  let fmin = 1
   let fmax = 0
-  let dmax = 0
-  let k = 1
-  while k lt ncycle
-    if level[k] gt 0.9e-3
-      if trise[k] lt rmin
-        let rmin = trise[k]
+  let failures = 0
+  let held = 0
+  let window = 0
+  let tau_worst = 0
+  let margin_worst = 1
+  let isum = 0
+
+  let sign = 1
+  while sign gt -2
+    let tdec1u = 0
+    let tdec10u = 0
+    let tclose1u = 0
+
+    let n = 0
+    while n lt nlevel
+      let overdrive = sign*level[n]
+      if sign gt 0
+        alterparam bit0 = 0
+      else
+        alterparam bit0 = 1
       end
-      if trise[k] gt rmax
-        let rmax = trise[k]
+      alterparam od = $&overdrive
+      reset
+      tran 0.1n $&tstop 0 $&tmax
+
+      * nets that move for this sign
+      let vh = v(vdd)[0]/2
+      if sign gt 0
+        let up = v(dp)
+        let down = v(dn)
+        let right = v(xcomp.dec1)
+        let wrong = v(xcomp.dec0)
+        let dout_goal = 1
+      else
+        let up = v(dn)
+        let down = v(dp)
+        let right = v(xcomp.dec0)
+        let wrong = v(xcomp.dec1)
+        let dout_goal = 0
       end
-      if tfall[k] lt fmin
-        let fmin = tfall[k]
+      let last = length(up) - 1
+      let bad = 0
+
+      * clock edge, close of the capture latch and y2 before the edge
+      meas tran tc when v(clk)=$&vh rise=1
+      meas tran tclose when v(xcomp.dlyr)=$&vh fall=1
+      let tquiet = tclk/4
+      let y2d = v(y2p) - v(y2n)
+      meas tran y2at find y2d at=$&tquiet
+      if abs(y2at - overdrive) gt 0.02*level[n]
+        let bad = bad + 1
       end
-      if tfall[k] gt fmax
-        let fmax = tfall[k]
+
+      * decision, or a held bit
+      let tr = 0
+      let tf = 0
+      let tdec = 0
+      let started = (up[0] lt vh) and (down[0] gt vh) and (right[0] lt vh)
+      let moved = (vecmax(up) gt vh) or (vecmin(down) lt vh)
+      let settled = (up[last] gt vh) and (down[last] lt vh)
+      let tsample = 0.75*tclk
+      meas tran dout_sample find v(dout) at=$&tsample
+      let dout_ok = (dout_sample gt vh) eq dout_goal
+      if started = 0
+        let bad = bad + 1
+      else
+        if moved = 0
+          let held = held + 1
+          let bad = bad + 1
+        end
       end
+      if started and moved
+        if settled and dout_ok and (vecmax(right) gt vh)
+          meas tran tup when up=$&vh rise=1
+          meas tran tdown when down=$&vh fall=1
+          meas tran tright when right=$&vh rise=1
+          let tr = tup - tc
+          let tf = tdown - tc
+          let tdec = tright - tc
+          let after = tup + 1n
+          meas tran upmin min up from=$&after to=$&tstop
+          let after = tdown + 1n
+          meas tran downmax max down from=$&after to=$&tstop
+          if (upmin lt vh) or (downmax gt vh) or (tr gt tclk/4) or (tf gt tclk/4)
+            let bad = bad + 1
+          end
+        else
+          let bad = bad + 1
+        end
+      end
+      if vecmax(wrong) gt vh
+        let bad = bad + 1
+      end
+
+      * both DAC gates above vdd/2
+      let both = (v(dp) + v(dn) - abs(v(dp) - v(dn)))/2
+      let overlap = 0
+      if vecmax(both) gt vh
+        let tboth = 0
+        if both[0] lt vh
+          meas tran tboth when both=$&vh rise=1
+        end
+        let overlap = tstop - tboth
+        if both[last] lt vh
+          meas tran tsplit when both=$&vh fall=1
+          let overlap = tsplit - tboth
+        end
+      end
+      if overlap gt overlap_worst
+        let overlap_worst = overlap
+      end
+
+      * comparator supply current over one clock
+      let tfrom = tclk/4
+      meas tran icomp avg vicomp#branch from=$&tfrom to=$&tstop
+      let isum = isum + icomp
+
+      let overdrive_uv = 1e6*overdrive
+      let rise_ns = 1e9*tr
+      let fall_ns = 1e9*tf
+      let dec_ns = 1e9*tdec
+      let y2_uv = 1e6*y2at
+      echo "run overdrive_uv $&overdrive_uv y2_uv $&y2_uv dec_ns $&dec_ns rise_ns $&rise_ns fall_ns $&fall_ns errors $&bad"
+
+      * edge spread over the resolved runs
+      if bad = 0
+        if tr lt rmin
+          let rmin = tr
+        end
+        if tr gt rmax
+          let rmax = tr
+        end
+        if tf lt fmin
+          let fmin = tf
+        end
+        if tf gt fmax
+          let fmax = tf
+        end
+        if tr gt td_worst
+          let td_worst = tr
+        end
+        if tf gt td_worst
+          let td_worst = tf
+        end
+        if n = 0
+          let tdec1u = tdec
+          let tclose1u = tclose - tc
+        end
+        if n = 1
+          let tdec10u = tdec
+        end
+      end
+      let failures = failures + bad
+      let n = n + 1
     end
-    if trise[k] gt dmax
-      let dmax = trise[k]
+
+    * Hold window. The decision time grows by tau for every factor e less
+    * overdrive, so the overdrive whose decision reaches the capture edge is
+    * extrapolated from the 1 and 10 uV runs.
+    let tau = (tdec1u - tdec10u)/ln(10)
+    let margin = tclose1u - tdec1u
+    if (tau gt 0) and (tdec10u gt 0) and (margin gt 0)
+      let side_window = 1e-6*exp(-margin/tau)
+    else
+      let side_window = 1
+      let failures = failures + 1
     end
-    let k = k + 1
+    if side_window gt window
+      let window = side_window
+    end
+    if tau gt tau_worst
+      let tau_worst = tau
+    end
+    if margin lt margin_worst
+      let margin_worst = margin
+    end
+    let sign = sign - 2
   end
+
+  * figures
   let spread = rmax - rmin
   if fmax - fmin gt spread
     let spread = fmax - fmin
   end
-
-  * both DAC gates above vdd/2
-  let both = (v(dp) + v(dn) - abs(v(dp) - v(dn)))/2
-  let overlap = 0
-  if vecmax(both) gt vh
-    let j = 1
-    while j lt 1000
-      let tup = -1
-      let tdown = -1
-      meas tran tup when both=$&vh rise=$&j
-      if tup lt 0
-        break
-      end
-      meas tran tdown when both=$&vh fall=1 td=$&tup
-      if tdown lt 0
-        let tdown = tstop
-      end
-      if tdown - tup gt overlap
-        let overlap = tdown - tup
-      end
-      let j = j + 1
-    end
-  end
-
-  * supply current after the first cycle
-  meas tran isup avg i(vsup) from=$&tclk to=$&tstop
-
-  * figures
-  let td_ns = 1e9*(trise[7] + trise[8])/2
-  let tdf_ns = 1e9*(tfall[7] + tfall[8])/2
   let spread_ps = 1e12*spread
-  let tdmax_ns = 1e9*dmax
-  let overlap_ns = 1e9*overlap
-  let idd_ua = -1e6*isup
-  if tdmax_ns gt td_worst
-    let td_worst = tdmax_ns
-  end
-  if overlap_ns gt overlap_worst
-    let overlap_worst = overlap_ns
-  end
-  if run = 0
-    echo "td_ns = $&td_ns"
-    echo "td_fall_ns = $&tdf_ns"
+  let window_uv = 1e6*window
+  let tau_ps = 1e12*tau_worst
+  let margin_ns = 1e9*margin_worst
+  let idd_ua = 1e6*isum/(2*nlevel)
+  if speed = 0
     echo "edge_spread_ps = $&spread_ps"
+    echo "meta_window_fast_uv = $&window_uv"
+    echo "regen_tau_fast_ps = $&tau_ps"
+    echo "hold_margin_fast_ns = $&margin_ns"
+    echo "held_fast = $&held"
     echo "idd_fast_ua = $&idd_ua"
     echo "failures_fast = $&failures"
   else
-    echo "td_slow_ns = $&td_ns"
-    echo "td_fall_slow_ns = $&tdf_ns"
     echo "edge_spread_slow_ps = $&spread_ps"
+    echo "meta_window_slow_uv = $&window_uv"
+    echo "regen_tau_slow_ps = $&tau_ps"
+    echo "hold_margin_slow_ns = $&margin_ns"
+    echo "held_slow = $&held"
     echo "idd_slow_ua = $&idd_ua"
     echo "failures_slow = $&failures"
   end
-  let run = run + 1
+  let speed = speed + 1
 end
 
-echo "td_max_ns = $&td_worst"
-echo "overlap_ns = $&overlap_worst"
+let td_max_ns = 1e9*td_worst
+let overlap_ns = 1e9*overlap_worst
+echo "td_max_ns = $&td_max_ns"
+echo "overlap_ns = $&overlap_ns"
+rusage time
 .endc
 
 .end

@@ -48,9 +48,9 @@ xclk1 clk  clkb vdd vss comp_inv wn=0.42 wp=0.84 lenn=0.5 lenp=0.5
 xclk2 clkb clki vdd vss comp_inv wn=0.84 wp=1.68
 * estimated wire load
 cw_clk clki vss 10f
-* The latch clock lags clki by two stages. On the falling edge the SR gates
-* close before precharge starts, because precharge pulls the losing output
-* down for a moment through the cross pair and would reset the latch.
+* The latch clock lags clki by two stages. On the falling edge the capture
+* gates close before precharge starts, because precharge pulls the losing
+* output down for a moment through the cross pair and would flip the latch.
 xclk3 clki clkm vdd vss comp_inv
 xclk4 clkm clks vdd vss comp_inv wn=0.84 wp=1.68
 
@@ -99,9 +99,11 @@ xms8  outp  clks vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.
 xms9  sd1   clks vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms10 sd2   clks vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* minimum size, equal loads on both latch outputs
-xdec1 outn dec1 vdd vss comp_inv
-xdec0 outp dec0 vdd vss comp_inv
+* The weak pull-up puts the trip point 120 mV or more below the StrongARM's
+* metastable level at every corner, so an unresolved StrongARM sets neither
+* side of the capture latch. Equal loads on both outputs.
+xdec1 outn dec1 vdd vss comp_inv wn=1 wp=0.42 lenp=1
+xdec0 outp dec0 vdd vss comp_inv wn=1 wp=0.42 lenp=1
 
 * ------------------------------------------------------------------------------
 * Retiming delay line
@@ -122,16 +124,32 @@ xdly2 dlyb dlyr vdd vss comp_inv
 xdly3 dlyr clkd vdd vss comp_inv
 
 * ------------------------------------------------------------------------------
-* SR latch gated by clkd and clk
+* Capture latch, open from clk to clkd
 * ------------------------------------------------------------------------------
 
-* The latch has no reset. Benches start it with .ic on q and qb, since a
-* failed operating point would leave it metastable.
+* The capture latch takes the decision only while clki is high and dlyr has
+* not yet fallen, one gate ahead of the clkd edge. A decision that arrives
+* later is dropped and the previous bit stays. On the falling edge clki
+* closes it before precharge, which dips the losing output for a moment.
 * minimum size, light loads
-xset  clki  clkd dec1 set_b vdd vss comp_nand3
-xrst  clki  clkd dec0 rst_b vdd vss comp_nand3
-xsrq  set_b qb   q     vdd vss comp_nand2
-xsrqb rst_b q    qb    vdd vss comp_nand2
+xcset  clki  dlyr dec1 cset_b vdd vss comp_nand3
+xcrst  clki  dlyr dec0 crst_b vdd vss comp_nand3
+xcq    cset_b cqb  cq   vdd vss comp_nand2
+xcqb   crst_b cq   cqb  vdd vss comp_nand2
+
+* ------------------------------------------------------------------------------
+* Output latch, loaded at the clkd edge
+* ------------------------------------------------------------------------------
+
+* The output latch copies the closed capture latch while clkd is high, so
+* every DAC edge starts at the clkd edge whatever the overdrive.
+* Neither latch has a reset. Benches start both with .ic on cq, cqb, q and
+* qb, since a failed operating point would leave them metastable.
+* minimum size, light loads
+xset  clkd  cq    set_b vdd vss comp_nand2
+xrst  clkd  cqb   rst_b vdd vss comp_nand2
+xsrq  set_b qb    q     vdd vss comp_nand2
+xsrqb rst_b q     qb    vdd vss comp_nand2
 
 * ------------------------------------------------------------------------------
 * DAC drivers
