@@ -22,8 +22,9 @@
 * Supplies and references
 * ------------------------------------------------------------------------------
 
-vsup   vdd_src 0  {vdd}
-rsup   vdd_src vdd 2
+* Ideal supply. A 2 Ohm source resistance couples every block through vdd
+* and the operating point then fails at ss_cold.
+vsup   vdd 0      {vdd}
 * comparator supply current
 vicomp vdd vddc   0
 vrefs  vref 0     {vref}
@@ -36,6 +37,17 @@ vcms   vcm 0      {vcm}
 * 50 Ohm source with 5 ns edges, first rising edge at T/4
 vclk   clk_src 0  pulse(0 {vdd} {tclk/4} 5n 5n {tclk/2-5n} {tclk})
 rclk   clk_src clk 50
+
+* Time-step guards. A trapezoidal step longer than about twice the
+* StrongARM's regeneration constant flips a microvolt decision, and at
+* ss_cold the error control alone let a 1 uV decision through wrong. The
+* first train caps the step at 25 ps for 10 ns from the clock edge. The
+* second caps it at 50 ps up to 30 ns, so the clkd and DAC edges are
+* resolved alike in every run.
+vtick1 tick1 0    pulse(0 1 {tclk/4} 25p 25p 25p 100p 100)
+rtick1 tick1 0    1meg
+vtick2 tick2 0    pulse(0 1 {tclk/4+10n} 50p 50p 50p 200p 100)
+rtick2 tick2 0    1meg
 
 * speed pin from a logic driver
 vslow  slow_src 0 {slowsel*vdd}
@@ -53,14 +65,13 @@ xbias  vdd 0 slow vdd ib_ota2 vdd ib_comp ib_servo bias
 * ------------------------------------------------------------------------------
 
 * A bench servo sets integ2's input so that y2p - y2n sits at od in the
-* operating point, within 1e-4 of it since OTA2 adds its own DC gain. The
-* servo's gain is only ten, because a stiffer loop fails the operating
-* point, and its 0.16 uHz pole holds x1 for the run, so OTA2 alone takes
-* the comparator's kickback.
-gsrv   0 srv  y2p y2n 10u
-isrv   srv 0  {10u*od}
-rsrv   srv 0  1meg
-csrv   srv 0  1
+* operating point, within 1e-3 of it since OTA2 adds its own DC gain. Its
+* gain is only ten, because a stiffer loop fails the operating point. The
+* gate turns it off 1 ns into the run, and x1 then stays on the 1 pF hold
+* node, so OTA2 alone takes the comparator's kickback.
+vgate  gate 0     pwl(0 1 1n 1 2n 0)
+bsrv   0 srv      i = v(gate)*(1e-5*(v(y2p) - v(y2n) - {od}) - 1e-6*v(srv))
+csrv   srv 0      1p
 ex1p   x1p_src vcm srv 0  0.5
 ex1n   x1n_src vcm srv 0 -0.5
 rx1p   x1p_src x1p 10k
@@ -88,9 +99,14 @@ xdacm   vdd 0 pg  ng  dp dn vcm vcm dac_cell pdeg_l={dac_main_pdeg_l} ndeg_l={da
 xcbias  vdd 0 pg  ng  pgc ngc dac_copy_bias
 xdacc   vdd 0 pgc ngc dp dn vcm vcm dac_cell pdeg_l={dac_copy_pdeg_l} ndeg_l={dac_copy_ndeg_l}
 
-* defined start of both latches
-.ic v(xcomp.cq)={bit0*vdd} v(xcomp.cqb)={(1-bit0)*vdd}
-.ic v(xcomp.q)={bit0*vdd}  v(xcomp.qb)={(1-bit0)*vdd}
+* Defined start of both latches. .ic on these nets fails the operating point
+* at ss_cold, and the transient operating point that ngspice falls back on
+* ignores it. A 1 kOhm pull on each latch net, gated like the servo, sets the
+* start bit instead and is gone long before the first clock edge.
+bpcq   0 xcomp.cq  i = v(gate)*1m*({bit0*vdd} - v(xcomp.cq))
+bpcqb  0 xcomp.cqb i = v(gate)*1m*({(1-bit0)*vdd} - v(xcomp.cqb))
+bpq    0 xcomp.q   i = v(gate)*1m*({bit0*vdd} - v(xcomp.q))
+bpqb   0 xcomp.qb  i = v(gate)*1m*({(1-bit0)*vdd} - v(xcomp.qb))
 
 * ------------------------------------------------------------------------------
 * Runs
@@ -105,6 +121,8 @@ xdacc   vdd 0 pgc ngc dp dn vcm vcm dac_cell pdeg_l={dac_copy_pdeg_l} ndeg_l={da
 
 .control
 set num_threads=1
+* transient operating point long enough for the bias start-up at ss_cold
+optran 1 1 1 100n 50u 0
 save clk dp dn dout y2p y2n xcomp.dec1 xcomp.dec0 xcomp.dlyr vicomp#branch vdd
 compose level values 1e-6 1e-5 1e-4 1e-3 1e-2 0.1 0.3
 let nlevel = length(level)
@@ -194,12 +212,15 @@ while speed lt 2
       let tsample = 0.75*tclk
       meas tran dout_sample find v(dout) at=$&tsample
       let dout_ok = (dout_sample gt vh) eq dout_goal
+      let undecided = (vecmax(right) lt vh) and (vecmax(wrong) lt vh)
       if started = 0
         let bad = bad + 1
       else
         if moved = 0
-          let held = held + 1
           let bad = bad + 1
+          if undecided
+            let held = held + 1
+          end
         end
       end
       if started and moved
