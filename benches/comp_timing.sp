@@ -112,9 +112,8 @@ bpqb   0 xcomp.qb  i = v(gate)*1m*({(1-bit0)*vdd} - v(xcomp.qb))
 * Runs
 * ------------------------------------------------------------------------------
 
-* Loop-bench error control. A trapezoidal step longer than about twice the
-* StrongARM's regeneration constant flips a microvolt decision, and the
-* default charge tolerance leaves the latch nodes outside the error control.
+* Error control of the loop benches. The default charge tolerance leaves the
+* latch nodes outside it.
 .option trtol=0.5 chgtol=1e-15
 .option klu
 .option noinit
@@ -365,7 +364,7 @@ let td_max_ns = 1e9*td_worst
 let overlap_ns = 1e9*overlap_worst
 echo "td_max_ns = $&td_max_ns"
 echo "overlap_ns = $&overlap_ns"
-rusage time
+rusage all
 .endc
 
 .end
