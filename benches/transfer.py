@@ -14,8 +14,9 @@ from loop_run import (SPEEDS, DataError, complete, level_figures, level_name,
 
 LEVELS = (-0.7, -0.3, 0.0, 0.3, 0.7)
 
-# signoff keeps the other cores busy with its own runs
-JOBS = 2
+# Two rounds of five. signoff keeps the other cores busy with its own runs,
+# so ten at once would only slow every run down.
+JOBS = 5
 
 
 def worst_error(errors):
