@@ -11,16 +11,18 @@
 * degeneration drop tracks the reference over every corner.
 .param dac_main_pdeg_l = {0.444*rin_l}
 .param dac_main_ndeg_l = {0.889*rin_l}
-.param dac_copy_pdeg_l = {0.2*rin_l}
+.param dac_copy_pdeg_l = {0.111*rin_l}
 .param dac_copy_ndeg_l = {0.4*rin_l}
+* drop across the copy P source under its cascode, 0.135 V
+.param dac_copy_pvds_l = {0.15*rin_l}
 
 * ------------------------------------------------------------------------------
 * Degenerated P source, 2 I_DAC
 * ------------------------------------------------------------------------------
-.subckt dac_psource vdd vss g d params: deg_l=100
+.subckt dac_psource vdd vss g d params: deg_l=100 len=8
 xr1 vdd s vss  sky130_fd_pr__res_high_po  w=0.35 l={deg_l}
 * own well at the source and W/L 4 for ss_cold headroom, area for flicker
-xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w=32 l={len} ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends dac_psource
 
 * ------------------------------------------------------------------------------
@@ -49,20 +51,55 @@ xsinkb vss ng outb  dac_nsink  deg_l={ndeg_l}
 .ends dac_cell
 
 * ------------------------------------------------------------------------------
+* Copy DAC cell
+* ------------------------------------------------------------------------------
+* Each switch feeds x1 through its own cascode, so the tail sits at a fixed
+* level and no longer takes the x1 step between outa and outb at each change
+* of decision.
+.subckt dac_copy_cell vdd vss pg ng pcb ga gb outa outb params: pdeg_l=100 ndeg_l=100
+* W/L 16 keeps Vdsat near 0.1 V under the cascode at ss_cold
+xsource vdd vss pg tail  dac_psource  deg_l={pdeg_l} len=2
+
+* small switches for low charge injection
+xswa ca ga tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswb cb gb tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* weak inversion, Vdsat under 0.1 V at the x1 peaks
+xmca outa pcb ca vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmcb outb pcb cb vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+xsinka vss ng outa  dac_nsink  deg_l={ndeg_l}
+xsinkb vss ng outb  dac_nsink  deg_l={ndeg_l}
+.ends dac_copy_cell
+
+* ------------------------------------------------------------------------------
 * Copy DAC gate bias
 * ------------------------------------------------------------------------------
 * The copy cells have less degeneration than the main cells, so they get
 * their own gate voltages. Main-cell replicas set the current of each leg.
-.subckt dac_copy_bias vdd vss pg ng pgc ngc
+.subckt dac_copy_bias vdd vss pg ng pgc ngc pcb
 xpmain  vdd vss pg  ngc  dac_psource  deg_l={dac_main_pdeg_l}
 xndioa  vss ngc ngc      dac_nsink    deg_l={dac_copy_ndeg_l}
 xndiob  vss ngc ngc      dac_nsink    deg_l={dac_copy_ndeg_l}
 
-xpdio   vdd vss pgc pgc  dac_psource  deg_l={dac_copy_pdeg_l}
+* The copy source runs at 0.135 V of Vds, so its replica sits under a
+* cascode like the cell's and takes its gate from the cascode drain.
+xpdio   vdd vss pgc pct  dac_psource  deg_l={dac_copy_pdeg_l} len=2
+xmpdc   pgc pcb pct vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnmaina vss ng  pgc      dac_nsink    deg_l={dac_main_ndeg_l}
 xnmainb vss ng  pgc      dac_nsink    deg_l={dac_main_ndeg_l}
+
+* Cascode gate. The copy tail sits one cascode Vgs above pcb, which is the
+* drop of xrcas plus the same Vgs below vdd, so the source keeps 0.135 V.
+xrcas   vdd  cs  vss  sky130_fd_pr__res_high_po  w=0.35 l={dac_copy_pdeg_l+dac_copy_pvds_l}
+* matches a copy cascode
+xmcas   pcb pcb cs vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncasa  vss ng  pcb      dac_nsink    deg_l={dac_main_ndeg_l}
+xncasb  vss ng  pcb      dac_nsink    deg_l={dac_main_ndeg_l}
 
 * kickback filters, corners near 800 kHz
 xcpg pgc vdd  sky130_fd_pr__cap_mim_m3_1  w=31 l=31
 xcng ngc vss  sky130_fd_pr__cap_mim_m3_1  w=31 l=31
+* holds pcb against the cascodes' drain steps
+xcpcb pcb vdd sky130_fd_pr__cap_mim_m3_1  w=20 l=20
 .ends dac_copy_bias

@@ -10,8 +10,9 @@
 * R_g feeds node x, which the amplifier holds at vcm through the class-AB
 * follower pair. The pair's drain currents are mirrored to out so that out
 * sinks (vin - vcm) / R_g. The stack from pbias to nbias sets the
-* quiescent current of the pair by matching.
-.subckt gm_conveyor vdd vss vcm in out pbias nbias
+* quiescent current of the pair by matching. The amplifier output ma and
+* the stack node mb are ports so that a bench can break the loop there.
+.subckt gm_conveyor vdd vss vcm in out pbias nbias ma mb
 xrg   in x vss  sky130_fd_pr__res_high_po  w={rin_w} l={rin_l}
 
 * follower pair, sized as the stack, P wells at their sources for ss_cold headroom
@@ -20,17 +21,17 @@ xmp   dp gp x   x    sky130_fd_pr__pfet_01v8_lvt  w=8 l=1 ad=2.32 as=2.32 pd=16.
 
 * class-AB bias stack
 xmsrc gn pbias vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnd  gn gn m   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpd  gp gp m   m    sky130_fd_pr__pfet_01v8_lvt  w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnd  gn gn mb  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpd  gp gp mb  mb   sky130_fd_pr__pfet_01v8_lvt  w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmsnk gp nbias vss vss  sky130_fd_pr__nfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * regulation amplifier, x on the inverting side
 xma1  d1 vcm tail vss  sky130_fd_pr__nfet_01v8      w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xma2  m  x   tail vss  sky130_fd_pr__nfet_01v8      w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma2  ma x   tail vss  sky130_fd_pr__nfet_01v8      w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xma3  d1 d1  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xma4  m  d1  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xma4  ma d1  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmat  tail nbias vss vss  sky130_fd_pr__nfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcm   m vss  sky130_fd_pr__cap_mim_m3_1  w=22 l=22
+xcm   mb vss  sky130_fd_pr__cap_mim_m3_1  w=22 l=22
 
 * output mirrors, wide P for Vds headroom of xmn at ss_cold
 xmpm1 dn  dn  vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -40,15 +41,22 @@ xmnm2 out dp  vss vss  sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4
 .ends gm_conveyor
 
 * ------------------------------------------------------------------------------
-* Assist
+* Assist with open regulation loops
 * ------------------------------------------------------------------------------
-.subckt gm_assist vdd vss ib vcm inp inn outp outn
+.subckt gm_assist_open vdd vss ib vcm inp inn outp outn mpa mpb mna mnb
 
 * bias split from ib, a quarter to each user
 xmpdio ib    ib    vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpmir nbias ib    vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmndio nbias nbias vss vss  sky130_fd_pr__nfet_01v8      w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xconvp vdd vss vcm inp outp ib nbias  gm_conveyor
-xconvn vdd vss vcm inn outn ib nbias  gm_conveyor
+xconvp vdd vss vcm inp outp ib nbias mpa mpb  gm_conveyor
+xconvn vdd vss vcm inn outn ib nbias mna mnb  gm_conveyor
+.ends gm_assist_open
+
+* ------------------------------------------------------------------------------
+* Assist
+* ------------------------------------------------------------------------------
+.subckt gm_assist vdd vss ib vcm inp inn outp outn
+xcore  vdd vss ib vcm inp inn outp outn mp mp mn mn  gm_assist_open
 .ends gm_assist

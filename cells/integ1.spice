@@ -36,8 +36,8 @@ xc1n    vdd   vss   slow vcm sn x1n cap_bank w={c1_w} l={c1_l}
 
 xdacm   vdd   vss   pg   ng   dp dn sp  sn  dac_cell pdeg_l={dac_main_pdeg_l} ndeg_l={dac_main_ndeg_l}
 
-xcbias  vdd   vss   pg   ng   pgc ngc  dac_copy_bias
-xdacc   vdd   vss   pgc  ngc  dp dn x1n x1p dac_cell pdeg_l={dac_copy_pdeg_l} ndeg_l={dac_copy_ndeg_l}
+xcbias  vdd   vss   pg   ng   pgc ngc pcb  dac_copy_bias
+xdacc   vdd   vss   pgc  ngc  pcb dp dn x1n x1p dac_copy_cell pdeg_l={dac_copy_pdeg_l} ndeg_l={dac_copy_ndeg_l}
 
 * ------------------------------------------------------------------------------
 * Input current copy

@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# gm_loop_report.py    conveyor phase margins, worst per speed
+# ==============================================================================
+"""Reads gm_v_TAG.txt (wrdata of va vb) and gm_i_TAG.txt (wrdata of ia ib)
+for every TAG = SPEED_SIDE_LEVEL from the run folder, and prints each
+case's phase margin and the worst per speed as `name = value` lines."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from loopgain import loop_gain, worst_margin
+from spicedata import DataError, read_complex
+
+SPEEDS = ("fast", "slow")
+SIDES = ("p", "n")
+LEVELS = ("zero", "full")
+
+
+def case_margin(folder, tag):
+    frequency, (va, vb) = read_complex(Path(folder) / f"gm_v_{tag}.txt", 2)
+    current_frequency, (ia, ib) = read_complex(Path(folder) / f"gm_i_{tag}.txt", 2)
+    if frequency.shape != current_frequency.shape or not np.allclose(frequency, current_frequency):
+        raise DataError(f"{tag}: the two injections have different frequencies")
+    return worst_margin(frequency, loop_gain(va, vb, ia, ib))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    status = 0
+    for speed in SPEEDS:
+        worst = None
+        for side in SIDES:
+            for level in LEVELS:
+                tag = f"{speed}_{side}_{level}"
+                try:
+                    crossing, margin = case_margin(args.dir, tag)
+                except DataError as error:
+                    print(f"gm_loop_report: {error}", file=sys.stderr)
+                    status = 1
+                    continue
+                print(f"pm_{tag}_deg = {margin:.2f}")
+                print(f"crossing_{tag}_hz = {crossing:.4g}")
+                if worst is None or margin < worst:
+                    worst = margin
+
+        # a speed with a missing case prints no worst figure, so its row fails
+        if worst is not None and status == 0:
+            print(f"pm_{speed}_deg = {worst:.2f}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
