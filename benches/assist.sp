@@ -88,7 +88,7 @@ vcbot   c_bot    0       0
 
 .control
 set num_threads=1
-save clk dp vo1p#branch vo1n#branch vrin#branch vrz#branch vcbot#branch
+save vdd_src vsup#branch clk dp vo1p#branch vo1n#branch vrin#branch vrz#branch vcbot#branch
 + inp inn x1p x1n xinteg1.sp xinteg1.sn
 + xinteg1.xota.d1 xinteg1.xota.mp xinteg1.xota.d2 xinteg1.xota.mn
 + xinteg1.xdacc.tail
@@ -102,6 +102,10 @@ wrdata assist_fast.txt v(clk) v(dp) i(vo1p) i(vo1n) i(vrin) i(vrz) i(vcbot)
 + v(inp) v(inn) v(x1p) v(x1n) v(xinteg1.sp) v(xinteg1.sn)
 + v(xinteg1.xota.d1) v(xinteg1.xota.mp) v(xinteg1.xota.d2) v(xinteg1.xota.mn)
 + v(xinteg1.xdacc.tail)
+let supply = -v(vdd_src)*vsup#branch
+meas tran power_w avg supply from=5.86u to=21.48u
+let power_uw = power_w*1e6
+echo "power_fast_uw = $&power_uw"
 rusage time
 
 * ------------------------------------------------------------------------------
@@ -116,6 +120,10 @@ wrdata assist_slow.txt v(clk) v(dp) i(vo1p) i(vo1n) i(vrin) i(vrz) i(vcbot)
 + v(inp) v(inn) v(x1p) v(x1n) v(xinteg1.sp) v(xinteg1.sn)
 + v(xinteg1.xota.d1) v(xinteg1.xota.mp) v(xinteg1.xota.d2) v(xinteg1.xota.mn)
 + v(xinteg1.xdacc.tail)
+let supply = -v(vdd_src)*vsup#branch
+meas tran power_w avg supply from=46.9u to=171.9u
+let power_uw = power_w*1e6
+echo "power_slow_uw = $&power_uw"
 rusage time
 .endc
 

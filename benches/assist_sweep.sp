@@ -25,9 +25,13 @@ xld2    ib_ota2  ib_ota2  vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 a
 xld4    ib_comp  ib_comp  vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xld5    ib_servo ib_servo vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Start the bias core near its running point. From a zero start the
-* operating point of the whole bench does not converge at ss_cold.
-.nodeset v(xbias.pg)={vdd-0.75} v(xbias.nd)=0.6
+* Start the bias core and the conveyors near their running point, so that
+* the operating point converges by itself at every corner.
+.nodeset v(xbias.pg)={vdd-0.6} v(xbias.nd)=0.63
+.nodeset v(xgm.xcore.xconvp.x)={vcm} v(xgm.xcore.xconvn.x)={vcm}
+.nodeset v(xgm.mp)={vcm} v(xgm.mn)={vcm}
+.nodeset v(xgm.xcore.xconvp.gn)={vcm+0.55} v(xgm.xcore.xconvn.gn)={vcm+0.55}
+.nodeset v(xgm.xcore.xconvp.gp)={vcm-0.4} v(xgm.xcore.xconvn.gp)={vcm-0.4}
 
 * ------------------------------------------------------------------------------
 * Differential input, 1 kOhm per side, R_in into OTA1's virtual ground

@@ -6,10 +6,6 @@
 .include ../cells/dac_bias.spice
 .include ../cells/integ1.spice
 
-* The x1 peak per side at 0.8 FS is largest at ff_hot (0.52 to 1.47 V), and
-* every corner is held to it, since the copy cells must also fit at 1.62 V.
-.param x1_peak = 0.48
-
 * ------------------------------------------------------------------------------
 * Supplies, references and speed
 * ------------------------------------------------------------------------------
@@ -32,9 +28,13 @@ xservo  vdd   vss   ib_servo vref sg sg ng pg dac_bias
 xld2    ib_ota2 ib_ota2 vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xld4    ib_comp ib_comp vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Start the bias core near its running point. From a zero start the
-* operating point of the whole bench does not converge at ss_cold.
-.nodeset v(xbias.pg)={vdd-0.75} v(xbias.nd)=0.6
+* Start the bias core, the DAC gates and the conveyors near their running
+* point, so that the operating point converges by itself at every corner.
+.nodeset v(xbias.pg)={vdd-0.6} v(xbias.nd)=0.63
+.nodeset v(sg)={vdd-1.0} v(ng)=0.93
+.nodeset v(xint.pgc)={vdd-0.6} v(xint.ngc)=0.67 v(xint.pcb)={vdd-0.77}
+.nodeset v(xint.xgm.xcore.xconvp.x)={vcm} v(xint.xgm.xcore.xconvn.x)={vcm}
+.nodeset v(xint.xgm.mp)={vcm} v(xint.xgm.mn)={vcm}
 
 * ------------------------------------------------------------------------------
 * Input at 0.8 FS and held decision
@@ -57,8 +57,8 @@ rdn     dn_src   dn    1k
 * OTA1's output is left open: x1 is forced, and only the cells that drive
 * x1 matter here.
 xint    vdd   vss   slow vcm inp inn dp dn ng pg ib_ota1 ib_gm o1p o1n x1p x1n integ1
-vx1p    x1p   0     {vcm+x1_peak}
-vx1n    x1n   0     {vcm-x1_peak}
+vx1p    x1p   0     {vcm}
+vx1n    x1n   0     {vcm}
 
 * ------------------------------------------------------------------------------
 * Kit resistor values at the corner
@@ -72,6 +72,11 @@ xrp     rp_top   0     vss  sky130_fd_pr__res_high_po w=0.35 l={dac_copy_pdeg_l}
 vrn     rn_top   0     1
 xrn     rn_top   0     vss  sky130_fd_pr__res_high_po w=0.35 l={dac_copy_ndeg_l}
 
+* one C1 unit, read by a 1 kHz AC run at its far plate
+vcu     cu_top   0     0 ac 1
+xcu     cu_top   cu_bot  sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_l}
+vcb     cu_bot   0     0
+
 .control
 set num_threads=1
 let worst_pct = 1e9
@@ -84,14 +89,25 @@ let x1n_v = 0
 let rin = 0
 let rp = 0
 let rn = 0
+let c1 = 0
+
+* The x1 swing scales with 1 / (R_in C1). The largest swing per side in
+* the running loop is 0.41 V at tt (+0.5 FS; 0.8 FS swings less), so the
+* cells are held at 0.5 V scaled by the corner's R_in C1 against the
+* typical 499.2 kOhm times 1.950 pF.
+let x1_peak_typical = 0.5
+let rc_typical      = 0.9735e-6
+
+ac lin 1 1k 1k
+let c1 = abs(imag(i(vcb))) / (2 * pi * 1k)
 
 op
 let vdd_v = v(vdd)
 let vcm_v = v(vcm)
-let peak_v = v(x1p) - v(vcm)
 let rin = 1 / abs(i(vrin))
 let rp = 1 / abs(i(vrp))
 let rn = 1 / abs(i(vrn))
+let peak_v = x1_peak_typical * rc_typical / (rin * c1)
 let worst_pct = 0
 
 * ------------------------------------------------------------------------------

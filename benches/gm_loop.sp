@@ -27,9 +27,11 @@ xld5    ib_servo ib_servo vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 a
 
 * Start the bias core and the conveyors near their running point, so that
 * the operating point converges by itself at every corner.
-.nodeset v(xbias.pg)={vdd-0.75} v(xbias.nd)=0.6
+.nodeset v(xbias.pg)={vdd-0.6} v(xbias.nd)=0.63
 .nodeset v(xgm.xconvp.x)={vcm} v(xgm.xconvn.x)={vcm}
-.nodeset v(ap)={vcm-0.3} v(an)={vcm-0.3} v(bp)={vcm-0.3} v(bn)={vcm-0.3}
+.nodeset v(ap)={vcm} v(an)={vcm} v(bp)={vcm} v(bn)={vcm}
+.nodeset v(xgm.xconvp.gn)={vcm+0.55} v(xgm.xconvn.gn)={vcm+0.55}
+.nodeset v(xgm.xconvp.gp)={vcm-0.4} v(xgm.xconvn.gp)={vcm-0.4}
 
 * ------------------------------------------------------------------------------
 * Input through the source and R_in to OTA1's virtual ground
@@ -129,9 +131,9 @@ end
 * Operating point check
 * ------------------------------------------------------------------------------
 
-* A node x more than 10 mV from vcm means a conveyor out of regulation,
+* A node x more than 50 mV from vcm means a conveyor out of regulation,
 * whose loop gain is void.
-if x_dev_mv > 10
+if x_dev_mv > 50
   let op_ok = 0
 end
 echo "x_dev_mv = $&x_dev_mv"

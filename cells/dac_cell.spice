@@ -21,7 +21,8 @@
 * ------------------------------------------------------------------------------
 .subckt dac_psource vdd vss g d params: deg_l=100 len=8
 xr1 vdd s vss  sky130_fd_pr__res_high_po  w=0.35 l={deg_l}
-* own well at the source and W/L 4 for ss_cold headroom, area for flicker
+* own well at the source; W/L 4 (len 8) for ss_cold headroom and area for
+* flicker, the copy cells take len 2
 xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w=32 l={len} ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends dac_psource
 
@@ -85,17 +86,19 @@ xndiob  vss ngc ngc      dac_nsink    deg_l={dac_copy_ndeg_l}
 * The copy source runs at 0.135 V of Vds, so its replica sits under a
 * cascode like the cell's and takes its gate from the cascode drain.
 xpdio   vdd vss pgc pct  dac_psource  deg_l={dac_copy_pdeg_l} len=2
+* as a copy cascode
 xmpdc   pgc pcb pct vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnmaina vss ng  pgc      dac_nsink    deg_l={dac_main_ndeg_l}
 xnmainb vss ng  pgc      dac_nsink    deg_l={dac_main_ndeg_l}
 
 * Cascode gate. The copy tail sits one cascode Vgs above pcb, which is the
 * drop of xrcas plus the same Vgs below vdd, so the source keeps 0.135 V.
-xrcas   vdd  cs  vss  sky130_fd_pr__res_high_po  w=0.35 l={dac_copy_pdeg_l+dac_copy_pvds_l}
-* matches a copy cascode
-xmcas   pcb pcb cs vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xncasa  vss ng  pcb      dac_nsink    deg_l={dac_main_ndeg_l}
-xncasb  vss ng  pcb      dac_nsink    deg_l={dac_main_ndeg_l}
+* The leg runs at half the cascode current to save power, with half the
+* width and twice the resistor.
+xrcas   vdd  cs  vss  sky130_fd_pr__res_high_po  w=0.35 l={2*(dac_copy_pdeg_l+dac_copy_pvds_l)}
+* half a copy cascode, same current density
+xmcas   pcb pcb cs vdd  sky130_fd_pr__pfet_01v8_lvt  w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xncas   vss ng  pcb      dac_nsink    deg_l={dac_main_ndeg_l}
 
 * kickback filters, corners near 800 kHz
 xcpg pgc vdd  sky130_fd_pr__cap_mim_m3_1  w=31 l=31

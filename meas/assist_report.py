@@ -88,17 +88,28 @@ def window_mean(time, signal, start, stop):
     return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def settled_trend(time, signal, start, stop):
+    """Straight line fitted over a window, since x1 and the currents that
+    follow it still ramp after the edge has settled."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        level = window_mean(time, signal, start, stop)
+        return lambda at: np.full_like(at, level)
+    slope, offset = np.polyfit(time[inside] - start, signal[inside], 1)
+    return lambda at: offset + slope * (at - start)
+
+
 def change_charge(time, current, edges, width):
-    """Charge and peak of the current around each edge, against the level
+    """Charge and peak of the current around each edge, against the trend
     that it settles to in the next window of the same width."""
     charges, peaks = [], []
     for edge in edges:
         start, stop = edge - LEAD, edge + width
         if start < time[0] or stop + width > time[-1]:
             continue
-        base = window_mean(time, current, stop, stop + width)
+        trend = settled_trend(time, current, stop, stop + width)
         inside = (time >= start) & (time <= stop)
-        excess = current[inside] - base
+        excess = current[inside] - trend(time[inside])
         charges.append(float(np.trapezoid(excess, time[inside])))
         peaks.append(float(np.max(np.abs(excess))))
     if not charges:
@@ -138,6 +149,8 @@ def speed_figures(path, speed, vdd):
     stage_charge, _, _ = change_charge(time, stage, edges, width)
     tail_step = step_at_edges(time, wave["tail"], edges, width)
     x1_dm = (wave["x1p"] - wave["x1n"])[time >= start]
+    vcm = (wave["inp"] + wave["inn"]) / 2
+    x1_side = np.maximum(np.abs(wave["x1p"] - vcm), np.abs(wave["x1n"] - vcm))[time >= start]
 
     return [
         (f"ota1_share_{speed}", stage_rms / c1_rms, "%.4f"),
@@ -149,6 +162,7 @@ def speed_figures(path, speed, vdd):
         (f"changes_{speed}", count, "%d"),
         (f"copy_tail_step_{speed}_mv", tail_step * 1e3, "%.1f"),
         (f"x1_dm_peak_{speed}_mv", float(np.max(np.abs(x1_dm))) * 1e3, "%.1f"),
+        (f"x1_side_peak_{speed}_mv", float(np.max(x1_side)) * 1e3, "%.1f"),
         (f"rin_{speed}_kohm", rin / 1e3, "%.2f"),
     ]
 

@@ -74,6 +74,7 @@ def figures(tmp_path, **options):
 def test_share_of_a_known_split(tmp_path):
     result = figures(tmp_path, share=0.3, miller=0.0)
     assert result["ota1_share_fast"] == pytest.approx(0.3, rel=0.02)
+    assert result["x1_side_peak_fast_mv"] == pytest.approx(100, rel=0.01)
     assert result["c1_rms_fast_na"] == pytest.approx(1e9 * C_UNIT * 0.1 * 2 * np.pi / (4 * PERIOD) / np.sqrt(2), rel=0.02)
 
 
@@ -101,6 +102,14 @@ def test_largest_charge_in_both_orders():
         charge, _, count = change_charge(time, current, [50e-9, 200e-9], 60e-9)
         assert count == 2
         assert charge == pytest.approx(-12e-15, rel=0.02)
+
+
+def test_ramp_after_the_edge_is_not_charge():
+    time = np.arange(0, 400e-9, 0.1e-9)
+    current = 1e-7 + 2.0 * time
+    current[(time >= 100e-9) & (time < 110e-9)] += 3e-15 / 10e-9
+    charge, _, _ = change_charge(time, current, [100e-9], 60e-9)
+    assert charge == pytest.approx(3e-15, rel=0.02)
 
 
 def test_no_change_of_decision_fails(tmp_path):
