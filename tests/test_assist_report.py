@@ -49,6 +49,7 @@ def waveforms(share=0.3, miller=0.2, charge=0.0, tail_step=0.0, bits=(1, 1, 1, 0
         "i_rin": np.full_like(time, -1 / 500e3),
         "i_rz": np.full_like(time, -1 / R_Z),
         "i_cunit": np.full_like(time, C_UNIT * RAMP),
+        "inp": np.full_like(time, VCM + 0.225), "inn": np.full_like(time, VCM - 0.225),
         "x1p": VCM + swing / 2, "x1n": VCM - swing / 2,
         "sp": np.full_like(time, VCM), "sn": np.full_like(time, VCM),
         "d1": VCM + back * R_Z, "mp": np.full_like(time, VCM),
