@@ -103,8 +103,8 @@ wrdata assist_fast.txt v(clk) v(dp) i(vo1p) i(vo1n) i(vrin) i(vrz) i(vcbot)
 + v(xinteg1.xota.d1) v(xinteg1.xota.mp) v(xinteg1.xota.d2) v(xinteg1.xota.mn)
 + v(xinteg1.xdacc.tail)
 let supply = -v(vdd_src)*vsup#branch
-meas tran power_w avg supply from=5.86u to=21.48u
-let power_uw = power_w*1e6
+meas tran power_fast_w avg supply from=5.86u to=21.48u
+let power_uw = power_fast_w*1e6
 echo "power_fast_uw = $&power_uw"
 rusage time
 
@@ -121,8 +121,8 @@ wrdata assist_slow.txt v(clk) v(dp) i(vo1p) i(vo1n) i(vrin) i(vrz) i(vcbot)
 + v(xinteg1.xota.d1) v(xinteg1.xota.mp) v(xinteg1.xota.d2) v(xinteg1.xota.mn)
 + v(xinteg1.xdacc.tail)
 let supply = -v(vdd_src)*vsup#branch
-meas tran power_w avg supply from=46.9u to=171.9u
-let power_uw = power_w*1e6
+meas tran power_slow_w avg supply from=46.9u to=171.9u
+let power_uw = power_slow_w*1e6
 echo "power_slow_uw = $&power_uw"
 rusage time
 .endc
