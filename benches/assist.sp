@@ -8,7 +8,7 @@
 .include ../cells/integ2.spice
 .include ../cells/comp.spice
 
-* 44 clocks at +0.5 FS, fast speed first; the slow run follows by alterparam
+* 44 clocks at +0.5 FS in each speed, slow after fast by alterparam
 .param tclk    = 488.28125n
 .param slowsel = 0
 .param level   = 0.5
