@@ -49,9 +49,11 @@ xrinn   inn   vcm   vss  sky130_fd_pr__res_high_po w={rin_w} l={rin_l}
 * Device under test, outputs into x1 held at vcm by OTA1
 * ------------------------------------------------------------------------------
 
-xgm     vdd   vss   ib_gm vcm inp inn gmp gmn gm_assist
+xgm     vdd   vss   slow ib_gm vcm inp inn gmp gmn gxp gxn gm_assist
 vgmp    gmp   vcm   0
 vgmn    gmn   vcm   0
+vgxp    gxp   vcm   0
+vgxn    gxn   vcm   0
 
 * ------------------------------------------------------------------------------
 * R_in at the corner
@@ -64,8 +66,10 @@ xrt     rtop  0     vss  sky130_fd_pr__res_high_po w={rin_w} l={rin_l}
 set num_threads=1
 let worst_pct = 0
 let err_pct = 0
+let legs_pct = 0
 let rin = 0
 let ideal_max = 0
+let slow_v = 0
 
 op
 let rin = 1 / abs(i(vrt))
@@ -77,10 +81,13 @@ echo "rin_kohm = $&rin_kohm"
 * ------------------------------------------------------------------------------
 
 foreach speed 0 1
-  alter vslow dc = $speed
+  * the speed pin at a full logic level
+  let slow_v = $speed * v(vdd)
+  alter vslow dc = $&slow_v
   alter vind dc = 0
   op
   let err_pct = 0
+  let legs_pct = 0
 
   * Each half starts from the balanced point at zero input; a cold start at
   * full input does not converge at ss_cold.
@@ -101,6 +108,16 @@ foreach speed 0 1
     if half_pct > err_pct
       let err_pct = half_pct
     end
+
+    * Miller legs against the input current, 23 % in fast speed, none in slow
+    let legs = -(i(vgxp) - i(vgxn)) / 2
+    let half_legs_pct = 100 * maximum(legs) / ideal_max
+    if $limit < 0
+      let half_legs_pct = 100 * maximum(-legs) / ideal_max
+    end
+    if half_legs_pct > legs_pct
+      let legs_pct = half_legs_pct
+    end
   end
 
   if $speed = 0
@@ -109,6 +126,7 @@ foreach speed 0 1
     set name = slow
   end
   echo "assist_err_pct_$name = $&err_pct"
+  echo "miller_legs_pct_$name = $&legs_pct"
   if err_pct > worst_pct
     let worst_pct = err_pct
   end

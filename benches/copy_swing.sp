@@ -71,6 +71,10 @@ vrp     rp_top   0     1
 xrp     rp_top   0     vss  sky130_fd_pr__res_high_po w=0.35 l={dac_copy_pdeg_l}
 vrn     rn_top   0     1
 xrn     rn_top   0     vss  sky130_fd_pr__res_high_po w=0.35 l={dac_copy_ndeg_l}
+vrpx    rpx_top  0     1
+xrpx    rpx_top  0     vss  sky130_fd_pr__res_high_po w=0.35 l={dac_copy_pdeg_l/0.23}
+vrnx    rnx_top  0     1
+xrnx    rnx_top  0     vss  sky130_fd_pr__res_high_po w=0.35 l={dac_copy_ndeg_l/0.23}
 
 * one C1 unit, read by a 1 kHz AC run at its far plate
 vcu     cu_top   0     0 ac 1
@@ -80,6 +84,7 @@ vcb     cu_bot   0     0
 .control
 set num_threads=1
 let worst_pct = 1e9
+let worst_miller_pct = 0
 let least_vds_mv = 1e9
 let vdd_v = 0
 let vcm_v = 0
@@ -89,6 +94,8 @@ let x1n_v = 0
 let rin = 0
 let rp = 0
 let rn = 0
+let rpx = 0
+let rnx = 0
 let c1 = 0
 
 * The x1 swing scales with 1 / (R_in C1). The largest swing per side in
@@ -107,6 +114,8 @@ let vcm_v = v(vcm)
 let rin = 1 / abs(i(vrin))
 let rp = 1 / abs(i(vrp))
 let rn = 1 / abs(i(vrn))
+let rpx = 1 / abs(i(vrpx))
+let rnx = 1 / abs(i(vrnx))
 let peak_v = x1_peak_typical * rc_typical / (rin * c1)
 let worst_pct = 0
 
@@ -153,6 +162,25 @@ foreach polarity 1 -1
     if err_n > err
       let err = err_n
     end
+
+    * Miller copy cell, 0.23 of the DAC current in fast speed
+    let source_x = (v(xint.xdacx.vx) - v(xint.xdacx.s)) / rpx
+    let sink_xa = (v(xint.xdacx.sa) - v(xint.xdacx.nx)) / rnx
+    let sink_xb = (v(xint.xdacx.sb) - v(xint.xdacx.nx)) / rnx
+    if $state = 0
+      let into_x1n = source_x - sink_xa
+      let into_x1p = -sink_xb
+    else
+      let into_x1n = -sink_xa
+      let into_x1p = source_x - sink_xb
+    end
+    let err_x = 100 * abs(abs(into_x1n) / (0.23 * unit) - 1)
+    if 100 * abs(abs(into_x1p) / (0.23 * unit) - 1) > err_x
+      let err_x = 100 * abs(abs(into_x1p) / (0.23 * unit) - 1)
+    end
+    if err_x > worst_miller_pct
+      let worst_miller_pct = err_x
+    end
     let source_vds = v(xint.xdacc.xsource.s) - v(xint.xdacc.tail)
     if source_vds < vds
       let vds = source_vds
@@ -179,5 +207,6 @@ let peak_mv = 1000 * peak_v
 echo "x1_peak_mv = $&peak_mv"
 echo "copy_least_vds_mv = $&least_vds_mv"
 echo "copy_err_pct = $&worst_pct"
+echo "miller_copy_err_pct = $&worst_miller_pct"
 .endc
 .end

@@ -49,9 +49,11 @@ xrinn   inn   vcm   vss  sky130_fd_pr__res_high_po w={rin_w} l={rin_l}
 * Device under test, outputs into x1 held at vcm by OTA1
 * ------------------------------------------------------------------------------
 
-xgm     vdd   vss   ib_gm vcm inp inn outp outn mpa mpb mna mnb gm_assist_open
+xgm     vdd   vss   slow ib_gm vcm inp inn outp outn outxp outxn mpa mpb mna mnb gm_assist_open
 vx1p    outp  vcm   0
 vx1n    outn  vcm   0
+vx1xp   outxp vcm   0
+vx1xn   outxn vcm   0
 
 * ------------------------------------------------------------------------------
 * Loop breaks between the regulation amplifier and its stack
@@ -71,6 +73,10 @@ vmbn    bn    mnb   0
 set num_threads=1
 let op_ok = 1
 let x_dev_mv = 0
+let slow_v = 0
+let vdd_v = 0
+op
+let vdd_v = v(vdd)
 
 foreach speed 0 1
   if $speed = 0
@@ -78,7 +84,9 @@ foreach speed 0 1
   else
     set speedname = slow
   end
-  alter vslow dc = $speed
+  * the speed pin at a full logic level
+  let slow_v = $speed * vdd_v
+  alter vslow dc = $&slow_v
 
   * ----------------------------------------------------------------------------
   * Zero input, then the largest input of the assist sweep

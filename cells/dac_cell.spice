@@ -19,19 +19,19 @@
 * ------------------------------------------------------------------------------
 * Degenerated P source, 2 I_DAC
 * ------------------------------------------------------------------------------
-.subckt dac_psource vdd vss g d params: deg_l=100 len=8
+.subckt dac_psource vdd vss g d params: deg_l=100 len=8 wid=32
 xr1 vdd s vss  sky130_fd_pr__res_high_po  w=0.35 l={deg_l}
 * own well at the source; W/L 4 (len 8) for ss_cold headroom and area for
 * flicker, the copy cells take len 2
-xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w=32 l={len} ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w={wid} l={len} ad={wid*0.29} as={wid*0.29} pd={2*(wid+0.29)} ps={2*(wid+0.29)}
 .ends dac_psource
 
 * ------------------------------------------------------------------------------
 * Degenerated N sink, I_DAC
 * ------------------------------------------------------------------------------
-.subckt dac_nsink vss g d params: deg_l=100
+.subckt dac_nsink vss g d params: deg_l=100 wid=16
 * lvt keeps ng low enough for the ng leg at ss_cold, area for flicker
-xm1 d g s vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1 d g s vss  sky130_fd_pr__nfet_01v8_lvt  w={wid} l=8 ad={wid*0.29} as={wid*0.29} pd={2*(wid+0.29)} ps={2*(wid+0.29)}
 xr1 s vss vss  sky130_fd_pr__res_high_po  w=0.35 l={deg_l}
 .ends dac_nsink
 
@@ -72,6 +72,38 @@ xmcb outb pcb cb vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=1 ad=4.64 as=4.64 pd=3
 xsinka vss ng outa  dac_nsink  deg_l={ndeg_l}
 xsinkb vss ng outb  dac_nsink  deg_l={ndeg_l}
 .ends dac_copy_cell
+
+* ------------------------------------------------------------------------------
+* Miller copy cell
+* ------------------------------------------------------------------------------
+* A copy cell scaled to 0.23 of the DAC current, on in fast speed only. With
+* the assist's Miller legs it supplies the current of OTA1's Miller capacitor.
+.subckt dac_miller_cell vdd vss slow pg ng pcb ga gb outa outb params: pdeg_l=100 ndeg_l=100
+* Copy source, cascodes and sinks at 0.23 of the width and 1/0.23 of the
+* resistor. The speed switches sit at the resistor ends, so that no switch
+* leakage reaches the shared gate nets pg and ng.
+xrp  vx   s    vss  sky130_fd_pr__res_high_po  w=0.35 l={pdeg_l/0.23}
+xmp  tail pg   s    s    sky130_fd_pr__pfet_01v8_lvt  w=7.36 l=2 ad=2.1344 as=2.1344 pd=15.3 ps=15.3
+
+xswa ca ga tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswb cb gb tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xmca outa pcb ca vdd  sky130_fd_pr__pfet_01v8_lvt  w=3.68 l=1 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
+xmcb outb pcb cb vdd  sky130_fd_pr__pfet_01v8_lvt  w=3.68 l=1 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
+
+xmna outa ng sa vss  sky130_fd_pr__nfet_01v8_lvt  w=3.68 l=8 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
+xrna sa   nx   vss  sky130_fd_pr__res_high_po  w=0.35 l={ndeg_l/0.23}
+xmnb outb ng sb vss  sky130_fd_pr__nfet_01v8_lvt  w=3.68 l=8 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
+xrnb sb   nx   vss  sky130_fd_pr__res_high_po  w=0.35 l={ndeg_l/0.23}
+
+* speed switches, on in fast speed, wide for a drop of a few millivolts
+xsp  vx   slow  vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn  nx   slowb vss vss  sky130_fd_pr__nfet_01v8      w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* speed inverter
+xminvn slowb slow vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xminvp slowb slow vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends dac_miller_cell
 
 * ------------------------------------------------------------------------------
 * Copy DAC gate bias

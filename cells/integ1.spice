@@ -38,12 +38,13 @@ xdacm   vdd   vss   pg   ng   dp dn sp  sn  dac_cell pdeg_l={dac_main_pdeg_l} nd
 
 xcbias  vdd   vss   pg   ng   pgc ngc pcb  dac_copy_bias
 xdacc   vdd   vss   pgc  ngc  pcb dp dn x1n x1p dac_copy_cell pdeg_l={dac_copy_pdeg_l} ndeg_l={dac_copy_ndeg_l}
+xdacx   vdd   vss   slow pgc  ngc pcb dp dn x1n x1p dac_miller_cell pdeg_l={dac_copy_pdeg_l} ndeg_l={dac_copy_ndeg_l}
 
 * ------------------------------------------------------------------------------
 * Input current copy
 * ------------------------------------------------------------------------------
 
-xgm     vdd   vss   ib_gm vcm inp inn x1p x1n gm_assist
+xgm     vdd   vss   slow ib_gm vcm inp inn x1p x1n x1p x1n gm_assist
 
 * ------------------------------------------------------------------------------
 * Wire loads

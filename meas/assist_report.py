@@ -144,9 +144,9 @@ def speed_figures(path, speed, vdd):
     width = period / 8
     edges = crossings(time, wave["dp"], vdd / 2)
     edges = edges[(edges >= start) & (edges <= stop)]
+    charge, peak, count = change_charge(time, stage, edges, width)
     to_x1 = (wave["i_o1p"] - wave["i_o1n"]) / 2
-    charge, peak, count = change_charge(time, to_x1, edges, width)
-    stage_charge, _, _ = change_charge(time, stage, edges, width)
+    x1_charge, _, _ = change_charge(time, to_x1, edges, width)
     tail_step = step_at_edges(time, wave["tail"], edges, width)
     x1_dm = (wave["x1p"] - wave["x1n"])[time >= start]
     vcm = (wave["inp"] + wave["inn"]) / 2
@@ -158,7 +158,7 @@ def speed_figures(path, speed, vdd):
         (f"c1_rms_{speed}_na", c1_rms * 1e9, "%.1f"),
         (f"change_charge_{speed}_fc", abs(charge) * 1e15, "%.3f"),
         (f"change_peak_{speed}_ua", peak * 1e6, "%.4f"),
-        (f"stage_change_charge_{speed}_fc", abs(stage_charge) * 1e15, "%.3f"),
+        (f"x1_change_charge_{speed}_fc", abs(x1_charge) * 1e15, "%.3f"),
         (f"changes_{speed}", count, "%d"),
         (f"copy_tail_step_{speed}_mv", tail_step * 1e3, "%.1f"),
         (f"x1_dm_peak_{speed}_mv", float(np.max(np.abs(x1_dm))) * 1e3, "%.1f"),

@@ -17,10 +17,11 @@ R_Z = 84e3
 STEP = 0.5e-9
 
 
-def waveforms(share=0.3, miller=0.2, charge=0.0, tail_step=0.0, bits=(1, 1, 1, 0)):
+def waveforms(share=0.3, miller=0.2, charge=0.0, tail_step=0.0, bits=(1, 1, 1, 0), through_miller=False):
     """Fast-speed waveforms: x1 a sine, OTA1 carrying `share` of the C1
     current plus `miller` of it sent back through the Miller resistor,
-    and a pulse of `charge` after each change of dp."""
+    and a pulse of `charge` after each change of dp, from the output stage
+    or, with through_miller, from x1 into the Miller capacitor."""
     time = np.arange(0, CLOCKS * PERIOD, STEP)
     frequency = 1 / (4 * PERIOD)
     swing = 0.2 * np.sin(2 * np.pi * frequency * time)
@@ -39,13 +40,13 @@ def waveforms(share=0.3, miller=0.2, charge=0.0, tail_step=0.0, bits=(1, 1, 1, 0
         pulse[inside] += charge / 10e-9
         tail[time >= edge] += tail_step * (1 if number % 2 == 0 else -1)
 
-    back = miller * through_c1
+    back = miller * through_c1 + (pulse if through_miller else 0.0)
     wave = {name: np.zeros_like(time) for name in COLUMNS}
     wave.update({
         "clk": np.where((time % PERIOD) > PERIOD / 4, VDD, 0.0),
         "dp": dp,
-        "i_o1p": share * through_c1 + back + pulse,
-        "i_o1n": -(share * through_c1 + back + pulse),
+        "i_o1p": share * through_c1 + back + (0.0 if through_miller else pulse),
+        "i_o1n": -(share * through_c1 + back + (0.0 if through_miller else pulse)),
         "i_rin": np.full_like(time, -1 / 500e3),
         "i_rz": np.full_like(time, -1 / R_Z),
         "i_cunit": np.full_like(time, C_UNIT * RAMP),
@@ -92,6 +93,12 @@ def test_charge_after_each_change(tmp_path):
     assert result["change_peak_fast_ua"] == pytest.approx(1.0, rel=0.05)
     assert result["copy_tail_step_fast_mv"] == pytest.approx(500, rel=0.01)
     assert result["changes_fast"] > 10
+
+
+def test_charge_into_the_miller_capacitor_is_not_from_the_stage(tmp_path):
+    result = figures(tmp_path, share=0.0, miller=0.0, charge=10e-15, through_miller=True)
+    assert result["change_charge_fast_fc"] < 0.05
+    assert result["x1_change_charge_fast_fc"] == pytest.approx(10, rel=0.05)
 
 
 def test_largest_charge_in_both_orders():
