@@ -38,6 +38,7 @@ xdacm   vdd   vss   pg   ng   dp dn sp  sn  dac_cell pdeg_l={dac_main_pdeg_l} nd
 
 xcbias  vdd   vss   pg   ng   pgc ngc pcb  dac_copy_bias
 xdacc   vdd   vss   pgc  ngc  pcb dp dn x1n x1p dac_copy_cell pdeg_l={dac_copy_pdeg_l} ndeg_l={dac_copy_ndeg_l}
+* Miller copy, fast speed only
 xdacx   vdd   vss   slow pgc  ngc pcb dp dn x1n x1p dac_miller_cell pdeg_l={dac_copy_pdeg_l} ndeg_l={dac_copy_ndeg_l}
 
 * ------------------------------------------------------------------------------
