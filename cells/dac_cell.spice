@@ -19,19 +19,19 @@
 * ------------------------------------------------------------------------------
 * Degenerated P source, 2 I_DAC
 * ------------------------------------------------------------------------------
-.subckt dac_psource vdd vss g d params: deg_l=100 len=8 wid=32
+.subckt dac_psource vdd vss g d params: deg_l=100 len=8
 xr1 vdd s vss  sky130_fd_pr__res_high_po  w=0.35 l={deg_l}
 * own well at the source; W/L 4 (len 8) for ss_cold headroom and area for
 * flicker, the copy cells take len 2
-xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w={wid} l={len} ad={wid*0.29} as={wid*0.29} pd={2*(wid+0.29)} ps={2*(wid+0.29)}
+xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w=32 l={len} ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends dac_psource
 
 * ------------------------------------------------------------------------------
 * Degenerated N sink, I_DAC
 * ------------------------------------------------------------------------------
-.subckt dac_nsink vss g d params: deg_l=100 wid=16
+.subckt dac_nsink vss g d params: deg_l=100
 * lvt keeps ng low enough for the ng leg at ss_cold, area for flicker
-xm1 d g s vss  sky130_fd_pr__nfet_01v8_lvt  w={wid} l=8 ad={wid*0.29} as={wid*0.29} pd={2*(wid+0.29)} ps={2*(wid+0.29)}
+xm1 d g s vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xr1 s vss vss  sky130_fd_pr__res_high_po  w=0.35 l={deg_l}
 .ends dac_nsink
 
@@ -85,6 +85,7 @@ xsinkb vss ng outb  dac_nsink  deg_l={ndeg_l}
 xrp  vx   s    vss  sky130_fd_pr__res_high_po  w=0.35 l={pdeg_l/0.23}
 xmp  tail pg   s    s    sky130_fd_pr__pfet_01v8_lvt  w=7.36 l=2 ad=2.1344 as=2.1344 pd=15.3 ps=15.3
 
+* small switches for low charge injection
 xswa ca ga tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswb cb gb tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
