@@ -8,7 +8,10 @@
 * Degeneration lengths
 * ------------------------------------------------------------------------------
 * Fractions of the R_in unit, which carries 1.8 uA at vref = 0.9 V, so the
-* degeneration drop tracks the reference over every corner.
+* degeneration drop tracks the reference over every corner. The resistors
+* are drawn twice as wide and twice as long as these lengths at the R_in
+* width, a quarter of the mismatch in area, because they set most of the
+* DC error under mismatch.
 .param dac_main_pdeg_l = {0.444*rin_l}
 .param dac_main_ndeg_l = {0.889*rin_l}
 .param dac_copy_pdeg_l = {0.111*rin_l}
@@ -20,7 +23,7 @@
 * Degenerated P source, 2 I_DAC
 * ------------------------------------------------------------------------------
 .subckt dac_psource vdd vss g d params: deg_l=100 len=8
-xr1 vdd s vss  sky130_fd_pr__res_high_po  w=0.35 l={deg_l}
+xr1 vdd s vss  sky130_fd_pr__res_high_po  w=0.7 l={2*deg_l}
 * own well at the source; W/L 4 (len 8) for ss_cold headroom and area for
 * flicker, the copy cells take len 2
 xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w=32 l={len} ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -32,7 +35,7 @@ xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w=32 l={len} ad=9.28 as=9.28 pd=64.5
 .subckt dac_nsink vss g d params: deg_l=100
 * lvt keeps ng low enough for the ng leg at ss_cold, area for flicker
 xm1 d g s vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xr1 s vss vss  sky130_fd_pr__res_high_po  w=0.35 l={deg_l}
+xr1 s vss vss  sky130_fd_pr__res_high_po  w=0.7 l={2*deg_l}
 .ends dac_nsink
 
 * ------------------------------------------------------------------------------

@@ -21,7 +21,8 @@ xrinn   inn   sn    vss  sky130_fd_pr__res_high_po w={rin_w} l={rin_l}
 * Amplifier
 * ------------------------------------------------------------------------------
 
-xota    vdd   vss   slow ib_ota1 vcm sn sp o1p o1n x1p x1n ota
+* input pair at four times the default area, for offset under mismatch
+xota    vdd   vss   slow ib_ota1 vcm sn sp o1p o1n x1p x1n ota pair_w=72 pair_l=4
 
 * ------------------------------------------------------------------------------
 * Integrating capacitors
