@@ -68,9 +68,9 @@ vx1n    x1n   0     {vcm}
 vrin    rin_top  0     1
 xrin    rin_top  0     vss  sky130_fd_pr__res_high_po w={rin_w} l={rin_l}
 vrp     rp_top   0     1
-xrp     rp_top   0     vss  sky130_fd_pr__res_high_po w=0.35 l={dac_copy_pdeg_l}
+xrp     rp_top   0     vss  sky130_fd_pr__res_high_po w=0.7 l={2*dac_copy_pdeg_l}
 vrn     rn_top   0     1
-xrn     rn_top   0     vss  sky130_fd_pr__res_high_po w=0.35 l={dac_copy_ndeg_l}
+xrn     rn_top   0     vss  sky130_fd_pr__res_high_po w=0.7 l={2*dac_copy_ndeg_l}
 vrpx    rpx_top  0     1
 xrpx    rpx_top  0     vss  sky130_fd_pr__res_high_po w=0.35 l={dac_copy_pdeg_l/0.23}
 vrnx    rnx_top  0     1

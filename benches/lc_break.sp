@@ -170,7 +170,9 @@ alter cbrkp = 1
 alter cbrkn = 1
 alter @vlcp[acmag] = 0.5
 alter @vlcn[acmag] = -0.5
-ac dec 50 10 1g
+* The L-C loop gain stays near one far above OTA1's crossover, past 1 GHz
+* at ff_hot, so this sweep runs a decade further.
+ac dec 50 10 10g
 let loop = -(v(o1p) - v(o1n)) / (v(x1p) - v(x1n))
 
 let loop_mag = mag(loop)

@@ -36,20 +36,21 @@ The findings are listed with severity, fix and coverage in the table below.
      - The assist takes the input current through R_g, a copy of R_in, into
        a class-AB conveyor held at vcm, and mirrors it to x1
        (``cells/gm_assist.spice``).
-     - ``make review`` (benches/review/assist_sweep.sp), tt, ss_cold and
-       ff_hot, both speeds, vin_d = +-0.72 V with x1 held at vcm: largest
-       assist error 3.4 % (limit 10 %), OTA1 output current change at most
-       46 nA over the sweep.
+     - assist_sweep (project row assist_err) at tt, ss_cold and ff_hot,
+       both speeds, vin_d = +-0.72 V with x1 held at vcm: largest assist
+       error 3.90 % (limit 10 %). OTA1's share of the C1 current is judged
+       in the running loop (L2).
    * - R2
      - ss_cold: standard pfet_01v8 needs about 1.2 V of \|Vgs\|, so the
        servo rails and the DAC P cells have no room.
      - high
      - pfet_01v8_lvt in every PMOS signal and bias stack; the DAC P source
        sits in its own well.
-     - ``make review`` (benches/review/dac_op.sp), tt, ss_cold and ff_hot:
-       servo output at least 471 mV from either rail (limit 100 mV), main
-       DAC cells within 0.24 % of the reference leg in either switch state
-       (limit 1 %), copy cells within 0.73 %.
+     - dac_op (project rows dac_servo_headroom, dac_main_match,
+       dac_copy_match) at tt, ss_cold and ff_hot: servo output at least
+       471 mV from either rail (limit 100 mV), main DAC cells within
+       0.24 % of the reference leg in either switch state (limit 1 %), copy
+       cells within 0.73 %.
    * - R3
      - Slow speed: gm falls by four with Cc fixed while beta rises, so
        60 degrees fast becomes about 53 slow.
@@ -57,16 +58,18 @@ The findings are listed with severity, fix and coverage in the table below.
      - The Miller capacitor is switched up by 1.41 with ``slow``
        (``cells/ota.spice``).
      - integ1_loop and integ2_loop at tt, ss_cold and ff_hot, both speeds:
-       lowest margin 61.9 degrees (integ2, differential, slow, ff_hot). The
-       summing-node capacitance sweep from 0.2 to 0.6 pF was not run: open.
+       lowest margin 63.9 degrees (integ2, differential, slow, ff_hot, with
+       the bias block and real loads). The summing-node capacitance sweep
+       from 0.2 to 0.6 pF was not run: open, listed in ``signoff/pending``.
    * - R4
      - ff_hot, 0.8 FS: DAC copy cells with 0.35 V of degeneration drop out
        at the x1 peaks.
      - medium
      - Copy cells take 0.18 V of degeneration, main cells 0.40 V.
-     - ``make review`` (benches/review/copy_swing.sp), ff_hot, 0.8 FS, x1
-       forced to vcm +-0.48 V as DC points rather than a transient: copy
-       cells within 1.95 % (limit 5 %).
+     - copy_swing (project row copy_swing_err) at tt, ss_cold and ff_hot,
+       x1 held at vcm plus and minus the corner's loop peak (scaled by
+       R_in C1 from 0.5 V at tt): copy cells within 3.13 % (limit 5 %),
+       least source Vds 114 mV at ss_cold.
    * - R5
      - The RC product spans -22 % (ff_hot) to +24 % (ss_cold), and +24 %
        was never examined.
@@ -92,10 +95,11 @@ The findings are listed with severity, fix and coverage in the table below.
      - high
      - An SR latch takes the decision at clkd, a fixed delay after the
        clock edge; preamp on the speed-scaled bias.
-     - comp_timing at tt, ss_cold and ff_hot, overdrives 10 uV to 300 mV:
-       DAC edge spread 1.4 to 11.2 ps above 1 mV. The regeneration constant
-       at ss_cold is about 0.2 ns against 0.1 ns planned; the retiming hides
-       it. The model SNDR with this table is not built yet: open.
+     - comp_timing at tt, ss_cold and ff_hot, both speeds, overdrives
+       +-1 uV to +-300 mV: DAC edge spread 1.5 to 3.0 ps (L3). The
+       regeneration constant is 134 ps at ss_cold against 100 ps planned;
+       the retiming hides it. The model SNDR with this table is not built
+       yet: open.
    * - R8
      - Any corner: with the DAC held, x1 rails in the open-loop benches and
        ``.noise`` and ``.ac`` linearise a saturated OTA.
@@ -118,17 +122,20 @@ The findings are listed with severity, fix and coverage in the table below.
      - medium
      - Double injection at the break, differential and common mode
        separately.
-     - ``make review`` (benches/review/lc_break.sp), tt, fast: double
-       injection 110.0 degrees at 9.7 MHz; the L-C break reads -32.6 degrees
-       at 318 MHz, because OTA1 then drives almost nothing and its loop gain
-       stays near one up to 300 MHz. The single break is meaningless here.
+     - lc_break (project rows lc_break_tian and lc_break_measured, the
+       L-C figure recorded as a goal) at tt, ss_cold and ff_hot, fast:
+       double injection 105.4 to 114.3 degrees near 9.5 MHz; the L-C break
+       reads -54.7 to -2.7 degrees at 227 to 453 MHz, because OTA1 then
+       drives almost nothing. The single break is meaningless here.
    * - R11
      - The planned OTA gain-cut fault fails no row.
      - medium
-     - Planted fault: the main DAC P source's degeneration resistor 5 %
-       short (``tests/faults/dac_degeneration_short.patch``).
-     - ``[[fault]]`` on dc_fast_p50 in the full ``signoff run``: caught,
-       err_p50_pct 2.14 to 2.28 % FS at the three corners (limit 1 %).
+     - Planted fault: the DAC reference replica's degeneration in
+       dac_bias 5 % short (``tests/faults/dac_replica_short.patch``), which
+       stays a schematic when integ1 is drawn (L14).
+     - ``[[fault]]`` on dac_main_match: with the patch applied in a copy,
+       dac_op read 4.08, 4.38 and 3.97 % at tt, ss_cold and ff_hot
+       (limit 1 %), caught.
    * - R12
      - CI time: one staircase job of 3200 clocks, and slow decks with a
        fast-speed step.
@@ -136,10 +143,8 @@ The findings are listed with severity, fix and coverage in the table below.
      - transfer runs one ngspice process per level and speed, four at a
        time; transient decks set the maximum step to T/50; the whole-loop
        decks print CPU seconds per clock.
-     - ``.ci/run`` in a clean clone on 8 cores: 78 minutes, over the 30
-       minutes aimed at. The whole-loop decks cost 1.5 to 2.0 s of CPU a
-       clock, five times the plan, because of the error control that the
-       comparator's latches need; dc_fast is the slowest bench.
+     - The CI time and CPU seconds a clock of the last run are in
+       Section 3 and in the README (L11).
    * - C1
      - The model takes one bandwidth per integrator, so a slow OTA2 adds
        lag to the proportional path that the SNDR row never sees.
@@ -154,8 +159,12 @@ The findings are listed with severity, fix and coverage in the table below.
      - medium
      - A 0.2 pF lead capacitor from y2 to OTA2's summing node; OTA2's
        stability is measured in place, in both speeds.
-     - integ2_loop: lowest margin 61.9 degrees. OTA2's closed-loop lag is
-       not yet in the coefficient fit of ``loop/ntf_map.py``: open.
+     - integ2_loop: lowest margin 63.9 degrees. ``loop/ntf_map.py`` takes
+       OTA2's closed-loop lag (1 / 2 pi f_c from integ2_loop, 0.09 to 0.13 T
+       fast) at each corner and prints the NTF over the RC spread: the
+       out-of-band gain rises to 1.5 to 2.1 and the ideal peak SQNR stays
+       82.0 to 85.1 dB. A fit with the lag gave no better loop (-1.0 to
+       +0.2 dB), so the sizes stay.
    * - C3
      - A DAC servo that mirrors its tail from its own output stays off when
        vref arrives after vdd.
@@ -166,7 +175,187 @@ The findings are listed with severity, fix and coverage in the table below.
        (project row dac_late_vref, at most 20 us): 4.0 to 8.5 us over the
        three corners, both supplies and both temperatures.
 
-2. Results of the whole run
+2. Findings on the built modulator
+==================================
+
+The built modulator was then tried as a new user would: its netlists and
+waveforms were read, and its benches and measurement code were run and
+mutated. L13 and L14 come from a reading of the layout plan. The figures
+below come from ``signoff sim signoff/ctdsm.toml BENCH`` on the schematic
+netlists at tt, ss_cold and ff_hot while the repairs were made; the whole
+run of Section 3 judges the final circuit.
+
+The findings are listed with severity, fix and coverage in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - L1
+     - tt, fast, +0.5 FS: the copy DAC steers one P source between x1n and
+       x1p, so its tail steps 0.65 V (0.43 V slow) at each decision change
+       and OTA1 supplies 21.5 fC (21.0 fC slow), a charge that depends on
+       x1.
+     - high
+     - Each copy switch feeds x1 through its own pfet_01v8_lvt 16/1
+       cascode, so the tail holds near vdd - 0.235 V. The copy source is
+       32/2 with 0.1 V of degeneration, and its replica sits under a
+       matching cascode (``dac_copy_cell``, ``dac_copy_bias``).
+     - assist (44 clocks of the whole loop at +0.5 FS, both speeds, every
+       corner): tail step at most 13.4 mV (row copy_tail_step, limit
+       50 mV), change charge at most 4.13 fC fast and 14.4 fC slow (rows
+       copy_change_charge, limits 6 and 18 fC). copy_swing at most 3.13 %
+       (limit 5 %).
+   * - L2
+     - tt, fast, +0.5 FS: OTA1's output stage carries 0.475 of the C1
+       current, because of the copy dump, the Miller capacitor's current,
+       R2 and the CMFB sense network.
+     - high
+     - The L1 mend, plus Miller legs in the conveyors and a Miller copy cell
+       (0.23 I_DAC), switched on in fast speed only.
+     - assist, every corner: OTA1's share of the C1 current (rms over 32
+       clocks) 0.296 to 0.353 fast (row ota1_share_fast, limit 0.4) and
+       0.106 to 0.167 slow (row ota1_share_slow, limit 0.2). R2 and the
+       CMFB network carry the rest.
+   * - L3
+     - ss_cold, slow: the SR latch's NAND3 gates pass a decision that
+       arrives after clkd while clk is high, so a late decision moves the
+       DAC edge (comp_edge_spread_slow 61.6 ps).
+     - high
+     - A capture latch closes one gate before clkd and an output latch is
+       loaded at clkd, so a later decision is dropped and the previous bit
+       held. The decision inverters trip 120 mV or more below the
+       StrongARM's metastable level.
+     - comp_timing, both speeds, every corner, +-1 uV to +-300 mV, each run
+       from the opposite bit: edge spread 1.5 to 3.0 ps (limit 50 ps), no
+       wrong, late or held decision, no overlap, t_d 11.9 to 24.4 ns. The
+       hold window is below 1e-50 uV (extrapolated from the regeneration
+       constant and the hold margin, limit 1 uV). Most of the old 61.6 ps
+       was numerical: the bench now caps the step near the clkd edges.
+   * - L4
+     - Ideal 1 uA sources fed ib_ota1, ib_gm, ib_servo and ib_comp, and an
+       ideal controlled source drove slow; integ2's margin at ss_cold, fast,
+       read 113.3 degrees against 105.8 with the corner's own bias.
+     - high
+     - The bias block feeds every bench that needs a bias current; slow,
+       clk and the held DAC decisions come through 1 kOhm or 50 Ohm with
+       real edges.
+     - integ1_loop, integ2_loop, servo_loop, noise, dac_op, lc_break,
+       startup, comp_timing and gm_loop at every corner; integ2 at ss_cold,
+       fast, now reads 106.4 degrees.
+   * - L5
+     - comp_timing loaded dp/dn with 5.7 times integ1's gate area and drove
+       y2 from ideal sources; integ2_loop loaded y2 with 30 fF; integ1_loop
+       ended x1 in R2 to an ideal vcm; startup left pg and ng unloaded.
+     - medium
+     - Each block is loaded by its next stage: DAC cells and copy bias on
+       dp/dn, the comparator on y2, integ2 on x1, integ1, integ2 and comp on
+       every bias output and on pg and ng. comp_timing drives y2 through
+       integ2.
+     - startup at every corner, 1.62 and 1.98 V, -20 and 85 C: 11.3 to
+       17.0 us (limit 20 us); 14.45 us at tt, -20 C, 1.62 V, as the review
+       found with the DAC cells on pg and ng.
+   * - L6
+     - Halving the error in ``meas/bitstream.py`` or in the report, a
+       wrong sign of the -0.3 FS level, or dropping the interpolation at the
+       unity crossing left every test passing.
+     - high
+     - Tests with exact known answers (``tests/test_known_answers.py``);
+       each mutation kept as a planted bug in ``tests/faults/`` that
+       ``tests/test_mutations.py`` applies to a copy.
+     - ``make test``: the four planted bugs each fail the measurement
+       tests, and the clean copy passes.
+   * - L7
+     - The bench servo absorbs a dead or mis-biased DAC, so op_ok stays 1
+       and the noise row loses its largest contributor and passes.
+     - medium
+     - integ1_loop, noise and dac_op judge the balancing input against the
+       full scale that the held DAC implies (rows integ1_loop_vin,
+       noise_vin, dac_op_vin, limit 5 %).
+     - All at most 0.212 % at every corner. A dead main DAC in a copy (noise,
+       tt, 85 C) read 99.9 % and failed noise_vin while noise_fast passed.
+   * - L8
+     - ``run_review.sh`` wrote its own corner header and held limits in the
+       decks; copy_swing printed skip except at ff_hot; lc_break kept a
+       stale ph_unity after a failed measurement.
+     - medium
+     - dac_op, lc_break, copy_swing and assist_sweep are benches of
+       ``signoff/ctdsm.toml`` with project rows at every corner;
+       ``run_review.sh`` and ``make review`` are removed. lc_break resets
+       its readings before each measurement and fails when the second equals
+       the first (row lc_break_measured).
+     - The four benches at every corner, every row met (figures under R1,
+       R2, R4 and R10).
+   * - L9
+     - The step size of the whole-loop decks rested on a scratch level test.
+     - medium
+     - loop_options runs 40 clocks of the whole loop in each speed, the
+       input stepping from +0.7 to -0.05 FS halfway, with the loop options
+       and with trtol and chgtol ten times tighter, and counts the bits that
+       differ (rows loop_options_fast and loop_options_slow, limit 0, at
+       ss_cold and ff_hot).
+     - ss_cold, final comparator: 0 bits differ in either speed. A trial of
+       ``.option bypass=1`` (15 % less CPU) changed 15 of 40 bits in fast
+       speed and was dropped.
+   * - L10
+     - An operating point of integ1 at ss_cold, fast, went through ngspice's
+       transient fallback, which leaves latches and CMFB loops undefined.
+     - medium
+     - ``meas/oplog.py`` counts fallbacks in each run's log, judged by a
+       ``*_dc`` row (limit 0) on every bench that starts from ``.op``,
+       ``.ac`` or ``.noise``; nodesets per bench.
+     - 0 fallbacks at every corner. gmin stepping is still needed in the
+       integ1 and integ2 chain benches (up to 15 steppings); direct Newton
+       needs nodesets within about 1 mV, which differ by corner.
+   * - L11
+     - CI took 78 minutes on 8 cores; the mismatch samples are 61 % of the
+       whole-loop clocks.
+     - high
+     - The DC benches run one ngspice process a level from the defined
+       start, with 24 settling clocks (x1 and y2 stay inside their steady
+       range from the first clock); the DAC fault moved to the short dac_op
+       bench; the staircase runs five processes at a time; every whole-loop
+       run prints its CPU seconds a clock. KLU is set explicitly, though it
+       saves only about 7 % here.
+     - CI time in Section 3 and in the README.
+   * - L12
+     - ``.ci/run`` installed Python packages into whatever python3 came
+       first.
+     - medium
+     - ``make setup`` builds ``build/venv`` from Debian's Python with
+       python3-venv; CI installs make, patch, python3 and python3-venv and
+       puts the venv first on PATH for the benches' scripts.
+     - ``.ci/run`` in a clean clone with an empty HOME (Section 3).
+   * - L13
+     - R_in drawn as 20 pieces reads 3.7 % above one piece in the kit's
+       models, while R_ref stays one piece, so full scale moves by 3.7 %.
+     - high
+     - Every res_high_po is to be written as the series pieces that are
+       drawn, R_ref and the replicas in the same pieces as R_in.
+     - Not built: comes with the layout, listed in ``signoff/pending``.
+   * - L14
+     - Once integ1 is drawn, the DAC fault that patches integ1's schematic
+       would be simulated nowhere.
+     - high
+     - The circuit fault is the replica degeneration in dac_bias, aimed at
+       dac_main_match. The layout fault is not built yet.
+     - Caught at every corner (R11). The layout fault is listed in
+       ``signoff/pending``.
+   * - L15
+     - The conveyors' regulation loops (xma1 to xma4, compensated at m)
+       have no stability figure.
+     - medium
+     - ``gm_conveyor`` brings out its loop break at m; gm_loop breaks it by
+       double injection with the real source impedance.
+     - gm_loop at every corner, both speeds, 0 and 0.72 V input: lowest
+       margin 90.6 degrees (rows gm_pm_fast and gm_pm_slow, limit 55).
+
+3. Results of the whole run
 ===========================
 
 The ``signoff run signoff/ctdsm.toml`` made by ``.ci/run`` in a clean clone

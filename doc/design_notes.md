@@ -77,6 +77,45 @@ split between the rails so that sg powers up near mid-supply. A
 weak-inversion servo's slew rate is tied to its bandwidth, so the split
 compensation also sets the start-up time.
 
+3.5 With cascodes added to the copy cells but the copy replica still
+diode-connected, the copy currents were 6.5 to 12 % low at the x1 peaks.
+The L = 2 um copy source ran at 0.135 V of Vds while its replica sat at its
+Vgs. The replica now sits under a matching cascode and takes its gate from
+the cascode drain (2.3 to 3.7 %).
+
+3.6 The cascode-gate leg at the full 1.8 uA added 3.2 uW and left slow-speed
+power at 41.1 of 45 uW. It runs at half current (half width, twice the
+resistor); power_slow reads 42.7 uW at tt.
+
+3.7 The copy cascode alone moved OTA1's share of the C1 current only from
+0.475 to 0.460 at tt in fast speed. The rest was the Miller current
+(0.23 of C1), R2 (0.13) and the CMFB sense network (0.08). Assist and copy
+scaled by a fixed 1.12 gave 0.369 fast but 0.151 slow, so the Miller legs of
+the conveyors and the Miller copy cell are switched on in fast speed only.
+
+3.8 The first Miller gating used pass gates with pull-ups on pg, ng and the
+mirror gates. At ff_hot the lvt pull-up leakage reached pgc and cut the copy
+current by 6 %. The switches now sit at the resistor and source ends.
+
+3.9 The DC decks drove slow to 1 V, which left the new pass gates half on
+(assist error 50 % in slow speed). The pin is driven to vdd through 1 kOhm.
+
+3.10 The cascoded copy no longer steers under the analog dp and dn levels
+that the assist sweep used, because its switches sit in triode between
+fixed nodes, and OTA1 then read 98 % of the input current. The sweep reads
+the assist on its own instance; OTA1's share is read in the running loop.
+
+3.11 The balancing input of the held DAC spread by 3.67 mV (0.41 % of FS,
+one sigma, ten samples at tt). Enlarging one group at a time by four in area
+gave 3.69 mV for R_in and R_ref, 2.84 mV for the DAC degeneration resistors,
+3.40 mV for the DAC transistors, 3.66 mV for OTA1's loads and 3.16 mV for
+OTA1's input pair, so the degeneration resistors (about 2.7 mV) and OTA1's
+pair (about 2.2 mV) dominate. Both are now four times the area. With both
+states of the held DAC, the static error under mismatch at +0.5 FS went from
+0.20 % +- 3 x 0.32 % to 0.17 % +- 3 x 0.15 % (dac_op, ten samples, scratch
+row). The DAC transistors were left as they are, because four times their
+gate area would put about 40 pF on the servo's gate net.
+
 ## 4. Comparator
 
 4.1 A 3 x 20 um NMOS stack as the retiming delay gave t_r of 60 ns and drew
@@ -102,6 +141,28 @@ could reset the SR latch while clkd was still high. The StrongARM now runs
 on a copy of the clock two inverters later, and the SR gates also take the
 undelayed clock, so they close before precharge begins.
 
+4.6 The SR latch's NAND3 gates of clki, clkd and the decision passed any
+decision that arrived while clk was high, so a late decision moved the DAC
+edge. A capture latch now closes one gate before clkd and an output latch
+is loaded at clkd, so a later decision is dropped and the bit held.
+
+4.7 The decision inverters tripped within 10 to 30 mV of the StrongARM's
+metastable level, so an unresolved StrongARM could set both sides of the
+capture latch. A 0.42/1 um pull-up puts the trip point 120 mV or more below
+that level.
+
+4.8 Most of the 61.6 ps slow-speed edge spread was numerical. The timing
+bench without step limits still read 24 to 35 ps at ss_cold, with no trend
+against overdrive, and 2.7 to 3.0 ps with the step capped at 50 ps around
+the clkd and DAC edges. The same cap (25 ps for 10 ns after the clock edge)
+was needed for right 1 uV decisions at ss_cold in the timing bench.
+
+4.9 The timing bench's operating point failed at ss_cold and the transient
+fallback left its servo where it started (y2 at 1.77 times its target). A 2
+Ohm supply resistance, a servo stiffer than needed and `.ic` on the latch
+nets were the causes. The bench now gates its servo off 1 ns into the run
+and holds the latches through gated 1 kOhm pulls.
+
 ## 5. Simulation
 
 5.1 Whole-loop runs gave wrong decisions and latches that changed state at
@@ -123,6 +184,28 @@ start the summing nodes at vcm as well.
 5.3 `rusage totaltime` printed nothing inside the sign-off decks; the decks
 use `rusage time`.
 
+5.4 With the real bias every operating point of the loop benches first went
+through ngspice's transient fallback, whose 10 us could not settle the bench
+servo, so x1 railed and the balancing input read -340 mV. Nodesets near the
+expected values made ss_cold worse, since direct Newton needs x1 and y2
+within about 1 mV of their common mode. The benches now keep only the
+nodesets that avoid the fallback at every corner (gmin stepping remains),
+and a `*_dc` row fails any fallback.
+
+5.5 A frozen comparator driving the DAC in an operating point leaves its SR
+latch metastable (q = qb = 0.757 V), and the DAC took the opposite decision.
+The loop and DAC benches drive the DAC switches from the bench through
+1 kOhm and keep the comparator on y2 as a load only.
+
+5.6 `.option bypass=1` cut the whole-loop CPU by 15 %, but changed 15 of 40
+bits at ss_cold in fast speed against the tight reference of loop_options,
+from the first decision on. It is not used.
+
+5.7 KLU saved only about 7 % on a 20-clock whole-loop run at tt (52 s
+against 56 s with Sparse); the decks keep it. The whole-loop CPU a clock is
+1.6 s on an idle machine of this kind and about 2.5 s with six runs sharing
+it, so the CPU of one run depends on the load.
+
 ## 6. Measurement
 
 6.1 The phase-margin reader first required the loop gain to exceed one at the
@@ -135,3 +218,12 @@ now, and the worst of them is reported.
 data because ngspice repeats a time point where it cuts a step. Repeated
 points are now dropped (the last one is kept), and only time that runs
 backwards is an error.
+
+6.3 In lc_break a vector defined after an `.ac` belonged to that plot and
+was gone in the next. It is defined before the first analysis, and both
+readings are reset to sentinels before each measurement.
+
+6.4 The copy-change charge, read against the mean of the following window,
+counted x1's ramp in slow speed (9 to 18 fC). It is read against a straight
+trend, at OTA1's output stage, because the o1 to x1 ammeter also carries the
+Miller charge once the Miller legs are in.
