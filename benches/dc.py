@@ -2,9 +2,9 @@
 # ==============================================================================
 # dc.py    whole-loop DC accuracy and power at the specified levels
 # ==============================================================================
-"""Runs the modulator at each DC level of a speed, one ngspice process a
-level from the defined start, and prints each level's error in % of FS,
-the power and the CPU seconds a clock."""
+"""Runs the modulator at each DC level of a speed, one ngspice run a level
+from the defined start, and prints each level's error in % of FS, the
+power and the CPU seconds a clock."""
 
 import argparse
 import sys
@@ -30,7 +30,8 @@ def main(argv=None, simulate=simulate_all):
     levels = SCHEDULES[args.speed]
     folders = [write_deck(f"{args.dir}/{level_name(level)}", args.speed, level,
                           args.header, args.netlist) for level in levels]
-    codes = simulate(folders, len(folders))
+    # one process, the levels in turn: signoff already keeps every core busy
+    codes = simulate(folders, 1)
 
     status = 0
     figures = []

@@ -24,9 +24,10 @@ SPEEDS = {
     "slow": {"tclk": 3.90625e-6, "slowsel": 1, "tmax": 78e-9},
 }
 
-# From the defined start x1 and y2 enter their steady orbit within 12 clocks
-# at every corner; twice that is kept.
-SETTLE = 24
+# From the defined start x1 and y2 stay inside the range of their steady
+# orbit from the first clock (tt fast and ss_cold slow, 80-clock runs); 12
+# clocks are kept, the settling seen after an input step.
+SETTLE = 12
 BITS = 256
 
 DECK = """CTDSM2 whole loop, {speed} speed, level {level:+.2f} FS
