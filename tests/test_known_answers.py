@@ -71,7 +71,7 @@ def test_fast_schedule_levels_and_signs(tmp_path, capsys):
     assert float(figures["mean_m30"]) == pytest.approx(-0.3, abs=5e-3)
     assert float(figures["err_p50_pct"]) < 0.5 and float(figures["err_m30_pct"]) < 0.5
     assert float(figures["power_uw"]) == pytest.approx(52.5)
-    assert float(figures["cpu_s_per_clock_p50"]) == pytest.approx(0.1)
+    assert float(figures["cpu_s_per_clock_p50"]) == pytest.approx(28.0 / (SETTLE + BITS), abs=1e-4)
 
 
 def test_slow_schedule_has_one_level(tmp_path, capsys):
