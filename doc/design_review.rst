@@ -316,13 +316,18 @@ The findings are listed with severity, fix and coverage in the table below.
      - CI took 78 minutes on 8 cores; the mismatch samples are 61 % of the
        whole-loop clocks.
      - high
-     - The DC benches run one ngspice process a level from the defined
-       start, with 24 settling clocks (x1 and y2 stay inside their steady
-       range from the first clock); the DAC fault moved to the short dac_op
-       bench; the staircase runs five processes at a time; every whole-loop
-       run prints its CPU seconds a clock. KLU is set explicitly, though it
-       saves only about 7 % here.
-     - CI time in Section 3 and in the README.
+     - Each DC level runs from the defined start with 12 settling clocks
+       (x1 and y2 stay inside their steady range from the first clock); the
+       DAC fault moved to the short dac_op bench; every whole-loop run
+       prints its CPU seconds a clock. The DC and error-control benches run
+       one process a job, because signoff already fills every core and a
+       first run with two processes a DC job (14 on 8 cores) reached only
+       about 2 clocks a second against 2.8 with eight; the staircase runs
+       five levels at a time. KLU is set explicitly, though it saves only
+       about 7 % here.
+     - CI time in Section 3 and in the README. The 45-minute target is
+       not met: the whole-loop clocks that the locked rows need (about
+       13,000) take about 80 minutes at this machine's throughput.
    * - L12
      - ``.ci/run`` installed Python packages into whatever python3 came
        first.

@@ -48,7 +48,7 @@ The pins of the top level `ctdsm` are listed below.
 Every figure below comes from ngspice on the schematic netlists (kit
 devices with junction areas and estimated wire loads; no layout is drawn
 yet), in the `signoff run signoff/ctdsm.toml` that `.ci/run` made in a clean
-clone on RUNDATE (Section 3). The table is written by `doc/results.py`
+clone on 20 December 2026 (Section 3). The table is written by `doc/results.py`
 from that run's `spec/values.csv`. Noise figures are estimates from
 `.noise`, because ngspice has no periodic noise analysis. "Worst" is the
 value nearest to its limit over the corners tt, ss_cold and ff_hot and the
@@ -67,7 +67,11 @@ status, are listed below.
 <!-- results: begin -->
 <!-- results: end -->
 
-FAULTS
+The planted faults are applied to copies of the project by the same run:
+the bias start-up kick device disconnected (`tests/faults/bias_startup_open.patch`,
+must fail bias_startup) and the DAC reference replica's degeneration 5 %
+short in dac_bias (`tests/faults/dac_replica_short.patch`, must fail
+dac_main_match). The run's faults check reports whether each was caught.
 
 The open items are kept in `signoff/pending`: the real-number model, the
 decimator, the integ1 layout with its planted layout fault and the resistor
@@ -76,7 +80,16 @@ crossed corners.
 
 ## 3. Verification time
 
-CITIME
+`.ci/run` was timed in a clean clone of this repository with an empty HOME
+on 8 cores on 20 December 2026. The whole-loop benches dominate: the locked
+rows need about 13,000 clocks of the whole loop (three corners and ten
+mismatch samples of the DC benches, and the ten runs of the staircase). A
+10-clock whole-loop run takes 19.9 s alone on this machine and 25.6 to
+29.1 s each with eight side by side, so the machine runs about 2.8 clocks a
+second, and those clocks alone take about 80 minutes. That is over the 30
+minutes aimed at and the 45 minutes targeted; the DC and error-control
+benches run one process a job, because a first run with two processes a DC
+job (14 on 8 cores) reached only about 2 clocks a second.
 
 ## 4. Use
 

@@ -202,10 +202,16 @@ bits at ss_cold in fast speed against the tight reference of loop_options,
 from the first decision on. It is not used.
 
 5.7 KLU saved only about 7 % on a 20-clock whole-loop run at tt (52 s
-against 56 s with Sparse); the decks keep it. The whole-loop CPU a clock is
-1.6 s on an idle machine of this kind and about 2.5 s with six runs sharing
-it, so the CPU of one run depends on the load.
-
+against 56 s with Sparse); the decks keep it. A 10-clock whole-loop run at
+tt takes 15.9 s alone with the first comparator and copy DAC, and 19.9 s
+with the present circuit, whose cascodes and Miller cells add time points
+and iterations. Eight such runs side by side take 25.6 to 29.1 s each, and
+`Total analysis time` is elapsed time, so the machine's throughput is
+about 2.8 clocks a second with eight runs. A first whole CI run in which
+the DC benches ran their levels as two processes each, 14 processes on
+8 cores, reached only about 2 clocks a second and would have taken over
+two hours. The DC and error-control benches now run one process a job,
+and only the staircase runs five at a time.
 ## 6. Measurement
 
 6.1 The phase-margin reader first required the loop gain to exceed one at the
