@@ -47,7 +47,7 @@ def main(argv=None, simulate=simulate_all):
                                 args.netlist, settle=0, bits=CLOCKS, level2=SMALL,
                                 step_clock=CLOCKS // 2, options=options)
             runs.append((speed, kind, folder))
-    codes = simulate([folder for _, _, folder in runs], 1)
+    codes = simulate([folder for _, _, folder in runs], 2)
     failed = [str(folder) for (_, _, folder), code in zip(runs, codes) if code != 0]
     if failed:
         print(f"loop_options: ngspice failed in {', '.join(failed)}", file=sys.stderr)

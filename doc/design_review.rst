@@ -319,8 +319,8 @@ The findings are listed with severity, fix and coverage in the table below.
      - Each DC level runs from the defined start with 12 settling clocks
        (x1 and y2 stay inside their steady range from the first clock); the
        DAC fault moved to the short dac_op bench; every whole-loop run
-       prints its CPU seconds a clock. The DC and error-control benches run
-       one process a job, because signoff already fills every core and a
+       prints its CPU seconds a clock. The DC benches run one process a
+       job, because signoff already fills every core and a
        first run with two processes a DC job (14 on 8 cores) reached only
        about 2 clocks a second against 2.8 with eight; the staircase runs
        five levels at a time. KLU is set explicitly, though it saves only

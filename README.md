@@ -87,8 +87,8 @@ mismatch samples of the DC benches, and the ten runs of the staircase). A
 10-clock whole-loop run takes 19.9 s alone on this machine and 25.6 to
 29.1 s each with eight side by side, so the machine runs about 2.8 clocks a
 second, and those clocks alone take about 80 minutes. That is over the 30
-minutes aimed at and the 45 minutes targeted; the DC and error-control
-benches run one process a job, because a first run with two processes a DC
+minutes aimed at and the 45 minutes targeted; the DC benches run one
+process a job, because a first run with two processes a DC
 job (14 on 8 cores) reached only about 2 clocks a second.
 
 ## 4. Use

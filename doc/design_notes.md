@@ -210,9 +210,8 @@ and iterations. Eight such runs side by side take 25.6 to 29.1 s each, and
 about 2.8 clocks a second with eight runs. A first whole CI run in which
 the DC benches ran their levels as two processes each, 14 processes on
 8 cores, reached only about 2 clocks a second and would have taken over
-two hours. The DC and error-control benches now run one process a job,
-and only the staircase runs five at a time.
-## 6. Measurement
+two hours. The DC benches now run one process a job; the staircase runs
+five levels at a time, and the error-control bench, dispatched last, two.
 
 6.1 The phase-margin reader first required the loop gain to exceed one at the
 lowest frequency. An integrator's loop in place has its capacitor in the
