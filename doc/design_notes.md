@@ -213,6 +213,8 @@ the DC benches ran their levels as two processes each, 14 processes on
 two hours. The DC benches now run one process a job; the staircase runs
 five levels at a time, and the error-control bench, dispatched last, two.
 
+## 6. Measurement
+
 6.1 The phase-margin reader first required the loop gain to exceed one at the
 lowest frequency. An integrator's loop in place has its capacitor in the
 path, so the differential loop gain of OTA2 rises through one near 10 Hz
