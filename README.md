@@ -65,6 +65,90 @@ The rows of the specification and of the project, with their limits and
 status, are listed below.
 
 <!-- results: begin -->
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| dc_fast_p50 | <= 1 % of FS | 0.1696 | ss_cold | schematic | met |
+| dc_fast_m30 | <= 1 % of FS | 0.1066 | tt | schematic | met |
+| dc_slow_p50 | <= 1 % of FS | 0.1332 | ff_hot | schematic | met |
+| dc_fast_p50_mismatch | <= 1 % of FS | 0.2544 | tt sample 10 | schematic | met |
+| dc_fast_m30_mismatch | <= 1 % of FS | 0.3973 | tt sample 5 | schematic | met |
+| dc_slow_p50_mismatch | <= 1 % of FS | 0.2544 | tt sample 7 | schematic | met |
+| transfer_fast | <= 1 % of FS | 0.1962 | tt | schematic | met |
+| transfer_slow | <= 1 % of FS | 0.1841 | tt | schematic | met |
+| agree_fast | <= 0.5 % of FS | none | | | not measured |
+| agree_slow | <= 0.5 % of FS | none | | | not measured |
+| sndr_fast | >= 72 dB | none | | | not measured |
+| sndr_slow | >= 72 dB | none | | | not measured |
+| sndr_fast_stretch | >= 78 dB | none | | | not measured |
+| sndr_slow_stretch | >= 78 dB | none | | | not measured |
+| noise_fast | <= 40 uVrms | 32.17 | ss_cold temp=85 | schematic | met |
+| noise_slow | <= 40 uVrms | 16.65 | ss_cold temp=85 | schematic | met |
+| power_fast | <= 150 uW | 75.56 | tt | schematic | met |
+| power_slow | <= 45 uW | 42.71 | tt | schematic | met |
+| power_slow_stretch | <= 30 uW | 42.71 | tt | schematic | missed (stretch) |
+| integ1_pm_dm_fast | >= 55 deg | 86.49 | ff_hot | schematic | met |
+| integ1_pm_cm_fast | >= 55 deg | 63.69 | ff_hot | schematic | met |
+| integ1_pm_dm_slow | >= 55 deg | 69.7 | ff_hot | schematic | met |
+| integ1_pm_cm_slow | >= 55 deg | 62.84 | ff_hot | schematic | met |
+| integ2_pm_dm_fast | >= 55 deg | 103.3 | ff_hot | schematic | met |
+| integ2_pm_cm_fast | >= 55 deg | 71.56 | ff_hot | schematic | met |
+| integ2_pm_dm_slow | >= 55 deg | 63.92 | ff_hot | schematic | met |
+| integ2_pm_cm_slow | >= 55 deg | 67.95 | ff_hot | schematic | met |
+| dac_servo_pm | >= 55 deg | 60.2 | ff_hot | schematic | met |
+| bias_startup | <= 20 us | 16.58 | ss_cold temp=-20 vdd=1.62 | schematic | met |
+| decimator_mismatches | <= 0 words | none | | | not measured |
+| decimator_words | >= 1000 words | none | | | not measured |
+| decimator_reset | <= 0 bits | none | | | not measured |
+| decimator_route | <= 0 | none | | | not measured |
+| decimator_setup_slow | >= 0 ns | none | | | not measured |
+| decimator_hold_slow | >= 0 ns | none | | | not measured |
+| decimator_setup_fast | >= 0 ns | none | | | not measured |
+| decimator_hold_fast | >= 0 ns | none | | | not measured |
+| integ1_loop_op | >= 1 | 1 | tt | schematic | met |
+| noise_op | >= 1 | 1 | tt temp=-20 | schematic | met |
+| integ2_loop_op | >= 1 | 1 | tt | schematic | met |
+| integ1_loop_vin | <= 5 % of FS | 0.1677 | ff_hot | schematic | met |
+| noise_vin | <= 5 % of FS | 0.196 | ff_hot temp=-20 | schematic | met |
+| integ1_loop_dc | <= 0 | 0 | tt | schematic | met |
+| integ2_loop_dc | <= 0 | 0 | tt | schematic | met |
+| servo_loop_dc | <= 0 | 0 | tt | schematic | met |
+| noise_dc | <= 0 | 0 | tt temp=-20 | schematic | met |
+| startup_dc | <= 0 | 0 | tt temp=-20 vdd=1.62 | schematic | met |
+| dac_op_dc | <= 0 | 0 | tt | schematic | met |
+| lc_break_dc | <= 0 | 0 | tt | schematic | met |
+| dac_servo_headroom | >= 100 mV | 492 | ss_cold | schematic | met |
+| dac_main_match | <= 1 % | 0.1878 | ss_cold | schematic | met |
+| dac_copy_match | <= 1 % | 0.851 | ff_hot | schematic | met |
+| dac_op_x1 | <= 50 mV | 1.565 | ss_cold | schematic | met |
+| dac_op_vin | <= 5 % of FS | 0.1678 | ff_hot | schematic | met |
+| lc_break_tian | >= 55 deg | 86.48 | ff_hot | schematic | met |
+| lc_break_lc | >= 55 deg | none | | | not measured |
+| lc_break_measured | >= 1 | 1 | tt | schematic | met |
+| dac_late_vref | <= 20 us | 9.22 | ss_cold temp=-20 vdd=1.62 | schematic | met |
+| comp_edge_spread | <= 50 ps | 2.8 | ss_cold | schematic | met |
+| comp_edge_spread_slow | <= 50 ps | 3 | ss_cold | schematic | met |
+| comp_overlap | <= 0 ns | 0 | tt | schematic | met |
+| comp_delay | <= 40 ns | 24.45 | ss_cold | schematic | met |
+| comp_decisions_fast | <= 0 | 0 | tt | schematic | met |
+| comp_decisions_slow | <= 0 | 0 | tt | schematic | met |
+| comp_meta_window_fast | <= 1 uV | 1.662e-54 | ss_cold | schematic | met |
+| comp_meta_window_slow | <= 1 uV | 6.232e-78 | ss_cold | schematic | met |
+| dc_fast_p50_3sigma | >= -1 and <= 1 % of FS | -0.4998 | tt, 3sigma of 10 samples | schematic | met |
+| dc_fast_m30_3sigma | >= -1 and <= 1 % of FS | 0.5335 | tt, 3sigma of 10 samples | schematic | met |
+| dc_slow_p50_3sigma | >= -1 and <= 1 % of FS | -0.5409 | tt, 3sigma of 10 samples | schematic | met |
+| loop_options_fast | <= 0 bits | 0 | ss_cold | schematic | met |
+| loop_options_slow | <= 0 bits | 0 | ss_cold | schematic | met |
+| ota1_share_fast | <= 0.4 | 0.3783 | ff_hot | schematic | met |
+| ota1_share_slow | <= 0.2 | 0.1691 | ff_hot | schematic | met |
+| copy_change_charge_fast | <= 6 fC | 7.019 | ss_cold | schematic | missed |
+| copy_change_charge_slow | <= 18 fC | 24.24 | ff_hot | schematic | missed |
+| copy_tail_step_fast | <= 50 mV | 13.4 | ff_hot | schematic | met |
+| copy_tail_step_slow | <= 50 mV | 9.2 | ff_hot | schematic | met |
+| copy_swing_err | <= 5 % | 2.984 | ff_hot | schematic | met |
+| assist_err | <= 10 % | 3.899 | ff_hot | schematic | met |
+| gm_pm_fast | >= 55 deg | 90.61 | ff_hot | schematic | met |
+| gm_pm_slow | >= 55 deg | 91.29 | ff_hot | schematic | met |
+| gm_loop_op | >= 1 | 1 | tt | schematic | met |
 <!-- results: end -->
 
 The planted faults are applied to copies of the project by the same run:
