@@ -208,9 +208,11 @@ The findings are listed with severity, fix and coverage in the table below.
        matching cascode (``dac_copy_cell``, ``dac_copy_bias``).
      - assist (44 clocks of the whole loop at +0.5 FS, both speeds, every
        corner): tail step at most 13.4 mV (row copy_tail_step, limit
-       50 mV), change charge at most 4.13 fC fast and 14.4 fC slow (rows
-       copy_change_charge, limits 6 and 18 fC). copy_swing at most 3.13 %
-       (limit 5 %).
+       50 mV). Change charge 4.13 fC fast and 14.4 fC slow before OTA1's
+       pair and the DAC degeneration were enlarged for mismatch; the timed
+       CI run then read 7.0 fC fast (ss_cold) and 20.2 to 24.2 fC slow
+       against the rows' 6 and 18 fC, which stand in ``signoff/pending``.
+       copy_swing at most 2.98 % (limit 5 %).
    * - L2
      - tt, fast, +0.5 FS: OTA1's output stage carries 0.475 of the C1
        current, because of the copy dump, the Miller capacitor's current,
@@ -218,10 +220,10 @@ The findings are listed with severity, fix and coverage in the table below.
      - high
      - The L1 mend, plus Miller legs in the conveyors and a Miller copy cell
        (0.23 I_DAC), switched on in fast speed only.
-     - assist, every corner: OTA1's share of the C1 current (rms over 32
-       clocks) 0.296 to 0.353 fast (row ota1_share_fast, limit 0.4) and
-       0.106 to 0.167 slow (row ota1_share_slow, limit 0.2). R2 and the
-       CMFB network carry the rest.
+     - assist, every corner, timed CI run: OTA1's share of the C1 current
+       (rms over 32 clocks) at most 0.378 fast (row ota1_share_fast, limit
+       0.4) and 0.169 slow (row ota1_share_slow, limit 0.2), against 0.475
+       and 0.131 before. R2 and the CMFB network carry the rest.
    * - L3
      - ss_cold, slow: the SR latch's NAND3 gates pass a decision that
        arrives after clkd while clk is high, so a late decision moves the
@@ -299,9 +301,9 @@ The findings are listed with severity, fix and coverage in the table below.
        and with trtol and chgtol ten times tighter, and counts the bits that
        differ (rows loop_options_fast and loop_options_slow, limit 0, at
        ss_cold and ff_hot).
-     - ss_cold, final comparator: 0 bits differ in either speed. A trial of
-       ``.option bypass=1`` (15 % less CPU) changed 15 of 40 bits in fast
-       speed and was dropped.
+     - Timed CI run: 0 bits differ at ss_cold and ff_hot in either speed.
+       A trial of ``.option bypass=1`` (15 % less CPU) changed 15 of 40
+       bits in fast speed and was dropped.
    * - L10
      - An operating point of integ1 at ss_cold, fast, went through ngspice's
        transient fallback, which leaves latches and CMFB loops undefined.
@@ -364,9 +366,11 @@ The findings are listed with severity, fix and coverage in the table below.
 ===========================
 
 The ``signoff run signoff/ctdsm.toml`` made by ``.ci/run`` in a clean clone
-on 19 December 2026 (schematic netlists) met every locked row whose part
-exists, at every corner and under mismatch, and ended ``SIGNOFF OPEN``. The
-project row comp_edge_spread_slow missed at ss_cold (61.6 ps against
-50 ps) and is listed in ``signoff/pending``. Both planted faults were
-caught. The rows of the model and the decimator are pending, because those
-parts are not built yet.
+on 20 December 2026 (schematic netlists) met every locked row whose part
+exists, at every corner and under mismatch, and the three mismatch-margin
+rows. The README's results table is written from that run's values. The
+project rows copy_change_charge_fast and copy_change_charge_slow missed and
+are listed in ``signoff/pending`` with their figures. The L-C figure of
+lc_break was held as a goal without a bound, which signoff does not accept
+for a bench figure, so it is now a stretch row. The rows of the model and
+the decimator are pending, because those parts are not built yet.
