@@ -155,7 +155,7 @@ The planted faults are applied to copies of the project by the same run:
 the bias start-up kick device disconnected (`tests/faults/bias_startup_open.patch`,
 must fail bias_startup) and the DAC reference replica's degeneration 5 %
 short in dac_bias (`tests/faults/dac_replica_short.patch`, must fail
-dac_main_match). The run's faults check reports whether each was caught.
+dac_main_match). Both were caught in the timed run (Section 3).
 
 The open items are kept in `signoff/pending`: the real-number model, the
 decimator, the integ1 layout with its planted layout fault and the resistor
@@ -165,7 +165,13 @@ crossed corners.
 ## 3. Verification time
 
 `.ci/run` was timed in a clean clone of this repository with an empty HOME
-on 8 cores on 20 December 2026. The whole-loop benches dominate: the locked
+on 8 cores on 20 December 2026: 6565 s (109 minutes) in all, of which
+6390 s for the benches of `signoff/ctdsm.toml`, 85 s for the planted
+faults (both caught) and under a minute for `signoff/integ1.toml`. That run
+ended `SIGNOFF FAIL`, because two project rows of the assist bench missed
+and the L-C figure was held as a goal; both are mended in the configuration
+and `signoff/pending` since, and the error-control bench, dispatched last,
+now runs two at a time to shorten the end of the run. The whole-loop benches dominate: the locked
 rows need about 13,000 clocks of the whole loop (three corners and ten
 mismatch samples of the DC benches, and the ten runs of the staircase). A
 10-clock whole-loop run takes 19.9 s alone on this machine and 25.6 to
