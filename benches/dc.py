@@ -9,8 +9,8 @@ power and the CPU seconds a clock."""
 import argparse
 import sys
 
-from loop_run import (DataError, complete, level_figures, level_name, signoff_arguments,
-                      simulate_all, write_deck)
+from loop_run import (collect, complete, level_name, signoff_arguments, simulate_all,
+                      write_deck)
 
 SCHEDULES = {
     "fast": (0.5, -0.3),
@@ -33,30 +33,19 @@ def main(argv=None, simulate=simulate_all):
     # one process, the levels in turn: signoff already keeps every core busy
     codes = simulate(folders, 1)
 
-    status = 0
-    figures = []
-    for level, folder, code in zip(levels, folders, codes):
-        if code != 0:
-            print(f"dc: ngspice failed in {folder}", file=sys.stderr)
-            status = 1
-            continue
-        try:
-            figure = level_figures(folder, level, args.vdd)
-        except DataError as error:
-            print(f"dc: {error}", file=sys.stderr)
-            status = 1
-            continue
-        name = level_name(level)
+    runs = [(level, folder, level_name(level)) for level, folder in zip(levels, folders)]
+    results, complete_set = collect(runs, codes, args.vdd, "dc")
+    for name, level, figure in results:
         print(f"mean_{name} = {figure['mean']:.5f}")
         print(f"err_{name}_pct = {figure['err_pct']:.4f}")
         print(f"off_{name}_pct = {100.0 * (figure['mean'] - level):.4f}")
         print(f"power_{name}_uw = {figure['power_uw']:.3f}")
         print(f"cpu_s_per_clock_{name} = {figure['cpu_s_per_clock']:.4f}")
-        figures.append(figure)
 
-    if status == 0:
-        print(f"power_uw = {max(figure['power_uw'] for figure in figures):.3f}")
-    return status
+    if not complete_set:
+        return 1
+    print(f"power_uw = {max(figure['power_uw'] for _, _, figure in results):.3f}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -120,6 +120,22 @@ def level_figures(folder, level, vdd, settle=SETTLE, bits=BITS):
     }
 
 
+def collect(runs, codes, vdd, label):
+    """Figures of each (level, folder, key) run whose ngspice run ended
+    cleanly, as (key, level, figure); the others are reported on stderr.
+    Returns the list and whether every run gave its figures."""
+    results, complete_set = [], True
+    for (level, folder, key), code in zip(runs, codes):
+        try:
+            if code != 0:
+                raise DataError(f"ngspice failed in {folder}")
+            results.append((key, level, level_figures(folder, level, vdd)))
+        except DataError as error:
+            print(f"{label}: {error}", file=sys.stderr)
+            complete_set = False
+    return results, complete_set
+
+
 def signoff_arguments(parser):
     """The run folder, header, netlist and supply that signoff sets."""
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))

@@ -9,8 +9,8 @@ worst bitstream-mean error of each speed in % of FS."""
 import argparse
 import sys
 
-from loop_run import (SPEEDS, DataError, complete, level_figures, level_name,
-                      signoff_arguments, simulate_all, write_deck)
+from loop_run import (SPEEDS, collect, complete, level_name, signoff_arguments,
+                      simulate_all, write_deck)
 
 LEVELS = (-0.7, -0.3, 0.0, 0.3, 0.7)
 
@@ -41,19 +41,10 @@ def main(argv=None, simulate=simulate_all):
             runs.append((speed, level, folder))
     codes = simulate([folder for _, _, folder in runs], args.jobs)
 
-    status = 0
+    results, complete_set = collect([(level, folder, speed) for speed, level, folder in runs],
+                                    codes, args.vdd, "transfer")
     errors = {speed: [] for speed in SPEEDS}
-    for (speed, level, folder), code in zip(runs, codes):
-        if code != 0:
-            print(f"transfer: ngspice failed in {folder}", file=sys.stderr)
-            status = 1
-            continue
-        try:
-            figure = level_figures(folder, level, args.vdd)
-        except DataError as error:
-            print(f"transfer: {error}", file=sys.stderr)
-            status = 1
-            continue
+    for speed, level, figure in results:
         name = level_name(level)
         errors[speed].append((level, figure["err_pct"]))
         print(f"mean_{speed}_{name} = {figure['mean']:.5f}")
@@ -64,7 +55,7 @@ def main(argv=None, simulate=simulate_all):
             level, error = worst_error(pairs)
             print(f"err_{speed}_pct = {error:.4f}")
             print(f"worst_level_{speed} = {level:+.2f}")
-    return status
+    return 0 if complete_set else 1
 
 
 if __name__ == "__main__":

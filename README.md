@@ -174,8 +174,9 @@ and `signoff/pending` since, and the error-control bench, dispatched last,
 now runs two at a time to shorten the end of the run. The whole-loop benches dominate: the locked
 rows need about 13,000 clocks of the whole loop (three corners and ten
 mismatch samples of the DC benches, and the ten runs of the staircase). A
-10-clock whole-loop run takes 19.9 s alone on this machine and 25.6 to
-29.1 s each with eight side by side, so the machine runs about 2.8 clocks a
+10-clock whole-loop run of the schematic at tt (a scratch run, not a
+committed bench) takes 19.9 s alone on this machine and 25.6 to 29.1 s
+each with eight side by side, so the machine runs about 2.8 clocks a
 second, and those clocks alone take about 80 minutes. That is over the 30
 minutes aimed at and the 45 minutes targeted; the DC benches run one
 process a job, because a first run with two processes a DC
