@@ -10,8 +10,8 @@
 * Fractions of the R_in unit, which carries 1.8 uA at vref = 0.9 V, so the
 * degeneration drop tracks the reference over every corner. The resistors
 * are drawn twice as wide and twice as long as these lengths at the R_in
-* width, a quarter of the mismatch in area, because they set most of the
-* DC error under mismatch.
+* width, four times the area and half the mismatch, because they set most
+* of the DC error under mismatch. The wider body reads about 7 % lower.
 .param dac_main_pdeg_l = {0.444*rin_l}
 .param dac_main_ndeg_l = {0.889*rin_l}
 .param dac_copy_pdeg_l = {0.111*rin_l}
