@@ -128,7 +128,9 @@ xnmaina vss ng  pgc      dac_nsink    deg_l={dac_main_ndeg_l}
 xnmainb vss ng  pgc      dac_nsink    deg_l={dac_main_ndeg_l}
 
 * Cascode gate. The copy tail sits one cascode Vgs above pcb, which is the
-* drop of xrcas plus the same Vgs below vdd, so the source keeps 0.135 V.
+* drop of xrcas plus the same Vgs below vdd, so the source keeps about
+* 0.14 V. xrcas stays at the R_in width, so it drops about 7 % more than the
+* wider degeneration that it was sized against.
 * The leg runs at half the cascode current to save power, with half the
 * width and twice the resistor.
 xrcas   vdd  cs  vss  sky130_fd_pr__res_high_po  w=0.35 l={2*(dac_copy_pdeg_l+dac_copy_pvds_l)}
