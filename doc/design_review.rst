@@ -60,7 +60,10 @@ The findings are listed with severity, fix and coverage in the table below.
      - integ1_loop and integ2_loop at tt, ss_cold and ff_hot, both speeds:
        lowest margin 63.9 degrees (integ2, differential, slow, ff_hot, with
        the bias block and real loads). The summing-node capacitance sweep
-       from 0.2 to 0.6 pF was not run: open, listed in ``signoff/pending``.
+       (0.2, 0.4 and 0.6 pF at ss_cold and ff_hot, design notes 7.4):
+       integ1 keeps at least 58.7 degrees, integ2's differential margin in
+       slow speed at ff_hot falls to 57.7, 52.7 and 48.9 degrees, so integ2's
+       drawn summing-node wiring must stay under about 0.25 pF.
    * - R4
      - ff_hot, 0.8 FS: DAC copy cells with 0.35 V of degeneration drop out
        at the x1 peaks.
@@ -212,6 +215,9 @@ The findings are listed with severity, fix and coverage in the table below.
        pair and the DAC degeneration were enlarged for mismatch; the timed
        CI run then read 7.0 fC fast (ss_cold) and 20.2 to 24.2 fC slow
        against the rows' 6 and 18 fC, which stand in ``signoff/pending``.
+       In slow speed the figure is OTA1's Miller-current step and its
+       closed-loop settling, not copy charge; a slow-speed Miller copy and
+       longer cascodes were tried (design notes 7.5).
        copy_swing at most 2.98 % (limit 5 %).
    * - L2
      - tt, fast, +0.5 FS: OTA1's output stage carries 0.475 of the C1

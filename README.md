@@ -159,8 +159,8 @@ dac_main_match). Both were caught in the timed run (Section 3).
 
 The open items are kept in `signoff/pending`: the real-number model, the
 decimator, the integ1 layout with its planted layout fault and the resistor
-pieces that the layout needs, the summing-node capacitance sweep and the
-crossed corners.
+pieces that the layout needs, the copy-change charge rows, and two cases
+found at the crossed corners (`make crossed`, design notes Section 7).
 
 ## 3. Verification time
 

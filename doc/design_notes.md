@@ -234,3 +234,75 @@ readings are reset to sentinels before each measurement.
 counted x1's ramp in slow speed (9 to 18 fC). It is read against a straight
 trend, at OTA1's output stage, because the o1 to x1 ammeter also carries the
 Miller charge once the Miller legs are in.
+
+## 7. Crossed corners and summing-node load
+
+7.1 `make crossed` ran the block benches startup, servo_loop, dac_op,
+integ1_loop, integ2_loop, gm_loop and comp_timing once at the twelve
+crossings of `benches/crossed.toml` (schematic, 20 December 2026, 16 minutes
+on 8 cores). The startup bench ran each crossing at both temperature ends and
+both supply ends, as its rows do. Every project and locked row that these
+benches carry was met at every crossing except the two cases below. The
+worst figures are listed in the following table.
+
+| Row | Worst at the crossings | Where | Limit |
+|---|---|---|---|
+| integ1_pm_cm_slow | 61.1 deg | tt, low R and C, 1.62 V | at least 55 |
+| integ2_pm_dm_slow | 64.6 deg | tt, low R and C, 1.62 V | at least 55 |
+| dac_servo_pm | 59.1 deg | tt, low R and C, 1.98 V | at least 55 |
+| gm_pm_fast | 90.8 deg | tt, low R and C, 1.98 V | at least 55 |
+| bias_startup | 17.7 us | sf, -20 C, 1.62 V | at most 20 |
+| dac_late_vref | 10.3 us | sf, -20 C, 1.62 V | at most 20 |
+| comp_delay | 22.1 ns | tt, high R and C, 1.62 V | at most 40 |
+| comp_edge_spread_slow | 2.7 ps | ss, -20 C, nominal R and C | at most 50 |
+| dac_main_match | 0.20 % | ss, -20 C, nominal R and C | at most 1 |
+| dac_copy_match | 1.017 % | fs, 85 C, 1.8 V | at most 1 |
+
+7.2 dac_copy_match missed at fs, 85 C (1.017 %). The copy P source runs
+0.135 V under its cascode, about 4.4 thermal voltages when hot, so its current
+still depends on its Vds by about 0.4 % a millivolt. The replica's cascode
+drains into pgc, about 0.2 V above x1, where the cell's cascodes drain, and
+the cascodes' drain-induced shift of Vgs moves the two sources apart by a few
+millivolts. With the copy and replica cascodes at twice the length and width
+the error fell to 0.63 %, but the copy-change charge in fast speed rose from
+3.6 to 7.0 fC to 9.8 to 12.2 fC at the locked corners, so the cascodes stay
+at l = 1 and the case is listed in `signoff/pending`. A replica switch in
+the reference leg made the error larger (1.71 %).
+
+7.3 integ1_loop found no direct operating point in fast speed at ss, -20 C,
+1.62 V with nominal R and C. Gmin and source stepping failed and the
+transient fallback left x1 at +-0.77 V, so the bench's op, vin and dc rows
+missed there. dac_op and gm_loop, which hold the same integ1 at DC at that
+crossing, converged directly with x1 within 1.7 mV of vcm, and integ1_loop
+converged in slow speed. `.option itl1=1000`, `.option rshunt` of 1e10 and
+1e12 Ohm, and the bench-servo nodeset that dac_op takes did not help, and the
+nodeset sent the locked ss_cold corner into the fallback in slow speed. The
+case is listed in `signoff/pending`.
+
+7.4 The summing-node capacitance of both integrators was swept once, by
+setting the estimated wire loads cw_sp, cw_sn, cw_s2p and cw_s2n to 0.2, 0.4
+and 0.6 pF in scratch copies of the cells, and integ1_loop and integ2_loop
+were run at ss_cold and ff_hot. integ1 keeps its margins, while integ2's
+differential margin in slow speed at ff_hot falls below 55 degrees above
+about 0.27 pF, as the following table shows.
+
+| Added summing-node capacitance | integ1, lowest margin | integ2 dm slow, ff_hot | integ2, lowest other margin |
+|---|---|---|---|
+| 20 fF (estimate, CI run) | 62.8 deg | 63.9 deg | 67.9 deg |
+| 0.2 pF | 61.5 deg | 57.7 deg | 65.2 deg |
+| 0.4 pF | 60.0 deg | 52.7 deg | 59.7 deg |
+| 0.6 pF | 58.7 deg | 48.9 deg | 55.5 deg |
+
+The extracted summing-node wiring of integ2 must therefore stay under about
+0.25 pF when it is drawn.
+
+7.5 The copy-change charge rows were analysed on the assist bench's
+waveforms at tt. In slow speed the excess that the row reads is not a charge
+dumped at the edge. It is the step of OTA1's Miller current, Cc times the
+change of x1's slope (about 80 nA, since slow speed has no Miller copy),
+followed by OTA1's closed-loop settling (about 180 ns). A Miller copy cell
+for slow speed at 0.040 of the DAC current removed the step but left 20.9 fC
+of settling charge (from 22.9 fC), because the larger input pair drawn for
+mismatch slows OTA1's loop. Twice longer cascodes gave 13.4 to 16.4 fC in
+slow speed but 9.8 to 12.2 fC in fast speed (7.2). Neither is kept, and both
+rows stay in `signoff/pending`.
