@@ -68,6 +68,9 @@ CUTS = [
 MIN_WIDTH = {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30,
              "met4": 0.30, "met5": 1.60}
 
+MIN_AREA = {"li1": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24,
+            "met4": 0.24, "met5": 4.0}
+
 DBU  = 0.001
 GRID = 5
 
@@ -159,13 +162,25 @@ def cut_array(cell, cut, area, enclosure=None):
 CUTS_BY_NAME = {entry[0]: entry for entry in CUTS}
 
 
+def grown(area, metal):
+    """area stretched along its longer side to the metal's minimum area."""
+    need = units(math.sqrt(MIN_AREA[metal])) ** 2
+    if area.width() * area.height() >= need:
+        return area
+    if area.width() >= area.height():
+        extra = snap((need // area.height() - area.width()) // 2 + GRID)
+        return area.enlarged(extra, 0)
+    extra = snap((need // area.width() - area.height()) // 2 + GRID)
+    return area.enlarged(0, extra)
+
+
 def via(cell, layer_from, layer_to, area):
     """Metal pads on every level from layer_from to layer_to over area, with
     cut arrays between them. area must hold one cut of each level."""
     area = ibox(area)
     low, high = sorted((METALS.index(layer_from), METALS.index(layer_to)))
     for level in range(low, high + 1):
-        add(cell, METALS[level], area)
+        add(cell, METALS[level], grown(area, METALS[level]))
     for level in range(low, high):
         cut_array(cell, CUTS[level][0], area)
     return dbox(area)
