@@ -384,9 +384,11 @@ RES_SLOT = (190, 2000)
 RES_SPACE = 480
 
 
-def res_pieces(total, most=25.0):
-    """Equal pieces of at most `most` um on the 5 nm grid that sum to total."""
-    count = math.ceil(round(total / most, 9))
+def res_pieces(total, most=25.0, count=None):
+    """Equal pieces of at most `most` um (or `count` pieces) on the 5 nm grid
+    that sum to total."""
+    if count is None:
+        count = math.ceil(round(total / most, 9))
     steps = int(round(total / (GRID * DBU)))
     base, extra = divmod(steps, count)
     lengths = [base + (1 if index < extra else 0) for index in range(count)]
@@ -433,21 +435,27 @@ def res_implants(cell, left, right, piece_l):
 
 def resistor(layout, name, w, piece_l, pieces, dummy=False):
     """res_high_po of `pieces` strips in series, joined on met1 at alternate
-    ends. With dummy, one unconnected-body strip is added on each side and
-    its heads are returned for tying to the substrate net."""
+    ends. piece_l is one length or a list of `pieces` lengths. With dummy,
+    one more strip is added on each side, and its heads are returned for
+    tying to the substrate net."""
     cell = layout.create_cell(name)
+    lengths = list(piece_l) if isinstance(piece_l, (list, tuple)) \
+        else [piece_l] * pieces
+    longest = max(lengths)
     pitch = (units(w) + RES_SPACE) * DBU
     offset = 1 if dummy else 0
+    lengths = [longest] * offset + lengths + [longest] * offset
     heads = []
-    for index in range(pieces + 2 * offset):
-        heads.append(res_strip(cell, index * pitch, w, piece_l))
-    res_implants(cell, 0, (pieces + 2 * offset - 1) * pitch + w, piece_l)
+    for index, length in enumerate(lengths):
+        heads.append(res_strip(cell, index * pitch, w, length))
+    res_implants(cell, 0, (len(lengths) - 1) * pitch + w, longest)
     chain = heads[offset:offset + pieces]
     for index in range(pieces - 1):
         end = (index + 1) % 2
         a, b = chain[index][end], chain[index + 1][end]
-        add(cell, "met1", db.DBox(a.left, a.bottom, b.right, a.top))
-    terminals = {"a": chain[0][0], "b": chain[-1][pieces % 2 == 1 and 1 or 0],
+        add(cell, "met1", db.DBox(a.left, min(a.bottom, b.bottom), b.right,
+                                  max(a.top, b.top)))
+    terminals = {"a": chain[0][0], "b": chain[-1][pieces % 2],
                  "heads": chain, "bbox": dbox(cell.bbox())}
     if dummy:
         terminals["dummy"] = heads[0] + heads[-1]

@@ -225,12 +225,147 @@ def draw_cap_bank(layout, w=None, l=None):
 
 
 # ------------------------------------------------------------------------------
+# Input resistor array
+# ------------------------------------------------------------------------------
+# R_in and R_g of each side share their input end. The strips repeat the
+# pattern below, so that every R_in piece lies beside an R_g piece of its own
+# side, with a dummy strip tied to vss at each end. Pieces join in series
+# over met2 tracks above and below the strips; the ports leave on the bottom
+# tracks at the left (inputs) and right (outputs) edges.
+
+RESISTORS = {
+    # key  start  end
+    "A":  ("inp", "sp"),
+    "B":  ("inp", "xp"),
+    "C":  ("inn", "sn"),
+    "D":  ("inn", "xn"),
+}
+PATTERN = "ABCDDCBA"
+PIECES = 20
+STUB_W = 0.4
+TRACK_GAP = 1.0
+RAIL_GAP = 3.0
+
+
+def assign_tracks(intervals):
+    """Greedy track numbers for (left, right, ...) intervals of strip
+    indices; intervals on one track never share a strip."""
+    last = []
+    tracks = []
+    for interval in sorted(intervals, key=lambda item: item[0]):
+        for number, right in enumerate(last):
+            if right < interval[0]:
+                last[number] = interval[1]
+                tracks.append((number, interval))
+                break
+        else:
+            last.append(interval[1])
+            tracks.append((len(last) - 1, interval))
+    return tracks, len(last)
+
+
+def draw_rin_array(layout):
+    values = dv.loop_values()
+    w, total = values["rin_w"], values["rin_l"]
+    lengths = dv.res_pieces(total, count=PIECES)
+    longest = max(lengths)
+    top = layout.create_cell("rin_array")
+    pitch = (dv.units(w) + dv.RES_SPACE) * dv.DBU
+
+    # strips
+    owners = [None] + [PATTERN[index % len(PATTERN)]
+                       for index in range(PIECES * len(RESISTORS))] + [None]
+    used = {key: 0 for key in RESISTORS}
+    heads, centres = [], []
+    for index, owner in enumerate(owners):
+        if owner is None:
+            length = longest
+        else:
+            length = lengths[used[owner]]
+            used[owner] += 1
+        heads.append(dv.res_strip(top, index * pitch, w, length))
+        centres.append(index * pitch + w / 2)
+    count = len(owners)
+    dv.res_implants(top, 0, (count - 1) * pitch + w, longest)
+
+    # series joints per side (0 bottom, 1 top) as (left, right, net, strips)
+    joints = {0: [], 1: []}
+    ends = {}
+    for key, (start, end) in RESISTORS.items():
+        strips = [index for index, owner in enumerate(owners) if owner == key]
+        for piece in range(len(strips) - 1):
+            pair = strips[piece:piece + 2]
+            joints[(piece + 1) % 2].append((pair[0], pair[1], None, pair))
+        ends.setdefault(start, []).append(strips[0])
+        ends.setdefault(end, []).append(strips[-1])
+
+    # ports run on bottom tracks to the left (inputs) or right edge
+    for net, strips in ends.items():
+        if net in ("inp", "inn"):
+            joints[0].append((-1, max(strips), net, strips))
+        else:
+            joints[0].append((min(strips), count, net, strips))
+
+    head_low = min(h[0].bottom for h in heads)
+    head_high = max(h[1].top for h in heads)
+    edges = (centres[0] - 2.0, centres[-1] + 2.0)
+    port_y = {}
+    lowest = head_low
+    for side in (0, 1):
+        direct = [j for j in joints[side] if j[3] and j[1] - j[0] == 1 and j[2] is None]
+        for left, right, _, _ in direct:
+            a, b = heads[left][side], heads[right][side]
+            rect(top, "met1", a.left, min(a.bottom, b.bottom), b.right,
+                 max(a.top, b.top))
+        tracks, _ = assign_tracks([j for j in joints[side] if j not in direct])
+        for number, (left, right, net, strips) in tracks:
+            if side == 0:
+                y = head_low - TRACK_GAP - number * TRACK_PITCH
+                lowest = min(lowest, y)
+            else:
+                y = head_high + TRACK_GAP + number * TRACK_PITCH
+            for index in strips:
+                x = centres[index]
+                rect(top, "met1", x - STUB_W / 2, heads[index][side].center().y,
+                     x + STUB_W / 2, y)
+                pad(top, "met1", "met2", x, y)
+            x1 = edges[0] if left < 0 else centres[left]
+            x2 = edges[1] if right >= count else centres[right]
+            rect(top, "met2", x1 - PAD / 2, y - TRACK_W / 2, x2 + PAD / 2,
+                 y + TRACK_W / 2)
+            if net is not None:
+                port_y[net] = (x1 if left < 0 else x2, y)
+
+    # substrate tap and dummies
+    rail_y = lowest - RAIL_GAP
+    length = round((edges[1] - edges[0]) / 0.01) * 0.01
+    cell, t = dv.tap(layout, "rin_array_ptap", "ptap", length)
+    place(top, cell, edges[0], rail_y - 0.35)
+    rail = shifted(t["t"], edges[0], rail_y - 0.35)
+    for index in (0, count - 1):
+        low, high = heads[index]
+        x = centres[index]
+        rect(top, "met1", x - STUB_W / 2, low.center().y, x + STUB_W / 2, rail.top)
+        pad(top, "met1", "met3", x, low.center().y)
+        pad(top, "met1", "met3", x, high.center().y)
+        rect(top, "met3", x - PAD / 2, low.center().y, x + PAD / 2, high.center().y)
+
+    # ports
+    for net, (x, y) in port_y.items():
+        dv.label(top, "met2", (x, y), net)
+    pad(top, "met1", "met2", edges[0] + PAD / 2, rail.center().y)
+    dv.label(top, "met2", (edges[0] + PAD / 2, rail.center().y), "vss")
+    return top
+
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
 def main():
     root = dv.ROOT
-    for name, draw in (("cap_bank", draw_cap_bank),):
+    for name, draw in (("cap_bank", draw_cap_bank),
+                       ("rin_array", draw_rin_array)):
         layout = dv.new_layout()
         cell = draw(layout)
         dv.write(layout, cell, os.path.join(root, "build", "gds", name + ".gds"))
