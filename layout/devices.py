@@ -341,7 +341,8 @@ def mos(layout, name, kind, w, l, fingers=1):
 
 def tap(layout, name, kind, length, vertical=False):
     """Tap strip with met1 on top. kind is "ptap" (substrate) or "ntap"
-    (n-well, drawn with its own well to overlap a P device's well)."""
+    (n-well, drawn with its own well to overlap a P device's well). Every
+    diffusion must lie within 15 um of a tap of its own well (LU.2, LU.3)."""
     cell = layout.create_cell(name)
     size = units(length)
     strip = db.Box(0, 0, size, 410)
@@ -369,6 +370,51 @@ def tap(layout, name, kind, length, vertical=False):
     else:
         add(cell, "nsdm", strip.enlarged(125, 125))
         add(cell, "nwell", strip.enlarged(180, 180))
+    return cell, {"t": dbox(met1), "bbox": dbox(cell.bbox())}
+
+
+def tap_ring(layout, name, kind, inner):
+    """Tap ring 0.41 um wide around the db.DBox inner (um). An ntap ring
+    fills its inside with n-well."""
+    cell = layout.create_cell(name)
+    band = 410
+    inside = ibox(inner)
+    outer = inside.enlarged(band, band)
+    sides = [db.Box(outer.left, outer.bottom, outer.right, inside.bottom),
+             db.Box(outer.left, inside.top, outer.right, outer.top),
+             db.Box(outer.left, inside.bottom, inside.left, inside.top),
+             db.Box(inside.right, inside.bottom, outer.right, inside.top)]
+    for side in sides:
+        add(cell, "tap", side)
+
+    # contacts along each side, the vertical ones clear of the corners
+    rows = [outer.bottom + 120, inside.top + 120]
+    columns = [outer.left + 120, inside.right + 120]
+    for y in rows:
+        add(cell, "li1", db.Box(outer.left + 120, y, outer.right - 120, y + LICON))
+        add(cell, "met1", db.Box(outer.left + 60, y - 60, outer.right - 60,
+                                 y + LICON + 60))
+        for x in spread(outer.left + 200, outer.right - 200, LICON, LICON_SPACE):
+            add(cell, "licon1", db.Box(x, y, x + LICON, y + LICON))
+        for x in spread(outer.left + 120, outer.right - 120, MCON, MCON_SPACE):
+            add(cell, "mcon", db.Box(x, y, x + MCON, y + MCON))
+    for x in columns:
+        add(cell, "li1", db.Box(x, outer.bottom + 120, x + LICON, outer.top - 120))
+        add(cell, "met1", db.Box(x - 60, outer.bottom + 60, x + LICON + 60,
+                                 outer.top - 60))
+        for y in spread(inside.bottom + 170, inside.top - 170, LICON, LICON_SPACE):
+            add(cell, "licon1", db.Box(x, y, x + LICON, y + LICON))
+        for y in spread(inside.bottom + 190, inside.top - 190, MCON, MCON_SPACE):
+            add(cell, "mcon", db.Box(x, y, x + MCON, y + MCON))
+
+    # implant and well
+    implant = db.Region(outer.enlarged(125, 125)) - \
+        db.Region(inside.enlarged(-125, -125))
+    cell.shapes(layer(layout, "psdm" if kind == "ptap" else "nsdm")).insert(implant)
+    if kind == "ntap":
+        add(cell, "nwell", outer.enlarged(180, 180))
+    met1 = db.Box(outer.left + 60, outer.bottom + 60, outer.right - 60,
+                  outer.bottom + 350)
     return cell, {"t": dbox(met1), "bbox": dbox(cell.bbox())}
 
 
