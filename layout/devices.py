@@ -64,9 +64,7 @@ CUTS = [
     ("via3", 0.20, 0.20, 0.09),
     ("via4", 0.80, 0.80, 0.31),
 ]
-
-MIN_WIDTH = {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30,
-             "met4": 0.30, "met5": 1.60}
+CUTS_BY_NAME = {entry[0]: entry for entry in CUTS}
 
 MIN_AREA = {"li1": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24,
             "met4": 0.24, "met5": 4.0}
@@ -85,8 +83,8 @@ MOS_KINDS = {
 def new_layout():
     layout = db.Layout()
     layout.dbu = DBU
-    for name, (layer, datatype) in LAYERS.items():
-        layout.layer(layer, datatype)
+    for layer_number, datatype in LAYERS.values():
+        layout.layer(layer_number, datatype)
     return layout
 
 
@@ -115,9 +113,9 @@ def box(x1, y1, x2, y2):
     return db.Box(units(x1), units(y1), units(x2), units(y2))
 
 
-def dbox(ibox):
-    return db.DBox(ibox.left * DBU, ibox.bottom * DBU, ibox.right * DBU,
-                   ibox.top * DBU)
+def dbox(shape):
+    return db.DBox(shape.left * DBU, shape.bottom * DBU, shape.right * DBU,
+                   shape.top * DBU)
 
 
 def ibox(shape):
@@ -157,9 +155,6 @@ def cut_array(cell, cut, area, enclosure=None):
     for x in xs:
         for y in ys:
             add(cell, name, db.Box(x, y, x + size, y + size))
-
-
-CUTS_BY_NAME = {entry[0]: entry for entry in CUTS}
 
 
 def grown(area, metal):

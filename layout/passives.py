@@ -104,19 +104,19 @@ def draw_cap_bank(layout, w=None, l=None):
             xs = t["diff"].left - GAP
             rect(top, "met1", xs - PAD / 2, s.bottom, s.right, s.top)
             pads.setdefault(source, []).append(
-                (pad(top, "met1", "met3", xs, s.top - PAD / 2), "up"))
+                pad(top, "met1", "met3", xs, s.top - PAD / 2))
 
         # drain: pad on the met2 bar
         d = t["d"]
         pads.setdefault(drain, []).append(
-            (pad(top, "met2", "met3", d.center().x, d.center().y), "up"))
+            pad(top, "met2", "met3", d.center().x, d.center().y))
 
         # gate: bar runs right to a pad
         g = t["g"]
         xg = t["diff"].right + GAP
         rect(top, "met1", g.left, g.bottom, xg + PAD / 2, g.top)
         pads.setdefault(gate, []).append(
-            (pad(top, "met1", "met3", xg, g.bottom + PAD / 2), "up"))
+            pad(top, "met1", "met3", xg, g.bottom + PAD / 2))
 
         x = xg + PAD / 2 + DEVICE_SPACE - GAP - 0.4
     row_right = x
@@ -173,7 +173,7 @@ def draw_cap_bank(layout, w=None, l=None):
     track_y = {net: CHANNEL_Y + index * TRACK_PITCH
                for index, net in enumerate(TRACKS)}
     right_edge = unit0[0] + plate.right
-    spans = {net: [xx.center().x for xx, _ in pads.get(net, [])] for net in TRACKS}
+    spans = {net: [box.center().x for box in pads.get(net, [])] for net in TRACKS}
 
     # drops from the array, clear of the switch row
     strap_x = {"top": row_right + 6, "bot": row_right + 10,
@@ -193,7 +193,7 @@ def draw_cap_bank(layout, w=None, l=None):
     for net, entries in pads.items():
         if net not in track_y:
             continue
-        for box, _ in entries:
+        for box in entries:
             cx = box.center().x
             rect(top, "met3", box.left, box.bottom, box.right, track_y[net] + PAD / 2)
             pad(top, "met2", "met3", cx, track_y[net])
@@ -312,7 +312,7 @@ def draw_rin_array(layout):
     port_y = {}
     lowest = head_low
     for side in (0, 1):
-        direct = [j for j in joints[side] if j[3] and j[1] - j[0] == 1 and j[2] is None]
+        direct = [j for j in joints[side] if j[2] is None and j[1] - j[0] == 1]
         for left, right, _, _ in direct:
             a, b = heads[left][side], heads[right][side]
             rect(top, "met1", a.left, min(a.bottom, b.bottom), b.right,
@@ -362,13 +362,14 @@ def draw_rin_array(layout):
 # Output
 # ------------------------------------------------------------------------------
 
+CELLS = {"cap_bank": draw_cap_bank, "rin_array": draw_rin_array}
+
+
 def main():
-    root = dv.ROOT
-    for name, draw in (("cap_bank", draw_cap_bank),
-                       ("rin_array", draw_rin_array)):
+    for name, draw in CELLS.items():
         layout = dv.new_layout()
         cell = draw(layout)
-        dv.write(layout, cell, os.path.join(root, "build", "gds", name + ".gds"))
+        dv.write(layout, cell, os.path.join(dv.ROOT, "build", "gds", name + ".gds"))
 
 
 if __name__ == "__main__":
