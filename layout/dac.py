@@ -1,0 +1,468 @@
+# ==============================================================================
+# dac.py    integ1 feedback DAC, copy bias and Miller copy
+# ==============================================================================
+
+import math
+import os
+import sys
+
+import klayout.db as db
+
+import devices as dv
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ------------------------------------------------------------------------------
+# Routing rules
+# ------------------------------------------------------------------------------
+
+STUB        = 0.32    # met2 drop from a terminal to its track
+STUB_PITCH  = 0.50
+CUT1        = 0.32    # met1/met2 pad around one via
+CUT2        = 0.37    # met2/met3 pad around one via2
+TRACK       = 0.40    # met3 track
+TRACK_PITCH = 0.80
+TRACK_GAP   = 0.90    # end to end on one met3 row
+EDGE        = 0.60    # channel margin above and below its tracks
+SIDE        = 0.50    # source and gate drops beside the diffusion
+DEVICE_GAP  = 1.60
+GROUP_GAP   = 2.60
+RES_GAP     = 2.00
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def dbox(x1, y1, x2, y2):
+    return db.DBox(grid(x1), grid(y1), grid(x2), grid(y2))
+
+
+def square(x, y, size):
+    return dbox(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+# A block is two rows of devices facing one routing channel: transistors and
+# capacitors above it with their terminals dropping down, resistors below it
+# with their terminals rising up. Every net is one met3 track in the channel,
+# reached by met2 drops, so rows hold no other met2 across a drop.
+
+
+class Pin:
+    def __init__(self, net, x, y, metal):
+        self.net, self.x, self.y, self.metal = net, grid(x), grid(y), metal
+
+
+class Row:
+    def __init__(self, layout, name, side):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.side = side
+        self.pins = []
+        self.x = 0.0
+        self.count = 0
+
+    def unique(self, stem):
+        self.count += 1
+        return f"{self.cell.name}_{stem}_{self.count}"
+
+    def place(self, child, x, y):
+        trans = db.DCplxTrans(1.0, 0, False, grid(x), grid(y))
+        self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
+
+    def box(self, layer, area):
+        dv.add(self.cell, layer, area)
+
+    def pin(self, net, x, y, metal):
+        if metal == "met1":
+            dv.via(self.cell, "met1", "met2", square(x, y, CUT1))
+        self.pins.append(Pin(net, x, y, metal))
+
+
+# ------------------------------------------------------------------------------
+# Transistors
+# ------------------------------------------------------------------------------
+
+def mos(row, kind, w, l, nets, fingers=1):
+    """One device at row.x with its diffusion from y = 0 up. nets is
+    (drain, gate, source). The source bar and gate bar reach past the
+    diffusion to drops on the left and the right."""
+    drain, gate, source = nets
+    cell, term = dv.mos(row.layout, row.unique(kind), kind, w, l, fingers)
+    diff = term["diff"]
+    x0 = row.x + SIDE + STUB / 2 + 0.2 - diff.left
+    row.place(cell, x0, 0)
+    left, right = diff.left + x0, diff.right + x0
+
+    s, g, d = term["s"], term["g"], term["d"]
+    xs = left - SIDE
+    ys = (s.bottom + s.top) / 2
+    row.box("met1", dbox(xs - CUT1 / 2, s.bottom, s.left + x0 + 0.1, s.top))
+    row.pin(source, xs, ys, "met1")
+
+    xg = right + SIDE
+    yg = (g.bottom + g.top) / 2
+    row.box("met1", dbox(g.right + x0 - 0.1, g.bottom, xg + CUT1 / 2, g.top))
+    row.pin(gate, xg, yg, "met1")
+
+    xd = d.left + x0 + 0.16
+    row.pin(drain, xd, (d.bottom + d.top) / 2, "met2")
+
+    top = max(term["bbox"].top, g.top + 0.1)
+    row.x = xg + STUB / 2 + 0.2
+    return {"left": left, "right": right, "x0": x0, "top": top,
+            "source": dbox(s.left + x0, s.bottom, s.right + x0, s.top),
+            "nwell": term.get("nwell")}
+
+
+def group(row, polarity, body, build):
+    """Devices drawn by build() over one tap strip. A P group shares one
+    n-well; body "source" ties the tap to the one device's source bar."""
+    start = row.x
+    row.x += 1.2
+    placed = build()
+    left, right = placed[0]["left"], placed[-1]["right"]
+    tap_left, tap_right = start + 0.2, row.x - 0.2
+    kind = "ptap" if polarity == "n" else "ntap"
+    cell, term = dv.tap(row.layout, row.unique(kind), kind, tap_right - tap_left)
+    tap_y = -1.45
+    row.place(cell, tap_left, tap_y)
+    strip = term["t"]
+    met_bottom, met_top = strip.bottom + tap_y, strip.top + tap_y
+    if body == "source":
+        bar = placed[0]["source"]
+        xb = (bar.left + bar.right) / 2
+        row.box("met1", dbox(xb - 0.15, met_top - 0.05, xb + 0.15, bar.bottom + 0.05))
+    else:
+        row.pin(body, start + 0.2 + CUT1 / 2 + 0.1, (met_bottom + met_top) / 2, "met1")
+    if polarity == "p":
+        top = max(p["top"] for p in placed)
+        row.box("nwell", dbox(min(left - 0.6, tap_left - 0.4), tap_y - 0.4,
+                              max(right + 0.6, tap_right + 0.4), top + 0.2))
+    row.x += GROUP_GAP
+    return placed
+
+
+def mim(row, w, l, top_net, bottom_net):
+    """MIM with its bottom plate 1 um over the row base; the top plate drops
+    on met4 to a met3 pad kept 1.6 um clear of the capm."""
+    cell, term = dv.mim(row.layout, row.unique("mim"), w, l)
+    x0, y0 = row.x + 1.0, 1.2
+    row.place(cell, x0, y0)
+    xt = x0 + 2.0
+    pad = dbox(xt - 0.3, y0 - 2.2, xt + 0.3, y0 - 1.6)
+    dv.via(row.cell, "met3", "met4", pad)
+    row.box("met4", dbox(xt - 0.5, pad.bottom, xt + 0.5, y0 + 1.0))
+    row.pin(top_net, xt, (pad.bottom + pad.top) / 2, "met3")
+    ledge = term["bot"]
+    xb = x0 + (ledge.left + ledge.right) / 2
+    row.pin(bottom_net, xb, y0 + ledge.bottom + 0.35, "met3")
+    row.x = x0 + term["plate"].right + 2.0
+
+
+# ------------------------------------------------------------------------------
+# Resistors
+# ------------------------------------------------------------------------------
+# Strings of equal strips at most 25 um long, joined on met1 at alternate
+# heads. A chain may leave a gap, which it crosses on a met1 link under the
+# bottom heads; pairs use it to split one string around the other.
+
+def strips(row, w, total, chains):
+    """chains: list of (slots, (start_net, end_net)). Slots index strip
+    positions from row.x. All top heads line up at y = 0 of the row."""
+    pieces = dv.res_pieces(total)
+    piece_l = pieces[0]
+    if max(pieces) - min(pieces) > 1e-6:
+        piece_l = grid(total / len(pieces))
+    count = max(max(slots) for slots, _ in chains) + 1
+    pitch = grid(w + dv.RES_SPACE * dv.DBU)
+    cell = row.layout.create_cell(row.unique("res"))
+    heads = [dv.res_strip(cell, index * pitch, w, piece_l) for index in range(count)]
+    dv.res_implants(cell, 0, (count - 1) * pitch + w, piece_l)
+    y0 = -piece_l
+    row.place(cell, row.x, y0)
+
+    def head(slot, side):
+        h = heads[slot][side]
+        return dbox(h.left + row.x, h.bottom + y0, h.right + row.x, h.top + y0)
+
+    link_y = y0 - dv.RES_HEAD * dv.DBU - 0.6
+    for slots, (start_net, end_net) in chains:
+        if len(slots) != len(pieces):
+            raise ValueError("chain length differs from the piece count")
+        entry = 1 if _first_top(slots) else 0
+        h = head(slots[0], entry)
+        row.pin(start_net, (h.left + h.right) / 2, (h.bottom + h.top) / 2, "met1")
+        for index, slot in enumerate(slots):
+            exit = 1 - entry
+            if index + 1 == len(slots):
+                h = head(slot, exit)
+                row.pin(end_net, (h.left + h.right) / 2, (h.bottom + h.top) / 2, "met1")
+                break
+            a, b = head(slot, exit), head(slots[index + 1], exit)
+            if slots[index + 1] == slot + 1:
+                row.box("met1", dbox(a.left, a.bottom, b.right, a.top))
+            elif exit == 0:
+                xa, xb = (a.left + a.right) / 2, (b.left + b.right) / 2
+                for x in (xa, xb):
+                    row.box("met1", dbox(x - 0.15, link_y - 0.15, x + 0.15, a.bottom + 0.2))
+                row.box("met1", dbox(xa - 0.15, link_y - 0.15, xb + 0.15, link_y + 0.15))
+            else:
+                raise ValueError("a gap in a chain must be crossed below")
+            entry = exit
+    row.x += (count - 1) * pitch + w + RES_GAP
+    return piece_l
+
+
+def _first_top(slots):
+    """Start at the top unless the chain must reach its gap at the bottom."""
+    for index in range(len(slots) - 1):
+        if slots[index + 1] != slots[index] + 1:
+            return index % 2 == 0
+    return True
+
+
+def string(row, w, total, nets):
+    n = len(dv.res_pieces(total))
+    return strips(row, w, total, [(list(range(n)), nets)])
+
+
+def pair(row, w, total, nets_a, nets_b):
+    """Two equal strings in common centroid: half of A, all of B, rest of A."""
+    n = len(dv.res_pieces(total))
+    k = n // 2
+    a = list(range(k)) + list(range(k + n, 2 * n))
+    b = list(range(k, k + n))
+    return strips(row, w, total, [(a, nets_a), (b, nets_b)])
+
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+
+def assign_tracks(top, bottom, ports, left_edge):
+    """Left-edge track assignment with vertical constraints: where a drop from
+    above and a drop from below nearly share an x, the upper net's track must
+    lie above the lower net's. Returns {net: track index from the top}."""
+    span = {}
+    for pin in top.pins + bottom.pins:
+        lo, hi = span.get(pin.net, (pin.x, pin.x))
+        span[pin.net] = (min(lo, pin.x), max(hi, pin.x))
+    for net in ports:
+        lo, hi = span.get(net, (left_edge, left_edge))
+        span[net] = (left_edge, hi)
+
+    above = {net: set() for net in span}
+    for upper in top.pins:
+        for lower in bottom.pins:
+            if upper.net != lower.net and abs(upper.x - lower.x) < STUB_PITCH:
+                above[lower.net].add(upper.net)
+
+    order = {net: index for index, net in enumerate(ports)}
+    tracks, placed, index = {}, set(), 0
+    while len(placed) < len(span):
+        ready = [net for net in span if net not in placed and above[net] <= placed]
+        if not ready:
+            raise RuntimeError("cyclic track constraints: "
+                               + " ".join(sorted(set(span) - placed)))
+        ready.sort(key=lambda net: (span[net][0], order.get(net, len(order)), net))
+        end = -1e9
+        taken = []
+        for net in ready:
+            if span[net][0] >= end + TRACK_GAP:
+                taken.append(net)
+                end = span[net][1]
+        for net in taken:
+            tracks[net] = index
+        placed.update(taken)
+        index += 1
+    return tracks, span, index
+
+
+def check_drops(row):
+    pins = sorted(row.pins, key=lambda p: p.x)
+    for a, b in zip(pins, pins[1:]):
+        if a.net != b.net and b.x - a.x < STUB_PITCH:
+            raise RuntimeError(f"{row.cell.name}: drops of {a.net} and {b.net} "
+                               f"at x = {a.x:.3f} and {b.x:.3f}")
+
+
+def assemble(layout, name, top, bottom, ports):
+    """Places both rows about the channel, draws tracks, drops and port
+    labels, and flattens the block."""
+    check_drops(top)
+    check_drops(bottom)
+    tracks, span, count = assign_tracks(top, bottom, ports, 0.3)
+    height = 2 * EDGE + (count - 1) * TRACK_PITCH + TRACK
+    cell = layout.create_cell(name)
+
+    top_low = min([p.y for p in top.pins] + [top.cell.dbbox().bottom])
+    top_y = height + 1.0 - top_low
+    bottom_high = max([p.y for p in bottom.pins] + [bottom.cell.dbbox().top])
+    bottom_y = -1.0 - bottom_high
+    for row, y in ((top, top_y), (bottom, bottom_y)):
+        trans = db.DCplxTrans(1.0, 0, False, 0, grid(y))
+        cell.insert(db.DCellInstArray(row.cell.cell_index(), trans))
+
+    def track_y(net):
+        return grid(height - EDGE - TRACK / 2 - tracks[net] * TRACK_PITCH)
+
+    for net, (lo, hi) in span.items():
+        y = track_y(net)
+        dv.add(cell, "met3", dbox(lo - 0.3, y - TRACK / 2, hi + 0.3, y + TRACK / 2))
+        if net in ports:
+            dv.add(cell, "met3", dbox(0.0, y - TRACK / 2, lo + 0.3, y + TRACK / 2))
+            dv.label(cell, "met3", (grid(0.3), y), net)
+
+    landings = {}
+    for row, offset, down in ((top, top_y, True), (bottom, bottom_y, False)):
+        for pin in row.pins:
+            y_pin = pin.y + offset
+            y = track_y(pin.net)
+            if pin.metal == "met3":
+                dv.via(cell, "met2", "met3", square(pin.x, y_pin, CUT2))
+            end = y - CUT2 / 2 if down else y + CUT2 / 2
+            reach = {"met1": CUT1 / 2, "met2": 0.0, "met3": CUT2 / 2}[pin.metal]
+            reach = y_pin + reach if down else y_pin - reach
+            lo, hi = sorted((end, reach))
+            dv.add(cell, "met2", dbox(pin.x - STUB / 2, lo, pin.x + STUB / 2, hi))
+            landings.setdefault(pin.net, []).append(pin.x)
+
+    # one via2 per landing; drops of one net from both sides that nearly
+    # meet share a via and a met2 bridge
+    for net, xs in landings.items():
+        y = track_y(net)
+        xs.sort()
+        last = None
+        for x in xs:
+            if last is not None and x - last < STUB_PITCH + 0.1:
+                dv.add(cell, "met2", dbox(last, y - CUT2 / 2, x, y + CUT2 / 2))
+                if x - last < 0.45:
+                    continue
+            dv.via(cell, "met2", "met3", square(x, y, CUT2))
+            last = x
+
+    cell.flatten(True)
+    return cell
+
+
+# ------------------------------------------------------------------------------
+# DAC block
+# ------------------------------------------------------------------------------
+
+PORTS = ["vdd", "vss", "slow", "pg", "ng", "dp", "dn", "sp", "sn", "x1p", "x1n"]
+
+N_LVT = "nfet_01v8_lvt"
+P_LVT = "pfet_01v8_lvt"
+
+
+def deg_lengths():
+    values = dv.loop_values()
+    rin_l = values["rin_l"]
+    return {"main_p": 0.444 * rin_l, "main_n": 0.889 * rin_l,
+            "copy_p": 0.111 * rin_l, "copy_n": 0.4 * rin_l,
+            "copy_pvds": 0.15 * rin_l}
+
+
+def sink_pair(row, kind, w, l, gate, a, b):
+    """Two sinks in ABBA, a and b as (drain, source)."""
+    half = w / 2
+    return [mos(row, kind, half, l, (a[0], gate, a[1])),
+            mos(row, kind, half, l, (b[0], gate, b[1])),
+            mos(row, kind, half, l, (b[0], gate, b[1])),
+            mos(row, kind, half, l, (a[0], gate, a[1]))]
+
+
+def draw_transistors(top):
+    # main cell sources and sinks
+    group(top, "p", "source", lambda: [
+        mos(top, P_LVT, 32, 8, ("m_tail", "pg", "m_s"), fingers=4)])
+    group(top, "n", "vss", lambda: sink_pair(
+        top, N_LVT, 16, 8, "ng", ("sp", "m_sa"), ("sn", "m_sb")))
+
+    # copy bias
+    group(top, "p", "source", lambda: [
+        mos(top, P_LVT, 32, 8, ("ngc", "pg", "b_pm"), fingers=4)])
+    group(top, "p", "source", lambda: [
+        mos(top, P_LVT, 32, 2, ("pct", "pgc", "b_pd"), fingers=4)])
+    group(top, "n", "vss", lambda: (
+        sink_pair(top, N_LVT, 16, 8, "ngc", ("ngc", "b_da"), ("ngc", "b_db"))
+        + sink_pair(top, N_LVT, 16, 8, "ng", ("pgc", "b_ma"), ("pgc", "b_mb"))
+        + [mos(top, N_LVT, 16, 8, ("pcb", "ng", "b_nc"), fingers=2)]))
+
+    # copy cell
+    group(top, "p", "source", lambda: [
+        mos(top, P_LVT, 32, 2, ("c_tail", "pgc", "c_s"), fingers=4)])
+    group(top, "n", "vss", lambda: sink_pair(
+        top, N_LVT, 16, 8, "ngc", ("x1n", "c_sa"), ("x1p", "c_sb")))
+
+    # Miller copy
+    group(top, "p", "source", lambda: [
+        mos(top, P_LVT, 7.36, 2, ("x_tail", "pgc", "x_s"))])
+    group(top, "n", "vss", lambda: [
+        mos(top, N_LVT, 3.68, 8, ("x1n", "ngc", "x_sa")),
+        mos(top, N_LVT, 3.68, 8, ("x1p", "ngc", "x_sb")),
+        mos(top, "nfet_01v8", 2, 0.15, ("x_nx", "slowb", "vss")),
+        mos(top, "nfet_01v8", 0.42, 0.15, ("slowb", "slow", "vss"))])
+
+    # switches and cascodes at vdd
+    group(top, "p", "vdd", lambda: [
+        mos(top, P_LVT, 1, 0.35, ("sp", "dp", "m_tail")),
+        mos(top, P_LVT, 1, 0.35, ("sn", "dn", "m_tail")),
+        mos(top, P_LVT, 1, 0.35, ("c_ca", "dp", "c_tail")),
+        mos(top, P_LVT, 1, 0.35, ("c_cb", "dn", "c_tail")),
+        mos(top, P_LVT, 8, 1, ("x1n", "pcb", "c_ca")),
+        mos(top, P_LVT, 8, 1, ("x1p", "pcb", "c_cb")),
+        mos(top, P_LVT, 8, 1, ("x1p", "pcb", "c_cb")),
+        mos(top, P_LVT, 8, 1, ("x1n", "pcb", "c_ca")),
+        mos(top, P_LVT, 16, 1, ("pgc", "pcb", "pct"), fingers=2),
+        mos(top, P_LVT, 8, 1, ("pcb", "pcb", "b_rc")),
+        mos(top, P_LVT, 1, 0.35, ("x_ca", "dp", "x_tail")),
+        mos(top, P_LVT, 1, 0.35, ("x_cb", "dn", "x_tail")),
+        mos(top, P_LVT, 3.68, 1, ("x1n", "pcb", "x_ca")),
+        mos(top, P_LVT, 3.68, 1, ("x1p", "pcb", "x_cb")),
+        mos(top, P_LVT, 4, 0.35, ("x_vx", "slow", "vdd")),
+        mos(top, "pfet_01v8", 0.84, 0.15, ("slowb", "slow", "vdd"))])
+
+    # gate filters
+    mim(top, 31, 31, "pgc", "vdd")
+    mim(top, 31, 31, "ngc", "vss")
+    mim(top, 20, 20, "pcb", "vdd")
+
+
+def draw_resistors(bottom):
+    deg = deg_lengths()
+    wide, narrow = 0.7, 0.35
+    string(bottom, wide, 2 * deg["main_p"], ("m_s", "vdd"))
+    pair(bottom, wide, 2 * deg["main_n"], ("m_sa", "vss"), ("m_sb", "vss"))
+
+    string(bottom, wide, 2 * deg["main_p"], ("b_pm", "vdd"))
+    string(bottom, wide, 2 * deg["copy_p"], ("b_pd", "vdd"))
+    pair(bottom, wide, 2 * deg["copy_n"], ("b_da", "vss"), ("b_db", "vss"))
+    pair(bottom, wide, 2 * deg["main_n"], ("b_ma", "vss"), ("b_mb", "vss"))
+    string(bottom, wide, 2 * deg["main_n"], ("b_nc", "vss"))
+    string(bottom, narrow, 2 * (deg["copy_p"] + deg["copy_pvds"]), ("b_rc", "vdd"))
+
+    string(bottom, wide, 2 * deg["copy_p"], ("c_s", "vdd"))
+    pair(bottom, wide, 2 * deg["copy_n"], ("c_sa", "vss"), ("c_sb", "vss"))
+
+    string(bottom, narrow, deg["copy_p"] / 0.23, ("x_s", "x_vx"))
+    pair(bottom, narrow, deg["copy_n"] / 0.23, ("x_sa", "x_nx"), ("x_sb", "x_nx"))
+
+
+def draw(layout):
+    top = Row(layout, "integ1_dac_devices", "top")
+    bottom = Row(layout, "integ1_dac_resistors", "bottom")
+    top.x = bottom.x = 3.0
+    draw_transistors(top)
+    draw_resistors(bottom)
+    return assemble(layout, "integ1_dac", top, bottom, PORTS)
+
+
+if __name__ == "__main__":
+    layout = dv.new_layout()
+    cell = draw(layout)
+    dv.write(layout, cell, os.path.join(ROOT, "build", "gds", "integ1_dac.gds"))
