@@ -82,6 +82,22 @@ class Row:
         self.pins.append(Pin(net, x, y, metal))
 
 
+def combine(layout, name, side, parts):
+    """One row from (row, x, mirrored) parts; a mirrored part is flipped
+    about its own left edge and so spans x - width to x."""
+    whole = Row(layout, name, side)
+    for part, x, mirrored in parts:
+        if mirrored:
+            trans = db.DCplxTrans(1.0, 180, True, grid(x), 0)
+        else:
+            trans = db.DCplxTrans(1.0, 0, False, grid(x), 0)
+        whole.cell.insert(db.DCellInstArray(part.cell.cell_index(), trans))
+        for pin in part.pins:
+            whole.pins.append(Pin(pin.net, x - pin.x if mirrored else x + pin.x,
+                                  pin.y, pin.metal))
+    return whole
+
+
 # ------------------------------------------------------------------------------
 # Transistors
 # ------------------------------------------------------------------------------
@@ -301,8 +317,10 @@ def assemble(layout, name, top, bottom, ports):
 
     top_low = min([p.y for p in top.pins] + [top.cell.dbbox().bottom])
     top_y = height + 1.0 - top_low
-    bottom_high = max([p.y for p in bottom.pins] + [bottom.cell.dbbox().top])
-    bottom_y = -1.0 - bottom_high
+    bottom_y = 0.0
+    if bottom.pins:
+        bottom_high = max([p.y for p in bottom.pins] + [bottom.cell.dbbox().top])
+        bottom_y = -1.0 - bottom_high
     for row, y in ((top, top_y), (bottom, bottom_y)):
         trans = db.DCplxTrans(1.0, 0, False, 0, grid(y))
         cell.insert(db.DCellInstArray(row.cell.cell_index(), trans))
