@@ -90,7 +90,8 @@ def draw(layout):
         (middle, left.x, False),
         (right, 2 * axis, True)])
     bottom = Row(layout, "gm_assist_core_none", "bottom")
-    return assemble(layout, "gm_assist_core", top, bottom, PORTS)
+    cell, _ = assemble(layout, "gm_assist_core", top, bottom, PORTS)
+    return cell
 
 
 if __name__ == "__main__":

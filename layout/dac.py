@@ -259,15 +259,17 @@ def pair(row, w, total, nets_a, nets_b):
 # Channel
 # ------------------------------------------------------------------------------
 
-def assign_tracks(top, bottom, ports, left_edge):
+def assign_tracks(top, bottom, lefts):
     """Left-edge track assignment with vertical constraints: where a drop from
     above and a drop from below nearly share an x, the upper net's track must
-    lie above the lower net's. Returns {net: track index from the top}."""
+    lie above the lower net's. lefts gives the nets that run out to the left
+    and where they end. Returns {net: track index from the top}."""
     span = {}
     for pin in top.pins + bottom.pins:
         lo, hi = span.get(pin.net, (pin.x, pin.x))
         span[pin.net] = (min(lo, pin.x), max(hi, pin.x))
-    for net in ports:
+    ports = list(lefts)
+    for net, left_edge in lefts.items():
         lo, hi = span.get(net, (left_edge, left_edge))
         span[net] = (left_edge, hi)
 
@@ -306,12 +308,17 @@ def check_drops(row):
                                f"at x = {a.x:.3f} and {b.x:.3f}")
 
 
-def assemble(layout, name, top, bottom, ports):
-    """Places both rows about the channel, draws tracks, drops and port
-    labels, and flattens the block."""
+def assemble(layout, name, top, bottom, ports, reach=None):
+    """Places both rows about the channel and draws tracks, drops and port
+    labels. Nets in reach end at the given x, left of the rows, for a bus
+    to other blocks; they get no label. Returns the flat cell and the track
+    heights."""
     check_drops(top)
     check_drops(bottom)
-    tracks, span, count = assign_tracks(top, bottom, ports, 0.3)
+    reach = reach or {}
+    lefts = {net: 0.3 for net in ports if net not in reach}
+    lefts.update(reach)
+    tracks, span, count = assign_tracks(top, bottom, lefts)
     height = 2 * EDGE + (count - 1) * TRACK_PITCH + TRACK
     cell = layout.create_cell(name)
 
@@ -331,7 +338,7 @@ def assemble(layout, name, top, bottom, ports):
     for net, (lo, hi) in span.items():
         y = track_y(net)
         dv.add(cell, "met3", dbox(lo - 0.3, y - TRACK / 2, hi + 0.3, y + TRACK / 2))
-        if net in ports:
+        if net in ports and net not in reach:
             dv.add(cell, "met3", dbox(0.0, y - TRACK / 2, lo + 0.3, y + TRACK / 2))
             dv.label(cell, "met3", (grid(0.3), y), net)
 
@@ -364,7 +371,7 @@ def assemble(layout, name, top, bottom, ports):
             last = x
 
     cell.flatten(True)
-    return cell
+    return cell, {net: track_y(net) for net in span}
 
 
 # ------------------------------------------------------------------------------
@@ -372,9 +379,15 @@ def assemble(layout, name, top, bottom, ports):
 # ------------------------------------------------------------------------------
 
 PORTS = ["vdd", "vss", "slow", "pg", "ng", "dp", "dn", "sp", "sn", "x1p", "x1n"]
+BUS   = ["vdd", "vss", "pg", "ng", "pgc", "ngc", "pcb"]
 
-N_LVT = "nfet_01v8_lvt"
-P_LVT = "pfet_01v8_lvt"
+BUS_WIDTH = 8.0
+HALF_GAP  = 3.0
+
+N_LVT  = "nfet_01v8_lvt"
+P_LVT  = "pfet_01v8_lvt"
+WIDE   = 0.7
+NARROW = 0.35
 
 
 def deg_lengths():
@@ -394,90 +407,155 @@ def sink_pair(row, kind, w, l, gate, a, b):
             mos(row, kind, half, l, (a[0], gate, a[1]))]
 
 
-def draw_transistors(top):
-    # main cell sources and sinks
+def main_cell(top, bottom, deg):
     group(top, "p", "source", lambda: [
         mos(top, P_LVT, 32, 8, ("m_tail", "pg", "m_s"), fingers=4)])
+    group(top, "p", "vdd", lambda: [
+        mos(top, P_LVT, 1, 0.35, ("sp", "dp", "m_tail")),
+        mos(top, P_LVT, 1, 0.35, ("sn", "dn", "m_tail"))])
     group(top, "n", "vss", lambda: sink_pair(
         top, N_LVT, 16, 8, "ng", ("sp", "m_sa"), ("sn", "m_sb")))
 
-    # copy bias
+    string(bottom, WIDE, 2 * deg["main_p"], ("m_s", "vdd"))
+    pair(bottom, WIDE, 2 * deg["main_n"], ("m_sa", "vss"), ("m_sb", "vss"))
+
+
+def copy_bias(top, bottom, deg):
     group(top, "p", "source", lambda: [
         mos(top, P_LVT, 32, 8, ("ngc", "pg", "b_pm"), fingers=4)])
     group(top, "p", "source", lambda: [
         mos(top, P_LVT, 32, 2, ("pct", "pgc", "b_pd"), fingers=4)])
+    group(top, "p", "vdd", lambda: [
+        mos(top, P_LVT, 16, 1, ("pgc", "pcb", "pct"), fingers=2),
+        mos(top, P_LVT, 8, 1, ("pcb", "pcb", "b_rc"))])
     group(top, "n", "vss", lambda: (
         sink_pair(top, N_LVT, 16, 8, "ngc", ("ngc", "b_da"), ("ngc", "b_db"))
         + sink_pair(top, N_LVT, 16, 8, "ng", ("pgc", "b_ma"), ("pgc", "b_mb"))
         + [mos(top, N_LVT, 16, 8, ("pcb", "ng", "b_nc"), fingers=2)]))
 
-    # copy cell
+    string(bottom, WIDE, 2 * deg["main_p"], ("b_pm", "vdd"))
+    string(bottom, WIDE, 2 * deg["copy_p"], ("b_pd", "vdd"))
+    string(bottom, NARROW, 2 * (deg["copy_p"] + deg["copy_pvds"]), ("b_rc", "vdd"))
+    pair(bottom, WIDE, 2 * deg["copy_n"], ("b_da", "vss"), ("b_db", "vss"))
+    pair(bottom, WIDE, 2 * deg["main_n"], ("b_ma", "vss"), ("b_mb", "vss"))
+    string(bottom, WIDE, 2 * deg["main_n"], ("b_nc", "vss"))
+
+
+def copy_cell(top, bottom, deg):
     group(top, "p", "source", lambda: [
         mos(top, P_LVT, 32, 2, ("c_tail", "pgc", "c_s"), fingers=4)])
-    group(top, "n", "vss", lambda: sink_pair(
-        top, N_LVT, 16, 8, "ngc", ("x1n", "c_sa"), ("x1p", "c_sb")))
-
-    # Miller copy
-    group(top, "p", "source", lambda: [
-        mos(top, P_LVT, 7.36, 2, ("x_tail", "pgc", "x_s"))])
-    group(top, "n", "vss", lambda: [
-        mos(top, N_LVT, 3.68, 8, ("x1n", "ngc", "x_sa")),
-        mos(top, N_LVT, 3.68, 8, ("x1p", "ngc", "x_sb")),
-        mos(top, "nfet_01v8", 2, 0.15, ("x_nx", "slowb", "vss")),
-        mos(top, "nfet_01v8", 0.42, 0.15, ("slowb", "slow", "vss"))])
-
-    # switches and cascodes at vdd
     group(top, "p", "vdd", lambda: [
-        mos(top, P_LVT, 1, 0.35, ("sp", "dp", "m_tail")),
-        mos(top, P_LVT, 1, 0.35, ("sn", "dn", "m_tail")),
         mos(top, P_LVT, 1, 0.35, ("c_ca", "dp", "c_tail")),
         mos(top, P_LVT, 1, 0.35, ("c_cb", "dn", "c_tail")),
         mos(top, P_LVT, 8, 1, ("x1n", "pcb", "c_ca")),
         mos(top, P_LVT, 8, 1, ("x1p", "pcb", "c_cb")),
         mos(top, P_LVT, 8, 1, ("x1p", "pcb", "c_cb")),
-        mos(top, P_LVT, 8, 1, ("x1n", "pcb", "c_ca")),
-        mos(top, P_LVT, 16, 1, ("pgc", "pcb", "pct"), fingers=2),
-        mos(top, P_LVT, 8, 1, ("pcb", "pcb", "b_rc")),
+        mos(top, P_LVT, 8, 1, ("x1n", "pcb", "c_ca"))])
+    group(top, "n", "vss", lambda: sink_pair(
+        top, N_LVT, 16, 8, "ngc", ("x1n", "c_sa"), ("x1p", "c_sb")))
+
+    string(bottom, WIDE, 2 * deg["copy_p"], ("c_s", "vdd"))
+    pair(bottom, WIDE, 2 * deg["copy_n"], ("c_sa", "vss"), ("c_sb", "vss"))
+
+
+def miller_cell(top, bottom, deg):
+    group(top, "p", "source", lambda: [
+        mos(top, P_LVT, 7.36, 2, ("x_tail", "pgc", "x_s"))])
+    group(top, "p", "vdd", lambda: [
         mos(top, P_LVT, 1, 0.35, ("x_ca", "dp", "x_tail")),
         mos(top, P_LVT, 1, 0.35, ("x_cb", "dn", "x_tail")),
         mos(top, P_LVT, 3.68, 1, ("x1n", "pcb", "x_ca")),
         mos(top, P_LVT, 3.68, 1, ("x1p", "pcb", "x_cb")),
         mos(top, P_LVT, 4, 0.35, ("x_vx", "slow", "vdd")),
         mos(top, "pfet_01v8", 0.84, 0.15, ("slowb", "slow", "vdd"))])
+    group(top, "n", "vss", lambda: [
+        mos(top, N_LVT, 3.68, 8, ("x1n", "ngc", "x_sa")),
+        mos(top, N_LVT, 3.68, 8, ("x1p", "ngc", "x_sb")),
+        mos(top, "nfet_01v8", 2, 0.15, ("x_nx", "slowb", "vss")),
+        mos(top, "nfet_01v8", 0.42, 0.15, ("slowb", "slow", "vss"))])
+
+    string(bottom, NARROW, deg["copy_p"] / 0.23, ("x_s", "x_vx"))
+    pair(bottom, NARROW, deg["copy_n"] / 0.23, ("x_sa", "x_nx"), ("x_sb", "x_nx"))
+
+
+def units(value):
+    return int(round(value / dv.DBU))
+
+
+def outline(cell):
+    """Bounding boxes of the cell's shapes, in 2 um columns."""
+    region = db.Region()
+    for index in cell.layout().layer_indexes():
+        region.insert(cell.begin_shapes_rec(index))
+    box = region.bbox()
+    columns = db.Region()
+    step = units(2.0)
+    for left in range(box.left, box.right, step):
+        part = region & db.Region(db.Box(left, box.bottom, left + step, box.top))
+        if not part.is_empty():
+            edge = part.bbox()
+            columns.insert(db.Box(left, edge.bottom, left + step, edge.top))
+    return columns
+
+
+def clearance(below, part):
+    """Lowest offset that keeps part HALF_GAP above every column of below."""
+    above = outline(part)
+    lift = -1e9
+    for upper in above.each():
+        lower = below & db.Region(db.Box(upper.bbox().left, -10**9,
+                                         upper.bbox().right, 10**9))
+        if not lower.is_empty():
+            lift = max(lift, lower.bbox().top - upper.bbox().bottom)
+    return grid(lift * dv.DBU + HALF_GAP)
+
+
+def half(layout, name, cells, filters):
+    top = Row(layout, f"{name}_devices", "top")
+    bottom = Row(layout, f"{name}_resistors", "bottom")
+    top.x = bottom.x = BUS_WIDTH
+    deg = deg_lengths()
+    for cell in cells:
+        cell(top, bottom, deg)
 
     # gate filters
-    mim(top, 31, 31, "pgc", "vdd")
-    mim(top, 31, 31, "ngc", "vss")
-    mim(top, 20, 20, "pcb", "vdd")
-
-
-def draw_resistors(bottom):
-    deg = deg_lengths()
-    wide, narrow = 0.7, 0.35
-    string(bottom, wide, 2 * deg["main_p"], ("m_s", "vdd"))
-    pair(bottom, wide, 2 * deg["main_n"], ("m_sa", "vss"), ("m_sb", "vss"))
-
-    string(bottom, wide, 2 * deg["main_p"], ("b_pm", "vdd"))
-    string(bottom, wide, 2 * deg["copy_p"], ("b_pd", "vdd"))
-    pair(bottom, wide, 2 * deg["copy_n"], ("b_da", "vss"), ("b_db", "vss"))
-    pair(bottom, wide, 2 * deg["main_n"], ("b_ma", "vss"), ("b_mb", "vss"))
-    string(bottom, wide, 2 * deg["main_n"], ("b_nc", "vss"))
-    string(bottom, narrow, 2 * (deg["copy_p"] + deg["copy_pvds"]), ("b_rc", "vdd"))
-
-    string(bottom, wide, 2 * deg["copy_p"], ("c_s", "vdd"))
-    pair(bottom, wide, 2 * deg["copy_n"], ("c_sa", "vss"), ("c_sb", "vss"))
-
-    string(bottom, narrow, deg["copy_p"] / 0.23, ("x_s", "x_vx"))
-    pair(bottom, narrow, deg["copy_n"] / 0.23, ("x_sa", "x_nx"), ("x_sb", "x_nx"))
+    for w, top_net, bottom_net in filters:
+        mim(top, w, w, top_net, bottom_net)
+    return top, bottom
 
 
 def draw(layout):
-    top = Row(layout, "integ1_dac_devices", "top")
-    bottom = Row(layout, "integ1_dac_resistors", "bottom")
-    top.x = bottom.x = 3.0
-    draw_transistors(top)
-    draw_resistors(bottom)
-    return assemble(layout, "integ1_dac", top, bottom, PORTS)
+    """The DAC cells and the Miller copy share a channel; the copy bias has its
+    own above it. Nets common to both rise on a met2 bus at the left edge."""
+    halves = [half(layout, "integ1_dac_cells", [main_cell, copy_cell, miller_cell],
+                   [(31, "ngc", "vss"), (20, "pcb", "vdd")]),
+              half(layout, "integ1_dac_bias", [copy_bias], [(31, "pgc", "vdd")])]
+    nets = [{pin.net for pin in top.pins + bottom.pins} for top, bottom in halves]
+    shared = [net for net in BUS if net in nets[0] and net in nets[1]]
+    bus = {net: grid(0.6 + index * TRACK_PITCH) for index, net in enumerate(shared)}
+    if bus and max(bus.values()) > BUS_WIDTH - 2.0:
+        raise RuntimeError("bus wider than its margin")
+
+    cell = layout.create_cell("integ1_dac")
+    heights, below = [], None
+    for index, (top, bottom) in enumerate(halves):
+        ports = [net for net in PORTS if net in nets[index]]
+        part, ys = assemble(layout, f"{cell.name}_{index}", top, bottom, ports,
+                            {net: bus[net] for net in shared})
+        y = -part.dbbox().bottom if below is None else clearance(below, part)
+        cell.insert(db.DCellInstArray(part.cell_index(),
+                                      db.DCplxTrans(1.0, 0, False, 0, grid(y))))
+        heights.append({net: grid(value + y) for net, value in ys.items()})
+        below = outline(part).moved(0, units(grid(y))) + (below or db.Region())
+
+    for net, x in bus.items():
+        low, high = heights[0][net], heights[1][net]
+        dv.add(cell, "met2", dbox(x - STUB / 2, low - CUT2 / 2, x + STUB / 2, high + CUT2 / 2))
+        for level in (low, high):
+            dv.via(cell, "met2", "met3", square(x, level, CUT2))
+        dv.label(cell, "met2", (x, grid((low + high) / 2)), net)
+    cell.flatten(True)
+    return cell
 
 
 if __name__ == "__main__":
