@@ -20,7 +20,7 @@ P_SVT = "pfet_01v8"
 # mirrored, so the pairs of both sides sit at equal distances from the axis.
 
 def conveyor(layout, side, x, out, amp):
-    row = Row(layout, f"gm_assist_conveyor_{side}", "top")
+    row = Row(layout, f"gm_assist_conveyor_{side}")
     row.x = 1.0
 
     def net(name):
@@ -64,7 +64,7 @@ def conveyor(layout, side, x, out, amp):
 # ------------------------------------------------------------------------------
 
 def bias(layout):
-    row = Row(layout, "gm_assist_bias", "top")
+    row = Row(layout, "gm_assist_bias")
     row.x = 0.0
     group(row, "p", "vdd", lambda: [
         mos(row, P_LVT, 4, 2, ("ib", "ib", "vdd")),
@@ -85,11 +85,11 @@ def draw(layout):
     right = conveyor(layout, "n", "xn", "x1n", "mn")
     middle = bias(layout)
     axis = left.x + middle.x / 2
-    top = combine(layout, "gm_assist_core_devices", "top", [
+    top = combine(layout, "gm_assist_core_devices", [
         (left, 0.0, False),
         (middle, left.x, False),
         (right, 2 * axis, True)])
-    bottom = Row(layout, "gm_assist_core_none", "bottom")
+    bottom = Row(layout, "gm_assist_core_none")
     cell, _ = assemble(layout, "gm_assist_core", top, bottom, PORTS)
     return cell
 

@@ -2,9 +2,7 @@
 # dac.py    integ1 feedback DAC, copy bias and Miller copy
 # ==============================================================================
 
-import math
 import os
-import sys
 
 import klayout.db as db
 
@@ -25,7 +23,6 @@ TRACK_PITCH = 0.80
 TRACK_GAP   = 0.90    # end to end on one met3 row
 EDGE        = 0.60    # channel margin above and below its tracks
 SIDE        = 0.50    # source and gate drops beside the diffusion
-DEVICE_GAP  = 1.60
 GROUP_GAP   = 2.60
 RES_GAP     = 2.00
 
@@ -57,10 +54,9 @@ class Pin:
 
 
 class Row:
-    def __init__(self, layout, name, side):
+    def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
-        self.side = side
         self.pins = []
         self.x = 0.0
         self.count = 0
@@ -82,10 +78,10 @@ class Row:
         self.pins.append(Pin(net, x, y, metal))
 
 
-def combine(layout, name, side, parts):
+def combine(layout, name, parts):
     """One row from (row, x, mirrored) parts; a mirrored part is flipped
     about its own left edge and so spans x - width to x."""
-    whole = Row(layout, name, side)
+    whole = Row(layout, name)
     for part, x, mirrored in parts:
         if mirrored:
             trans = db.DCplxTrans(1.0, 180, True, grid(x), 0)
@@ -186,14 +182,17 @@ def mim(row, w, l, top_net, bottom_net):
 # heads. A chain may leave a gap, which it crosses on a met1 link under the
 # bottom heads; pairs use it to split one string around the other.
 
-def strips(row, w, total, chains):
+def strips(row, w, total, chains, dummy=None):
     """chains: list of (slots, (start_net, end_net)). Slots index strip
-    positions from row.x. All top heads line up at y = 0 of the row."""
+    positions from row.x. All top heads line up at y = 0 of the row. With a
+    dummy net, one more strip at each end is shorted to it."""
     pieces = dv.res_pieces(total)
     piece_l = pieces[0]
     if max(pieces) - min(pieces) > 1e-6:
         piece_l = grid(total / len(pieces))
-    count = max(max(slots) for slots, _ in chains) + 1
+    if dummy:
+        chains = [([slot + 1 for slot in slots], nets) for slots, nets in chains]
+    count = max(max(slots) for slots, _ in chains) + 1 + (1 if dummy else 0)
     pitch = grid(w + dv.RES_SPACE * dv.DBU)
     cell = row.layout.create_cell(row.unique("res"))
     heads = [dv.res_strip(cell, index * pitch, w, piece_l) for index in range(count)]
@@ -205,6 +204,13 @@ def strips(row, w, total, chains):
         h = heads[slot][side]
         return dbox(h.left + row.x, h.bottom + y0, h.right + row.x, h.top + y0)
 
+    if dummy:
+        for slot in (0, count - 1):
+            low, high = head(slot, 0), head(slot, 1)
+            x = (high.left + high.right) / 2
+            row.box("met1", dbox(x - 0.15, low.bottom, x + 0.15, high.top))
+            row.pin(dummy, x, (high.bottom + high.top) / 2, "met1")
+
     link_y = y0 - dv.RES_HEAD * dv.DBU - 0.6
     for slots, (start_net, end_net) in chains:
         if len(slots) != len(pieces):
@@ -213,22 +219,22 @@ def strips(row, w, total, chains):
         h = head(slots[0], entry)
         row.pin(start_net, (h.left + h.right) / 2, (h.bottom + h.top) / 2, "met1")
         for index, slot in enumerate(slots):
-            exit = 1 - entry
+            leave = 1 - entry
             if index + 1 == len(slots):
-                h = head(slot, exit)
+                h = head(slot, leave)
                 row.pin(end_net, (h.left + h.right) / 2, (h.bottom + h.top) / 2, "met1")
                 break
-            a, b = head(slot, exit), head(slots[index + 1], exit)
+            a, b = head(slot, leave), head(slots[index + 1], leave)
             if slots[index + 1] == slot + 1:
                 row.box("met1", dbox(a.left, a.bottom, b.right, a.top))
-            elif exit == 0:
+            elif leave == 0:
                 xa, xb = (a.left + a.right) / 2, (b.left + b.right) / 2
                 for x in (xa, xb):
                     row.box("met1", dbox(x - 0.15, link_y - 0.15, x + 0.15, a.bottom + 0.2))
                 row.box("met1", dbox(xa - 0.15, link_y - 0.15, xb + 0.15, link_y + 0.15))
             else:
                 raise ValueError("a gap in a chain must be crossed below")
-            entry = exit
+            entry = leave
     row.x += (count - 1) * pitch + w + RES_GAP
     return piece_l
 
@@ -241,18 +247,19 @@ def _first_top(slots):
     return True
 
 
-def string(row, w, total, nets):
+def string(row, w, total, nets, dummy=None):
     n = len(dv.res_pieces(total))
-    return strips(row, w, total, [(list(range(n)), nets)])
+    return strips(row, w, total, [(list(range(n)), nets)], dummy)
 
 
 def pair(row, w, total, nets_a, nets_b):
-    """Two equal strings in common centroid: half of A, all of B, rest of A."""
+    """Two equal strings in common centroid between dummies: half of A, all
+    of B, rest of A."""
     n = len(dv.res_pieces(total))
     k = n // 2
     a = list(range(k)) + list(range(k + n, 2 * n))
     b = list(range(k, k + n))
-    return strips(row, w, total, [(a, nets_a), (b, nets_b)])
+    return strips(row, w, total, [(a, nets_a), (b, nets_b)], "vss")
 
 
 # ------------------------------------------------------------------------------
@@ -416,7 +423,7 @@ def main_cell(top, bottom, deg):
     group(top, "n", "vss", lambda: sink_pair(
         top, N_LVT, 16, 8, "ng", ("sp", "m_sa"), ("sn", "m_sb")))
 
-    string(bottom, WIDE, 2 * deg["main_p"], ("m_s", "vdd"))
+    string(bottom, WIDE, 2 * deg["main_p"], ("m_s", "vdd"), "vss")
     pair(bottom, WIDE, 2 * deg["main_n"], ("m_sa", "vss"), ("m_sb", "vss"))
 
 
@@ -511,8 +518,8 @@ def clearance(below, part):
 
 
 def half(layout, name, cells, filters):
-    top = Row(layout, f"{name}_devices", "top")
-    bottom = Row(layout, f"{name}_resistors", "bottom")
+    top = Row(layout, f"{name}_devices")
+    bottom = Row(layout, f"{name}_resistors")
     top.x = bottom.x = BUS_WIDTH
     deg = deg_lengths()
     for cell in cells:
