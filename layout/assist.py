@@ -5,7 +5,8 @@
 import os
 
 import devices as dv
-from dac import (P_LVT, N_LVT, ROOT, Row, assemble, combine, group, mim, mos)
+from dac import (EDGE_X, N_LVT, P_LVT, ROOT, Row, assemble, combine, grid,
+                 group, mim, mos)
 
 PORTS = ["vdd", "vss", "slow", "ib", "vcm", "xp", "xn", "x1p", "x1n"]
 
@@ -90,7 +91,14 @@ def draw(layout):
         (middle, left.x, False),
         (right, 2 * axis, True)])
     bottom = Row(layout, "gm_assist_core_none")
-    cell, _ = assemble(layout, "gm_assist_core", top, bottom, PORTS)
+
+    # each side's own ports leave at its own edge, the shared ones on the left
+    twins = {"xp": "xn", "x1p": "x1n", "mp": "mn"}
+    twins.update({pin.net: "n" + pin.net[1:] for pin in left.pins
+                  if pin.net.startswith("p_")})
+    reach = {net: EDGE_X for net in PORTS if net not in twins.values()}
+    reach.update({twins[net]: grid(2 * axis - EDGE_X) for net in PORTS if net in twins})
+    cell, _ = assemble(layout, "gm_assist_core", top, bottom, reach, PORTS, twins)
     return cell
 
 

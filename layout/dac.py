@@ -266,19 +266,19 @@ def pair(row, w, total, nets_a, nets_b):
 # Channel
 # ------------------------------------------------------------------------------
 
-def assign_tracks(top, bottom, lefts):
+def assign_tracks(top, bottom, reach, twins=None):
     """Left-edge track assignment with vertical constraints: where a drop from
     above and a drop from below nearly share an x, the upper net's track must
-    lie above the lower net's. lefts gives the nets that run out to the left
-    and where they end. Returns {net: track index from the top}."""
+    lie above the lower net's. A net in reach runs out to the given x. Twins
+    (mirror nets) share one track height where their spans allow. Returns
+    {net: track index from the top}, the spans and the track count."""
     span = {}
     for pin in top.pins + bottom.pins:
         lo, hi = span.get(pin.net, (pin.x, pin.x))
         span[pin.net] = (min(lo, pin.x), max(hi, pin.x))
-    ports = list(lefts)
-    for net, left_edge in lefts.items():
-        lo, hi = span.get(net, (left_edge, left_edge))
-        span[net] = (left_edge, hi)
+    for net, x in reach.items():
+        lo, hi = span.get(net, (x, x))
+        span[net] = (min(lo, x), max(hi, x))
 
     above = {net: set() for net in span}
     for upper in top.pins:
@@ -286,23 +286,35 @@ def assign_tracks(top, bottom, lefts):
             if upper.net != lower.net and abs(upper.x - lower.x) < STUB_PITCH:
                 above[lower.net].add(upper.net)
 
-    order = {net: index for index, net in enumerate(ports)}
-    tracks, placed, index = {}, set(), 0
-    while len(placed) < len(span):
-        ready = [net for net in span if net not in placed and above[net] <= placed]
+    def apart(a, b):
+        return a[0] >= b[1] + TRACK_GAP or b[0] >= a[1] + TRACK_GAP
+
+    units, paired = [], set()
+    for net, twin in (twins or {}).items():
+        if net in span and twin in span and apart(span[net], span[twin]):
+            units.append((net, twin))
+            paired.update((net, twin))
+    units += [(net,) for net in span if net not in paired]
+
+    order = {net: index for index, net in enumerate(reach)}
+    tracks, index = {}, 0
+    while units:
+        ready = [unit for unit in units
+                 if all(above[net] <= set(tracks) for net in unit)]
         if not ready:
             raise RuntimeError("cyclic track constraints: "
-                               + " ".join(sorted(set(span) - placed)))
-        ready.sort(key=lambda net: (span[net][0], order.get(net, len(order)), net))
-        end = -1e9
+                               + " ".join(sorted(n for u in units for n in u)))
+        ready.sort(key=lambda unit: (min(span[n][0] for n in unit),
+                                     min(order.get(n, len(order)) for n in unit),
+                                     unit))
         taken = []
-        for net in ready:
-            if span[net][0] >= end + TRACK_GAP:
-                taken.append(net)
-                end = span[net][1]
+        for unit in ready:
+            if all(apart(span[net], span[other])
+                   for net in unit for other in taken):
+                taken.extend(unit)
+                units.remove(unit)
         for net in taken:
             tracks[net] = index
-        placed.update(taken)
         index += 1
     return tracks, span, index
 
@@ -315,17 +327,13 @@ def check_drops(row):
                                f"at x = {a.x:.3f} and {b.x:.3f}")
 
 
-def assemble(layout, name, top, bottom, ports, reach=None):
-    """Places both rows about the channel and draws tracks, drops and port
-    labels. Nets in reach end at the given x, left of the rows, for a bus
-    to other blocks; they get no label. Returns the flat cell and the track
-    heights."""
+def assemble(layout, name, top, bottom, reach, labels, twins=None):
+    """Places both rows about the channel and draws tracks, drops and the
+    labels of nets in labels, each at the x its track reaches. Returns the
+    flat cell and the track heights."""
     check_drops(top)
     check_drops(bottom)
-    reach = reach or {}
-    lefts = {net: 0.3 for net in ports if net not in reach}
-    lefts.update(reach)
-    tracks, span, count = assign_tracks(top, bottom, lefts)
+    tracks, span, count = assign_tracks(top, bottom, reach, twins)
     height = 2 * EDGE + (count - 1) * TRACK_PITCH + TRACK
     cell = layout.create_cell(name)
 
@@ -345,9 +353,8 @@ def assemble(layout, name, top, bottom, ports, reach=None):
     for net, (lo, hi) in span.items():
         y = track_y(net)
         dv.add(cell, "met3", dbox(lo - 0.3, y - TRACK / 2, hi + 0.3, y + TRACK / 2))
-        if net in ports and net not in reach:
-            dv.add(cell, "met3", dbox(0.0, y - TRACK / 2, lo + 0.3, y + TRACK / 2))
-            dv.label(cell, "met3", (grid(0.3), y), net)
+        if net in labels:
+            dv.label(cell, "met3", (reach[net], y), net)
 
     landings = {}
     for row, offset, down in ((top, top_y, True), (bottom, bottom_y, False)):
@@ -389,6 +396,7 @@ PORTS = ["vdd", "vss", "slow", "pg", "ng", "dp", "dn", "sp", "sn", "x1p", "x1n"]
 BUS   = ["vdd", "vss", "pg", "ng", "pgc", "ngc", "pcb"]
 
 BUS_WIDTH = 8.0
+EDGE_X    = 0.3
 HALF_GAP  = 3.0
 
 N_LVT  = "nfet_01v8_lvt"
@@ -546,9 +554,10 @@ def draw(layout):
     cell = layout.create_cell("integ1_dac")
     heights, below = [], None
     for index, (top, bottom) in enumerate(halves):
-        ports = [net for net in PORTS if net in nets[index]]
-        part, ys = assemble(layout, f"{cell.name}_{index}", top, bottom, ports,
-                            {net: bus[net] for net in shared})
+        ports = [net for net in PORTS if net in nets[index] and net not in bus]
+        reach = {net: EDGE_X for net in ports}
+        reach.update(bus)
+        part, ys = assemble(layout, f"{cell.name}_{index}", top, bottom, reach, ports)
         y = -part.dbbox().bottom if below is None else clearance(below, part)
         cell.insert(db.DCellInstArray(part.cell_index(),
                                       db.DCplxTrans(1.0, 0, False, 0, grid(y))))
