@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 
 import klayout.db as db
 
@@ -364,9 +365,9 @@ def assemble(layout, name, top, bottom, reach, labels, twins=None):
             if pin.metal == "met3":
                 dv.via(cell, "met2", "met3", square(pin.x, y_pin, CUT2))
             end = y - CUT2 / 2 if down else y + CUT2 / 2
-            reach = {"met1": CUT1 / 2, "met2": 0.0, "met3": CUT2 / 2}[pin.metal]
-            reach = y_pin + reach if down else y_pin - reach
-            lo, hi = sorted((end, reach))
+            pad = {"met1": CUT1 / 2, "met2": 0.0, "met3": CUT2 / 2}[pin.metal]
+            start = y_pin + pad if down else y_pin - pad
+            lo, hi = sorted((end, start))
             dv.add(cell, "met2", dbox(pin.x - STUB / 2, lo, pin.x + STUB / 2, hi))
             landings.setdefault(pin.net, []).append(pin.x)
 
@@ -406,11 +407,16 @@ NARROW = 0.35
 
 
 def deg_lengths():
+    """Degeneration lengths as dac_cell.spice defines them from rin_l."""
     values = dv.loop_values()
-    rin_l = values["rin_l"]
-    return {"main_p": 0.444 * rin_l, "main_n": 0.889 * rin_l,
-            "copy_p": 0.111 * rin_l, "copy_n": 0.4 * rin_l,
-            "copy_pvds": 0.15 * rin_l}
+    with open(os.path.join(ROOT, "cells", "dac_cell.spice")) as handle:
+        for line in handle:
+            match = re.match(r"\.param\s+(\w+)\s*=\s*\{(.*)\}", line.strip())
+            if match:
+                values[match.group(1)] = eval(match.group(2), {"__builtins__": {}}, values)
+    return {"main_p": values["dac_main_pdeg_l"], "main_n": values["dac_main_ndeg_l"],
+            "copy_p": values["dac_copy_pdeg_l"], "copy_n": values["dac_copy_ndeg_l"],
+            "copy_pvds": values["dac_copy_pvds_l"]}
 
 
 def sink_pair(row, kind, w, l, gate, a, b):
