@@ -390,7 +390,7 @@ def assemble(layout, name, top, bottom, reach, labels, twins=None):
 
 
 # ------------------------------------------------------------------------------
-# DAC block
+# DAC cells
 # ------------------------------------------------------------------------------
 
 PORTS = ["vdd", "vss", "slow", "pg", "ng", "dp", "dn", "sp", "sn", "x1p", "x1n"]
@@ -499,9 +499,9 @@ def miller_cell(top, bottom, deg):
     pair(bottom, NARROW, deg["copy_n"] / 0.23, ("x_sa", "x_nx"), ("x_sb", "x_nx"))
 
 
-def units(value):
-    return int(round(value / dv.DBU))
-
+# ------------------------------------------------------------------------------
+# Stacked halves
+# ------------------------------------------------------------------------------
 
 def outline(cell):
     """Bounding boxes of the cell's shapes, in 2 um columns."""
@@ -510,7 +510,7 @@ def outline(cell):
         region.insert(cell.begin_shapes_rec(index))
     box = region.bbox()
     columns = db.Region()
-    step = units(2.0)
+    step = dv.units(2.0)
     for left in range(box.left, box.right, step):
         part = region & db.Region(db.Box(left, box.bottom, left + step, box.top))
         if not part.is_empty():
@@ -568,7 +568,7 @@ def draw(layout):
         cell.insert(db.DCellInstArray(part.cell_index(),
                                       db.DCplxTrans(1.0, 0, False, 0, grid(y))))
         heights.append({net: grid(value + y) for net, value in ys.items()})
-        below = outline(part).moved(0, units(grid(y))) + (below or db.Region())
+        below = outline(part).moved(0, dv.units(grid(y))) + (below or db.Region())
 
     for net, x in bus.items():
         low, high = heights[0][net], heights[1][net]
