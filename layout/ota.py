@@ -1,0 +1,661 @@
+# ==============================================================================
+# ota.py    two-stage Miller OTA of the first integrator
+# ==============================================================================
+
+import math
+import os
+import re
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import devices as dv
+from devices import add, ROOT
+
+CELL  = "ota"
+PORTS = ["vdd", "vss", "slow", "ib", "vcm", "inp", "inn", "outp", "outn",
+         "senp", "senn"]
+LEFT_PORTS = ["vdd", "slow", "ib", "vcm", "inp", "outp", "senp"]
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def spice_lines(path):
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.strip()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    return lines
+
+
+def instance_params(path, instance):
+    for line in spice_lines(path):
+        tokens = line.split()
+        if tokens[0].lower() == instance:
+            return {k: float(v) for k, v in
+                    re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
+    raise KeyError(instance)
+
+
+def subckt_devices(path, name, overrides):
+    """Devices of one subcircuit with their nets, model and evaluated sizes."""
+    found, params, result = False, {}, {}
+    for line in spice_lines(path):
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".subckt" and tokens[1] == name:
+            found = True
+            params = {k: float(v) for k, v in
+                      re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
+            params.update(overrides)
+            continue
+        if not found:
+            continue
+        if head == ".ends":
+            break
+        values = {}
+        for key, value in re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line):
+            text = value.strip("{}")
+            values[key] = float(eval(text, {"__builtins__": {}}, dict(params)))
+        positional = [t for t in tokens[1:] if "=" not in t]
+        model = positional[-1].replace("sky130_fd_pr__", "")
+        result[tokens[0].lower()] = {"nets": positional[:-1], "model": model,
+                                     **values}
+    return result
+
+
+def ota_devices():
+    overrides = instance_params(os.path.join(ROOT, "cells", "integ1.spice"),
+                                "xota")
+    return subckt_devices(os.path.join(ROOT, "cells", "ota.spice"), CELL,
+                          overrides)
+
+
+# ------------------------------------------------------------------------------
+# Block record
+# ------------------------------------------------------------------------------
+# Every placed block hands its nets up as straps: met2 bars (or met3 for the
+# MIM plates) from which a met3 riser is run to the net's track in the bus.
+
+class Block:
+    def __init__(self, cell, straps):
+        self.cell = cell
+        self.straps = straps
+
+    def bbox(self):
+        return self.cell.dbbox()
+
+
+def rect(cell, layer_name, x1, y1, x2, y2):
+    return add(cell, layer_name, db.DBox(x1, y1, x2, y2))
+
+
+def grid(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+# ------------------------------------------------------------------------------
+# MOS strip
+# ------------------------------------------------------------------------------
+# Fingers share one diffusion, so the fingers of several devices (and
+# dummies) can be interleaved. Source and drain columns drop on met1 to met2
+# straps under the diffusion, and gates rise on met1 to straps above it.
+# Body taps stand at both ends of the diffusion.
+
+SD_WIDTH     = 0.5
+TAP_WIDTH    = 0.41
+TAP_GAP      = 0.6
+TAP_BAR      = -0.95
+STRAP_HEIGHT = 0.32
+STRAP_PITCH  = 0.6
+RISER_PITCH  = 0.8
+
+
+def spread_um(start, stop, size, space):
+    count = max(1, int((stop - start + space + 1e-9) // (size + space)))
+    span = count * size + (count - 1) * space
+    first = grid(start + (stop - start - span) / 2)
+    return [grid(first + index * (size + space)) for index in range(count)]
+
+
+def column(cell, x, y1, y2, enclosure):
+    """Contacts from diffusion to met1 in a column centred at x over
+    [y1, y2]. Returns the top of the met1."""
+    licons = spread_um(y1 + enclosure, y2 - enclosure, 0.17, 0.17)
+    for y in licons:
+        rect(cell, "licon1", x - 0.085, y, x + 0.085, y + 0.17)
+    li_bottom, li_top = licons[0] - 0.09, licons[-1] + 0.26
+    rect(cell, "li1", x - 0.085, li_bottom, x + 0.085, li_top)
+    mcons = spread_um(li_bottom, li_top, 0.17, 0.19)
+    for y in mcons:
+        rect(cell, "mcon", x - 0.085, y, x + 0.085, y + 0.17)
+    return mcons[0] - 0.06, mcons[-1] + 0.23
+
+
+def strip(layout, name, kind, wf, l, fingers, body, min_strap=0.0):
+    """fingers: (gate, left, right) nets of each finger, left to right."""
+    polarity, lvt = dv.MOS_KINDS[kind]
+    cell = layout.create_cell(name)
+    count = len(fingers)
+    regions = [fingers[0][1]] + [finger[2] for finger in fingers]
+    for index in range(1, count):
+        if fingers[index][1] != fingers[index - 1][2]:
+            raise ValueError(f"{name}: finger {index} does not share its left")
+    pitch = grid(SD_WIDTH + l)
+    width = grid((count + 1) * SD_WIDTH + count * l)
+
+    # diffusion and gates
+    add(cell, "diff", db.DBox(0, 0, width, wf))
+    head_bottom, head_top = grid(wf + 0.22), grid(wf + 0.55)
+    gate_x = []
+    for index in range(count):
+        left = grid(SD_WIDTH + index * pitch)
+        centre = grid(left + l / 2)
+        gate_x.append(centre)
+        rect(cell, "poly", left, -0.13, left + l, head_bottom)
+        half = max(l / 2, 0.165)
+        rect(cell, "poly", centre - half, head_bottom, centre + half, head_top)
+        rect(cell, "licon1", centre - 0.085, wf + 0.3, centre + 0.085, wf + 0.47)
+        rect(cell, "li1", centre - 0.085, head_bottom, centre + 0.085, head_top)
+        rect(cell, "mcon", centre - 0.085, wf + 0.3, centre + 0.085, wf + 0.47)
+    rect(cell, "npc", gate_x[0] - 0.185, wf + 0.2, gate_x[-1] + 0.185,
+         wf + 0.57)
+
+    # columns
+    columns = []
+    for index, net in enumerate(regions):
+        x = grid(SD_WIDTH / 2 + index * pitch)
+        columns.append((x, net) + column(cell, x, 0, wf, 0.06))
+    tap_left = grid(-TAP_GAP - TAP_WIDTH)
+    tap_right = grid(width + TAP_GAP)
+    tap_top = max(wf, TAP_WIDTH)
+    tap_implant = "psdm" if polarity == "n" else "nsdm"
+    for x0 in (tap_left, tap_right):
+        rect(cell, "tap", x0, TAP_BAR, x0 + TAP_WIDTH, tap_top)
+        x = grid(x0 + TAP_WIDTH / 2)
+        columns.append((x, body) + column(cell, x, TAP_BAR, tap_top, 0.12))
+        rect(cell, tap_implant, x0 - 0.125, TAP_BAR - 0.125,
+             x0 + TAP_WIDTH + 0.125, tap_top + 0.125)
+
+    # tap bar under the diffusion, reached through the end columns' li; the
+    # source and drain met1 pass over it, which keeps every diffusion within
+    # the 15 um latch-up distance of a tap
+    bar_top = grid(TAP_BAR + TAP_WIDTH)
+    rect(cell, "tap", tap_left, TAP_BAR, tap_right + TAP_WIDTH, bar_top)
+    rect(cell, tap_implant, tap_left - 0.125, TAP_BAR - 0.125,
+         tap_right + TAP_WIDTH + 0.125, bar_top + 0.125)
+    licon_y = grid(TAP_BAR + 0.12)
+    for x in spread_um(tap_left + TAP_WIDTH + 0.2, tap_right - 0.2, 0.17,
+                       0.17):
+        rect(cell, "licon1", x, licon_y, x + 0.17, licon_y + 0.17)
+    rect(cell, "li1", tap_left + 0.12, licon_y, tap_right + TAP_WIDTH - 0.12,
+         licon_y + 0.17)
+
+    # straps
+    sd_nets = []
+    for _, net, _, _ in columns:
+        if net not in sd_nets:
+            sd_nets.append(net)
+    gate_nets = []
+    for gate, _, _ in fingers:
+        if gate not in gate_nets:
+            gate_nets.append(gate)
+    strap_left = tap_left - 0.1
+    strap_right = tap_right + TAP_WIDTH + 0.1
+    need = max(min_strap, (len(sd_nets) + len(gate_nets)) * RISER_PITCH + 0.6)
+    if strap_right - strap_left < need:
+        grow = grid((need - (strap_right - strap_left)) / 2)
+        strap_left, strap_right = strap_left - grow, strap_right + grow
+    straps = []
+    for index, net in enumerate(sd_nets):
+        y = grid(-1.5 - index * STRAP_PITCH)
+        strap = rect(cell, "met2", strap_left, y - STRAP_HEIGHT / 2,
+                     strap_right, y + STRAP_HEIGHT / 2)
+        straps.append((net, dv.dbox(strap), "met2"))
+        for x, column_net, bottom, top in columns:
+            if column_net == net:
+                rect(cell, "met1", x - 0.145, y - 0.16, x + 0.145, top)
+                rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    for index, net in enumerate(gate_nets):
+        y = grid(wf + 1.0 + index * STRAP_PITCH)
+        strap = rect(cell, "met2", strap_left, y - STRAP_HEIGHT / 2,
+                     strap_right, y + STRAP_HEIGHT / 2)
+        straps.append((net, dv.dbox(strap), "met2"))
+        for x, (gate, _, _) in zip(gate_x, fingers):
+            if gate == net:
+                rect(cell, "met1", x - 0.145, wf + 0.24, x + 0.145, y + 0.16)
+                rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    # implants and well
+    rect(cell, "nsdm" if polarity == "n" else "psdm", -0.125, -0.125,
+         width + 0.125, wf + 0.125)
+    if lvt:
+        rect(cell, "lvtn", -0.18, -0.18, width + 0.18, wf + 0.18)
+    if polarity == "p":
+        rect(cell, "nwell", tap_left - 0.2, TAP_BAR - 0.2,
+             tap_right + TAP_WIDTH + 0.2,
+             tap_top + 0.2)
+    return Block(cell, straps)
+
+
+def device_fingers(device, parts, flip=False):
+    """Fingers of one device split in `parts`, drains shared in pairs."""
+    drain, gate, source = device["nets"][:3]
+    fingers = []
+    for index in range(parts):
+        if (index % 2 == 0) != flip:
+            fingers.append((gate, source, drain))
+        else:
+            fingers.append((gate, drain, source))
+    return fingers
+
+
+def single(layout, devs, name, parts=1, flip=False):
+    device = devs[name]
+    body = device["nets"][3]
+    fingers = device_fingers(device, parts, flip)
+    return strip(layout, name, device["model"], grid(device["w"] / parts),
+                 device["l"], fingers, body)
+
+
+# ------------------------------------------------------------------------------
+# Matched strips
+# ------------------------------------------------------------------------------
+
+def pair_strip(layout, devs):
+    """Input pair in ABBA units of two fingers with a dummy at each end."""
+    a, b = devs["xmin1"], devs["xmin2"]
+    units = "ABBAABBA"
+    wf = grid(a["w"] / 8)
+    body = a["nets"][3]
+    tail = a["nets"][2]
+    fingers = [(tail, tail, tail)]
+    for unit in units:
+        device = a if unit == "A" else b
+        fingers += device_fingers(device, 2)
+    fingers.append((tail, tail, tail))
+    return strip(layout, "pair", a["model"], wf, a["l"], fingers, body)
+
+
+def bias_strip(layout, devs):
+    """Every ib mirror device in units of two 2 um fingers, mirrored about
+    the centre so that outp and outn sources swap sides."""
+    names = {"P": "xmsrcp", "N": "xmsrcn", "T": "xmtail", "R": "xmref",
+             "C": "xmctail"}
+    left = "PNTRCTPNP"
+    right = "".join({"P": "N", "N": "P"}.get(c, c) for c in reversed(left))
+    unit_w = 2.0
+    order = left + right
+    for code, name in names.items():
+        if abs(order.count(code) * 2 * unit_w - devs[name]["w"]) > 1e-6:
+            raise ValueError(f"bias strip: {name} has {order.count(code)} units")
+    ref = devs["xmref"]
+    body, source = ref["nets"][3], ref["nets"][2]
+    fingers = [(body, source, source)]
+    for code in order:
+        fingers += device_fingers(devs[names[code]], 2)
+    fingers.append((body, source, source))
+    return strip(layout, "bias", ref["model"], unit_w, ref["l"], fingers, body)
+
+
+def cmfb_strip(layout, devs):
+    """xmcm1 and xmcm2 as ABBA single fingers around the shared ctail."""
+    a, b = devs["xmcm1"], devs["xmcm2"]
+    body = a["nets"][3]
+    wf = grid(a["w"] / 2)
+    da, db_, source = a["nets"][0], b["nets"][0], a["nets"][2]
+    fingers = [(da, da, da),
+               (a["nets"][1], da, source), (b["nets"][1], source, db_),
+               (b["nets"][1], db_, source), (a["nets"][1], source, da),
+               (da, da, da)]
+    return strip(layout, "cmfb", a["model"], wf, a["l"], fingers, body)
+
+
+# ------------------------------------------------------------------------------
+# Resistors
+# ------------------------------------------------------------------------------
+# Chains come from devices.resistor with both ends on the same side (an even
+# number of pieces). A met1 stub carries each end to a met2 strap.
+
+RES_ROW_GAP = 3.0
+
+
+def res_terminal(cell, head, strap_y, strap_left, strap_right, net):
+    x = grid(head.center().x)
+    low, high = sorted((head.center().y, strap_y))
+    rect(cell, "met1", x - 0.145, min(low, strap_y - 0.16), x + 0.145,
+         max(high, strap_y + 0.16))
+    rect(cell, "via", x - 0.075, strap_y - 0.075, x + 0.075, strap_y + 0.075)
+    strap = rect(cell, "met2", strap_left, strap_y - STRAP_HEIGHT / 2,
+                 strap_right, strap_y + STRAP_HEIGHT / 2)
+    return (net, dv.dbox(strap), "met2")
+
+
+def res_block(layout, devs, name, rows=1):
+    device = devs[name]
+    net_a, net_b = device["nets"][:2]
+    pieces = dv.res_pieces(device["l"])
+    if len(set(pieces)) != 1 or len(pieces) % (2 * rows):
+        raise ValueError(f"{name}: {len(pieces)} pieces in {rows} rows")
+    per_row = len(pieces) // rows
+    cell = layout.create_cell(name)
+    chain, terms = dv.resistor(layout, name + "_row", device["w"], pieces[0],
+                               per_row)
+    span = terms["heads"][-1][0].center().x - terms["heads"][0][0].center().x
+
+    if rows == 1:
+        # flipped so that both ends face up
+        trans = db.DCplxTrans(1, 0, True, 0, 0)
+        cell.insert(db.DCellInstArray(chain.cell_index(), trans))
+        head_a = terms["a"].transformed(trans)
+        head_b = terms["b"].transformed(trans)
+        top = grid(head_a.top + 1.0)
+        left, right = cell.dbbox().left, cell.dbbox().right
+        right = max(right, left + 2 * RISER_PITCH + 0.6)
+        straps = [res_terminal(cell, head_a, top, left, right, net_a),
+                  res_terminal(cell, head_b, grid(top + STRAP_PITCH), left,
+                               right, net_b)]
+        return Block(cell, straps)
+
+    if rows != 2:
+        raise ValueError(f"{name}: {rows} rows")
+
+    # upper row ends face down; lower row turned by 180 degrees so that its
+    # first head sits right under the upper row's last
+    upper = db.DCplxTrans(1, 0, False, 0, 0)
+    cell.insert(db.DCellInstArray(chain.cell_index(), upper))
+    head_len = dv.RES_HEAD * dv.DBU
+    shift = grid(-2 * head_len - RES_ROW_GAP)
+    x0 = terms["heads"][0][0].center().x
+    lower = db.DCplxTrans(1, 180, False, grid(2 * x0 + span), shift)
+    cell.insert(db.DCellInstArray(chain.cell_index(), lower))
+    join_top = terms["b"].transformed(upper)
+    join_bottom = terms["a"].transformed(lower)
+    x = grid(join_top.center().x)
+    rect(cell, "met1", x - 0.125, join_bottom.center().y, x + 0.125,
+         join_top.center().y)
+    head_a = terms["a"].transformed(upper)
+    head_b = terms["b"].transformed(lower)
+    left = cell.dbbox().left
+    strap_right = grid(left + 2 * RISER_PITCH + 2.0)
+    ya = grid(-head_len - 0.9)
+    yb = grid(ya - 1.0)
+    straps = [res_terminal(cell, head_a, ya, left, strap_right, net_a),
+              res_terminal(cell, head_b, yb, left, strap_right, net_b)]
+    return Block(cell, straps)
+
+
+# ------------------------------------------------------------------------------
+# MIM capacitors
+# ------------------------------------------------------------------------------
+# The bottom plate's contact ledge runs straight down as its riser. The top
+# plate leaves on met4 and lands on met3 well clear of the capm.
+
+def mim_block(layout, devs, name):
+    device = devs[name]
+    net_top, net_bottom = device["nets"][:2]
+    cell = layout.create_cell(name)
+    cap, terms = dv.mim(layout, name + "_cap", device["w"], device["l"])
+    cell.insert(db.DCellInstArray(cap.cell_index(), db.DCplxTrans()))
+    ledge = terms["bot"]
+    x = grid(ledge.center().x)
+    bottom = (net_bottom, db.DBox(x - 0.2, -0.2, x + 0.2, 0.2), "met3")
+    rect(cell, "met4", 0.8, -2.3, 1.4, 1.0)
+    rect(cell, "met3", 0.8, -2.3, 1.4, -1.7)
+    rect(cell, "via3", 1.0, -2.1, 1.2, -1.9)
+    top = (net_top, db.DBox(0.9, -2.2, 1.3, -1.8), "met3")
+    return Block(cell, [bottom, top])
+
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+
+BLOCK_GAP = 1.5
+
+
+class Placed:
+    def __init__(self, block, trans):
+        self.block = block
+        self.trans = trans
+        self.straps = [(net, box.transformed(trans), kind)
+                       for net, box, kind in block.straps]
+        self.box = block.bbox().transformed(trans)
+
+
+def place_row(top, centre, left, right, y, above):
+    """Blocks about x = 0: one centred, others outward from it on each side,
+    the right side mirrored. Returns the placed blocks and the row's far edge."""
+    placed = []
+
+    def put(block, x_left, mirror):
+        box = block.bbox()
+        if mirror:
+            trans = db.DCplxTrans(1, 180, True, grid(x_left + box.right), 0)
+        else:
+            trans = db.DCplxTrans(1, 0, False, grid(x_left - box.left), 0)
+        moved = box.transformed(trans)
+        dy = grid(y - moved.bottom) if above else grid(y - moved.top)
+        trans = db.DCplxTrans(0, dy) * trans
+        top.insert(db.DCellInstArray(block.cell.cell_index(), trans))
+        placed.append(Placed(block, trans))
+        return placed[-1].box
+
+    half = 0.0
+    if centre is not None:
+        width = centre.bbox().width()
+        half = width / 2
+        put(centre, grid(-half), False)
+    x = -half
+    for block in left:
+        x = grid(x - BLOCK_GAP - block.bbox().width())
+        put(block, x, False)
+    x = half
+    for block in right:
+        mirror = not getattr(block, "asymmetric", False)
+        put(block, grid(x + BLOCK_GAP), mirror)
+        x = grid(x + BLOCK_GAP + block.bbox().width())
+    if above:
+        edge = max(p.box.top for p in placed)
+    else:
+        edge = min(p.box.bottom for p in placed)
+    return placed, edge
+
+
+# ------------------------------------------------------------------------------
+# Bus and risers
+# ------------------------------------------------------------------------------
+# Each net owns one met2 track in a bus between the P and N rows. Every strap
+# sends one met3 riser to its track; risers take free columns at a 0.75 um
+# pitch wherever they overlap in height.
+
+TRACK_PITCH = 0.8
+TRACK_WIDTH = 0.4
+RISER_WIDTH = 0.4
+RISER_SPACE = 0.75
+
+
+class Risers:
+    def __init__(self):
+        self.columns = []
+
+    def free(self, x, y1, y2):
+        for cx, c1, c2 in self.columns:
+            if abs(cx - x) < RISER_SPACE and y1 < c2 + 0.5 and c1 < y2 + 0.5:
+                return False
+        return True
+
+    def take(self, x1, x2, y1, y2, prefer):
+        steps = int((x2 - x1) / 0.05) + 1
+        candidates = sorted((grid(x1 + i * 0.05) for i in range(steps)),
+                            key=lambda x: abs(x - prefer))
+        for x in candidates:
+            if self.free(x, y1, y2):
+                self.columns.append((x, y1, y2))
+                return x
+        return None
+
+
+def draw_risers(top, placed_rows, bus_y, nets_order):
+    track_y = {net: grid(bus_y + 0.6 + index * TRACK_PITCH)
+               for index, net in enumerate(nets_order)}
+    risers = Risers()
+    ends = {net: [] for net in nets_order}
+    failures = []
+    requests = []
+    for rank, placed in enumerate(placed_rows):
+        for item in placed:
+            for net, box, kind in item.straps:
+                requests.append((rank, net, box, kind))
+    fixed = [r for r in requests if r[3] == "met3"]
+    loose = [r for r in requests if r[3] != "met3"]
+    for rank, net, box, kind in fixed + loose:
+        y_strap = box.center().y
+        y_track = track_y[net]
+        y1, y2 = sorted((y_strap, y_track))
+        if kind == "met3":
+            x = grid(box.center().x)
+            if not risers.free(x, y1, y2):
+                failures.append((net, box))
+            risers.columns.append((x, y1, y2))
+        else:
+            x = risers.take(box.left + 0.25, box.right - 0.25, y1, y2,
+                            box.center().x)
+            if x is None:
+                failures.append((net, box))
+                continue
+            rect(top, "via2", x - 0.1, y_strap - 0.1, x + 0.1, y_strap + 0.1)
+        rect(top, "met3", x - RISER_WIDTH / 2, y1 - 0.2, x + RISER_WIDTH / 2,
+             y2 + 0.2)
+        rect(top, "via2", x - 0.1, y_track - 0.1, x + 0.1, y_track + 0.1)
+        ends[net].append(x)
+    return track_y, ends, failures
+
+
+def draw_bus(top, track_y, ends, x_min, x_max):
+    for net, y in track_y.items():
+        xs = ends[net]
+        if net in PORTS:
+            left = x_min if net in LEFT_PORTS else min(xs) - 0.3
+            right = x_max if net not in LEFT_PORTS else max(xs) + 0.3
+        else:
+            left, right = min(xs) - 0.3, max(xs) + 0.3
+        rect(top, "met2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        if net in PORTS:
+            x = grid(left + 0.3) if net in LEFT_PORTS else grid(right - 0.3)
+            dv.label(top, "met2", (x, y), net)
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
+def draw(layout):
+    devs = ota_devices()
+    top = layout.create_cell(CELL)
+
+    # P rows and MIM row over the bus, N rows and resistors under it
+    pair = pair_strip(layout, devs)
+    bias = bias_strip(layout, devs)
+    cmfb = cmfb_strip(layout, devs)
+    hold_p = [single(layout, devs, "xmhpp"), single(layout, devs, "xmhpn")]
+    invp = single(layout, devs, "xminvp")
+    invp.asymmetric = True
+
+    loads = [single(layout, devs, n, parts=2) for n in ("xmld1", "xmld2")]
+    diodes = [single(layout, devs, n) for n in ("xmcd1", "xmcd2")]
+    drivers = [single(layout, devs, n, parts=2) for n in ("xmdrvp", "xmdrvn")]
+    switches = [single(layout, devs, n) for n in ("xmswp", "xmswn")]
+    holds = [single(layout, devs, n) for n in ("xmhnp", "xmhnn")]
+    invn = single(layout, devs, "xminvn")
+    invn.asymmetric = True
+
+    degens = [res_block(layout, devs, n) for n in ("xrs1", "xrs2")]
+    cmfb_degens = [res_block(layout, devs, n) for n in ("xrsc1", "xrsc2")]
+    zeros = [res_block(layout, devs, n) for n in ("xrzp", "xrzn")]
+    senses = [res_block(layout, devs, n, rows=2) for n in ("xrsp", "xrsn")]
+
+    sense_caps = [mim_block(layout, devs, n) for n in ("xcsp", "xcsn")]
+    extra_caps = [mim_block(layout, devs, n) for n in ("xccxp", "xccxn")]
+    miller_caps = [mim_block(layout, devs, n) for n in ("xccp", "xccn")]
+
+    nets = []
+    for device in devs.values():
+        for net in device["nets"]:
+            if net not in nets:
+                nets.append(net)
+    bus_height = grid(0.6 + len(nets) * TRACK_PITCH)
+
+    rows_p = []
+    y = grid(bus_height + 1.5)
+    placed, y = place_row(top, pair, [hold_p[0]], [hold_p[1], invp], y, True)
+    rows_p.append(placed)
+    placed, y = place_row(top, bias, [], [], grid(y + 1.5), True)
+    rows_p.append(placed)
+    placed, y = place_row(top, cmfb, [], [], grid(y + 1.5), True)
+    rows_p.append(placed)
+    well_top = y
+    placed, y = place_row(top, None, [sense_caps[0], extra_caps[0],
+                                      miller_caps[0]],
+                          [sense_caps[1], extra_caps[1], miller_caps[1]],
+                          grid(y + 4.0), True)
+    rows_p.append(placed)
+
+    rows_n = []
+    placed, y = place_row(top, None,
+                          [loads[0], diodes[0], drivers[0], switches[0],
+                           holds[0]],
+                          [loads[1], diodes[1], drivers[1], switches[1],
+                           holds[1], invn], -1.5, False)
+    rows_n.append(placed)
+    placed, y = place_row(top, None,
+                          [degens[0], cmfb_degens[0], zeros[0]],
+                          [degens[1], cmfb_degens[1], zeros[1]],
+                          grid(y - 2.0), False)
+    rows_n.append(placed)
+    placed, y = place_row(top, None, [senses[0]], [senses[1]],
+                          grid(y - 2.0), False)
+    rows_n.append(placed)
+
+    # one n-well over every P row
+    boxes = [p.box for row in rows_p[:3] for p in row]
+    rect(top, "nwell", min(b.left for b in boxes) - 0.5, grid(bus_height + 1.0),
+         max(b.right for b in boxes) + 0.5, grid(well_top + 0.5))
+
+    # tracks ordered from the nets used only above to those used only below
+    share = {}
+    for rows, weight in ((rows_p, 1), (rows_n, 0)):
+        for row in rows:
+            for item in row:
+                for net, _, _ in item.straps:
+                    share.setdefault(net, []).append(weight)
+    order = sorted(share, key=lambda net: sum(share[net]) / len(share[net]))
+    track_y, ends, failures = draw_risers(top, rows_p[::-1] + rows_n[::-1],
+                                          0.0, order)
+    if failures:
+        raise RuntimeError(f"no riser column for {failures}")
+
+    outline = top.dbbox()
+    draw_bus(top, track_y, ends, grid(outline.left), grid(outline.right))
+    top.flatten(-1, True)
+    return top
+
+
+def main():
+    layout = dv.new_layout()
+    cell = draw(layout)
+    path = os.path.join(ROOT, "build", "gds", CELL + ".gds")
+    dv.write(layout, cell, path)
+    print(f"{path}: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
+
+
+if __name__ == "__main__":
+    main()
