@@ -2,7 +2,6 @@
 # ota.py    two-stage Miller OTA of the first integrator
 # ==============================================================================
 
-import math
 import os
 import re
 import sys
@@ -128,7 +127,7 @@ def spread_um(start, stop, size, space):
 
 def column(cell, x, y1, y2, enclosure):
     """Contacts from diffusion to met1 in a column centred at x over
-    [y1, y2]. Returns the top of the met1."""
+    [y1, y2]. Returns the bottom and top of the met1 cover."""
     licons = spread_um(y1 + enclosure, y2 - enclosure, 0.17, 0.17)
     for y in licons:
         rect(cell, "licon1", x - 0.085, y, x + 0.085, y + 0.17)
@@ -140,7 +139,7 @@ def column(cell, x, y1, y2, enclosure):
     return mcons[0] - 0.06, mcons[-1] + 0.23
 
 
-def strip(layout, name, kind, wf, l, fingers, body, min_strap=0.0):
+def strip(layout, name, kind, wf, l, fingers, body):
     """fingers: (gate, left, right) nets of each finger, left to right."""
     polarity, lvt = dv.MOS_KINDS[kind]
     cell = layout.create_cell(name)
@@ -210,7 +209,7 @@ def strip(layout, name, kind, wf, l, fingers, body, min_strap=0.0):
             gate_nets.append(gate)
     strap_left = tap_left - 0.1
     strap_right = tap_right + TAP_WIDTH + 0.1
-    need = max(min_strap, (len(sd_nets) + len(gate_nets)) * RISER_PITCH + 0.6)
+    need = (len(sd_nets) + len(gate_nets)) * RISER_PITCH + 0.6
     if strap_right - strap_left < need:
         grow = grid((need - (strap_right - strap_left)) / 2)
         strap_left, strap_right = strap_left - grow, strap_right + grow
@@ -246,22 +245,22 @@ def strip(layout, name, kind, wf, l, fingers, body, min_strap=0.0):
     return Block(cell, straps)
 
 
-def device_fingers(device, parts, flip=False):
+def device_fingers(device, parts):
     """Fingers of one device split in `parts`, drains shared in pairs."""
     drain, gate, source = device["nets"][:3]
     fingers = []
     for index in range(parts):
-        if (index % 2 == 0) != flip:
+        if index % 2 == 0:
             fingers.append((gate, source, drain))
         else:
             fingers.append((gate, drain, source))
     return fingers
 
 
-def single(layout, devs, name, parts=1, flip=False):
+def single(layout, devs, name, parts=1):
     device = devs[name]
     body = device["nets"][3]
-    fingers = device_fingers(device, parts, flip)
+    fingers = device_fingers(device, parts)
     return strip(layout, name, device["model"], grid(device["w"] / parts),
                  device["l"], fingers, body)
 
@@ -277,6 +276,9 @@ def pair_strip(layout, devs):
     wf = grid(a["w"] / 8)
     body = a["nets"][3]
     tail = a["nets"][2]
+
+    # Each dummy has gate, source and drain on tail, so LVS drops it as a
+    # shorted device. A gate on vdd would leave an extra transistor.
     fingers = [(tail, tail, tail)]
     for unit in units:
         device = a if unit == "A" else b
@@ -483,6 +485,12 @@ RISER_WIDTH = 0.4
 RISER_SPACE = 0.75
 
 
+PARTNERS = {"d1": "d2", "inp": "inn", "outp": "outn", "mp": "mn",
+            "bp": "bn", "senp": "senn", "s1": "s2", "sc1": "sc2",
+            "cmfb": "cref", "mid": "vcm"}
+PARTNERS.update({b: a for a, b in list(PARTNERS.items())})
+
+
 class Risers:
     def __init__(self):
         self.columns = []
@@ -493,15 +501,37 @@ class Risers:
                 return False
         return True
 
-    def take(self, x1, x2, y1, y2, prefer):
+    def take(self, x1, x2, spans, prefer):
+        """First column in [x1, x2] nearest prefer where each (sign, y1, y2)
+        of spans is free at sign * x."""
         steps = int((x2 - x1) / 0.05) + 1
         candidates = sorted((grid(x1 + i * 0.05) for i in range(steps)),
                             key=lambda x: abs(x - prefer))
         for x in candidates:
-            if self.free(x, y1, y2):
-                self.columns.append((x, y1, y2))
+            if len(spans) == 2 and abs(2 * x) < RISER_SPACE:
+                continue
+            if all(self.free(sign * x, y1, y2) for sign, y1, y2 in spans):
+                for sign, y1, y2 in spans:
+                    self.columns.append((grid(sign * x), y1, y2))
                 return x
         return None
+
+
+def mirror_of(request, others):
+    """The strap that mirrors request about x = 0 in the same row."""
+    rank, net, box, kind = request
+    for other in others:
+        o_rank, o_net, o_box, o_kind = other
+        if other is request or o_rank != rank or o_kind != kind:
+            continue
+        if o_net not in (net, PARTNERS.get(net)):
+            continue
+        if abs(box.left + o_box.right) < 0.01 and \
+                abs(box.right + o_box.left) < 0.01:
+            if o_net == net and abs(box.center().y - o_box.center().y) > 0.01:
+                continue
+            return other
+    return None
 
 
 def draw_risers(top, placed_rows, bus_y, nets_order):
@@ -516,27 +546,58 @@ def draw_risers(top, placed_rows, bus_y, nets_order):
             for net, box, kind in item.straps:
                 requests.append((rank, net, box, kind))
     fixed = [r for r in requests if r[3] == "met3"]
-    loose = [r for r in requests if r[3] != "met3"]
-    for rank, net, box, kind in fixed + loose:
+    loose = sorted((r for r in requests if r[3] != "met3"),
+                   key=lambda r: r[2].width())
+
+    def span(request):
+        y_strap = request[2].center().y
+        return sorted((y_strap, track_y[request[1]]))
+
+    def draw(request, x):
+        net, box, kind = request[1:]
         y_strap = box.center().y
-        y_track = track_y[net]
-        y1, y2 = sorted((y_strap, y_track))
-        if kind == "met3":
-            x = grid(box.center().x)
-            if not risers.free(x, y1, y2):
-                failures.append((net, box))
-            risers.columns.append((x, y1, y2))
-        else:
-            x = risers.take(box.left + 0.25, box.right - 0.25, y1, y2,
-                            box.center().x)
-            if x is None:
-                failures.append((net, box))
-                continue
+        y1, y2 = span(request)
+        if kind != "met3":
             rect(top, "via2", x - 0.1, y_strap - 0.1, x + 0.1, y_strap + 0.1)
         rect(top, "met3", x - RISER_WIDTH / 2, y1 - 0.2, x + RISER_WIDTH / 2,
              y2 + 0.2)
-        rect(top, "via2", x - 0.1, y_track - 0.1, x + 0.1, y_track + 0.1)
+        rect(top, "via2", x - 0.1, track_y[net] - 0.1, x + 0.1,
+             track_y[net] + 0.1)
         ends[net].append(x)
+
+    for request in fixed:
+        x = grid(request[2].center().x)
+        y1, y2 = span(request)
+        if not risers.free(x, y1, y2):
+            failures.append(request[1:3])
+        risers.columns.append((x, y1, y2))
+        draw(request, x)
+
+    # mirrored straps take mirrored columns, so both halves see the same
+    # wiring
+    done = set()
+    for request in loose:
+        if id(request) in done:
+            continue
+        box = request[2]
+        partner = mirror_of(request, [r for r in loose if id(r) not in done])
+        spans = [(1,) + tuple(span(request))]
+        if partner is not None:
+            spans.append((-1,) + tuple(span(partner)))
+        x = risers.take(box.left + 0.25, box.right - 0.25, spans,
+                        box.center().x)
+        if x is None and partner is not None:
+            partner = None
+            x = risers.take(box.left + 0.25, box.right - 0.25, spans[:1],
+                            box.center().x)
+        if x is None:
+            failures.append(request[1:3])
+            continue
+        draw(request, x)
+        done.add(id(request))
+        if partner is not None:
+            draw(partner, grid(-x))
+            done.add(id(partner))
     return track_y, ends, failures
 
 
@@ -625,7 +686,12 @@ def draw(layout):
                           grid(y - 2.0), False)
     rows_n.append(placed)
 
-    # one n-well over every P row
+    # one n-well over every P row, so every P body must be the same net
+    bodies = {d["nets"][3] for d in devs.values()
+              if d["model"].startswith("pfet")}
+    if len(bodies) != 1:
+        raise ValueError(f"P bodies on {sorted(bodies)} share one well")
+
     boxes = [p.box for row in rows_p[:3] for p in row]
     rect(top, "nwell", min(b.left for b in boxes) - 0.5, grid(bus_height + 1.0),
          max(b.right for b in boxes) + 0.5, grid(well_top + 0.5))
@@ -637,7 +703,11 @@ def draw(layout):
             for item in row:
                 for net, _, _ in item.straps:
                     share.setdefault(net, []).append(weight)
-    order = sorted(share, key=lambda net: sum(share[net]) / len(share[net]))
+    order = []
+    for net in sorted(share, key=lambda net: sum(share[net]) / len(share[net])):
+        for name in (net, PARTNERS.get(net)):
+            if name in share and name not in order:
+                order.append(name)
     track_y, ends, failures = draw_risers(top, rows_p[::-1] + rows_n[::-1],
                                           0.0, order)
     if failures:
