@@ -350,7 +350,7 @@ def res_block(layout, devs, name, rows=1):
     per_row = len(pieces) // rows
     cell = layout.create_cell(name)
     chain, terms = dv.resistor(layout, name + "_row", device["w"], pieces[0],
-                               per_row)
+                               per_row, dummy=rows == 1)
     span = terms["heads"][-1][0].center().x - terms["heads"][0][0].center().x
 
     if rows == 1:
@@ -361,10 +361,21 @@ def res_block(layout, devs, name, rows=1):
         head_b = terms["b"].transformed(trans)
         top = grid(head_a.top + 1.0)
         left, right = cell.dbbox().left, cell.dbbox().right
-        right = max(right, left + 2 * RISER_PITCH + 0.6)
+        right = max(right, left + 3 * RISER_PITCH + 0.6)
         straps = [res_terminal(cell, head_a, top, left, right, net_a),
                   res_terminal(cell, head_b, grid(top + STRAP_PITCH), left,
                                right, net_b)]
+
+        # end dummies shorted over their bodies and tied to the body net
+        dummy = [head.transformed(trans) for head in terms["dummy"]]
+        for low, high in (dummy[0:2], dummy[2:4]):
+            low, high = sorted((low, high), key=lambda head: head.bottom)
+            x = grid(high.center().x)
+            rect(cell, "met1", x - 0.125, low.center().y, x + 0.125,
+                 high.center().y)
+            body = res_terminal(cell, high, grid(top + 2 * STRAP_PITCH), left,
+                                right, device["nets"][2])
+        straps.append(body)
         return Block(cell, straps)
 
     if rows != 2:
