@@ -9,7 +9,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import devices as dv
+import devices
 from devices import add, ROOT
 
 CELL  = "ota"
@@ -139,9 +139,9 @@ def column(cell, x, y1, y2, enclosure):
     return mcons[0] - 0.06, mcons[-1] + 0.23
 
 
-def strip(layout, name, kind, wf, l, fingers, body):
+def strip(layout, name, kind, finger_w, l, fingers, body):
     """fingers: (gate, left, right) nets of each finger, left to right."""
-    polarity, lvt = dv.MOS_KINDS[kind]
+    polarity, lvt = devices.MOS_KINDS[kind]
     cell = layout.create_cell(name)
     count = len(fingers)
     regions = [fingers[0][1]] + [finger[2] for finger in fingers]
@@ -152,8 +152,8 @@ def strip(layout, name, kind, wf, l, fingers, body):
     width = grid((count + 1) * SD_WIDTH + count * l)
 
     # diffusion and gates
-    add(cell, "diff", db.DBox(0, 0, width, wf))
-    head_bottom, head_top = grid(wf + 0.22), grid(wf + 0.55)
+    add(cell, "diff", db.DBox(0, 0, width, finger_w))
+    head_bottom, head_top = grid(finger_w + 0.22), grid(finger_w + 0.55)
     gate_x = []
     for index in range(count):
         left = grid(SD_WIDTH + index * pitch)
@@ -162,20 +162,23 @@ def strip(layout, name, kind, wf, l, fingers, body):
         rect(cell, "poly", left, -0.13, left + l, head_bottom)
         half = max(l / 2, 0.165)
         rect(cell, "poly", centre - half, head_bottom, centre + half, head_top)
-        rect(cell, "licon1", centre - 0.085, wf + 0.3, centre + 0.085, wf + 0.47)
-        rect(cell, "li1", centre - 0.085, head_bottom, centre + 0.085, head_top)
-        rect(cell, "mcon", centre - 0.085, wf + 0.3, centre + 0.085, wf + 0.47)
-    rect(cell, "npc", gate_x[0] - 0.185, wf + 0.2, gate_x[-1] + 0.185,
-         wf + 0.57)
+        cut = db.DBox(centre - 0.085, finger_w + 0.3, centre + 0.085,
+                      finger_w + 0.47)
+        add(cell, "licon1", cut)
+        rect(cell, "li1", centre - 0.085, head_bottom, centre + 0.085,
+             head_top)
+        add(cell, "mcon", cut)
+    rect(cell, "npc", gate_x[0] - 0.185, finger_w + 0.2, gate_x[-1] + 0.185,
+         finger_w + 0.57)
 
     # columns
     columns = []
     for index, net in enumerate(regions):
         x = grid(SD_WIDTH / 2 + index * pitch)
-        columns.append((x, net) + column(cell, x, 0, wf, 0.06))
+        columns.append((x, net) + column(cell, x, 0, finger_w, 0.06))
     tap_left = grid(-TAP_GAP - TAP_WIDTH)
     tap_right = grid(width + TAP_GAP)
-    tap_top = max(wf, TAP_WIDTH)
+    tap_top = max(finger_w, TAP_WIDTH)
     tap_implant = "psdm" if polarity == "n" else "nsdm"
     for x0 in (tap_left, tap_right):
         rect(cell, "tap", x0, TAP_BAR, x0 + TAP_WIDTH, tap_top)
@@ -218,26 +221,27 @@ def strip(layout, name, kind, wf, l, fingers, body):
         y = grid(-1.5 - index * STRAP_PITCH)
         strap = rect(cell, "met2", strap_left, y - STRAP_HEIGHT / 2,
                      strap_right, y + STRAP_HEIGHT / 2)
-        straps.append((net, dv.dbox(strap), "met2"))
+        straps.append((net, devices.dbox(strap), "met2"))
         for x, column_net, bottom, top in columns:
             if column_net == net:
                 rect(cell, "met1", x - 0.145, y - 0.16, x + 0.145, top)
                 rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
     for index, net in enumerate(gate_nets):
-        y = grid(wf + 1.0 + index * STRAP_PITCH)
+        y = grid(finger_w + 1.0 + index * STRAP_PITCH)
         strap = rect(cell, "met2", strap_left, y - STRAP_HEIGHT / 2,
                      strap_right, y + STRAP_HEIGHT / 2)
-        straps.append((net, dv.dbox(strap), "met2"))
+        straps.append((net, devices.dbox(strap), "met2"))
         for x, (gate, _, _) in zip(gate_x, fingers):
             if gate == net:
-                rect(cell, "met1", x - 0.145, wf + 0.24, x + 0.145, y + 0.16)
+                rect(cell, "met1", x - 0.145, finger_w + 0.24, x + 0.145,
+                     y + 0.16)
                 rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
     # implants and well
     rect(cell, "nsdm" if polarity == "n" else "psdm", -0.125, -0.125,
-         width + 0.125, wf + 0.125)
+         width + 0.125, finger_w + 0.125)
     if lvt:
-        rect(cell, "lvtn", -0.18, -0.18, width + 0.18, wf + 0.18)
+        rect(cell, "lvtn", -0.18, -0.18, width + 0.18, finger_w + 0.18)
     if polarity == "p":
         rect(cell, "nwell", tap_left - 0.2, TAP_BAR - 0.2,
              tap_right + TAP_WIDTH + 0.2,
@@ -257,8 +261,8 @@ def device_fingers(device, parts):
     return fingers
 
 
-def single(layout, devs, name, parts=1):
-    device = devs[name]
+def single(layout, netlist, name, parts=1):
+    device = netlist[name]
     body = device["nets"][3]
     fingers = device_fingers(device, parts)
     return strip(layout, name, device["model"], grid(device["w"] / parts),
@@ -269,11 +273,11 @@ def single(layout, devs, name, parts=1):
 # Matched strips
 # ------------------------------------------------------------------------------
 
-def pair_strip(layout, devs):
+def pair_strip(layout, netlist):
     """Input pair in ABBA units of two fingers with a dummy at each end."""
-    a, b = devs["xmin1"], devs["xmin2"]
+    a, b = netlist["xmin1"], netlist["xmin2"]
     units = "ABBAABBA"
-    wf = grid(a["w"] / 8)
+    finger_w = grid(a["w"] / 8)
     body = a["nets"][3]
     tail = a["nets"][2]
 
@@ -284,10 +288,10 @@ def pair_strip(layout, devs):
         device = a if unit == "A" else b
         fingers += device_fingers(device, 2)
     fingers.append((tail, tail, tail))
-    return strip(layout, "pair", a["model"], wf, a["l"], fingers, body)
+    return strip(layout, "pair", a["model"], finger_w, a["l"], fingers, body)
 
 
-def bias_strip(layout, devs):
+def bias_strip(layout, netlist):
     """Every ib mirror device in units of two 2 um fingers, mirrored about
     the centre so that outp and outn sources swap sides."""
     names = {"P": "xmsrcp", "N": "xmsrcn", "T": "xmtail", "R": "xmref",
@@ -297,28 +301,29 @@ def bias_strip(layout, devs):
     unit_w = 2.0
     order = left + right
     for code, name in names.items():
-        if abs(order.count(code) * 2 * unit_w - devs[name]["w"]) > 1e-6:
-            raise ValueError(f"bias strip: {name} has {order.count(code)} units")
-    ref = devs["xmref"]
+        if abs(order.count(code) * 2 * unit_w - netlist[name]["w"]) > 1e-6:
+            raise ValueError(f"bias strip: {name} does not fit its units")
+    ref = netlist["xmref"]
     body, source = ref["nets"][3], ref["nets"][2]
     fingers = [(body, source, source)]
     for code in order:
-        fingers += device_fingers(devs[names[code]], 2)
+        fingers += device_fingers(netlist[names[code]], 2)
     fingers.append((body, source, source))
     return strip(layout, "bias", ref["model"], unit_w, ref["l"], fingers, body)
 
 
-def cmfb_strip(layout, devs):
+def cmfb_strip(layout, netlist):
     """xmcm1 and xmcm2 as ABBA single fingers around the shared ctail."""
-    a, b = devs["xmcm1"], devs["xmcm2"]
+    a, b = netlist["xmcm1"], netlist["xmcm2"]
     body = a["nets"][3]
-    wf = grid(a["w"] / 2)
-    da, db_, source = a["nets"][0], b["nets"][0], a["nets"][2]
-    fingers = [(da, da, da),
-               (a["nets"][1], da, source), (b["nets"][1], source, db_),
-               (b["nets"][1], db_, source), (a["nets"][1], source, da),
-               (da, da, da)]
-    return strip(layout, "cmfb", a["model"], wf, a["l"], fingers, body)
+    finger_w = grid(a["w"] / 2)
+    drain_a, drain_b, source = a["nets"][0], b["nets"][0], a["nets"][2]
+    gate_a, gate_b = a["nets"][1], b["nets"][1]
+    fingers = [(drain_a, drain_a, drain_a),
+               (gate_a, drain_a, source), (gate_b, source, drain_b),
+               (gate_b, drain_b, source), (gate_a, source, drain_a),
+               (drain_a, drain_a, drain_a)]
+    return strip(layout, "cmfb", a["model"], finger_w, a["l"], fingers, body)
 
 
 # ------------------------------------------------------------------------------
@@ -338,19 +343,19 @@ def res_terminal(cell, head, strap_y, strap_left, strap_right, net):
     rect(cell, "via", x - 0.075, strap_y - 0.075, x + 0.075, strap_y + 0.075)
     strap = rect(cell, "met2", strap_left, strap_y - STRAP_HEIGHT / 2,
                  strap_right, strap_y + STRAP_HEIGHT / 2)
-    return (net, dv.dbox(strap), "met2")
+    return (net, devices.dbox(strap), "met2")
 
 
-def res_block(layout, devs, name, rows=1):
-    device = devs[name]
+def res_block(layout, netlist, name, rows=1):
+    device = netlist[name]
     net_a, net_b = device["nets"][:2]
-    pieces = dv.res_pieces(device["l"])
+    pieces = devices.res_pieces(device["l"])
     if len(set(pieces)) != 1 or len(pieces) % (2 * rows):
         raise ValueError(f"{name}: {len(pieces)} pieces in {rows} rows")
     per_row = len(pieces) // rows
     cell = layout.create_cell(name)
-    chain, terms = dv.resistor(layout, name + "_row", device["w"], pieces[0],
-                               per_row, dummy=rows == 1)
+    chain, terms = devices.resistor(layout, name + "_row", device["w"],
+                                    pieces[0], per_row, dummy=rows == 1)
     span = terms["heads"][-1][0].center().x - terms["heads"][0][0].center().x
 
     if rows == 1:
@@ -385,7 +390,7 @@ def res_block(layout, devs, name, rows=1):
     # first head sits right under the upper row's last
     upper = db.DCplxTrans(1, 0, False, 0, 0)
     cell.insert(db.DCellInstArray(chain.cell_index(), upper))
-    head_len = dv.RES_HEAD * dv.DBU
+    head_len = devices.RES_HEAD * devices.DBU
     shift = grid(-2 * head_len - RES_ROW_GAP)
     x0 = terms["heads"][0][0].center().x
     lower = db.DCplxTrans(1, 180, False, grid(2 * x0 + span), shift)
@@ -412,11 +417,11 @@ def res_block(layout, devs, name, rows=1):
 # The bottom plate's contact ledge runs straight down as its riser. The top
 # plate leaves on met4 and lands on met3 well clear of the capm.
 
-def mim_block(layout, devs, name):
-    device = devs[name]
+def mim_block(layout, netlist, name):
+    device = netlist[name]
     net_top, net_bottom = device["nets"][:2]
     cell = layout.create_cell(name)
-    cap, terms = dv.mim(layout, name + "_cap", device["w"], device["l"])
+    cap, terms = devices.mim(layout, name + "_cap", device["w"], device["l"])
     cell.insert(db.DCellInstArray(cap.cell_index(), db.DCplxTrans()))
     ledge = terms["bot"]
     x = grid(ledge.center().x)
@@ -446,7 +451,8 @@ class Placed:
 
 def place_row(top, centre, left, right, y, above):
     """Blocks about x = 0: one centred, others outward from it on each side,
-    the right side mirrored. Returns the placed blocks and the row's far edge."""
+    the right side mirrored. Returns the placed blocks and the row's far
+    edge."""
     placed = []
 
     def put(block, x_left, mirror):
@@ -620,10 +626,11 @@ def draw_bus(top, track_y, ends, x_min, x_max):
             right = x_max if net not in LEFT_PORTS else max(xs) + 0.3
         else:
             left, right = min(xs) - 0.3, max(xs) + 0.3
-        rect(top, "met2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        rect(top, "met2", left, y - TRACK_WIDTH / 2, right,
+             y + TRACK_WIDTH / 2)
         if net in PORTS:
             x = grid(left + 0.3) if net in LEFT_PORTS else grid(right - 0.3)
-            dv.label(top, "met2", (x, y), net)
+            devices.label(top, "met2", (x, y), net)
 
 
 # ------------------------------------------------------------------------------
@@ -631,36 +638,37 @@ def draw_bus(top, track_y, ends, x_min, x_max):
 # ------------------------------------------------------------------------------
 
 def draw(layout):
-    devs = ota_devices()
+    netlist = ota_devices()
     top = layout.create_cell(CELL)
 
     # P rows and MIM row over the bus, N rows and resistors under it
-    pair = pair_strip(layout, devs)
-    bias = bias_strip(layout, devs)
-    cmfb = cmfb_strip(layout, devs)
-    hold_p = [single(layout, devs, "xmhpp"), single(layout, devs, "xmhpn")]
-    invp = single(layout, devs, "xminvp")
+    pair = pair_strip(layout, netlist)
+    bias = bias_strip(layout, netlist)
+    cmfb = cmfb_strip(layout, netlist)
+    hold_p = [single(layout, netlist, n) for n in ("xmhpp", "xmhpn")]
+    invp = single(layout, netlist, "xminvp")
     invp.asymmetric = True
 
-    loads = [single(layout, devs, n, parts=2) for n in ("xmld1", "xmld2")]
-    diodes = [single(layout, devs, n) for n in ("xmcd1", "xmcd2")]
-    drivers = [single(layout, devs, n, parts=2) for n in ("xmdrvp", "xmdrvn")]
-    switches = [single(layout, devs, n) for n in ("xmswp", "xmswn")]
-    holds = [single(layout, devs, n) for n in ("xmhnp", "xmhnn")]
-    invn = single(layout, devs, "xminvn")
+    loads = [single(layout, netlist, n, parts=2) for n in ("xmld1", "xmld2")]
+    diodes = [single(layout, netlist, n) for n in ("xmcd1", "xmcd2")]
+    drivers = [single(layout, netlist, n, parts=2)
+               for n in ("xmdrvp", "xmdrvn")]
+    switches = [single(layout, netlist, n) for n in ("xmswp", "xmswn")]
+    holds = [single(layout, netlist, n) for n in ("xmhnp", "xmhnn")]
+    invn = single(layout, netlist, "xminvn")
     invn.asymmetric = True
 
-    degens = [res_block(layout, devs, n) for n in ("xrs1", "xrs2")]
-    cmfb_degens = [res_block(layout, devs, n) for n in ("xrsc1", "xrsc2")]
-    zeros = [res_block(layout, devs, n) for n in ("xrzp", "xrzn")]
-    senses = [res_block(layout, devs, n, rows=2) for n in ("xrsp", "xrsn")]
+    degens = [res_block(layout, netlist, n) for n in ("xrs1", "xrs2")]
+    cmfb_degens = [res_block(layout, netlist, n) for n in ("xrsc1", "xrsc2")]
+    zeros = [res_block(layout, netlist, n) for n in ("xrzp", "xrzn")]
+    senses = [res_block(layout, netlist, n, rows=2) for n in ("xrsp", "xrsn")]
 
-    sense_caps = [mim_block(layout, devs, n) for n in ("xcsp", "xcsn")]
-    extra_caps = [mim_block(layout, devs, n) for n in ("xccxp", "xccxn")]
-    miller_caps = [mim_block(layout, devs, n) for n in ("xccp", "xccn")]
+    sense_caps = [mim_block(layout, netlist, n) for n in ("xcsp", "xcsn")]
+    extra_caps = [mim_block(layout, netlist, n) for n in ("xccxp", "xccxn")]
+    miller_caps = [mim_block(layout, netlist, n) for n in ("xccp", "xccn")]
 
     nets = []
-    for device in devs.values():
+    for device in netlist.values():
         for net in device["nets"]:
             if net not in nets:
                 nets.append(net)
@@ -698,16 +706,17 @@ def draw(layout):
     rows_n.append(placed)
 
     # one n-well over every P row, so every P body must be the same net
-    bodies = {d["nets"][3] for d in devs.values()
+    bodies = {d["nets"][3] for d in netlist.values()
               if d["model"].startswith("pfet")}
     if len(bodies) != 1:
         raise ValueError(f"P bodies on {sorted(bodies)} share one well")
 
     boxes = [p.box for row in rows_p[:3] for p in row]
-    rect(top, "nwell", min(b.left for b in boxes) - 0.5, grid(bus_height + 1.0),
-         max(b.right for b in boxes) + 0.5, grid(well_top + 0.5))
+    rect(top, "nwell", min(b.left for b in boxes) - 0.5,
+         grid(bus_height + 1.0), max(b.right for b in boxes) + 0.5,
+         grid(well_top + 0.5))
 
-    # tracks ordered from the nets used only above to those used only below
+    # tracks from the nets used only below up to those used only above
     share = {}
     for rows, weight in ((rows_p, 1), (rows_n, 0)):
         for row in rows:
@@ -715,7 +724,8 @@ def draw(layout):
                 for net, _, _ in item.straps:
                     share.setdefault(net, []).append(weight)
     order = []
-    for net in sorted(share, key=lambda net: sum(share[net]) / len(share[net])):
+    above = {net: sum(marks) / len(marks) for net, marks in share.items()}
+    for net in sorted(share, key=above.get):
         for name in (net, PARTNERS.get(net)):
             if name in share and name not in order:
                 order.append(name)
@@ -731,11 +741,12 @@ def draw(layout):
 
 
 def main():
-    layout = dv.new_layout()
+    layout = devices.new_layout()
     cell = draw(layout)
     path = os.path.join(ROOT, "build", "gds", CELL + ".gds")
-    dv.write(layout, cell, path)
-    print(f"{path}: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
+    devices.write(layout, cell, path)
+    size = cell.dbbox()
+    print(f"{path}: {size.width():.1f} x {size.height():.1f} um")
 
 
 if __name__ == "__main__":
