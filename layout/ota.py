@@ -15,7 +15,9 @@ from devices import add, ROOT
 CELL  = "ota"
 PORTS = ["vdd", "vss", "slow", "ib", "vcm", "inp", "inn", "outp", "outn",
          "senp", "senn"]
-LEFT_PORTS = ["vdd", "slow", "ib", "vcm", "inp", "outp", "senp"]
+# inn leaves on the left, beside outp and senp, so that the integrating
+# capacitor of each side finds its summing node and output on one side
+LEFT_PORTS = ["vdd", "slow", "ib", "vcm", "inn", "outp", "senp"]
 
 # ------------------------------------------------------------------------------
 # Netlist
