@@ -19,13 +19,16 @@ CELL = "integ1"
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# OTA1 sits on the axis x = 0 with a capacitor bank on each side, the right one
-# mirrored. Vertical lanes on met2 and horizontal tracks on met3 run in the
-# channels between the blocks, so a crossing of two nets needs no care: two
-# nets only ever share a lane x or a track y where their spans are apart.
-# Block ports leave their cells by a short stub to a via just outside.
+# OTA1 sits on the axis x = 0. The two capacitor banks stand side by side over
+# it, the right one mirrored, with their summing-node and output ports facing
+# each other across a narrow channel on the axis. The input resistors lie
+# under OTA1 with their outputs on the axis, and the Gm assist and the DAC
+# are stacked over the banks. Vertical lanes on met2 and horizontal tracks on
+# met3 run in the channels between the blocks, so two nets only ever share a
+# lane x or a track y where their spans are apart. Block ports leave their
+# cells by a short stub to a via just outside.
 
-INNER     = 20.0     # channel between OTA1 and a bank
+AXIS      = 16.0     # channel between the banks
 LANE      = 2.0      # lane and track pitch
 WIRE      = 0.4
 SUPPLY    = 1.0
@@ -36,21 +39,33 @@ RING_W    = 3.0
 RING_GAP  = 2.0
 EDGE_STUB = 2.0      # port wire past the outer ring
 
-# lanes by group and side, nearest to the blocks first; partners mirror
+# lanes by group and side, counted away from the blocks that they serve
+# ("axis" inward from the banks); partners mirror
 LANES = {
     ("inner", "left"):  ["x1p", "o1p", "sp", "ib_ota1", "vcm", "slow", "vdd"],
     ("inner", "right"): ["x1n", "o1n", "sn", "vss", None, None, "vdd"],
-    ("outer", "left"):  ["slow", "vcm", "xp", "xn"],
-    ("outer", "right"): ["slow", "vcm", "xn", "xp"],
+    ("axis", "left"):   ["sp", "x1p", "vdd"],
+    ("axis", "right"):  ["sn", "x1n", "vdd"],
     ("upper", "left"):  ["x1p", "x1n", "sp", "sn"],
     ("upper", "right"): ["x1n", "x1p", "sn", "sp"],
+    ("outer", "left"):  ["slow", "vcm", None, "xp"],
+    ("outer", "right"): ["slow", "vcm", None, "xn"],
 }
 
-# tracks over OTA1 and the banks, lowest first, with the edge that each
-# port among them leaves by
-UPPER_TRACKS = ["vdd", "vss", "slow", "vcm", "ib_ota1", "o1p", "o1n", "x1p",
-                "x1n", "sp", "sn"]
-UPPER_PORTS = {"ib_ota1": "left", "o1p": "left", "o1n": "right", "x1n": "right"}
+# tracks between OTA1 and the banks (lowest first) and over the banks, with
+# the lane groups that each joins
+MIDDLE_TRACKS = ["vdd", "vss", "slow", "vcm", "ib_ota1", "o1p", "o1n", "x1p",
+                 "x1n", "sp", "sn"]
+UPPER_TRACKS  = ["x1p", "x1n", "sp", "sn"]
+CHANNELS = {"middle": {"inner", "axis", "outer"}, "upper": {"upper", "axis"}}
+
+# edge that each port on a middle track leaves by
+MIDDLE_PORTS = {"ib_ota1": "left", "o1p": "left", "o1n": "right",
+                "x1p": "left", "x1n": "right"}
+
+# Partners get tracks of one length. The DAC brings all its ports out on its
+# left, so the shorter track of a pair runs on past the axis to match.
+PARTNERS = [("x1p", "x1n"), ("sp", "sn")]
 
 # tracks under OTA1, highest first
 LOWER_TRACKS = ["sp", "xp", "sn", "xn"]
@@ -202,21 +217,22 @@ def sign_of(point):
 def draw(layout):
     top = layout.create_cell(CELL)
 
-    # OTA1 on the axis between the banks, the right bank mirrored
+    # OTA1 on the axis, the banks side by side over it
     amp = Block(top, ota.draw(layout), db.DTrans(0.0, 0.0))
-    bank_cell = passives.draw_cap_bank(layout)
-    bank_box = bank_cell.dbbox()
     amp_box = amp.outline()
-    left_x = amp_box.left - INNER - bank_box.right
-    bank_p = Block(top, bank_cell, db.DTrans(left_x, 0.0))
-    bank_n = Block(top, bank_cell, db.DTrans(db.DTrans.M90, -left_x, 0.0))
-    half_width = max(-bank_p.outline().left, bank_n.outline().right)
-    row_top = max(amp_box.top, bank_p.outline().top)
-
-    upper_y = {net: grid(row_top + CLEAR + index * LANE)
-               for index, net in enumerate(UPPER_TRACKS)}
+    middle_y = {net: grid(amp_box.top + CLEAR + index * LANE)
+                for index, net in enumerate(MIDDLE_TRACKS)}
     lower_y = {net: grid(amp_box.bottom - CLEAR - index * LANE)
                for index, net in enumerate(LOWER_TRACKS)}
+
+    bank_cell = passives.draw_cap_bank(layout)
+    bank_box = bank_cell.dbbox()
+    bank_y = grid(max(middle_y.values()) + CLEAR - bank_box.bottom)
+    bank_p = Block(top, bank_cell, db.DTrans(grid(-AXIS / 2 - bank_box.right), bank_y))
+    bank_n = Block(top, bank_cell, db.DTrans(db.DTrans.M90,
+                                             grid(AXIS / 2 + bank_box.right), bank_y))
+    upper_y = {net: grid(bank_p.outline().top + CLEAR + index * LANE)
+               for index, net in enumerate(UPPER_TRACKS)}
 
     # input resistors under OTA1, outputs up and centred on the axis
     res_cell = passives.draw_rin_array(layout)
@@ -227,7 +243,7 @@ def draw(layout):
     res = Block(top, res_cell, db.DTrans(db.DTrans.M45, grid(-centre),
                                          grid(res_top - res_box.right)))
 
-    # Gm assist and DAC over the tracks, centred on the axis
+    # Gm assist and DAC over the banks, centred on the axis
     core_cell = assist.draw(layout)
     core_box = core_cell.dbbox()
     core_y = grid(max(upper_y.values()) + CLEAR - core_box.bottom)
@@ -237,17 +253,22 @@ def draw(layout):
     dac_y = grid(core.outline().top + 2 * CLEAR - dac_box.bottom)
     dac_block = Block(top, dac_cell, db.DTrans(grid(-dac_box.center().x), dac_y))
     stack_half = max(-dac_block.outline().left, dac_block.outline().right,
-                     -core.outline().left, core.outline().right)
+                     -core.outline().left, core.outline().right,
+                     -bank_p.outline().left, bank_n.outline().right)
 
     # lane positions
     lane_x = {}
-    for group, edge in (("inner", amp_box.right), ("outer", half_width),
-                        ("upper", stack_half)):
-        for side, sign in (("left", -1), ("right", 1)):
-            for index, net in enumerate(LANES[(group, side)]):
-                if net is not None:
-                    lane_x[(group, side, net)] = grid(
-                        sign * (edge + CLEAR + index * LANE))
+    bases = {"inner": (amp_box.right, 0), "axis": (AXIS / 2, 0),
+             "upper": (stack_half, 0),
+             "outer": (stack_half, len(LANES[("upper", "left")]) + 1)}
+    for (group, side), nets in LANES.items():
+        edge, skip = bases[group]
+        sign = -1 if side == "left" else 1
+        inward = -1 if group == "axis" else 1
+        for index, net in enumerate(nets):
+            if net is not None:
+                lane_x[(group, side, net)] = grid(
+                    sign * (edge + inward * (CLEAR + (skip + index) * LANE)))
     spans = {}
 
     def reach(key, y):
@@ -301,7 +322,7 @@ def draw(layout):
         track(top, point[1], point[0], x)
         dv.label(top, "met3", (grid(x - sign_of(point) * 0.5), point[1]), net)
 
-    # OTA1 and banks
+    # OTA1
     amp_nets = {"vdd": "vdd", "slow": "slow", "ib": "ib_ota1", "vcm": "vcm",
                 "inn": "sp", "outp": "o1p", "senp": "x1p",
                 "vss": "vss", "inp": "sn", "outn": "o1n", "senn": "x1n"}
@@ -309,12 +330,13 @@ def draw(layout):
         end = amp.stub(pin)
         join(end, ("inner", side_of(end), net),
              SUPPLY if net in ("vdd", "vss") else WIRE)
+
+    # banks
     for block, nets in ((bank_p, {"sum": "sp", "out": "x1p", "vdd": "vdd"}),
                         (bank_n, {"sum": "sn", "out": "x1n", "vdd": "vdd"})):
         for pin, net in nets.items():
             end = block.stub(pin)
-            join(end, ("inner", side_of(end), net),
-                 SUPPLY if net == "vdd" else WIRE)
+            join(end, ("axis", side_of(end), net), SUPPLY if net == "vdd" else WIRE)
         for pin in ("slow", "vcm"):
             end = block.stub(pin)
             join(end, ("outer", side_of(end), pin))
@@ -338,7 +360,7 @@ def draw(layout):
         join(end, ("upper", side_of(end), pin))
     end = dac_block.stub("slow")
     join(end, ("outer", side_of(end), "slow"))
-    for pin in ("slow", "x1p", "dp", "dn", "pg", "ng"):
+    for pin in ("slow", "dp", "dn", "pg", "ng"):
         to_edge(dac_block.stub(pin), pin)
     to_ring(dac_block.stub("vdd"), "vdd")
     to_ring(dac_block.stub("vss"), "vss")
@@ -368,27 +390,41 @@ def draw(layout):
            grid(ring_y["vss"][0] - RING_W / 2 + 0.2), grid(end[0] + SUPPLY / 2),
            grid(ring_y["vss"][0] + RING_W / 2 - 0.2)))
 
-    # tracks over OTA1 and the banks join every lane of their net
-    for net in UPPER_TRACKS:
-        y = upper_y[net]
-        keys = [key for key in spans if key[2] == net]
-        xs = [lane_x[key] for key in keys]
-        width = WIRE
-        if net in ("vdd", "vss"):
-            xs += [-ring_x[net], ring_x[net]]
-            width = SUPPLY
-        if net in UPPER_PORTS:
-            xs.append(port_x if UPPER_PORTS[net] == "right" else -port_x)
-        track(top, y, min(xs), max(xs), width)
-        for key in keys:
-            via(top, lane_x[key], y, size=max(PAD, width))
-            reach(key, y)
-        if net in ("vdd", "vss"):
-            for x in (-ring_x[net], ring_x[net]):
-                ring_via(x, y, width)
-        if net in UPPER_PORTS:
-            x = port_x - 0.5 if UPPER_PORTS[net] == "right" else -port_x + 0.5
-            dv.label(top, "met3", (grid(x), y), net)
+    # tracks join every lane of their net in their channel
+    for channel, tracks in (("middle", middle_y), ("upper", upper_y)):
+        extents = {}
+        for net in tracks:
+            keys = [key for key in list(spans)
+                    if key[2] == net and key[0] in CHANNELS[channel]]
+            xs = [lane_x[key] for key in keys]
+            if net in ("vdd", "vss"):
+                xs += [-ring_x[net], ring_x[net]]
+            port = MIDDLE_PORTS.get(net) if channel == "middle" else None
+            if port:
+                xs.append(port_x if port == "right" else -port_x)
+            extents[net] = [min(xs), max(xs), keys, port]
+        for net_p, net_n in PARTNERS:
+            if net_p not in extents or net_n not in extents:
+                continue
+            a, b = extents[net_p], extents[net_n]
+            excess = (b[1] - b[0]) - (a[1] - a[0])
+            if excess > 0:
+                a[1] += excess
+            else:
+                b[0] += excess
+        for net, (low, high, keys, port) in extents.items():
+            y = tracks[net]
+            width = SUPPLY if net in ("vdd", "vss") else WIRE
+            track(top, y, low, high, width)
+            for key in keys:
+                via(top, lane_x[key], y, size=max(PAD, width))
+                reach(key, y)
+            if net in ("vdd", "vss"):
+                for x in (-ring_x[net], ring_x[net]):
+                    ring_via(x, y, width)
+            if port:
+                x = port_x - 0.5 if port == "right" else -port_x + 0.5
+                dv.label(top, "met3", (grid(x), y), net)
 
     # lanes between their lowest and highest taps
     for key, (low, high) in spans.items():
