@@ -19,11 +19,11 @@ CELL = "integ1"
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# OTA1 sits on the axis x = 0. The two capacitor banks stand side by side over
-# it, the right one mirrored, with their summing-node and output ports facing
-# each other across a narrow channel on the axis. The input resistors lie
-# under OTA1 with their outputs on the axis, and the Gm assist and the DAC
-# are stacked over the banks. Vertical lanes on met2 and horizontal tracks on
+# OTA1 sits on the axis x = 0 with the input resistors over it, their outputs
+# up and centred on the axis. The two capacitor banks stand side by side over
+# the resistors, the right one mirrored, with their summing-node and output
+# ports facing each other across a narrow channel on the axis. The Gm assist
+# and the DAC are stacked over the banks. Vertical lanes on met2 and horizontal tracks on
 # met3 run in the channels between the blocks, so two nets only ever share a
 # lane x or a track y where their spans are apart. Block ports leave their
 # cells by a short stub to a via just outside.
@@ -52,10 +52,12 @@ LANES = {
     ("outer", "right"): ["slow", "vcm", None, "xn"],
 }
 
-# tracks between OTA1 and the banks (lowest first) and over the banks, with
-# the lane groups that each joins
-MIDDLE_TRACKS = ["vdd", "vss", "slow", "vcm", "ib_ota1", "o1p", "o1n", "x1p",
-                 "x1n", "sp", "sn"]
+# tracks between the resistors and the banks (lowest first) and over the
+# banks, with the lane groups that each joins. The resistor outputs take the
+# lowest tracks, so that their risers end under the axis lanes.
+RESISTOR_OUTPUTS = ["sp", "xp", "sn", "xn"]
+MIDDLE_TRACKS = RESISTOR_OUTPUTS + ["vdd", "vss", "slow", "vcm", "ib_ota1",
+                                    "o1p", "o1n", "x1p", "x1n"]
 UPPER_TRACKS  = ["x1p", "x1n", "sp", "sn"]
 CHANNELS = {"middle": {"inner", "axis", "outer"}, "upper": {"upper", "axis"}}
 
@@ -65,10 +67,11 @@ MIDDLE_PORTS = {"ib_ota1": "left", "o1p": "left", "o1n": "right",
 
 # Partners get tracks of one length. The DAC brings all its ports out on its
 # left, so the shorter track of a pair runs on past the axis to match.
-PARTNERS = [("x1p", "x1n"), ("sp", "sn")]
+PARTNERS = [("x1p", "x1n"), ("sp", "sn"), ("xp", "xn")]
 
-# tracks under OTA1, highest first
-LOWER_TRACKS = ["sp", "xp", "sn", "xn"]
+# tracks between OTA1 and the resistors, highest first, and the edge that
+# each leaves by
+FEED_TRACKS = {"vss": None, "inp": "left", "inn": "right"}
 
 # ports leaving a block toward another edge than the nearest, and the DAC's
 # bus lines, which are reached from inside
@@ -217,13 +220,23 @@ def sign_of(point):
 def draw(layout):
     top = layout.create_cell(CELL)
 
-    # OTA1 on the axis, the banks side by side over it
+    # OTA1 on the axis, input resistors over it, outputs up
     amp = Block(top, ota.draw(layout), db.DTrans(0.0, 0.0))
     amp_box = amp.outline()
-    middle_y = {net: grid(amp_box.top + CLEAR + index * LANE)
+    feed_top = grid(amp_box.top + CLEAR + (len(FEED_TRACKS) - 1) * LANE)
+    feed_y = {net: grid(feed_top - index * LANE)
+              for index, net in enumerate(FEED_TRACKS)}
+
+    res_cell = passives.draw_rin_array(layout)
+    res_pins = labels(res_cell)
+    res_box = res_cell.dbbox()
+    centre = (res_pins["xp"][1] + res_pins["sn"][1]) / 2
+    res = Block(top, res_cell, db.DTrans(db.DTrans.M45, grid(-centre),
+                                         grid(feed_top + CLEAR - res_box.left)))
+    middle_y = {net: grid(res.outline().top + CLEAR + index * LANE)
                 for index, net in enumerate(MIDDLE_TRACKS)}
-    lower_y = {net: grid(amp_box.bottom - CLEAR - index * LANE)
-               for index, net in enumerate(LOWER_TRACKS)}
+
+    # banks side by side over the resistors
 
     bank_cell = passives.draw_cap_bank(layout)
     bank_box = bank_cell.dbbox()
@@ -233,15 +246,6 @@ def draw(layout):
                                              grid(AXIS / 2 + bank_box.right), bank_y))
     upper_y = {net: grid(bank_p.outline().top + CLEAR + index * LANE)
                for index, net in enumerate(UPPER_TRACKS)}
-
-    # input resistors under OTA1, outputs up and centred on the axis
-    res_cell = passives.draw_rin_array(layout)
-    res_pins = labels(res_cell)
-    res_box = res_cell.dbbox()
-    centre = (res_pins["xp"][1] + res_pins["sn"][1]) / 2
-    res_top = min(lower_y.values()) - CLEAR
-    res = Block(top, res_cell, db.DTrans(db.DTrans.M45, grid(-centre),
-                                         grid(res_top - res_box.right)))
 
     # Gm assist and DAC over the banks, centred on the axis
     core_cell = assist.draw(layout)
@@ -287,7 +291,7 @@ def draw(layout):
     lane_edge = max(abs(x) for x in lane_x.values()) + CLEAR
     ring_x = {"vdd": grid(lane_edge + RING_W / 2),
               "vss": grid(lane_edge + RING_W * 1.5 + RING_GAP)}
-    bottom = min(res.outline().bottom, min(lower_y.values())) - CLEAR
+    bottom = amp_box.bottom - CLEAR
     ceiling = dac_block.outline().top + CLEAR
     ring_y = {"vdd": (grid(bottom - RING_W / 2), grid(ceiling + RING_W / 2)),
               "vss": (grid(bottom - RING_W * 1.5 - RING_GAP),
@@ -365,30 +369,29 @@ def draw(layout):
     to_ring(dac_block.stub("vdd"), "vdd")
     to_ring(dac_block.stub("vss"), "vss")
 
-    # resistor outputs under OTA1 to a lane of their net
-    for pin in LOWER_TRACKS:
+    # resistor outputs rise to their tracks
+    risers = {}
+    for pin in RESISTOR_OUTPUTS:
         end = res.stub(pin)
-        y = lower_y[pin]
-        lane(top, end[0], y, end[1])
-        via(top, end[0], y)
-        key = next(k for k in (("inner", "left", pin), ("inner", "right", pin),
-                               ("outer", "left", pin), ("outer", "right", pin))
-                   if k in spans)
-        track(top, y, end[0], lane_x[key])
-        via(top, lane_x[key], y)
-        reach(key, y)
+        lane(top, end[0], end[1], middle_y[pin])
+        via(top, end[0], middle_y[pin])
+        risers[pin] = end[0]
 
-    # resistor inputs and ground down through the rings
-    bottom_port = grid(ring_y["vss"][0] - RING_W / 2 - EDGE_STUB)
-    for pin in ("inp", "inn"):
+    # resistor inputs and ground drop to the feed tracks
+    for pin, edge in FEED_TRACKS.items():
         end = res.stub(pin)
-        lane(top, end[0], bottom_port, end[1], 0.3)
-        dv.label(top, "met2", (end[0], grid(bottom_port + 0.5)), pin)
-    end = res.stub("vss")
-    lane(top, end[0], ring_y["vss"][0], end[1], SUPPLY)
-    dv.via(top, "met1", "met2", db.DBox(grid(end[0] - SUPPLY / 2),
-           grid(ring_y["vss"][0] - RING_W / 2 + 0.2), grid(end[0] + SUPPLY / 2),
-           grid(ring_y["vss"][0] + RING_W / 2 - 0.2)))
+        y = feed_y[pin]
+        width = SUPPLY if pin == "vss" else WIRE
+        lane(top, end[0], y, end[1], width)
+        via(top, end[0], y, size=max(PAD, width))
+        if pin == "vss":
+            track(top, y, -ring_x["vss"], ring_x["vss"], SUPPLY)
+            for x in (-ring_x["vss"], ring_x["vss"]):
+                ring_via(x, y, SUPPLY)
+        else:
+            sign = -1 if edge == "left" else 1
+            track(top, y, end[0], sign * port_x)
+            dv.label(top, "met3", (grid(sign * (port_x - 0.5)), y), pin)
 
     # tracks join every lane of their net in their channel
     for channel, tracks in (("middle", middle_y), ("upper", upper_y)):
@@ -402,6 +405,8 @@ def draw(layout):
             port = MIDDLE_PORTS.get(net) if channel == "middle" else None
             if port:
                 xs.append(port_x if port == "right" else -port_x)
+            if channel == "middle" and net in risers:
+                xs.append(risers[net])
             extents[net] = [min(xs), max(xs), keys, port]
         for net_p, net_n in PARTNERS:
             if net_p not in extents or net_n not in extents:
