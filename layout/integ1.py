@@ -23,10 +23,12 @@ CELL = "integ1"
 # up and centred on the axis. The two capacitor banks stand side by side over
 # the resistors, the right one mirrored, with their summing-node and output
 # ports facing each other across a narrow channel on the axis. The Gm assist
-# and the DAC are stacked over the banks. Vertical lanes on met2 and horizontal tracks on
-# met3 run in the channels between the blocks, so two nets only ever share a
-# lane x or a track y where their spans are apart. Block ports leave their
-# cells by a short stub to a via just outside.
+# and the DAC are stacked over the banks.
+#
+# Vertical lanes on met2 and horizontal tracks on met3 run in the channels
+# between the blocks, so two nets only ever share a lane x or a track y where
+# their spans are apart. Block ports leave their cells by a short stub to a
+# via just outside.
 
 AXIS      = 16.0     # channel between the banks
 LANE      = 2.0      # lane and track pitch
@@ -42,8 +44,8 @@ EDGE_STUB = 2.0      # port wire past the outer ring
 # lanes by group and side, counted away from the blocks that they serve
 # ("axis" inward from the banks); partners mirror
 LANES = {
-    ("inner", "left"):  ["x1p", "o1p", "sp", "ib_ota1", "vcm", "slow", "vdd"],
-    ("inner", "right"): ["x1n", "o1n", "sn", "vss", None, None, "vdd"],
+    ("inner", "left"):  ["x1p", "o1p", "sp", None, "ib_ota1", "vcm", "slow", "vdd"],
+    ("inner", "right"): ["x1n", "o1n", "sn", None, "vss", None, None, "vdd"],
     ("axis", "left"):   ["sp", "x1p", "vdd"],
     ("axis", "right"):  ["sn", "x1n", "vdd"],
     ("upper", "left"):  ["x1p", "x1n", "sp", "sn"],
@@ -113,17 +115,11 @@ def via(cell, x, y, low="met2", high="met3", size=PAD):
                                     grid(x + half), grid(y + half)))
 
 
-def tap_lane(cell, point, x, width=WIRE):
-    """met3 from a stub end across to lane x, with the via onto the lane."""
-    track(cell, point[1], point[0], x, width)
-    via(cell, x, point[1], size=max(PAD, width))
-
-
 # ------------------------------------------------------------------------------
 # Placed blocks
 # ------------------------------------------------------------------------------
 
-PIN_LAYERS = {(dv.LAYERS[name + ".pin"]): name for name in dv.METALS}
+PIN_LAYERS = {dv.LAYERS[name + ".pin"]: name for name in dv.METALS}
 
 
 def labels(cell):
@@ -237,13 +233,12 @@ def draw(layout):
                 for index, net in enumerate(MIDDLE_TRACKS)}
 
     # banks side by side over the resistors
-
     bank_cell = passives.draw_cap_bank(layout)
     bank_box = bank_cell.dbbox()
     bank_y = grid(max(middle_y.values()) + CLEAR - bank_box.bottom)
-    bank_p = Block(top, bank_cell, db.DTrans(grid(-AXIS / 2 - bank_box.right), bank_y))
-    bank_n = Block(top, bank_cell, db.DTrans(db.DTrans.M90,
-                                             grid(AXIS / 2 + bank_box.right), bank_y))
+    bank_x = grid(AXIS / 2 + bank_box.right)
+    bank_p = Block(top, bank_cell, db.DTrans(-bank_x, bank_y))
+    bank_n = Block(top, bank_cell, db.DTrans(db.DTrans.M90, bank_x, bank_y))
     upper_y = {net: grid(bank_p.outline().top + CLEAR + index * LANE)
                for index, net in enumerate(UPPER_TRACKS)}
 
@@ -377,7 +372,8 @@ def draw(layout):
         via(top, end[0], middle_y[pin])
         risers[pin] = end[0]
 
-    # resistor inputs and ground drop to the feed tracks
+    # resistor inputs and ground drop to the feed tracks; the ground track
+    # runs from ring to ring
     for pin, edge in FEED_TRACKS.items():
         end = res.stub(pin)
         y = feed_y[pin]

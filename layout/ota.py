@@ -141,8 +141,10 @@ def column(cell, x, y1, y2, enclosure):
     return mcons[0] - 0.06, mcons[-1] + 0.23
 
 
-def strip(layout, name, kind, finger_w, l, fingers, body):
-    """fingers: (gate, left, right) nets of each finger, left to right."""
+def strip(layout, name, kind, finger_w, l, fingers, body, gate_order=None):
+    """fingers: (gate, left, right) nets of each finger, left to right;
+    gate_order sets the order of the gate straps, nearest the diffusion
+    first."""
     polarity, lvt = devices.MOS_KINDS[kind]
     cell = layout.create_cell(name)
     count = len(fingers)
@@ -208,7 +210,7 @@ def strip(layout, name, kind, finger_w, l, fingers, body):
     for _, net, _, _ in columns:
         if net not in sd_nets:
             sd_nets.append(net)
-    gate_nets = []
+    gate_nets = list(gate_order or [])
     for gate, _, _ in fingers:
         if gate not in gate_nets:
             gate_nets.append(gate)
@@ -276,9 +278,12 @@ def single(layout, netlist, name, parts=1):
 # ------------------------------------------------------------------------------
 
 def pair_strip(layout, netlist):
-    """Input pair in ABBA units of two fingers with a dummy at each end."""
+    """Input pair in units of two fingers with a dummy at each end."""
     a, b = netlist["xmin1"], netlist["xmin2"]
-    units = "ABBAABBA"
+
+    # Common centroid with an A at one end and a B at the other, so that each
+    # side of the pair has one dummy beside it.
+    units = "ABBABAAB"
     finger_w = grid(a["w"] / 8)
     body = a["nets"][3]
     tail = a["nets"][2]
@@ -290,7 +295,12 @@ def pair_strip(layout, netlist):
         device = a if unit == "A" else b
         fingers += device_fingers(device, 2)
     fingers.append((tail, tail, tail))
-    return strip(layout, "pair", a["model"], finger_w, a["l"], fingers, body)
+
+    # the dummies' gate strap between the two gate straps, so that it lies
+    # beside both
+    order = [a["nets"][1], tail, b["nets"][1]]
+    return strip(layout, "pair", a["model"], finger_w, a["l"], fingers, body,
+                 order)
 
 
 def bias_strip(layout, netlist):
