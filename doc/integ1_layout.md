@@ -89,8 +89,11 @@ Extracted capacitance of the paired nets, summed over every other net:
 | o1p | 128.7 | 27.0 | o1n | 125.4 | 29.5 | 10.4 |
 | dp | 52.9 | 2.9 | dn | 51.6 | 4.1 | 21.3 |
 
-The wiring drawn in the top cell has the same length on both nets of each
-pair within 2 %. The remaining differences come from inside the blocks:
+The 96 fF from sp to x1p (and 95 fF from sn to x1n) lies in parallel with
+C1, about 5 % of the fast-speed unit of 31.1 um x 31.1 um. Nearly all of it
+is inside cap_bank, where the sum and out tracks run side by side and the
+met4 plate edges face the bottom plate. The wiring drawn in the top cell has
+the same length on both nets of each pair within 2 %. The remaining differences come from inside the blocks:
 
 | Coupling | p side (fF) | n side (fF) | Where |
 |---|---|---|---|
