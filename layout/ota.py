@@ -141,10 +141,11 @@ def column(cell, x, y1, y2, enclosure):
     return mcons[0] - 0.06, mcons[-1] + 0.23
 
 
-def strip(layout, name, kind, finger_w, l, fingers, body, gate_order=None):
+def strip(layout, name, kind, finger_w, l, fingers, body, gate_order=None,
+          sd_order=None):
     """fingers: (gate, left, right) nets of each finger, left to right;
-    gate_order sets the order of the gate straps, nearest the diffusion
-    first."""
+    gate_order and sd_order set the order of the straps, nearest the
+    diffusion first. A net may take more than one source or drain strap."""
     polarity, lvt = devices.MOS_KINDS[kind]
     cell = layout.create_cell(name)
     count = len(fingers)
@@ -206,7 +207,7 @@ def strip(layout, name, kind, finger_w, l, fingers, body, gate_order=None):
          licon_y + 0.17)
 
     # straps
-    sd_nets = []
+    sd_nets = list(sd_order or [])
     for _, net, _, _ in columns:
         if net not in sd_nets:
             sd_nets.append(net)
@@ -321,7 +322,11 @@ def bias_strip(layout, netlist):
     for code in order:
         fingers += device_fingers(netlist[names[code]], 2)
     fingers.append((body, source, source))
-    return strip(layout, "bias", ref["model"], unit_w, ref["l"], fingers, body)
+
+    # outp and outn straps each between a vdd strap and an ib strap
+    straps = [ref["nets"][0], "outp", source, "outn", ref["nets"][0]]
+    return strip(layout, "bias", ref["model"], unit_w, ref["l"], fingers, body,
+                 sd_order=straps)
 
 
 def cmfb_strip(layout, netlist):

@@ -74,19 +74,19 @@ by `signoff run CONFIG --only drc,lvs,pex` and `signoff extract CONFIG integ1`.
 
 | Check | Result |
 |---|---|
-| Size | 363.9 um x 592.1 um, 0.215 mm2 |
+| Size | 363.9 um x 592.7 um, 0.216 mm2 |
 | DRC, kit KLayout deck | 0 errors |
 | DRC, Magic full rules | 0 errors |
 | LVS | 174 devices and 16 ports match |
-| Extracted wiring | 6523 fF in all |
+| Extracted wiring | 6551 fF in all |
 
 Extracted capacitance of the paired nets, summed over every other net:
 
 | Net | Total (fF) | To vss (fF) | Net | Total (fF) | To vss (fF) | Between them (fF) |
 |---|---|---|---|---|---|---|
-| sp | 264.9 | 52.7 | sn | 258.4 | 59.2 | 20.2 |
-| x1p | 326.5 | 68.1 | x1n | 330.8 | 68.9 | 36.1 |
-| o1p | 128.7 | 27.0 | o1n | 125.4 | 29.5 | 10.4 |
+| sp | 264.8 | 52.8 | sn | 258.5 | 59.4 | 20.2 |
+| x1p | 326.9 | 68.2 | x1n | 331.0 | 69.0 | 36.1 |
+| o1p | 130.1 | 27.0 | o1n | 126.2 | 29.6 | 1.9 |
 | dp | 52.9 | 2.9 | dn | 51.6 | 4.1 | 21.3 |
 
 The 96 fF from sp to x1p (and 95 fF from sn to x1n) lies in parallel with
@@ -98,6 +98,6 @@ the same length on both nets of each pair within 2 %. The remaining differences 
 | Coupling | p side (fF) | n side (fF) | Where |
 |---|---|---|---|
 | sp to dn, sn to dp | 9.9 | 0.2 | integ1_dac, the dn track runs beside sp |
-| x1p to vdd, x1n to vdd | 8.3 | 27.1 | integ1_dac, x1n runs beside vdd |
-| o1p to vdd, o1n to vdd | 18.8 | 13.3 | ota |
+| x1p to vdd, x1n to vdd | 7.2 | 28.6 | integ1_dac, x1n runs beside vdd |
+| o1p to vdd, o1n to vdd | 22.1 | 19.5 | ota |
 | x of the p and n conveyors to vcm | 11.3 | 0.8 | gm_assist_core, the vcm track beside xp |
