@@ -11,7 +11,7 @@ CORNER        ?= tt
 # benches' post scripts call python3, which must be the one of the venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup values check-values run test signoff crossed clean
+.PHONY: all setup values check-values run test layout signoff crossed clean
 
 # ------------------------------------------------------------------------------
 # Default: whole loop at the typical corner in both speeds
@@ -45,6 +45,17 @@ check-values: setup
 	mkdir -p build
 	$(PYTHON) loop/ntf_map.py --no-sqnr --out build/loop_values.spice
 	cmp build/loop_values.spice cells/loop_values.spice
+
+# ------------------------------------------------------------------------------
+# Layout of the first integrator
+# ------------------------------------------------------------------------------
+
+# KLayout's Python, which has klayout.db, comes from the environment
+
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: KLayout's Python is needed"; exit 1; }
+	$(PYTHON_EXE) -c "import klayout.db"
+	$(PYTHON_EXE) layout/integ1.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

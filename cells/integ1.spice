@@ -48,14 +48,5 @@ xdacx   vdd   vss   slow pgc  ngc pcb dp dn x1n x1p dac_miller_cell pdeg_l={dac_
 
 xgm     vdd   vss   slow ib_gm vcm inp inn x1p x1n x1p x1n gm_assist
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-* estimated wire load
-cw_sp   sp    vss   20f
-cw_sn   sn    vss   20f
-cw_x1p  x1p   vss   40f
-cw_x1n  x1n   vss   40f
 
 .ends integ1
