@@ -46,8 +46,8 @@ EDGE_STUB = 2.0      # port wire past the outer ring
 LANES = {
     ("inner", "left"):  ["x1p", "o1p", "sp", None, "ib_ota1", "vcm", "slow", "vdd"],
     ("inner", "right"): ["x1n", "o1n", "sn", None, "vss", None, None, "vdd"],
-    ("axis", "left"):   ["sp", "x1p", "vdd"],
-    ("axis", "right"):  ["sn", "x1n", "vdd"],
+    ("axis", "left"):   ["sp", "x1p"],
+    ("axis", "right"):  ["sn", "x1n"],
     ("upper", "left"):  ["x1p", "x1n", "sp", "sn"],
     ("upper", "right"): ["x1n", "x1p", "sn", "sp"],
     ("outer", "left"):  ["slow", "vcm", None, "xp"],
@@ -78,8 +78,8 @@ FEED_TRACKS = {"vss": None, "inp": "left", "inn": "right"}
 # ports leaving a block toward another edge than the nearest, and the DAC's
 # bus lines, which are reached from inside
 ESCAPES = {("rin_array", "vss"): "left",
-           ("cap_bank", "vdd"): "right",
-           ("cap_bank", "vss"): "left"}
+           ("cap_pair", "vdd"): "left",
+           ("cap_pair", "vss"): "left"}
 ESCAPES.update({("integ1_dac", net): "inside"
                 for net in ("vdd", "vss", "pg", "ng")})
 
@@ -232,14 +232,12 @@ def draw(layout):
     middle_y = {net: grid(res.outline().top + CLEAR + index * LANE)
                 for index, net in enumerate(MIDDLE_TRACKS)}
 
-    # banks side by side over the resistors
-    bank_cell = passives.draw_cap_bank(layout)
-    bank_box = bank_cell.dbbox()
-    bank_y = grid(max(middle_y.values()) + CLEAR - bank_box.bottom)
-    bank_x = grid(AXIS / 2 + bank_box.right)
-    bank_p = Block(top, bank_cell, db.DTrans(-bank_x, bank_y))
-    bank_n = Block(top, bank_cell, db.DTrans(db.DTrans.M90, bank_x, bank_y))
-    upper_y = {net: grid(bank_p.outline().top + CLEAR + index * LANE)
+    # capacitor pair over the resistors, on the axis
+    pair_cell = passives.draw_cap_pair(layout)
+    pair_box = pair_cell.dbbox()
+    pair_y = grid(max(middle_y.values()) + CLEAR - pair_box.bottom)
+    pair = Block(top, pair_cell, db.DTrans(0.0, pair_y))
+    upper_y = {net: grid(pair.outline().top + CLEAR + index * LANE)
                for index, net in enumerate(UPPER_TRACKS)}
 
     # Gm assist and DAC over the banks, centred on the axis
@@ -251,23 +249,23 @@ def draw(layout):
     dac_box = dac_cell.dbbox()
     dac_y = grid(core.outline().top + 2 * CLEAR - dac_box.bottom)
     dac_block = Block(top, dac_cell, db.DTrans(grid(-dac_box.center().x), dac_y))
+    pair_half = max(-pair.outline().left, pair.outline().right)
     stack_half = max(-dac_block.outline().left, dac_block.outline().right,
                      -core.outline().left, core.outline().right,
-                     -bank_p.outline().left, bank_n.outline().right)
+                     pair_half + len(LANES[("axis", "left")]) * LANE)
 
     # lane positions
     lane_x = {}
-    bases = {"inner": (amp_box.right, 0), "axis": (AXIS / 2, 0),
+    bases = {"inner": (amp_box.right, 0), "axis": (pair_half, 0),
              "upper": (stack_half, 0),
              "outer": (stack_half, len(LANES[("upper", "left")]) + 1)}
     for (group, side), nets in LANES.items():
         edge, skip = bases[group]
         sign = -1 if side == "left" else 1
-        inward = -1 if group == "axis" else 1
         for index, net in enumerate(nets):
             if net is not None:
                 lane_x[(group, side, net)] = grid(
-                    sign * (edge + inward * (CLEAR + (skip + index) * LANE)))
+                    sign * (edge + CLEAR + (skip + index) * LANE))
     spans = {}
 
     def reach(key, y):
@@ -330,16 +328,15 @@ def draw(layout):
         join(end, ("inner", side_of(end), net),
              SUPPLY if net in ("vdd", "vss") else WIRE)
 
-    # banks
-    for block, nets in ((bank_p, {"sum": "sp", "out": "x1p", "vdd": "vdd"}),
-                        (bank_n, {"sum": "sn", "out": "x1n", "vdd": "vdd"})):
-        for pin, net in nets.items():
-            end = block.stub(pin)
-            join(end, ("axis", side_of(end), net), SUPPLY if net == "vdd" else WIRE)
-        for pin in ("slow", "vcm"):
-            end = block.stub(pin)
-            join(end, ("outer", side_of(end), pin))
-        to_ring(block.stub("vss"), "vss", SUPPLY)
+    # capacitor pair
+    for pin in ("sp", "x1p", "sn", "x1n"):
+        end = pair.stub(pin)
+        join(end, ("axis", side_of(end), pin))
+    for pin in ("slow", "vcm"):
+        end = pair.stub(pin)
+        join(end, ("outer", side_of(end), pin))
+    to_ring(pair.stub("vdd"), "vdd", SUPPLY)
+    to_ring(pair.stub("vss"), "vss", SUPPLY)
 
     # Gm assist
     for pin in ("x1p", "x1n"):

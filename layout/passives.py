@@ -1,5 +1,5 @@
 # ==============================================================================
-# passives.py    capacitor bank and input resistor array of integ1
+# passives.py    capacitor pair and input resistor array of integ1
 # ==============================================================================
 
 import os
@@ -40,14 +40,30 @@ def place(top, cell, x, y, mirror=False):
     return trans
 
 
+def place_mirrored(top, cell, x, y):
+    """Places cell mirrored about its own y axis, x to -x."""
+    trans = db.DTrans(db.DTrans.M90, db.DVector(x, y))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return trans
+
+
 # ------------------------------------------------------------------------------
-# Capacitor bank
+# Capacitor pair
 # ------------------------------------------------------------------------------
-# Units 1 to 7 share one met3 bottom plate (net bot) and join their met4 top
-# plates (net top) by met4 bridges. Unit 0 (out over sum) sits apart in the
-# bottom right corner, more than 1.34 um from the other plates. The switches
-# form one row below a channel of met2 tracks; every terminal rises to its
-# track on met3.
+# The sixteen units of xc1p and xc1n form a 4 x 4 checkerboard about the
+# axis x = 0, p where column + row is even, so that the mirror image of the
+# p units is the n units and both sides share one centroid. The fixed units
+# take the two centre places of row 1. Columns 0 and 1 have their met3 ledge
+# on the right and their top contact on the left, columns 2 and 3 are their
+# mirror image. Every unit reaches its own met4 lane in the gap beside it,
+# higher rows farther out, and the lanes drop to met3 collector tracks under
+# the array. Each side has its own switch row below the collector, the n row
+# mirrored.
+#
+# Magic counts met4 over met3 as coupling even inside the capm outline, where
+# the capm plate screens it in silicon. The top plate is therefore contacted
+# by a small met4 pad at the capm edge rather than by a met4 plate, which
+# keeps the sum to out coupling outside the device near 1 fF a unit.
 
 SWITCHES = [
     # name     kind              w     l     fingers  s       d        g
@@ -64,59 +80,71 @@ SWITCHES = [
 ]
 
 TRACKS = ["slow", "slowb", "vcm", "sum", "out", "bot", "top"]
+DROPS  = ["slow", "vcm", "sum", "out", "bot", "top"]
 
-GAP = 1.0              # terminal pads beside a device's diffusion
+GAP          = 1.0      # terminal pads beside a device's diffusion
 DEVICE_SPACE = 2.8
-GROUP_SPACE = 4.0
-RAIL_Y = -1.6
-CHANNEL_Y = 5.0
-UNIT_SPACE = 1.9       # capm to capm within the shared plate
-UNIT0_SHIFT = 2.0      # unit 0 apart from the shared plate
+GROUP_SPACE  = 4.0
+RAIL_Y       = -1.6
+CHANNEL_Y    = 5.0
+DROP_PITCH   = 1.2
+
+LEDGE        = 1.5      # bottom plate past the capm on the contact side
+UNIT_GAP     = 12.0     # plate to plate between columns
+ROW_SPACE    = 2.0      # capm to capm between rows
+LANE_W       = 0.5
+LANE_PITCH   = 1.2
+LANE_CLEAR   = 1.6      # plate edge to the nearest lane
+INNER        = 6.0      # axis to each switch row
+COLLECT_W    = 0.4
+COLLECT_PITCH = 1.2
+COLLECTOR    = [("out", None), ("top", "p"), ("top", "n"), ("slow", None),
+                ("vcm", None), ("bot", "p"), ("bot", "n"), ("sum", None)]
 
 
-def draw_cap_bank(layout, w=None, l=None):
-    values = dv.loop_values()
-    w = values["c1_w"] if w is None else w
-    l = values["c1_l"] if l is None else l
-    top = layout.create_cell("cap_bank")
+def draw_switch_row(layout, name):
+    """One side's switches, rails and channel. Returns the cell and the
+    places that the pair joins: the drop of each channel net on met4 and the
+    two rail ends."""
+    cell = layout.create_cell(name)
 
     # switch row
     x = 2.0
     pads = {}
     groups = {"n": [], "p": []}
     previous = None
-    for name, kind, width, length, fingers, source, drain, gate in SWITCHES:
+    for device, kind, width, length, fingers, source, drain, gate in SWITCHES:
         polarity = kind[0]
         if previous is not None and previous != polarity:
             x += GROUP_SPACE
         previous = polarity
-        cell, t = dv.mos(layout, "cap_bank_" + name, kind, width, length, fingers)
+        mos, t = dv.mos(layout, name + "_" + device, kind, width, length, fingers)
         origin = x + GAP + 0.4 - t["diff"].left
-        place(top, cell, origin, 0)
+        place(cell, mos, origin, 0)
         t = {key: shifted(value, origin, 0) for key, value in t.items()}
         groups[polarity].append(t)
 
-        # source: rail or pad on the left
+        # source to its rail or a pad on the left
         s = t["s"]
         if source in ("vss", "vdd"):
-            rect(top, "met1", s.left, s.top, s.left + 0.6, RAIL_Y)
+            rect(cell, "met1", s.left, s.top, s.left + 0.6, RAIL_Y)
         else:
             xs = t["diff"].left - GAP
-            rect(top, "met1", xs - PAD / 2, s.bottom, s.right, s.top)
+            rect(cell, "met1", xs - PAD / 2, s.bottom, s.right, s.top)
             pads.setdefault(source, []).append(
-                pad(top, "met1", "met3", xs, s.top - PAD / 2))
+                pad(cell, "met1", "met3", xs, s.top - PAD / 2))
 
-        # drain: pad on the met2 bar
+        # drain pad on the met2 bar
         d = t["d"]
         pads.setdefault(drain, []).append(
-            pad(top, "met2", "met3", d.center().x, d.center().y))
+            pad(cell, "met2", "met3", d.center().x, d.center().y))
 
-        # gate: bar runs right to a pad
+        # gate bar out to a pad on the right
         g = t["g"]
         xg = t["diff"].right + GAP
-        rect(top, "met1", g.left, g.bottom, xg + PAD / 2, g.top)
+        rect(cell, "met1", g.left, g.bottom, xg + PAD / 2, g.top)
         pads.setdefault(gate, []).append(
-            pad(top, "met1", "met3", xg, g.bottom + PAD / 2))
+            pad(cell, "met1", "met3", xg, g.bottom + PAD / 2))
 
         x = xg + PAD / 2 + DEVICE_SPACE - GAP - 0.4
     row_right = x
@@ -128,99 +156,181 @@ def draw_cap_bank(layout, w=None, l=None):
         left = min(t["diff"].left for t in devices) - GAP - PAD
         right = max(t["diff"].right for t in devices) + GAP + PAD
         length = round((right - left) / 0.01) * 0.01
-        cell, t = dv.tap(layout, "cap_bank_" + kind, kind, length)
-        place(top, cell, left, RAIL_Y - 0.35)
+        tap, t = dv.tap(layout, name + "_" + kind, kind, length)
+        place(cell, tap, left, RAIL_Y - 0.35)
         rails[net] = shifted(t["t"], left, RAIL_Y - 0.35)
         if polarity == "p":
             wells = [t2["nwell"] for t2 in devices]
             body = shifted(t["bbox"], left, RAIL_Y - 0.35)
-            rect(top, "nwell", min(b.left for b in wells + [body]),
+            rect(cell, "nwell", min(b.left for b in wells + [body]),
                  body.bottom, max(b.right for b in wells + [body]),
                  max(b.top for b in wells))
 
-    # array of units
-    unit, ut = dv.mim(layout, "cap_bank_unit", w, l)
-    pitch_x = ut["plate"].width() + 0.2
-    pitch_y = l + UNIT_SPACE
-    array_y = CHANNEL_Y + len(TRACKS) * TRACK_PITCH + 3.0 + UNIT0_SHIFT
-    spots = [(0, 0), (1, 0), (2, 0), (0, 1), (1, 1), (2, 1), (3, 1)]
-    tops = []
-    for column, row in spots:
-        ux, uy = column * pitch_x, array_y + row * pitch_y
-        place(top, unit, ux, uy)
-        tops.append(shifted(ut["top"], ux, uy))
-    unit0 = (3 * pitch_x + UNIT0_SHIFT, array_y - UNIT0_SHIFT)
-    place(top, unit, *unit0)
-    out_plate = shifted(ut["top"], *unit0)
-    sum_plate = shifted(ut["plate"], *unit0)
-
-    # shared bottom plate and top bridges
-    plate = ut["plate"]
-    rect(top, "met3", plate.left, array_y + plate.bottom,
-         2 * pitch_x + plate.right, array_y + pitch_y + plate.top)
-    rect(top, "met3", plate.left, array_y + pitch_y + plate.bottom,
-         3 * pitch_x + plate.right, array_y + pitch_y + plate.top)
-    middle = l / 2
-    for index in (0, 1, 3, 4, 5):
-        a, b = tops[index], tops[index + 1]
-        rect(top, "met4", a.right - 1, a.bottom + middle - 1, b.left + 1,
-             a.bottom + middle + 1)
-    a, b = tops[0], tops[3]
-    rect(top, "met4", a.left + middle - 1, a.top - 1, a.left + middle + 1,
-         b.bottom + 1)
-
-    # channel tracks
+    # channel tracks, joined by risers from the pads
     track_y = {net: CHANNEL_Y + index * TRACK_PITCH
                for index, net in enumerate(TRACKS)}
-    right_edge = unit0[0] + plate.right
     spans = {net: [box.center().x for box in pads.get(net, [])] for net in TRACKS}
-
-    # drops from the array, clear of the switch row
-    strap_x = {"top": row_right + 6, "bot": row_right + 10,
-               "out": unit0[0] + 8, "sum": unit0[0] + 14}
-    strap_x["top"] = max(strap_x["top"], tops[1].left + 4)
-    strap_x["bot"] = max(strap_x["bot"], tops[1].left + 8)
-    for net, layer_name, start in (("top", "met4", tops[1].bottom + 1),
-                                   ("bot", "met3", array_y + plate.bottom + 0.5),
-                                   ("out", "met4", out_plate.bottom + 1),
-                                   ("sum", "met3", unit0[1] + plate.bottom + 0.5)):
-        sx, ty = strap_x[net], track_y[net]
-        rect(top, layer_name, sx - 1, ty - PAD / 2, sx + 1, start)
-        pad(top, "met2", layer_name, sx, ty)
-        spans[net].append(sx)
-
-    # rises from switch pads
     for net, entries in pads.items():
         if net not in track_y:
             continue
         for box in entries:
             cx = box.center().x
-            rect(top, "met3", box.left, box.bottom, box.right, track_y[net] + PAD / 2)
-            pad(top, "met2", "met3", cx, track_y[net])
+            rect(cell, "met3", box.left, box.bottom, box.right, track_y[net] + PAD / 2)
+            pad(cell, "met2", "met3", cx, track_y[net])
 
+    # drops to the collector, past the end of the row
+    drops = {}
+    for index, net in enumerate(DROPS):
+        dx = row_right + 1.0 + index * DROP_PITCH
+        pad(cell, "met2", "met4", dx, track_y[net])
+        spans[net].append(dx)
+        drops[net] = (dx, track_y[net])
+    right_edge = max(x for x, _ in drops.values()) + 1.0
     for net in TRACKS:
         xs = spans[net]
-        left, right = min(xs) - PAD / 2, max(xs) + PAD / 2
-        if net in ("slow", "vcm"):
-            left = 0
-        if net in ("out", "sum"):
-            right = right_edge
-        rect(top, "met2", left, track_y[net] - TRACK_W / 2, right,
-             track_y[net] + TRACK_W / 2)
+        rect(cell, "met2", min(xs) - PAD / 2, track_y[net] - TRACK_W / 2,
+             max(xs) + PAD / 2, track_y[net] + TRACK_W / 2)
 
-    # ports
-    for net in ("slow", "vcm"):
-        dv.label(top, "met2", (0.2, track_y[net]), net)
-    for net in ("out", "sum"):
-        dv.label(top, "met2", (right_edge - 0.2, track_y[net]), net)
+    # rail ends: vss out past the left end, vdd to the right edge
     vss, vdd = rails["vss"], rails["vdd"]
-    rect(top, "met1", 0, vss.bottom, vss.right, vss.top)
-    rect(top, "met1", vdd.left, vdd.bottom, right_edge, vdd.top)
-    ry = vss.center().y
-    pad(top, "met1", "met2", 0.2 + PAD / 2, ry)
-    dv.label(top, "met2", (0.2 + PAD / 2, ry), "vss")
-    pad(top, "met1", "met2", right_edge - 0.2 - PAD / 2, ry)
-    dv.label(top, "met2", (right_edge - 0.2 - PAD / 2, ry), "vdd")
+    rect(cell, "met1", vss.left - 1.6, vss.bottom, vss.right, vss.top)
+    rect(cell, "met1", vdd.left, vdd.bottom, right_edge, vdd.top)
+    ends = {"vss": (vss.left - 0.9, vss.center().y),
+            "vdd": (right_edge, vdd.center().y)}
+    pad(cell, "met1", "met3", *ends["vss"])
+    return cell, drops, ends
+
+
+def draw_unit(layout, w, l):
+    """MIM unit with its ledge on the right and its top contact pad on the
+    left edge, both at half height."""
+    cell = layout.create_cell("cap_pair_unit")
+    width, length = dv.units(w), dv.units(l)
+    middle = dv.snap(length / 2)
+    dv.add(cell, "capm", db.Box(0, 0, width, length))
+    dv.add(cell, "met3", db.Box(-200, -200, width + dv.units(LEDGE), length + 200))
+
+    # top contact
+    dv.add(cell, "met4", db.Box(-1000, middle - 1000, 1800, middle + 1000))
+    for cx in dv.spread(200, 1600, 200, 200):
+        for cy in dv.spread(middle - 800, middle + 800, 200, 200):
+            dv.add(cell, "via3", db.Box(cx, cy, cx + 200, cy + 200))
+
+    # bottom contact on the ledge
+    lx = (width + 340 + width + dv.units(LEDGE)) / 2 * dv.DBU
+    my = middle * dv.DBU
+    pad(cell, "met3", "met4", lx, my)
+    return cell, {"top": (-1.0, my), "bot": (lx + PAD / 2, my),
+                  "left": -0.2, "right": w + LEDGE}
+
+
+def draw_cap_pair(layout, w=None, l=None):
+    values = dv.loop_values()
+    w = values["c1_w"] if w is None else w
+    l = values["c1_l"] if l is None else l
+    top = layout.create_cell("cap_pair")
+    unit, ut = draw_unit(layout, w, l)
+    row, drops, ends = draw_switch_row(layout, "cap_pair_switches")
+    row_box = row.dbbox()
+
+    # switch rows, n mirrored
+    row_x = -INNER - row_box.right
+    rows = {"p": place(top, row, row_x, 0),
+            "n": place_mirrored(top, row, -row_x, 0)}
+
+    def in_row(side, point):
+        sign = 1 if side == "p" else -1
+        return (sign * (row_x + point[0]), point[1])
+
+    # collector tracks over the rows
+    collect_base = row_box.top + 2.0
+    collect_y = {}
+    for index, (net, side) in enumerate(reversed(COLLECTOR)):
+        for s in ("p", "n"):
+            if side in (None, s):
+                collect_y[(net, s)] = collect_base + index * COLLECT_PITCH
+    array_y = max(collect_y.values()) + 3.0 + 0.2
+
+    # units, left half drawn and the right half mirrored
+    capm_x = {1: -UNIT_GAP / 2 - ut["right"]}
+    capm_x[0] = capm_x[1] + ut["left"] - UNIT_GAP - ut["right"]
+    reach = {}
+    for column in (0, 1):
+        for row_index in range(4):
+            side = "p" if (column + row_index) % 2 == 0 else "n"
+            fixed = (column, row_index) == (1, 1)
+            ux = capm_x[column]
+            uy = array_y + row_index * (l + ROW_SPACE)
+            for mirror, own in ((False, side), (True, "n" if side == "p" else "p")):
+                sign = -1 if mirror else 1
+                if mirror:
+                    place_mirrored(top, unit, -ux, uy)
+                else:
+                    place(top, unit, ux, uy)
+                for terminal, net, lane_x in (
+                        ("top", "out" if fixed else "top",
+                         ux + ut["left"] - LANE_CLEAR - row_index * LANE_PITCH),
+                        ("bot", "sum" if fixed else "bot",
+                         ux + ut["right"] + LANE_CLEAR + row_index * LANE_PITCH)):
+                    px, py = ut[terminal]
+                    start = sign * (ux + px)
+                    y = uy + py
+                    lx = sign * lane_x
+                    rect(top, "met4", start, y - LANE_W / 2, lx, y + LANE_W / 2)
+                    reach.setdefault((net, own), []).append((lx, y))
+
+    # lanes down to the collector
+    spans = {key: [x for x, _ in points] for key, points in reach.items()}
+    for key, points in reach.items():
+        cy = collect_y[key]
+        for lx, y in points:
+            rect(top, "met4", lx - LANE_W / 2, cy - LANE_W / 2, lx + LANE_W / 2,
+                 y + LANE_W / 2)
+            pad(top, "met3", "met4", lx, cy)
+
+    # drops from the switch rows
+    for side in ("p", "n"):
+        for net in DROPS:
+            dx, dy = in_row(side, drops[net])
+            cy = collect_y[(net, side)]
+            rect(top, "met4", dx - LANE_W / 2, dy, dx + LANE_W / 2, cy)
+            pad(top, "met3", "met4", dx, cy)
+            spans.setdefault((net, side), []).append(dx)
+
+    # collector tracks, ports out to the edges
+    edge = min(min(min(xs) for xs in spans.values()), row_x + row_box.left) - 2.0
+    ports = {}
+    for (net, side), xs in spans.items():
+        sign = -1 if side == "p" else 1
+        if net in ("out", "sum"):
+            xs = xs + [sign * -edge]
+            ports[{"out": "x1", "sum": "s"}[net] + side] = (sign * (-edge - 0.2),
+                                                           collect_y[(net, side)])
+        if net in ("slow", "vcm"):
+            xs = xs + [edge]
+            ports[net] = (edge + 0.2, collect_y[(net, side)])
+        y = collect_y[(net, side)]
+        rect(top, "met3", min(xs) - COLLECT_W / 2, y - COLLECT_W / 2,
+             max(xs) + COLLECT_W / 2, y + COLLECT_W / 2)
+
+    # supplies: vdd rails joined across the axis, vss straps below
+    vdd_p, vdd_n = in_row("p", ends["vdd"]), in_row("n", ends["vdd"])
+    rect(top, "met1", vdd_p[0], vdd_p[1] - 0.2, vdd_n[0], vdd_p[1] + 0.2)
+    vss_y = row_box.bottom - 2.0
+    vdd_y = vss_y - 2.0
+    for side in ("p", "n"):
+        vx, vy = in_row(side, ends["vss"])
+        rect(top, "met3", vx - PAD / 2, vss_y, vx + PAD / 2, vy)
+    rect(top, "met3", edge, vss_y - 0.5, -edge, vss_y + 0.5)
+    pad(top, "met1", "met2", 0, vdd_p[1])
+    rect(top, "met2", -PAD / 2, vdd_y, PAD / 2, vdd_p[1])
+    pad(top, "met2", "met3", 0, vdd_y)
+    rect(top, "met3", edge, vdd_y - 0.5, 0, vdd_y + 0.5)
+    ports["vss"] = (edge + 0.2, vss_y)
+    ports["vdd"] = (edge + 0.2, vdd_y)
+
+    for net, point in ports.items():
+        dv.label(top, "met3", point, net)
     return top
 
 
@@ -362,7 +472,7 @@ def draw_rin_array(layout):
 # Output
 # ------------------------------------------------------------------------------
 
-CELLS = {"cap_bank": draw_cap_bank, "rin_array": draw_rin_array}
+CELLS = {"cap_pair": draw_cap_pair, "rin_array": draw_rin_array}
 
 
 def main():
