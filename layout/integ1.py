@@ -46,8 +46,8 @@ EDGE_STUB = 2.0      # port wire past the outer ring
 LANES = {
     ("inner", "left"):  ["x1p", "o1p", "sp", None, "ib_ota1", "vcm", "slow", "vdd"],
     ("inner", "right"): ["x1n", "o1n", "sn", None, "vss", None, None, "vdd"],
-    ("axis", "left"):   ["sp", "x1p"],
-    ("axis", "right"):  ["sn", "x1n"],
+    ("axis", "left"):   ["sp", None, "x1p"],
+    ("axis", "right"):  ["sn", None, "x1n"],
     ("upper", "left"):  ["x1p", "x1n", "sp", "sn"],
     ("upper", "right"): ["x1n", "x1p", "sn", "sp"],
     ("outer", "left"):  ["slow", "vcm", None, "xp"],

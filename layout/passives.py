@@ -68,19 +68,19 @@ def place_mirrored(top, cell, x, y):
 SWITCHES = [
     # name     kind              w     l     fingers  s       d        g
     ("mston", "nfet_01v8_lvt",  10,   0.15, 4,       "top",  "out",   "slow"),
-    ("msbn",  "nfet_01v8_lvt",  10,   0.15, 4,       "bot",  "sum",   "slow"),
     ("mhtn",  "nfet_01v8_lvt",  0.42, 0.15, 1,       "top",  "vcm",   "slowb"),
     ("mhbn",  "nfet_01v8_lvt",  0.42, 0.15, 1,       "bot",  "vcm",   "slowb"),
     ("minvn", "nfet_01v8",      0.42, 0.15, 1,       "vss",  "slowb", "slow"),
+    ("msbn",  "nfet_01v8_lvt",  10,   0.15, 4,       "bot",  "sum",   "slow"),
+    ("msbp",  "pfet_01v8_lvt",  24,   0.35, 8,       "bot",  "sum",   "slowb"),
     ("minvp", "pfet_01v8",      0.84, 0.15, 1,       "vdd",  "slowb", "slow"),
     ("mhtp",  "pfet_01v8_lvt",  0.42, 0.35, 1,       "top",  "vcm",   "slow"),
     ("mhbp",  "pfet_01v8_lvt",  0.42, 0.35, 1,       "bot",  "vcm",   "slow"),
     ("mstop", "pfet_01v8_lvt",  24,   0.35, 8,       "top",  "out",   "slowb"),
-    ("msbp",  "pfet_01v8_lvt",  24,   0.35, 8,       "bot",  "sum",   "slowb"),
 ]
 
-TRACKS = ["slow", "slowb", "vcm", "sum", "out", "bot", "top"]
-DROPS  = ["slow", "vcm", "sum", "out", "bot", "top"]
+TRACKS = ["sum", "slow", "slowb", "vcm", "bot", "top", "out"]
+DROPS  = ["sum", "slow", "vcm", "bot", "top", "out"]
 
 GAP          = 1.0      # terminal pads beside a device's diffusion
 DEVICE_SPACE = 2.8
