@@ -98,8 +98,8 @@ LANE_CLEAR   = 1.6      # plate edge to the nearest lane
 INNER        = 6.0      # axis to each switch row
 COLLECT_W    = 0.4
 COLLECT_PITCH = 1.2
-COLLECTOR    = [("out", None), ("top", "p"), ("top", "n"), ("slow", None),
-                ("vcm", None), ("bot", "p"), ("bot", "n"), ("sum", None)]
+COLLECTOR    = [("out", None), ("slow", None), None, ("top", "p"), ("top", "n"),
+                ("bot", "p"), ("bot", "n"), None, ("vcm", None), ("sum", None)]
 
 
 def draw_switch_row(layout, name):
@@ -245,7 +245,10 @@ def draw_cap_pair(layout, w=None, l=None):
     # collector tracks over the rows
     collect_base = row_box.top + 2.0
     collect_y = {}
-    for index, (net, side) in enumerate(reversed(COLLECTOR)):
+    for index, entry in enumerate(reversed(COLLECTOR)):
+        if entry is None:
+            continue
+        net, side = entry
         for s in ("p", "n"):
             if side in (None, s):
                 collect_y[(net, s)] = collect_base + index * COLLECT_PITCH
@@ -307,7 +310,7 @@ def draw_cap_pair(layout, w=None, l=None):
             ports[{"out": "x1", "sum": "s"}[net] + side] = (sign * (-edge - 0.2),
                                                            collect_y[(net, side)])
         if net in ("slow", "vcm"):
-            xs = xs + [edge]
+            xs = xs + [edge, -edge]
             ports[net] = (edge + 0.2, collect_y[(net, side)])
         y = collect_y[(net, side)]
         rect(top, "met3", min(xs) - COLLECT_W / 2, y - COLLECT_W / 2,
