@@ -98,8 +98,8 @@ LANE_CLEAR   = 1.6      # plate edge to the nearest lane
 INNER        = 6.0      # axis to each switch row
 COLLECT_W    = 0.4
 COLLECT_PITCH = 1.2
-COLLECTOR    = [("out", None), ("slow", None), None, ("top", "p"), ("top", "n"),
-                ("bot", "p"), ("bot", "n"), None, ("vcm", None), ("sum", None)]
+COLLECTOR    = [("out", None), None, ("slow", None), ("top", "p"), ("top", "n"),
+                ("bot", "p"), ("bot", "n"), ("vcm", None), None, ("sum", None)]
 
 
 def draw_switch_row(layout, name):
