@@ -20,17 +20,16 @@ CELL = "integ1"
 # Floorplan
 # ------------------------------------------------------------------------------
 # OTA1 sits on the axis x = 0 with the input resistors over it, their outputs
-# up and centred on the axis. The two capacitor banks stand side by side over
-# the resistors, the right one mirrored, with their summing-node and output
-# ports facing each other across a narrow channel on the axis. The Gm assist
-# and the DAC are stacked over the banks.
+# up and centred on the axis. The capacitor pair, which holds the C1 units of
+# both sides in common centroid, sits on the axis over the resistors with sp
+# and x1p leaving on its left edge and sn and x1n on its right. The Gm assist
+# and the DAC are stacked over the pair.
 #
 # Vertical lanes on met2 and horizontal tracks on met3 run in the channels
 # between the blocks, so two nets only ever share a lane x or a track y where
 # their spans are apart. Block ports leave their cells by a short stub to a
 # via just outside.
 
-AXIS      = 16.0     # channel between the banks
 LANE      = 2.0      # lane and track pitch
 WIRE      = 0.4
 SUPPLY    = 1.0
@@ -41,27 +40,27 @@ RING_W    = 3.0
 RING_GAP  = 2.0
 EDGE_STUB = 2.0      # port wire past the outer ring
 
-# lanes by group and side, counted away from the blocks that they serve
-# ("axis" inward from the banks); partners mirror
+# lanes by group and side, counted away from the blocks that they serve;
+# partners mirror
 LANES = {
     ("inner", "left"):  ["x1p", "o1p", "sp", None, "ib_ota1", "vcm", "slow", "vdd"],
     ("inner", "right"): ["x1n", "o1n", "sn", None, "vss", None, None, "vdd"],
-    ("axis", "left"):   ["sp", None, "x1p"],
-    ("axis", "right"):  ["sn", None, "x1n"],
+    ("pair", "left"):   ["sp", None, "x1p"],
+    ("pair", "right"):  ["sn", None, "x1n"],
     ("upper", "left"):  ["x1p", "x1n", "sp", "sn"],
     ("upper", "right"): ["x1n", "x1p", "sn", "sp"],
     ("outer", "left"):  ["slow", "vcm", None, "xp"],
     ("outer", "right"): ["slow", "vcm", None, "xn"],
 }
 
-# tracks between the resistors and the banks (lowest first) and over the
-# banks, with the lane groups that each joins. The resistor outputs take the
-# lowest tracks, so that their risers end under the axis lanes.
+# tracks between the resistors and the pair (lowest first) and over the
+# pair, with the lane groups that each joins. The resistor outputs take the
+# lowest tracks, so that their risers stay short.
 RESISTOR_OUTPUTS = ["sp", "xp", "sn", "xn"]
 MIDDLE_TRACKS = RESISTOR_OUTPUTS + ["vdd", "vss", "slow", "vcm", "ib_ota1",
                                     "o1p", "o1n", "x1p", "x1n"]
-UPPER_TRACKS  = ["x1p", "x1n", "sp", "sn"]
-CHANNELS = {"middle": {"inner", "axis", "outer"}, "upper": {"upper", "axis"}}
+UPPER_TRACKS  = ["x1p", "x1n", None, "sp", "sn"]
+CHANNELS = {"middle": {"inner", "pair", "outer"}, "upper": {"upper", "pair"}}
 
 # edge that each port on a middle track leaves by
 MIDDLE_PORTS = {"ib_ota1": "left", "o1p": "left", "o1n": "right",
@@ -238,9 +237,9 @@ def draw(layout):
     pair_y = grid(max(middle_y.values()) + CLEAR - pair_box.bottom)
     pair = Block(top, pair_cell, db.DTrans(0.0, pair_y))
     upper_y = {net: grid(pair.outline().top + CLEAR + index * LANE)
-               for index, net in enumerate(UPPER_TRACKS)}
+               for index, net in enumerate(UPPER_TRACKS) if net is not None}
 
-    # Gm assist and DAC over the banks, centred on the axis
+    # Gm assist and DAC over the pair, centred on the axis
     core_cell = assist.draw(layout)
     core_box = core_cell.dbbox()
     core_y = grid(max(upper_y.values()) + CLEAR - core_box.bottom)
@@ -252,11 +251,11 @@ def draw(layout):
     pair_half = max(-pair.outline().left, pair.outline().right)
     stack_half = max(-dac_block.outline().left, dac_block.outline().right,
                      -core.outline().left, core.outline().right,
-                     pair_half + len(LANES[("axis", "left")]) * LANE)
+                     pair_half + len(LANES[("pair", "left")]) * LANE)
 
     # lane positions
     lane_x = {}
-    bases = {"inner": (amp_box.right, 0), "axis": (pair_half, 0),
+    bases = {"inner": (amp_box.right, 0), "pair": (pair_half, 0),
              "upper": (stack_half, 0),
              "outer": (stack_half, len(LANES[("upper", "left")]) + 1)}
     for (group, side), nets in LANES.items():
@@ -331,7 +330,7 @@ def draw(layout):
     # capacitor pair
     for pin in ("sp", "x1p", "sn", "x1n"):
         end = pair.stub(pin)
-        join(end, ("axis", side_of(end), pin))
+        join(end, ("pair", side_of(end), pin))
     for pin in ("slow", "vcm"):
         end = pair.stub(pin)
         join(end, ("outer", side_of(end), pin))

@@ -11,7 +11,7 @@ builds its cell, named as its subcircuit, and a `__main__` that writes
 from `cells/loop_values.spice` by `devices.loop_values()`.
 
 ```
-$PYTHON_EXE layout/passives.py     # build/gds/cap_bank.gds, build/gds/rin_array.gds
+$PYTHON_EXE layout/passives.py     # build/gds/cap_pair.gds, build/gds/rin_array.gds
 ```
 
 ## Device shapes
@@ -45,8 +45,36 @@ must stay 1.34 um from its capm.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| cap_bank | one fixed unit c1_w x c1_l (out over sum), seven switched units on one met3 plate, series and hold switches, speed inverter | vdd vss slow vcm sum out (met2) |
+| cap_pair | both C1 banks (xc1p, xc1n): sixteen MIM units c1_w x c1_l in common centroid, and for each side its series and hold switches and speed inverter | vdd vss slow vcm sp x1p (met3, left edge), sn x1n (met3, right edge) |
 | rin_array | R_in and R_g of both sides, 20 pieces each at rin_w, rin_l / 20, interleaved ABCD DCBA with a dummy at each end | inp inn sp sn xp xn vss (met2) |
+
+The pair stands in for the two cap_bank instances of the schematic, which
+LVS flattens, so the pair only has to give the same devices and nets. Its
+units form a 4 x 4 checkerboard about the axis, p where column + row is even,
+so that the mirror image of every p unit is an n unit and both sides share one
+centroid. The fixed units (out over sum) take the two centre places of the
+second row from the bottom, and the seven switched units of each side (top
+over bot) the rest. Every unit has its own met3 bottom plate. The two
+left columns have their bottom contact on a met3 ledge on the right and their
+top contact on the left edge, and the two right columns are their mirror
+image.
+
+Each unit reaches its own met4 lane in the column gap beside it, with the
+lanes of higher rows farther out, so that no two lanes cross. The lanes drop
+to met3 collector tracks under the array, which run in this order from the
+top: out, slow, top (p, n), bot (p, n), vcm, sum. The out and sum tracks of
+the two sides share one height, each in its own half, and an empty track
+separates them from their neighbours. Each side has its own row of switches
+under the collector, the n row mirrored, with the sum devices next to each
+other in the middle of the row and the out devices at its two ends. The vdd
+rails of the two rows meet on the axis, and the vss rails are joined by a
+met3 strap under the rows.
+
+The top plate of a unit is contacted by a met4 pad 2 um high at the capm
+edge, not by a met4 plate over the whole capm. Magic's extraction counts met4
+over met3 as coupling (84 aF/um2 and 71 aF/um of edge) even inside the capm
+outline, where the capm plate screens it in silicon, so a full met4 plate
+would add about 89 fF from out to sum to every unit.
 
 In rin_array, A and B are R_in and R_g of the positive side (inp to sp and
 inp to xp), and C and D those of the negative side. The dummy strips are
