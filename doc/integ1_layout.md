@@ -18,21 +18,25 @@ From the bottom up:
 |---|---|---|
 | ota | xota | on the axis, its own axis at x = 0 |
 | rin_array | xrinp, xrinn and both R_g | over OTA1, mirrored about 45 degrees so that the outputs sp, xp, sn and xn leave upward on the axis |
-| cap_bank | xc1p, xc1n | side by side over the resistors, xc1n mirrored, summing-node and output ports facing across a 16 um channel on the axis |
-| gm_assist_core | the two conveyors and their bias | over the banks, centred, so that its mirrored conveyors sit about the axis |
+| cap_pair | xc1p, xc1n | on the axis over the resistors, sp and x1p leaving on its left edge, sn and x1n on its right |
+| gm_assist_core | the two conveyors and their bias | over the pair, centred, so that its mirrored conveyors sit about the axis |
 | integ1_dac | xdacm, xcbias, xdacc, xdacx | over the assist, centred |
 
-The two C1 banks are mirrored and adjacent rather than interleaved in common
-centroid, because each cap_bank cell holds its eight units on one shared
-bottom plate.
+The two C1 banks are drawn as one cell, cap_pair, whose sixteen units form a
+4 x 4 checkerboard about the axis with the two fixed units side by side at its
+centre, so that both sides share one centroid. The cell is mirror-symmetric
+about the axis with p and n swapped, and each side has its own switch row
+(`layout/README.md` describes it).
 
 ## Routing
 
 Vertical lanes on met2 and horizontal tracks on met3 run in the channels
 between the blocks, 0.4 um wide on a 2 um pitch, with a via at every join.
 Each block port leaves its cell by a stub of 1 um. Lanes come in groups: beside
-OTA1, on the axis between the banks, outside the stack for the DAC and assist
-ports, and outermost for slow, vcm, xp and xn. Partner nets take mirrored
+OTA1, beside the capacitor pair, outside the stack for the DAC and assist
+ports, and outermost for slow, vcm, xp and xn. A free lane separates the sp
+and x1p lanes beside the pair (sn and x1n on the right), and a free track
+separates the x1 tracks from the s tracks over the pair. Partner nets take mirrored
 lanes. The DAC brings all its ports out on its left edge, so the shorter
 track of each pair (x1p, sp, xn) runs on past the axis until both have the same
 length. The dp and dn wires leave the DAC on adjacent tracks of equal length.
@@ -74,30 +78,39 @@ by `signoff run CONFIG --only drc,lvs,pex` and `signoff extract CONFIG integ1`.
 
 | Check | Result |
 |---|---|
-| Size | 363.9 um x 592.7 um, 0.216 mm2 |
+| Size | 363.9 um x 675.7 um, 0.246 mm2 |
 | DRC, kit KLayout deck | 0 errors |
 | DRC, Magic full rules | 0 errors |
 | LVS | 174 devices and 16 ports match |
-| Extracted wiring | 6551 fF in all |
+| Extracted wiring | 5518 fF in all |
 
 Extracted capacitance of the paired nets, summed over every other net:
 
 | Net | Total (fF) | To vss (fF) | Net | Total (fF) | To vss (fF) | Between them (fF) |
 |---|---|---|---|---|---|---|
-| sp | 264.8 | 52.8 | sn | 258.5 | 59.4 | 20.2 |
-| x1p | 326.9 | 68.2 | x1n | 331.0 | 69.0 | 36.1 |
-| o1p | 130.1 | 27.0 | o1n | 126.2 | 29.6 | 1.9 |
+| sp | 205.6 | 67.3 | sn | 199.7 | 72.6 | 23.5 |
+| x1p | 250.1 | 74.9 | x1n | 251.8 | 74.2 | 35.4 |
+| o1p | 130.0 | 27.1 | o1n | 126.3 | 31.2 | 1.9 |
 | dp | 52.9 | 2.9 | dn | 51.6 | 4.1 | 21.3 |
 
-The 96 fF from sp to x1p (and 95 fF from sn to x1n) lies in parallel with
-C1, about 5 % of the fast-speed unit of 31.1 um x 31.1 um. Nearly all of it
-is inside cap_bank, where the sum and out tracks run side by side and the
-met4 plate edges face the bottom plate. The wiring drawn in the top cell has
-the same length on both nets of each pair within 2 %. The remaining differences come from inside the blocks:
+The coupling in parallel with C1 is 5.5 fF from sp to x1p and 5.2 fF from sn
+to x1n, of which 1.6 fF on each side lies inside cap_pair and the rest in the
+top-cell wiring. The cross terms are 7.2 fF (sp to x1n) and 8.7 fF (sn to
+x1p). With two cap_bank cells that each had a met4 plate over the whole capm,
+the same couplings were 95.8 fF and 95.5 fF, about 5 % of the fast-speed unit
+of 31.1 um x 31.1 um. Magic counts met4 over met3 inside the capm outline
+(84 aF/um2, about 80 fF a unit) and along the met4 edges over the bottom
+plate (71 aF/um, about 9 fF), on top of the MIM device itself. In cap_pair
+the top plate is contacted by a small met4 pad at the capm edge, and the sum
+and out switches, channel tracks and drops are kept apart.
+
+The top cell gives both nets of each pair tracks of one length, and cap_pair
+is symmetric (50.2 fF on sp and sn and 34.8 fF on x1p and x1n inside it). The
+remaining differences come from the other blocks:
 
 | Coupling | p side (fF) | n side (fF) | Where |
 |---|---|---|---|
 | sp to dn, sn to dp | 9.9 | 0.2 | integ1_dac, the dn track runs beside sp |
-| x1p to vdd, x1n to vdd | 7.2 | 28.6 | integ1_dac, x1n runs beside vdd |
+| x1p to vdd, x1n to vdd | 8.3 | 27.7 | integ1_dac, x1n runs beside vdd |
 | o1p to vdd, o1n to vdd | 22.1 | 19.5 | ota |
-| x of the p and n conveyors to vcm | 11.3 | 0.8 | gm_assist_core, the vcm track beside xp |
+| x of the p and n conveyors to vcm | 12.4 | 0.5 | gm_assist_core, the vcm track beside xp |
