@@ -32,13 +32,13 @@ about the axis with p and n swapped, and each side has its own switch row
 
 Vertical lanes on met2 and horizontal tracks on met3 run in the channels
 between the blocks, 0.4 um wide on a 2 um pitch, with a via at every join.
-Each block port leaves its cell by a stub of 1 um. Lanes come in groups: beside
-OTA1, beside the capacitor pair, outside the stack for the DAC and assist
-ports, and outermost for slow, vcm, xp and xn. A free lane separates the sp
-and x1p lanes beside the pair (sn and x1n on the right), and a free track
-separates the x1 tracks from the s tracks over the pair. Partner nets take mirrored
-lanes. The DAC brings all its ports out on its left edge, so the shorter
-track of each pair (x1p, sp, xn) runs on past the axis until both have the same
+Each block port leaves its cell by a stub of 1 um. Lanes come in groups:
+beside OTA1, beside the capacitor pair, outside the stack for the DAC and
+assist ports, and outermost for slow, vcm, xp and xn. Partner nets take
+mirrored lanes. A free lane separates the sp and x1p lanes beside the pair
+(sn and x1n on the right), and a free track separates the x1 tracks from the
+s tracks over the pair. The DAC brings all its ports out on its left edge, so
+the shorter track of each pair runs on past the axis until both have the same
 length. The dp and dn wires leave the DAC on adjacent tracks of equal length.
 
 The supplies form two rings 3 um wide, vdd inside vss, with met1 along the
@@ -56,8 +56,8 @@ separate from x1p and x1n, so the loop can be broken at the layout level.
 | vss | met2 | outer ring, left side |
 | slow, dp, dn, pg, ng | met3 | left edge, level with the DAC |
 | vcm, ib_gm | met3 | left edge, level with the Gm assist |
-| ib_ota1, o1p, x1p | met3 | left edge, between the resistors and the banks |
-| o1n, x1n | met3 | right edge, between the resistors and the banks |
+| ib_ota1, o1p, x1p | met3 | left edge, between the resistors and the pair |
+| o1n, x1n | met3 | right edge, between the resistors and the pair |
 | inp | met3 | left edge, between OTA1 and the resistors |
 | inn | met3 | right edge, between OTA1 and the resistors |
 
@@ -96,17 +96,16 @@ Extracted capacitance of the paired nets, summed over every other net:
 The coupling in parallel with C1 is 5.5 fF from sp to x1p and 5.2 fF from sn
 to x1n, of which 1.6 fF on each side lies inside cap_pair and the rest in the
 top-cell wiring. The cross terms are 7.2 fF (sp to x1n) and 8.7 fF (sn to
-x1p). With two cap_bank cells that each had a met4 plate over the whole capm,
-the same couplings were 95.8 fF and 95.5 fF, about 5 % of the fast-speed unit
-of 31.1 um x 31.1 um. Magic counts met4 over met3 inside the capm outline
-(84 aF/um2, about 80 fF a unit) and along the met4 edges over the bottom
-plate (71 aF/um, about 9 fF), on top of the MIM device itself. In cap_pair
-the top plate is contacted by a small met4 pad at the capm edge, and the sum
-and out switches, channel tracks and drops are kept apart.
+x1p). Magic counts met4 over met3 inside the capm outline (84 aF/um2) and
+along met4 edges over the bottom plate (71 aF/um), on top of the MIM device
+itself. A met4 plate over the whole capm would therefore add about 90 fF from
+out to sum to each fixed unit, about 5 % of the fast-speed unit of
+31.1 um x 31.1 um. cap_pair contacts the top plate by a small met4 pad at the
+capm edge instead, and keeps the sum and out switches, tracks and drops apart.
 
 The top cell gives both nets of each pair tracks of one length, and cap_pair
-is symmetric (50.2 fF on sp and sn and 34.8 fF on x1p and x1n inside it). The
-remaining differences come from the other blocks:
+is symmetric (50.2 fF on sp and on sn, 34.8 fF on x1p and 34.7 fF on x1n
+inside it). The remaining differences come from the other blocks:
 
 | Coupling | p side (fF) | n side (fF) | Where |
 |---|---|---|---|
