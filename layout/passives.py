@@ -63,7 +63,7 @@ def place_mirrored(top, cell, x, y):
 # Magic counts met4 over met3 as coupling even inside the capm outline, where
 # the capm plate screens it in silicon. The top plate is therefore contacted
 # by a small met4 pad at the capm edge rather than by a met4 plate, which
-# keeps the sum to out coupling outside the device near 1 fF a unit.
+# keeps the sum to out coupling outside the device under 2 fF a side.
 
 SWITCHES = [
     # name     kind              w     l     fingers  s       d        g
@@ -98,6 +98,8 @@ LANE_CLEAR   = 1.6      # plate edge to the nearest lane
 INNER        = 6.0      # axis to each switch row
 COLLECT_W    = 0.4
 COLLECT_PITCH = 1.2
+
+# collector tracks from the top, None for a free track
 COLLECTOR    = [("out", None), None, ("slow", None), ("top", "p"), ("top", "n"),
                 ("bot", "p"), ("bot", "n"), ("vcm", None), None, ("sum", None)]
 
@@ -235,8 +237,8 @@ def draw_cap_pair(layout, w=None, l=None):
 
     # switch rows, n mirrored
     row_x = -INNER - row_box.right
-    rows = {"p": place(top, row, row_x, 0),
-            "n": place_mirrored(top, row, -row_x, 0)}
+    place(top, row, row_x, 0)
+    place_mirrored(top, row, -row_x, 0)
 
     def in_row(side, point):
         sign = 1 if side == "p" else -1
@@ -316,7 +318,7 @@ def draw_cap_pair(layout, w=None, l=None):
         rect(top, "met3", min(xs) - COLLECT_W / 2, y - COLLECT_W / 2,
              max(xs) + COLLECT_W / 2, y + COLLECT_W / 2)
 
-    # supplies: vdd rails joined across the axis, vss straps below
+    # supplies: vdd rails joined across the axis, vss strap below
     vdd_p, vdd_n = in_row("p", ends["vdd"]), in_row("n", ends["vdd"])
     rect(top, "met1", vdd_p[0], vdd_p[1] - 0.2, vdd_n[0], vdd_p[1] + 0.2)
     vss_y = row_box.bottom - 2.0
