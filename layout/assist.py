@@ -98,7 +98,12 @@ def draw(layout):
                   if pin.net.startswith("p_")})
     reach = {net: EDGE_X for net in PORTS if net not in twins.values()}
     reach.update({twins[net]: grid(2 * axis - EDGE_X) for net in PORTS if net in twins})
-    cell, _ = assemble(layout, "gm_assist_core", top, bottom, reach, PORTS, twins)
+
+    # vcm leads, far from x, and the shared nets span both sides alike, so
+    # that the two x nodes see the same neighbours in and out of the cell
+    head = ["vcm", "vdd", "vss", "slow", "ib", ("mp", "mn"), ("x1p", "x1n"), ("xp", "xn")]
+    cell, _ = assemble(layout, "gm_assist_core", top, bottom, reach, PORTS, twins,
+                       head=head, axis=axis)
     return cell
 
 

@@ -267,12 +267,17 @@ def pair(row, w, total, nets_a, nets_b):
 # Channel
 # ------------------------------------------------------------------------------
 
-def assign_tracks(top, bottom, reach, twins=None):
+def assign_tracks(top, bottom, reach, twins=None, head=(), matched=(), axis=None):
     """Left-edge track assignment with vertical constraints: where a drop from
     above and a drop from below nearly share an x, the upper net's track must
     lie above the lower net's. A net in reach runs out to the given x. Twins
     (mirror nets) share one track height where their spans allow. Returns
-    {net: track index from the top}, the spans and the track count."""
+    {net: track index from the top}, the spans and the track count.
+
+    The units in head take the first tracks in their order, one track each.
+    A head entry "~net" is a shield of that net over the whole head span.
+    Matched pairs run to the same ends, and with an axis every net without a
+    twin is drawn symmetric about it."""
     span = {}
     for pin in top.pins + bottom.pins:
         lo, hi = span.get(pin.net, (pin.x, pin.x))
@@ -280,6 +285,15 @@ def assign_tracks(top, bottom, reach, twins=None):
     for net, x in reach.items():
         lo, hi = span.get(net, (x, x))
         span[net] = (min(lo, x), max(hi, x))
+
+    for a, b in matched:
+        ends = span[a] + span[b]
+        span[a] = span[b] = (min(ends), max(ends))
+    if axis is not None:
+        mirrored = set(twins or {}) | set((twins or {}).values())
+        for net, (lo, hi) in span.items():
+            if net not in mirrored:
+                span[net] = (min(lo, 2 * axis - hi), max(hi, 2 * axis - lo))
 
     above = {net: set() for net in span}
     for upper in top.pins:
@@ -290,15 +304,31 @@ def assign_tracks(top, bottom, reach, twins=None):
     def apart(a, b):
         return a[0] >= b[1] + TRACK_GAP or b[0] >= a[1] + TRACK_GAP
 
-    units, paired = [], set()
+    tracks, index = {}, 0
+    units = [entry if isinstance(entry, tuple) else (entry,) for entry in head]
+    nets = [net for unit in units for net in unit if not net.startswith("~")]
+    if nets:
+        reserved = (min(span[net][0] for net in nets), max(span[net][1] for net in nets))
+    for unit in units:
+        for net in unit:
+            if net.startswith("~"):
+                net = f"{net}{index}"
+                span[net] = reserved
+            elif not above[net] <= set(tracks):
+                raise RuntimeError(f"{net} cannot lead the channel")
+            tracks[net] = index
+        index += 1
+
+    units, paired = [], set(tracks)
     for net, twin in (twins or {}).items():
+        if net in paired or twin in paired:
+            continue
         if net in span and twin in span and apart(span[net], span[twin]):
             units.append((net, twin))
             paired.update((net, twin))
     units += [(net,) for net in span if net not in paired]
 
     order = {net: index for index, net in enumerate(reach)}
-    tracks, index = {}, 0
     while units:
         ready = [unit for unit in units
                  if all(above[net] <= set(tracks) for net in unit)]
@@ -328,13 +358,15 @@ def check_drops(row):
                                f"at x = {a.x:.3f} and {b.x:.3f}")
 
 
-def assemble(layout, name, top, bottom, reach, labels, twins=None):
+def assemble(layout, name, top, bottom, reach, labels, twins=None, head=(),
+             matched=(), axis=None):
     """Places both rows about the channel and draws tracks, drops and the
     labels of nets in labels, each at the x its track reaches. Returns the
-    flat cell and the track heights."""
+    flat cell and the track heights, shields under their "~net" keys."""
     check_drops(top)
     check_drops(bottom)
-    tracks, span, count = assign_tracks(top, bottom, reach, twins)
+    tracks, span, count = assign_tracks(top, bottom, reach, twins, head,
+                                        matched, axis)
     height = 2 * EDGE + (count - 1) * TRACK_PITCH + TRACK
     cell = layout.create_cell(name)
 
@@ -395,6 +427,14 @@ def assemble(layout, name, top, bottom, reach, labels, twins=None):
 
 PORTS = ["vdd", "vss", "slow", "pg", "ng", "dp", "dn", "sp", "sn", "x1p", "x1n"]
 BUS   = ["vdd", "vss", "pg", "ng", "pgc", "ngc", "pcb"]
+
+# The summing nodes, the copy outputs and the switch drives lead the cells'
+# channel as adjacent pairs between vss shields, so that every net of a pair
+# sees the same neighbours and its drops cross the same tracks. The drives
+# come last, where their drops cross both nets of every other pair alike.
+# The shields join the vss bus line.
+SIGNAL_TRACKS = ["~vss", "sp", "sn", "~vss", "x1p", "x1n", "~vss", "dp", "dn", "~vss"]
+PARTNERS      = [("x1p", "x1n"), ("sp", "sn"), ("dp", "dn")]
 
 BUS_WIDTH = 8.0
 EDGE_X    = 0.3
@@ -563,7 +603,9 @@ def draw(layout):
         ports = [net for net in PORTS if net in nets[index] and net not in bus]
         reach = {net: EDGE_X for net in ports}
         reach.update(bus)
-        part, ys = assemble(layout, f"{cell.name}_{index}", top, bottom, reach, ports)
+        head = SIGNAL_TRACKS if index == 0 else ()
+        part, ys = assemble(layout, f"{cell.name}_{index}", top, bottom, reach, ports,
+                            head=head, matched=PARTNERS if head else ())
         y = -part.dbbox().bottom if below is None else clearance(below, part)
         cell.insert(db.DCellInstArray(part.cell_index(),
                                       db.DCplxTrans(1.0, 0, False, 0, grid(y))))
@@ -573,7 +615,11 @@ def draw(layout):
     for net, x in bus.items():
         low, high = heights[0][net], heights[1][net]
         dv.add(cell, "met2", dbox(x - STUB / 2, low - CUT2 / 2, x + STUB / 2, high + CUT2 / 2))
-        for level in (low, high):
+        levels = [low, high] + [y for key, y in heights[0].items()
+                                if key.startswith("~") and key.rstrip("0123456789")[1:] == net]
+        for level in levels:
+            if not low <= level <= high:
+                raise RuntimeError(f"{net} shield off its bus line")
             dv.via(cell, "met2", "met3", square(x, level, CUT2))
         dv.label(cell, "met2", (x, grid((low + high) / 2)), net)
     cell.flatten(True)
