@@ -48,8 +48,8 @@ LANES = {
     ("inner", "right"): ["x1n", "o1n", "sn", None, "vss", None, None, "vdd"],
     ("axis", "left"):   ["sp", "x1p", "vdd"],
     ("axis", "right"):  ["sn", "x1n", "vdd"],
-    ("upper", "left"):  ["x1p", "x1n", "sp", "sn"],
-    ("upper", "right"): ["x1n", "x1p", "sn", "sp"],
+    ("upper", "left"):  ["x1p", "sp", "sn", "x1n"],
+    ("upper", "right"): ["x1n", "sn", "sp", "x1p"],
     ("outer", "left"):  ["slow", "vcm", None, "xp"],
     ("outer", "right"): ["slow", "vcm", None, "xn"],
 }
@@ -60,7 +60,7 @@ LANES = {
 RESISTOR_OUTPUTS = ["sp", "xp", "sn", "xn"]
 MIDDLE_TRACKS = RESISTOR_OUTPUTS + ["vdd", "vss", "slow", "vcm", "ib_ota1",
                                     "o1p", "o1n", "x1p", "x1n"]
-UPPER_TRACKS  = ["x1p", "x1n", "sp", "sn"]
+UPPER_TRACKS  = ["x1p", "sp", "sn", "x1n"]
 CHANNELS = {"middle": {"inner", "axis", "outer"}, "upper": {"upper", "axis"}}
 
 # edge that each port on a middle track leaves by
@@ -348,6 +348,10 @@ def draw(layout):
     for pin in ("xp", "xn", "slow", "vcm"):
         end = core.stub(pin)
         join(end, ("outer", side_of(end), pin))
+
+    # The right vcm lane rises as far as the left one, which serves the
+    # assist, so that xn runs beside as much vcm as xp.
+    reach(("outer", "right", "vcm"), end[1])
     to_edge(core.stub("vcm"), "vcm")
     to_edge(core.stub("ib"), "ib_gm")
     to_ring(core.stub("vdd"), "vdd")
