@@ -428,12 +428,14 @@ def assemble(layout, name, top, bottom, reach, labels, twins=None, head=(),
 PORTS = ["vdd", "vss", "slow", "pg", "ng", "dp", "dn", "sp", "sn", "x1p", "x1n"]
 BUS   = ["vdd", "vss", "pg", "ng", "pgc", "ngc", "pcb"]
 
-# The summing nodes, the copy outputs and the switch drives lead the cells'
+# The switch drives, the summing nodes and the copy outputs lead the cells'
 # channel as adjacent pairs between vss shields, so that every net of a pair
 # sees the same neighbours and its drops cross the same tracks. The drives
-# come last, where their drops cross both nets of every other pair alike.
-# The shields join the vss bus line.
-SIGNAL_TRACKS = ["~vss", "sp", "sn", "~vss", "x1p", "x1n", "~vss", "dp", "dn", "~vss"]
+# come first, which keeps their drops short beside the tail drops and lets
+# every other drop cross dp and dn alike. Two shields part the drives from
+# the summing nodes, because their port wires run on unshielded outside the
+# cell. The shields join the vss bus line.
+SIGNAL_TRACKS = ["~vss", "dp", "dn", "~vss", "~vss", "sp", "sn", "~vss", "x1p", "x1n", "~vss"]
 PARTNERS      = [("x1p", "x1n"), ("sp", "sn"), ("dp", "dn")]
 
 BUS_WIDTH = 8.0
