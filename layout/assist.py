@@ -99,9 +99,10 @@ def draw(layout):
     reach = {net: EDGE_X for net in PORTS if net not in twins.values()}
     reach.update({twins[net]: grid(2 * axis - EDGE_X) for net in PORTS if net in twins})
 
-    # vcm leads, far from x, and the shared nets span both sides alike, so
-    # that the two x nodes see the same neighbours in and out of the cell
-    head = ["vcm", "vdd", "vss", "slow", "ib", ("mp", "mn"), ("x1p", "x1n"), ("xp", "xn")]
+    # vcm leads, far from x, and vss lies over the amplifier outputs. The
+    # shared nets span both sides alike, so that the two x nodes see the same
+    # neighbours in and out of the cell.
+    head = ["vcm", "vdd", "slow", "ib", "vss", ("mp", "mn"), ("x1p", "x1n"), ("xp", "xn")]
     cell, _ = assemble(layout, "gm_assist_core", top, bottom, reach, PORTS, twins,
                        head=head, axis=axis)
     return cell
