@@ -312,7 +312,7 @@ def assign_tracks(top, bottom, reach, twins=None, head=(), matched=(), axis=None
     for unit in units:
         for net in unit:
             if net.startswith("~"):
-                net = f"{net}{index}"
+                net = f"{net}:{index}"
                 span[net] = reserved
             elif not above[net] <= set(tracks):
                 raise RuntimeError(f"{net} cannot lead the channel")
@@ -362,7 +362,7 @@ def assemble(layout, name, top, bottom, reach, labels, twins=None, head=(),
              matched=(), axis=None):
     """Places both rows about the channel and draws tracks, drops and the
     labels of nets in labels, each at the x its track reaches. Returns the
-    flat cell and the track heights, shields under their "~net" keys."""
+    flat cell and the track heights, shields under "~net:index" keys."""
     check_drops(top)
     check_drops(bottom)
     tracks, span, count = assign_tracks(top, bottom, reach, twins, head,
@@ -429,12 +429,10 @@ PORTS = ["vdd", "vss", "slow", "pg", "ng", "dp", "dn", "sp", "sn", "x1p", "x1n"]
 BUS   = ["vdd", "vss", "pg", "ng", "pgc", "ngc", "pcb"]
 
 # The switch drives, the summing nodes and the copy outputs lead the cells'
-# channel as adjacent pairs between vss shields, so that every net of a pair
-# sees the same neighbours and its drops cross the same tracks. The drives
-# come first, which keeps their drops short beside the tail drops and lets
-# every other drop cross dp and dn alike. Two shields part the drives from
-# the summing nodes, because their port wires run on unshielded outside the
-# cell. The shields join the vss bus line.
+# channel as adjacent pairs between vss shields, so that both nets of a pair
+# see the same neighbours and cross the same tracks. The drives come first to
+# keep their drops short beside the tail drops. Two shields part them from
+# sp and sn, whose port wires continue unshielded outside the cell.
 SIGNAL_TRACKS = ["~vss", "dp", "dn", "~vss", "~vss", "sp", "sn", "~vss", "x1p", "x1n", "~vss"]
 PARTNERS      = [("x1p", "x1n"), ("sp", "sn"), ("dp", "dn")]
 
@@ -618,7 +616,7 @@ def draw(layout):
         low, high = heights[0][net], heights[1][net]
         dv.add(cell, "met2", dbox(x - STUB / 2, low - CUT2 / 2, x + STUB / 2, high + CUT2 / 2))
         levels = [low, high] + [y for key, y in heights[0].items()
-                                if key.startswith("~") and key.rstrip("0123456789")[1:] == net]
+                                if key.startswith(f"~{net}:")]
         for level in levels:
             if not low <= level <= high:
                 raise RuntimeError(f"{net} shield off its bus line")
