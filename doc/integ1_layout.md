@@ -40,6 +40,18 @@ mirrored lanes. A free lane separates the sp and x1p lanes beside the pair
 s tracks over the pair. The DAC brings all its ports out on its left edge, so
 the shorter track of each pair runs on past the axis until both have the same
 length. The dp and dn wires leave the DAC on adjacent tracks of equal length.
+Over the banks the tracks run x1p, sp, sn and x1n from the bottom, and the
+left lanes beside the stack take the same order, so that no summing node runs
+beside the opposite output. The right vcm lane rises as far as the left one,
+so that xp and xn run beside the same length of vcm.
+
+Inside the blocks, partner nets lie on adjacent tracks with like neighbours.
+The channel of the DAC cells begins with dp and dn, then sp and sn, then x1p
+and x1n, each pair between vss shields that join the vss bus line, and each
+pair runs to equal ends. The drives come first, so their drops stay short and
+every other drop crosses both of them. The assist channel begins with vcm,
+away from the x nodes, and every net shared by the two conveyors is drawn
+symmetric about the axis.
 
 The supplies form two rings 3 um wide, vdd inside vss, with met1 along the
 top and bottom and met2 up the sides. Every block ties its substrate taps to
@@ -78,38 +90,46 @@ by `signoff run CONFIG --only drc,lvs,pex` and `signoff extract CONFIG integ1`.
 
 | Check | Result |
 |---|---|
-| Size | 363.9 um x 675.7 um, 0.246 mm2 |
+| Size | 363.9 um x 681.7 um, 0.248 mm2 |
 | DRC, kit KLayout deck | 0 errors |
 | DRC, Magic full rules | 0 errors |
 | LVS | 174 devices and 16 ports match |
-| Extracted wiring | 5518 fF in all |
+| Extracted wiring | 5719 fF in all |
 
 Extracted capacitance of the paired nets, summed over every other net:
 
 | Net | Total (fF) | To vss (fF) | Net | Total (fF) | To vss (fF) | Between them (fF) |
 |---|---|---|---|---|---|---|
-| sp | 205.6 | 67.3 | sn | 199.7 | 72.6 | 23.5 |
-| x1p | 250.1 | 74.9 | x1n | 251.8 | 74.2 | 35.4 |
-| o1p | 130.0 | 27.1 | o1n | 126.3 | 31.2 | 1.9 |
-| dp | 52.9 | 2.9 | dn | 51.6 | 4.1 | 21.3 |
+| sp | 206.5 | 77.0 | sn | 202.7 | 80.6 | 24.4 |
+| x1p | 254.7 | 103.3 | x1n | 254.7 | 103.1 | 22.6 |
+| o1p | 130.1 | 27.0 | o1n | 126.1 | 29.6 | 1.9 |
+| dp | 51.8 | 22.6 | dn | 51.9 | 22.3 | 21.5 |
 
-The coupling in parallel with C1 is 5.5 fF from sp to x1p and 5.2 fF from sn
-to x1n, of which 1.6 fF on each side lies inside cap_pair and the rest in the
-top-cell wiring. The cross terms are 7.2 fF (sp to x1n) and 8.7 fF (sn to
-x1p). Magic counts met4 over met3 inside the capm outline (84 aF/um2) and
-along met4 edges over the bottom plate (71 aF/um), on top of the MIM device
-itself. A met4 plate over the whole capm would therefore add about 90 fF from
-out to sum to each fixed unit, about 5 % of the fast-speed unit of
-31.1 um x 31.1 um. cap_pair contacts the top plate by a small met4 pad at the
-capm edge instead, and keeps the sum and out switches, tracks and drops apart.
+The coupling in parallel with C1 is 12.2 fF from sp to x1p and from sn to
+x1n, about 0.6 % of the fast-speed unit, most of it where the summing-node
+and output lanes run side by side over the pair. Magic counts met4 over met3
+inside the capm outline (84 aF/um2) and along met4 edges over the bottom
+plate (71 aF/um), on top of the MIM device itself. A met4 plate over the
+whole capm would therefore add about 90 fF from out to sum to each fixed
+unit, so cap_pair contacts the top plate by a small met4 pad at the capm
+edge instead, and keeps the sum and out switches, tracks and drops apart.
 
-The top cell gives both nets of each pair tracks of one length, and cap_pair
-is symmetric (50.2 fF on sp and on sn, 34.8 fF on x1p and 34.7 fF on x1n
-inside it). The remaining differences come from the other blocks:
+The DAC and the assist order their channel tracks so that each pair sees the
+same neighbours, with vss shield tracks between dp/dn, sp/sn and x1p/x1n.
+The couplings of the partner nets then match as the following table shows.
+
+| Coupling | p side (fF) | n side (fF) |
+|---|---|---|
+| sp to dp, sn to dn | 0.65 | 0.76 |
+| sp to dn, sn to dp | 0.32 | 0.17 |
+| sp to x1n, sn to x1p | 0.27 | 0.41 |
+| x1p to vdd, x1n to vdd | 7.7 | 7.1 |
+| x1p to vss, x1n to vss | 103.3 | 103.1 |
+
+The remaining differences are listed below.
 
 | Coupling | p side (fF) | n side (fF) | Where |
 |---|---|---|---|
-| sp to dn, sn to dp | 9.9 | 0.2 | integ1_dac, the dn track runs beside sp |
-| x1p to vdd, x1n to vdd | 8.3 | 27.7 | integ1_dac, x1n runs beside vdd |
 | o1p to vdd, o1n to vdd | 22.1 | 19.5 | ota |
-| x of the p and n conveyors to vcm | 12.4 | 0.5 | gm_assist_core, the vcm track beside xp |
+| x of the p and n conveyors to vdd | 6.3 | 11.0 | top cell, the xn track runs beside vdd between the resistors and the pair |
+| x of the p conveyor to sn, of the n conveyor to sp | 1.1 | 0.1 | top cell, the xp track runs between sp and sn there |
