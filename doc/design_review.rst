@@ -348,17 +348,25 @@ The findings are listed with severity, fix and coverage in the table below.
      - R_in drawn as 20 pieces reads 3.7 % above one piece in the kit's
        models, while R_ref stays one piece, so full scale moves by 3.7 %.
      - high
-     - Every res_high_po is to be written as the series pieces that are
-       drawn, R_ref and the replicas in the same pieces as R_in.
-     - Not built: comes with the layout, listed in ``signoff/pending``.
+     - The layout draws every res_high_po as pieces of at most 25 um, R_in
+       and R_g as 20 pieces each, interleaved with dummies. The schematics
+       are still to be written as the same pieces, R_ref and the replicas in
+       the pieces of R_in.
+     - Open, listed in ``signoff/pending``: written as pieces, the
+       schematics made a whole-loop clock 2.7 times slower (design notes
+       8.3), so the pieces and the row on extracted R_in against R_ref come
+       with a cheaper whole-loop run.
    * - L14
      - Once integ1 is drawn, the DAC fault that patches integ1's schematic
        would be simulated nowhere.
      - high
      - The circuit fault is the replica degeneration in dac_bias, aimed at
-       dac_main_match. The layout fault is not built yet.
-     - Caught at every corner (R11). The layout fault is listed in
-       ``signoff/pending``.
+       dac_main_match. The layout fault
+       (``tests/faults/c1_plates_swapped.patch``) wires the p side's fixed
+       C1 unit with its plates swapped in ``layout/passives.py``;
+       ``signoff/integ1.toml`` rebuilds the layout by ``make layout``.
+     - The circuit fault is caught at every corner (R11). The layout fault
+       fails lvs of ``signoff/integ1.toml`` (sp and x1p unmatched).
    * - L15
      - The conveyors' regulation loops (xma1 to xma4, compensated at m)
        have no stability figure.

@@ -2,9 +2,9 @@
 # ==============================================================================
 # results.py    results table from a sign-off run's values
 # ==============================================================================
-"""Writes the results table of README.md from the values.csv that a
+"""Writes a results table of README.md from the values.csv that a
 `signoff run` leaves, with each row's limit from the configuration. The
-table replaces the lines between the two marker comments."""
+table replaces the lines between the two marker comments of its block."""
 
 import argparse
 import csv
@@ -12,8 +12,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-BEGIN = "<!-- results: begin -->"
-END = "<!-- results: end -->"
+BLOCK = "results"
 SOURCES = {"schematic": "schematic", "extracted": "extracted layout", "layout": "extracted layout"}
 
 
@@ -92,12 +91,13 @@ def table(rows, values):
     return lines
 
 
-def replace_block(text, block):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise ResultsError("the target needs one begin and one end marker, in that order")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    return head + BEGIN + "\n" + "\n".join(block) + "\n" + END + tail
+def replace_block(text, block, name=BLOCK):
+    begin, end = f"<!-- {name}: begin -->", f"<!-- {name}: end -->"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ResultsError(f"the target needs one {name} begin and one end marker, in that order")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return head + begin + "\n" + "\n".join(block) + "\n" + end + tail
 
 
 def main(argv=None):
@@ -105,11 +105,12 @@ def main(argv=None):
     parser.add_argument("values", help="spec/values.csv of the run")
     parser.add_argument("--config", default="signoff/ctdsm.toml")
     parser.add_argument("--target", default="README.md")
+    parser.add_argument("--block", default=BLOCK, help="name in the target's marker comments")
     args = parser.parse_args(argv)
     try:
         block = table(spec_rows(args.config), read_values(args.values))
         target = Path(args.target)
-        target.write_text(replace_block(target.read_text(), block))
+        target.write_text(replace_block(target.read_text(), block, args.block))
     except (ResultsError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

@@ -86,3 +86,17 @@ def test_readme_block_is_replaced(tmp_path, monkeypatch):
     assert "old" not in text and "| error | <= 1 % | 0.2 |" in text and text.endswith("rest\n")
     readme.write_text("no markers\n")
     assert main(["values.csv", "--config", "signoff/top.toml", "--target", "README.md"]) == 1
+
+
+def test_named_block_leaves_the_other_alone(tmp_path, monkeypatch):
+    project(tmp_path, "error,tt,0.3,%,extracted\n")
+    readme = tmp_path / "README.md"
+    readme.write_text("<!-- results: begin -->\nkeep\n<!-- results: end -->\n"
+                      "<!-- drawn: begin -->\nold\n<!-- drawn: end -->\n")
+    monkeypatch.chdir(tmp_path)
+    assert main(["values.csv", "--config", "signoff/top.toml", "--target", "README.md",
+                 "--block", "drawn"]) == 0
+    text = readme.read_text()
+    assert "keep" in text and "old" not in text and "| extracted layout | met |" in text
+    assert main(["values.csv", "--config", "signoff/top.toml", "--target", "README.md",
+                 "--block", "missing"]) == 1

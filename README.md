@@ -45,10 +45,13 @@ The pins of the top level `ctdsm` are listed below.
 
 ## 2. Results
 
-Every figure below comes from ngspice on the schematic netlists (kit
-devices with junction areas and estimated wire loads; no layout is drawn
-yet), in the `signoff run signoff/ctdsm.toml` that `.ci/run` made in a clean
-clone on 20 December 2026 (Section 3). The table is written by `doc/results.py`
+Every figure of the first table comes from ngspice on the schematic
+netlists (kit devices with junction areas), in the `signoff run
+signoff/ctdsm.toml` that `.ci/run` made in a clean clone on 20 December 2026
+(Section 3). The first integrator is drawn (Section 2.1), but the whole-loop
+benches still simulate its schematic, which has lost its estimated wire
+loads, because the extracted netlist keeps about 1,000 resistor pieces that
+make a whole-loop clock 2.7 times slower. The table is written by `doc/results.py`
 from that run's `spec/values.csv`. Noise figures are estimates from
 `.noise`, because ngspice has no periodic noise analysis. "Worst" is the
 value nearest to its limit over the corners tt, ss_cold and ff_hot and the
@@ -151,16 +154,37 @@ status, are listed below.
 | gm_loop_op | >= 1 | 1 | tt | schematic | met |
 <!-- results: end -->
 
+### 2.1 Drawn first integrator
+
+The first integrator is drawn by `layout/integ1.py` (klayout.db only; `make
+layout` writes `build/gds/integ1.gds`), and `signoff/integ1.toml` checks it
+with the kit's KLayout deck and Magic's full rules, LVS against
+`cells/integ1.spice`, and a capacitance extraction, then runs integ1_loop on
+the extracted netlist. The floorplan, the matching and the extracted
+couplings are described in `doc/integ1_layout.md`. The layout is shown below.
+
+![integ1 layout](doc/integ1_layout.png)
+
+The rows of `signoff/integ1.toml`, from that configuration's run in the same
+CI, are listed below. The common-mode margins miss on the extracted netlist
+and stand in `signoff/pending` (design notes 8.2).
+
+<!-- drawn: begin -->
+<!-- drawn: end -->
+
 The planted faults are applied to copies of the project by the same run:
 the bias start-up kick device disconnected (`tests/faults/bias_startup_open.patch`,
 must fail bias_startup) and the DAC reference replica's degeneration 5 %
 short in dac_bias (`tests/faults/dac_replica_short.patch`, must fail
-dac_main_match). Both were caught in the timed run (Section 3).
+dac_main_match). Both were caught in the timed run (Section 3). The layout
+fault (`tests/faults/c1_plates_swapped.patch`) wires one C1 unit of the drawn
+integ1 with its plates swapped and must fail lvs of `signoff/integ1.toml`.
 
 The open items are kept in `signoff/pending`: the real-number model, the
-decimator, the integ1 layout with its planted layout fault and the resistor
-pieces that the layout needs, the copy-change charge rows, and two cases
-found at the crossed corners (`make crossed`, design notes Section 7).
+decimator, the common-mode margins of the drawn integ1, the extracted integ1
+in the whole-loop benches with the resistor pieces of the schematics, the
+copy-change charge rows, and two cases found at the crossed corners (`make
+crossed`, design notes Section 7).
 
 ## 3. Verification time
 
@@ -184,9 +208,9 @@ job (14 on 8 cores) reached only about 2 clocks a second.
 
 ## 4. Use
 
-The machine must provide the sign-off command `signoff`, ngspice 45 and the
-SKY130 kit under `$PDK_ROOT`; KLayout, Magic and netgen are needed once the
-first integrator is drawn. `make setup` creates a Python virtual
+The machine must provide the sign-off command `signoff`, ngspice 45, the
+SKY130 kit under `$PDK_ROOT`, Magic and netgen, and KLayout's Python with
+`klayout.db`, named by `$PYTHON_EXE`. `make setup` creates a Python virtual
 environment in `build/venv` from Debian's Python (python3-venv) with the
 packages pinned in `requirements.txt` (numpy, scipy, pytest); every other
 target depends on it. `.ci/run` installs make, patch, python3 and
@@ -201,12 +225,13 @@ The make targets are listed below.
 | `make setup` | creates `build/venv` and installs the Python packages |
 | `make` | checks the generated loop values and runs the whole modulator at the typical corner in both speeds through `signoff sim`, printing the bitstream means, errors and power |
 | `make test` | checks the generated loop values and runs the measurement tests (`pytest`), planted measurement bugs included |
+| `make layout` | draws the first integrator into `build/gds/integ1.gds` with `$PYTHON_EXE` |
 | `make signoff` | runs `signoff run` on the configuration |
 | `make crossed` | runs each block's shortest bench at the crossed corners of `benches/crossed.toml` (outside CI) |
 | `make values` | regenerates `cells/loop_values.spice` with `loop/ntf_map.py`, which also prints the realised NTF with OTA2's closed-loop lag at each corner over the RC spread, and its ideal peak SQNR |
 
-`.ci/run` runs `make setup`, `make check-values` and `make test`, then
-`signoff run` on every configuration in `signoff/`, and prints
+`.ci/run` runs `make setup`, `make check-values`, `make test` and `make
+layout`, then `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending` and its own time.
 
 ## 5. Files
@@ -220,5 +245,6 @@ The files are laid out as follows.
 | `loop/ntf_map.py` | NTF synthesis, impulse-invariant mapping with the loop delay and OTA2's lag, kit sizes |
 | `meas/` | bitstream means, phase margin by double injection, noise integration, assist share and change charge, operating-point log reader |
 | `tests/` | tests of the measurement code and the loop mapping, written logs in `tests/cases/`; planted faults and planted measurement bugs in `tests/faults/` |
-| `signoff/` | `ctdsm.toml`, the locked `ctdsm.limits.toml` and `pending` |
-| `doc/` | `design_review.rst` (review findings and their runs), `design_notes.md` (design failures met), `results.py` (the results table of this README) |
+| `layout/` | klayout.db scripts of the drawn first integrator: device shapes (`devices.py`), the C1 pair and the input resistor array (`passives.py`), `ota.py`, `dac.py`, `assist.py`, the top cell `integ1.py` and the picture `plot.py` |
+| `signoff/` | `ctdsm.toml` (the modulator), `integ1.toml` (the drawn first integrator), the locked limits files and `pending` |
+| `doc/` | `design_review.rst` (review findings and their runs), `design_notes.md` (design failures met), `integ1_layout.md` (the drawn first integrator), `results.py` (the results tables of this README) |

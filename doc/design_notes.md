@@ -306,3 +306,49 @@ of settling charge (from 22.9 fC), because the larger input pair drawn for
 mismatch slows OTA1's loop. Twice longer cascodes gave 13.4 to 16.4 fC in
 slow speed but 9.8 to 12.2 fC in fast speed (7.2). Neither is kept, and both
 rows stay in `signoff/pending`.
+
+## 8. Drawn first integrator
+
+8.1 The first extraction of integ1 showed 96 fF from sp to x1p (and from sn
+to x1n), about 5 % of the fast-speed C1 unit in parallel with it. Nearly all
+of it lay inside the capacitor banks: Magic counts a met4 top plate over the
+met3 bottom plate as wiring even inside the capm outline (84 aF/um2), on top
+of the MIM device. The interleaved capacitor pair reaches each top plate by
+a small met4 pad at the capm edge instead, and the coupling fell to 12 fF,
+most of it where the sp and x1p lanes run side by side.
+
+8.2 On the extracted integ1 the common-mode margins of OTA1 fell from 63.7
+and 62.8 degrees to 44.1 and 42.6 at ff_hot (fast and slow), while the
+differential margins stayed at 76.7 and 57.7 degrees. The cmfb node is the
+gate of the first-stage loads and of the degenerated diode xmcd1, about
+0.6 MOhm in fast speed and four times that in slow speed, so its pole lies
+near the common-mode crossover (1.6 MHz fast, 0.4 MHz slow). The loop gain
+in place shows the extracted loop 6 degrees behind the schematic's at
+100 kHz and 25 degrees behind at 1.5 MHz in fast speed. Runs of the extracted
+integ1_loop deck at ff_hot with parts of the extraction removed or changed
+gave the following margins.
+
+| Change to the extracted netlist | pm_cm_fast | pm_cm_slow |
+|---|---|---|
+| none | 44.2 deg | 43.2 deg |
+| every wiring capacitor removed | 57.2 deg | 56.0 deg |
+| wiring on x1p, x1n, o1p, o1n, sp, sn removed | 47.0 deg | 42.5 deg |
+| wiring on OTA1's inner nets removed | 56.9 deg | 51.3 deg |
+| wiring on mid, cmfb, cref and ctail removed | 57.3 deg | 51.3 deg |
+| the two dummies tied to cmfb removed | 48.5 deg | 45.6 deg |
+| sense capacitors xcsp and xcsn doubled | 38.5 deg | 47.0 deg |
+| CMFB pair at w = 1, l = 2 for each finger | 47.0 deg | 45.5 deg |
+| CMFB pair at w = 1, l = 4 for each finger | 49.0 deg | 46.5 deg |
+
+The wiring and dummies on the CMFB nodes carry most of the loss, and the
+rest lies in the drawn devices. The two common-mode rows stay in
+`signoff/pending` with their extracted figures.
+
+8.3 Writing every res_high_po as the pieces that are drawn (about 1,000
+pieces in the modulator, each piece a kit subcircuit with its own body node
+and parasitic capacitor) made a 40-clock whole-loop run at tt 2.7 times
+slower in fast speed (87 s to 236 s) and 2.8 times slower in slow speed
+(102 s to 287 s). The same holds for the extracted integ1, which keeps every
+piece. The whole-loop benches therefore still simulate integ1's schematic,
+which has lost its estimated wire loads, and the resistor pieces of the
+schematics are not written yet. Both are listed in `signoff/pending`.
