@@ -339,10 +339,15 @@ gave the following margins.
 | sense capacitors xcsp and xcsn doubled | 38.5 deg | 47.0 deg |
 | CMFB pair at w = 1, l = 2 for each finger | 47.0 deg | 45.5 deg |
 | CMFB pair at w = 1, l = 4 for each finger | 49.0 deg | 46.5 deg |
+| CMFB pair with 100 kOhm source degeneration | 51.5 deg | 45.7 deg |
+| CMFB pair with 250 kOhm source degeneration | 54.9 deg | 48.7 deg |
 
 The wiring and dummies on the CMFB nodes carry most of the loss, and the
-rest lies in the drawn devices. The two common-mode rows stay in
-`signoff/pending` with their extracted figures.
+rest lies in the drawn devices. Less CMFB gain helps in fast speed only:
+in slow speed every current is a quarter, so the cmfb pole sits four times
+lower and stays at the crossover. A CMFB that injects at a low-impedance
+node is the likely mend. The two common-mode rows stay in `signoff/pending`
+with their extracted figures.
 
 8.3 Writing every res_high_po as the pieces that are drawn (about 1,000
 pieces in the modulator, each piece a kit subcircuit with its own body node
