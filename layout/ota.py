@@ -118,6 +118,7 @@ TAP_BAR      = -0.95
 STRAP_HEIGHT = 0.32
 STRAP_PITCH  = 0.6
 RISER_PITCH  = 0.8
+DIFF_BREAK   = 0.3
 
 
 def spread_um(start, stop, size, space):
@@ -148,22 +149,29 @@ def strip(layout, name, kind, finger_w, l, fingers, body, gate_order=None,
     diffusion first. A net may take more than one source or drain strap."""
     polarity, lvt = devices.MOS_KINDS[kind]
     cell = layout.create_cell(name)
-    count = len(fingers)
-    regions = [fingers[0][1]] + [finger[2] for finger in fingers]
-    for index in range(1, count):
-        if fingers[index][1] != fingers[index - 1][2]:
-            raise ValueError(f"{name}: finger {index} does not share its left")
-    pitch = grid(SD_WIDTH + l)
-    width = grid((count + 1) * SD_WIDTH + count * l)
+
+    # Fingers that do not share their left region with the previous right
+    # one start a new diffusion island, so a dummy can sit on its own net.
+    regions, islands, gate_x = [], [], []
+    cursor = start = 0.0
+    regions.append((grid(SD_WIDTH / 2), fingers[0][1]))
+    for index, (_, left, right) in enumerate(fingers):
+        if index and left != fingers[index - 1][2]:
+            islands.append((start, grid(cursor + SD_WIDTH)))
+            start = cursor = grid(cursor + SD_WIDTH + DIFF_BREAK)
+            regions.append((grid(cursor + SD_WIDTH / 2), left))
+        gate_x.append(grid(cursor + SD_WIDTH + l / 2))
+        cursor = grid(cursor + SD_WIDTH + l)
+        regions.append((grid(cursor + SD_WIDTH / 2), right))
+    islands.append((start, grid(cursor + SD_WIDTH)))
+    width = grid(cursor + SD_WIDTH)
 
     # diffusion and gates
-    add(cell, "diff", db.DBox(0, 0, width, finger_w))
+    for x1, x2 in islands:
+        add(cell, "diff", db.DBox(x1, 0, x2, finger_w))
     head_bottom, head_top = grid(finger_w + 0.22), grid(finger_w + 0.55)
-    gate_x = []
-    for index in range(count):
-        left = grid(SD_WIDTH + index * pitch)
-        centre = grid(left + l / 2)
-        gate_x.append(centre)
+    for centre in gate_x:
+        left = grid(centre - l / 2)
         rect(cell, "poly", left, -0.13, left + l, head_bottom)
         half = max(l / 2, 0.165)
         rect(cell, "poly", centre - half, head_bottom, centre + half, head_top)
@@ -178,8 +186,7 @@ def strip(layout, name, kind, finger_w, l, fingers, body, gate_order=None,
 
     # columns
     columns = []
-    for index, net in enumerate(regions):
-        x = grid(SD_WIDTH / 2 + index * pitch)
+    for x, net in regions:
         columns.append((x, net) + column(cell, x, 0, finger_w, 0.06))
     tap_left = grid(-TAP_GAP - TAP_WIDTH)
     tap_right = grid(width + TAP_GAP)
@@ -287,19 +294,19 @@ def pair_strip(layout, netlist):
     units = "ABBABAAB"
     finger_w = grid(a["w"] / 8)
     body = a["nets"][3]
-    tail = a["nets"][2]
 
-    # Each dummy has gate, source and drain on tail, so LVS drops it as a
-    # shorted device. A gate on vdd would leave an extra transistor.
-    fingers = [(tail, tail, tail)]
+    # Each dummy has gate, source and drain on the well's own vdd, apart on
+    # its own diffusion, so LVS drops it as a shorted device and no tail
+    # capacitance is added.
+    fingers = [(body, body, body)]
     for unit in units:
         device = a if unit == "A" else b
         fingers += device_fingers(device, 2)
-    fingers.append((tail, tail, tail))
+    fingers.append((body, body, body))
 
     # the dummies' gate strap between the two gate straps, so that it lies
     # beside both
-    order = [a["nets"][1], tail, b["nets"][1]]
+    order = [a["nets"][1], body, b["nets"][1]]
     return strip(layout, "pair", a["model"], finger_w, a["l"], fingers, body,
                  order)
 
@@ -336,10 +343,10 @@ def cmfb_strip(layout, netlist):
     finger_w = grid(a["w"] / 2)
     drain_a, drain_b, source = a["nets"][0], b["nets"][0], a["nets"][2]
     gate_a, gate_b = a["nets"][1], b["nets"][1]
-    fingers = [(drain_a, drain_a, drain_a),
+    fingers = [(body, body, body),
                (gate_a, drain_a, source), (gate_b, source, drain_b),
                (gate_b, drain_b, source), (gate_a, source, drain_a),
-               (drain_a, drain_a, drain_a)]
+               (body, body, body)]
     return strip(layout, "cmfb", a["model"], finger_w, a["l"], fingers, body)
 
 
@@ -448,6 +455,22 @@ def mim_block(layout, netlist, name):
     rect(cell, "via3", 1.0, -2.1, 1.2, -1.9)
     top = (net_top, db.DBox(0.9, -2.2, 1.3, -1.8), "met3")
     return Block(cell, [bottom, top])
+
+
+def turned(layout, block, trans, suffix):
+    """block redrawn under trans in a cell of its own."""
+    cell = layout.create_cell(block.cell.name + suffix)
+    cell.insert(db.DCellInstArray(block.cell.cell_index(), trans))
+    return Block(cell, [(net, box.transformed(trans), kind)
+                        for net, box, kind in block.straps])
+
+
+def facing_axis(layout, block):
+    return turned(layout, block, db.DCplxTrans(1, 180, True, 0, 0), "_left")
+
+
+def facing_up(layout, block):
+    return turned(layout, block, db.DCplxTrans(1, 0, True, 0, 0), "_up")
 
 
 # ------------------------------------------------------------------------------
@@ -678,9 +701,11 @@ def draw(layout):
     degens = [res_block(layout, netlist, n) for n in ("xrs1", "xrs2")]
     cmfb_degens = [res_block(layout, netlist, n) for n in ("xrsc1", "xrsc2")]
     zeros = [res_block(layout, netlist, n) for n in ("xrzp", "xrzn")]
-    senses = [res_block(layout, netlist, n, rows=2) for n in ("xrsp", "xrsn")]
+    senses = [facing_axis(layout, res_block(layout, netlist, n, rows=2))
+              for n in ("xrsp", "xrsn")]
 
-    sense_caps = [mim_block(layout, netlist, n) for n in ("xcsp", "xcsn")]
+    sense_caps = [facing_up(layout, mim_block(layout, netlist, n))
+                  for n in ("xcsp", "xcsn")]
     extra_caps = [mim_block(layout, netlist, n) for n in ("xccxp", "xccxn")]
     miller_caps = [mim_block(layout, netlist, n) for n in ("xccp", "xccn")]
 
@@ -691,36 +716,47 @@ def draw(layout):
                 nets.append(net)
     bus_height = grid(0.6 + len(nets) * TRACK_PITCH)
 
+    # The CMFB loop is kept in one place below the bus: its P strip (in its
+    # own n-well) between the loads and diodes, the sense capacitors beside
+    # the degeneration resistors under it, and the sense resistors' mid ends
+    # on the axis under both.
     rows_p = []
     y = grid(bus_height + 1.5)
     placed, y = place_row(top, pair, [hold_p[0]], [hold_p[1], invp], y, True)
     rows_p.append(placed)
     placed, y = place_row(top, bias, [], [], grid(y + 1.5), True)
     rows_p.append(placed)
-    placed, y = place_row(top, cmfb, [], [], grid(y + 1.5), True)
-    rows_p.append(placed)
     well_top = y
-    placed, y = place_row(top, None, [sense_caps[0], extra_caps[0],
-                                      miller_caps[0]],
-                          [sense_caps[1], extra_caps[1], miller_caps[1]],
-                          grid(y + 4.0), True)
+    placed, y = place_row(top, None, [extra_caps[0], miller_caps[0]],
+                          [extra_caps[1], miller_caps[1]], grid(y + 4.0),
+                          True)
     rows_p.append(placed)
 
     rows_n = []
-    placed, y = place_row(top, None,
+    placed, y = place_row(top, cmfb,
                           [loads[0], diodes[0], drivers[0], switches[0],
-                           holds[0]],
+                           holds[0], invn],
                           [loads[1], diodes[1], drivers[1], switches[1],
-                           holds[1], invn], -1.5, False)
+                           holds[1]], -1.5, False)
     rows_n.append(placed)
     placed, y = place_row(top, None,
-                          [degens[0], cmfb_degens[0], zeros[0]],
-                          [degens[1], cmfb_degens[1], zeros[1]],
+                          [degens[0], sense_caps[0], cmfb_degens[0], zeros[0]],
+                          [degens[1], sense_caps[1], cmfb_degens[1], zeros[1]],
                           grid(y - 2.0), False)
     rows_n.append(placed)
     placed, y = place_row(top, None, [senses[0]], [senses[1]],
                           grid(y - 2.0), False)
     rows_n.append(placed)
+
+    # mid ends of the sense resistors joined across the axis, one riser
+    mids = [(item, strap) for item in placed for strap in item.straps
+            if strap[0] == "mid"]
+    for item, strap in mids:
+        item.straps.remove(strap)
+    boxes = [strap[1] for _, strap in mids]
+    bridge = rect(top, "met2", min(b.left for b in boxes), boxes[0].bottom,
+                  max(b.right for b in boxes), boxes[0].top)
+    mids[0][0].straps.append(("mid", devices.dbox(bridge), "met2"))
 
     # one n-well over every P row, so every P body must be the same net
     bodies = {d["nets"][3] for d in netlist.values()
@@ -728,7 +764,7 @@ def draw(layout):
     if len(bodies) != 1:
         raise ValueError(f"P bodies on {sorted(bodies)} share one well")
 
-    boxes = [p.box for row in rows_p[:3] for p in row]
+    boxes = [p.box for row in rows_p[:2] for p in row]
     rect(top, "nwell", min(b.left for b in boxes) - 0.5,
          grid(bus_height + 1.0), max(b.right for b in boxes) + 0.5,
          grid(well_top + 0.5))
