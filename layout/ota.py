@@ -337,17 +337,21 @@ def bias_strip(layout, netlist):
 
 
 def cmfb_strip(layout, netlist):
-    """xmcm1 and xmcm2 as ABBA single fingers around the shared ctail."""
+    """xmcm1 and xmcm2 in single fingers around the shared ctail."""
     a, b = netlist["xmcm1"], netlist["xmcm2"]
     body = a["nets"][3]
     finger_w = grid(a["w"] / 2)
     drain_a, drain_b, source = a["nets"][0], b["nets"][0], a["nets"][2]
     gate_a, gate_b = a["nets"][1], b["nets"][1]
+    # BAAB, so that the two cmfb drains are one region in the middle
     fingers = [(body, body, body),
-               (gate_a, drain_a, source), (gate_b, source, drain_b),
                (gate_b, drain_b, source), (gate_a, source, drain_a),
+               (gate_a, drain_a, source), (gate_b, source, drain_b),
                (body, body, body)]
-    return strip(layout, "cmfb", a["model"], finger_w, a["l"], fingers, body)
+
+    # cmfb strap nearest the diffusion, with vdd between it and ctail
+    return strip(layout, "cmfb", a["model"], finger_w, a["l"], fingers, body,
+                 sd_order=[drain_a, body, source, drain_b])
 
 
 # ------------------------------------------------------------------------------
@@ -782,6 +786,10 @@ def draw(layout):
         for name in (net, PARTNERS.get(net)):
             if name in share and name not in order:
                 order.append(name)
+
+    # mid two tracks off cmfb, with the vcm and degeneration tracks between
+    lowest = ["cmfb", "cref", "s1", "s2", "vcm", "mid"]
+    order = lowest + [net for net in order if net not in lowest]
     track_y, ends, failures = draw_risers(top, rows_p[::-1] + rows_n[::-1],
                                           0.0, order)
     if failures:
