@@ -119,6 +119,7 @@ STRAP_HEIGHT = 0.32
 STRAP_PITCH  = 0.6
 RISER_PITCH  = 0.8
 DIFF_BREAK   = 0.3
+SHORT_MARGIN = 1.0
 
 
 def spread_um(start, stop, size, space):
@@ -143,10 +144,11 @@ def column(cell, x, y1, y2, enclosure):
 
 
 def strip(layout, name, kind, finger_w, l, fingers, body, gate_order=None,
-          sd_order=None):
+          sd_order=None, short=()):
     """fingers: (gate, left, right) nets of each finger, left to right;
     gate_order and sd_order set the order of the straps, nearest the
-    diffusion first. A net may take more than one source or drain strap."""
+    diffusion first. A net may take more than one source or drain strap.
+    The straps of the nets in short cover only their own contacts."""
     polarity, lvt = devices.MOS_KINDS[kind]
     cell = layout.create_cell(name)
 
@@ -172,9 +174,17 @@ def strip(layout, name, kind, finger_w, l, fingers, body, gate_order=None,
     head_bottom, head_top = grid(finger_w + 0.22), grid(finger_w + 0.55)
     for centre in gate_x:
         left = grid(centre - l / 2)
-        rect(cell, "poly", left, -0.13, left + l, head_bottom)
-        half = max(l / 2, 0.165)
-        rect(cell, "poly", centre - half, head_bottom, centre + half, head_top)
+        if l > 0.33:
+            # long gates rise to their contact by a narrow neck, to keep
+            # field poly off the gate net
+            rect(cell, "poly", left, -0.13, left + l, grid(finger_w + 0.13))
+            rect(cell, "poly", centre - 0.165, finger_w, centre + 0.165,
+                 head_top)
+        else:
+            rect(cell, "poly", left, -0.13, left + l, head_bottom)
+            half = max(l / 2, 0.165)
+            rect(cell, "poly", centre - half, head_bottom, centre + half,
+                 head_top)
         cut = db.DBox(centre - 0.085, finger_w + 0.3, centre + 0.085,
                       finger_w + 0.47)
         add(cell, "licon1", cut)
@@ -228,11 +238,17 @@ def strip(layout, name, kind, finger_w, l, fingers, body, gate_order=None,
     if strap_right - strap_left < need:
         grow = grid((need - (strap_right - strap_left)) / 2)
         strap_left, strap_right = strap_left - grow, strap_right + grow
+    def span(net, xs):
+        if net not in short:
+            return strap_left, strap_right
+        return grid(min(xs) - SHORT_MARGIN), grid(max(xs) + SHORT_MARGIN)
+
     straps = []
     for index, net in enumerate(sd_nets):
         y = grid(-1.5 - index * STRAP_PITCH)
-        strap = rect(cell, "met2", strap_left, y - STRAP_HEIGHT / 2,
-                     strap_right, y + STRAP_HEIGHT / 2)
+        x1, x2 = span(net, [x for x, n, _, _ in columns if n == net])
+        strap = rect(cell, "met2", x1, y - STRAP_HEIGHT / 2, x2,
+                     y + STRAP_HEIGHT / 2)
         straps.append((net, devices.dbox(strap), "met2"))
         for x, column_net, bottom, top in columns:
             if column_net == net:
@@ -240,8 +256,10 @@ def strip(layout, name, kind, finger_w, l, fingers, body, gate_order=None,
                 rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
     for index, net in enumerate(gate_nets):
         y = grid(finger_w + 1.0 + index * STRAP_PITCH)
-        strap = rect(cell, "met2", strap_left, y - STRAP_HEIGHT / 2,
-                     strap_right, y + STRAP_HEIGHT / 2)
+        x1, x2 = span(net, [x for x, (g, _, _) in zip(gate_x, fingers)
+                            if g == net])
+        strap = rect(cell, "met2", x1, y - STRAP_HEIGHT / 2, x2,
+                     y + STRAP_HEIGHT / 2)
         straps.append((net, devices.dbox(strap), "met2"))
         for x, (gate, _, _) in zip(gate_x, fingers):
             if gate == net:
@@ -273,12 +291,12 @@ def device_fingers(device, parts):
     return fingers
 
 
-def single(layout, netlist, name, parts=1):
+def single(layout, netlist, name, parts=1, short=()):
     device = netlist[name]
     body = device["nets"][3]
     fingers = device_fingers(device, parts)
     return strip(layout, name, device["model"], grid(device["w"] / parts),
-                 device["l"], fingers, body)
+                 device["l"], fingers, body, short=short)
 
 
 # ------------------------------------------------------------------------------
@@ -351,7 +369,8 @@ def cmfb_strip(layout, netlist):
 
     # cmfb strap nearest the diffusion, with vdd between it and ctail
     return strip(layout, "cmfb", a["model"], finger_w, a["l"], fingers, body,
-                 sd_order=[drain_a, body, source, drain_b])
+                 sd_order=[drain_a, body, source, drain_b],
+                 short=(drain_a, drain_b))
 
 
 # ------------------------------------------------------------------------------
@@ -693,8 +712,12 @@ def draw(layout):
     invp = single(layout, netlist, "xminvp")
     invp.asymmetric = True
 
-    loads = [single(layout, netlist, n, parts=2) for n in ("xmld1", "xmld2")]
-    diodes = [single(layout, netlist, n) for n in ("xmcd1", "xmcd2")]
+    # cmfb and cref straps cut to their contacts, every fF there costs phase
+    # in the CMFB loop
+    loads = [single(layout, netlist, n, parts=2, short=("cmfb",))
+             for n in ("xmld1", "xmld2")]
+    diodes = [single(layout, netlist, n, short=("cmfb", "cref"))
+              for n in ("xmcd1", "xmcd2")]
     drivers = [single(layout, netlist, n, parts=2)
                for n in ("xmdrvp", "xmdrvn")]
     switches = [single(layout, netlist, n) for n in ("xmswp", "xmswn")]
