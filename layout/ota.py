@@ -810,8 +810,9 @@ def draw(layout):
             if name in share and name not in order:
                 order.append(name)
 
-    # mid two tracks off cmfb, with the vcm and degeneration tracks between
-    lowest = ["cmfb", "cref", "s1", "s2", "vcm", "mid"]
+    # cmfb beside the load sources, which follow it, and away from cref and
+    # mid, which move against it
+    lowest = ["cmfb", "s1", "s2", "cref", "vcm", "mid"]
     order = lowest + [net for net in order if net not in lowest]
     track_y, ends, failures = draw_risers(top, rows_p[::-1] + rows_n[::-1],
                                           0.0, order)
