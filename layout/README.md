@@ -51,3 +51,24 @@ must stay 1.34 um from its capm.
 In rin_array, A and B are R_in and R_g of the positive side (inp to sp and
 inp to xp), and C and D those of the negative side. The dummy strips are
 tied to vss at both ends, so the match drops them.
+
+## OTA
+
+`ota.py` draws OTA1 as rows of strips about the axis, with a met2 bus
+between the P rows above and the N rows below. Every strap sends one met3
+riser to its net's track in the bus, and mirrored straps take mirrored
+columns. A strip may break its diffusion, so the end dummies stand on their
+own islands with every terminal on vdd (P) and LVS drops them as shorted.
+
+| Row | Contents |
+|---|---|
+| P, over the bus | input pair, bias mirror strip, then Miller and slow-speed MIMs (one n-well) |
+| N, under the bus | CMFB pair in its own n-well on the axis, loads, diodes, drivers, switches, holds |
+| resistors | load and CMFB degeneration, sense MIMs, Miller zeros |
+| sense | the two sense resistors, their mid ends joined on the axis |
+
+The node cmfb has about 0.6 MOhm, so its pole sits near the common-mode
+crossover and its wiring is kept short. The CMFB pair (BAAB, one shared cmfb
+drain) sits between the loads, the cmfb and cref straps cover only their own
+contacts, and the cmfb track is the lowest in the bus, beside the load
+sources and away from cref and mid.
