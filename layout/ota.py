@@ -351,7 +351,7 @@ def bias_strip(layout, netlist):
     # outp and outn straps each between a vdd strap and an ib strap
     straps = [ref["nets"][0], "outp", source, "outn", ref["nets"][0]]
     return strip(layout, "bias", ref["model"], unit_w, ref["l"], fingers, body,
-                 sd_order=straps)
+                 sd_order=straps, short=("ctail",))
 
 
 def cmfb_strip(layout, netlist):
@@ -370,7 +370,7 @@ def cmfb_strip(layout, netlist):
     # cmfb strap nearest the diffusion, with vdd between it and ctail
     return strip(layout, "cmfb", a["model"], finger_w, a["l"], fingers, body,
                  sd_order=[drain_a, body, source, drain_b],
-                 short=(drain_a, drain_b))
+                 short=(drain_a, drain_b, source))
 
 
 # ------------------------------------------------------------------------------
