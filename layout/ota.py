@@ -106,10 +106,11 @@ def grid(value):
 # ------------------------------------------------------------------------------
 # MOS strip
 # ------------------------------------------------------------------------------
-# Fingers share one diffusion, so the fingers of several devices (and
-# dummies) can be interleaved. Source and drain columns drop on met1 to met2
-# straps under the diffusion, and gates rise on met1 to straps above it.
-# Body taps stand at both ends of the diffusion.
+# Fingers share one diffusion, so the fingers of several devices can be
+# interleaved, and an end dummy on another net stands on an island of its
+# own. Source and drain columns drop on met1 to met2 straps under the
+# diffusion, and gates rise on met1 to straps above it. Body taps stand at
+# both ends of the diffusion.
 
 SD_WIDTH     = 0.5
 TAP_WIDTH    = 0.41
@@ -238,6 +239,7 @@ def strip(layout, name, kind, finger_w, l, fingers, body, gate_order=None,
     if strap_right - strap_left < need:
         grow = grid((need - (strap_right - strap_left)) / 2)
         strap_left, strap_right = strap_left - grow, strap_right + grow
+
     def span(net, xs):
         if net not in short:
             return strap_left, strap_right
@@ -712,8 +714,8 @@ def draw(layout):
     invp = single(layout, netlist, "xminvp")
     invp.asymmetric = True
 
-    # cmfb and cref straps cut to their contacts, every fF there costs phase
-    # in the CMFB loop
+    # Straps of cmfb and cref cover only their contacts, because every fF on
+    # cmfb costs phase margin in the CMFB loop.
     loads = [single(layout, netlist, n, parts=2, short=("cmfb",))
              for n in ("xmld1", "xmld2")]
     diodes = [single(layout, netlist, n, short=("cmfb", "cref"))
