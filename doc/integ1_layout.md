@@ -74,11 +74,11 @@ by `signoff run CONFIG --only drc,lvs,pex` and `signoff extract CONFIG integ1`.
 
 | Check | Result |
 |---|---|
-| Size | 363.9 um x 592.7 um, 0.216 mm2 |
+| Size | 363.9 um x 586.2 um, 0.213 mm2 |
 | DRC, kit KLayout deck | 0 errors |
 | DRC, Magic full rules | 0 errors |
 | LVS | 174 devices and 16 ports match |
-| Extracted wiring | 6551 fF in all |
+| Extracted wiring | 6354 fF in all |
 
 Extracted capacitance of the paired nets, summed over every other net:
 
