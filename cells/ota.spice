@@ -81,15 +81,16 @@ xrsn    senn  mid   vss  sky130_fd_pr__res_high_po w=0.35 l=3700
 xcsp    senp  mid   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsn    senn  mid   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* tail, 1 unit
-xmctail ctail ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58
+* tail, 2 units
+xmctail ctail ib    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2   ad=4.64  as=4.64  pd=32.58 ps=32.58
 xmcm1   cmfb  mid   ctail vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
 xmcm2   cref  vcm   ctail vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
-* half of a load, mirrors 1:2 into the first stage
-xmcd1   cmfb  cmfb  sc1  vss  sky130_fd_pr__nfet_01v8     w=1  l=5   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmcd2   cref  cref  sc2  vss  sky130_fd_pr__nfet_01v8     w=1  l=5   ad=0.29  as=0.29  pd=2.58  ps=2.58
-* twice a load's degeneration, same drop
-xrsc1   sc1   vss   vss  sky130_fd_pr__res_high_po w=0.35 l=500
-xrsc2   sc2   vss   vss  sky130_fd_pr__res_high_po w=0.35 l=500
+* Copies of a load, mirroring 1:1. At the load's current and degeneration
+* the cmfb node is half the impedance of a half-size diode, which keeps its
+* pole above the common-mode crossover once drawn.
+xmcd1   cmfb  cmfb  sc1  vss  sky130_fd_pr__nfet_01v8     w=2  l=5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xmcd2   cref  cref  sc2  vss  sky130_fd_pr__nfet_01v8     w=2  l=5   ad=0.58  as=0.58  pd=4.58  ps=4.58
+xrsc1   sc1   vss   vss  sky130_fd_pr__res_high_po w=0.35 l=250
+xrsc2   sc2   vss   vss  sky130_fd_pr__res_high_po w=0.35 l=250
 
 .ends ota

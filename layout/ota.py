@@ -336,7 +336,7 @@ def bias_strip(layout, netlist):
     the centre so that outp and outn sources swap sides."""
     names = {"P": "xmsrcp", "N": "xmsrcn", "T": "xmtail", "R": "xmref",
              "C": "xmctail"}
-    left = "PNTRCTPNP"
+    left = "PNTCRCTPNP"
     right = "".join({"P": "N", "N": "P"}.get(c, c) for c in reversed(left))
     unit_w = 2.0
     order = left + right
