@@ -768,9 +768,11 @@ def draw(layout):
                           [loads[1], diodes[1], drivers[1], switches[1],
                            holds[1]], -1.5, False)
     rows_n.append(placed)
+    # The Miller zeros stand inside the CMFB degeneration, because under the
+    # switches at the row's end they find no free riser column.
     placed, y = place_row(top, None,
-                          [degens[0], sense_caps[0], cmfb_degens[0], zeros[0]],
-                          [degens[1], sense_caps[1], cmfb_degens[1], zeros[1]],
+                          [degens[0], sense_caps[0], zeros[0], cmfb_degens[0]],
+                          [degens[1], sense_caps[1], zeros[1], cmfb_degens[1]],
                           grid(y - 2.0), False)
     rows_n.append(placed)
     placed, y = place_row(top, None, [senses[0]], [senses[1]],

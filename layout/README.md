@@ -92,7 +92,7 @@ own islands with every terminal on vdd (P) and LVS drops them as shorted.
 |---|---|
 | P, over the bus | input pair, bias mirror strip, then Miller and slow-speed MIMs (one n-well) |
 | N, under the bus | CMFB pair in its own n-well on the axis, loads, diodes, drivers, switches, holds |
-| resistors | load and CMFB degeneration, sense MIMs, Miller zeros |
+| resistors | load degeneration, sense MIMs, Miller zeros, CMFB degeneration |
 | sense | the two sense resistors, their mid ends joined on the axis |
 
 The node cmfb has about 0.6 MOhm, so its pole sits near the common-mode
