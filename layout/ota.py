@@ -336,7 +336,8 @@ def bias_strip(layout, netlist):
     the centre so that outp and outn sources swap sides."""
     names = {"P": "xmsrcp", "N": "xmsrcn", "T": "xmtail", "R": "xmref",
              "C": "xmctail"}
-    left = "PNTCRCTPNP"
+    # CMFB tail units at the centre, on the axis, to keep ctail short
+    left = "PNTRTPNPCC"
     right = "".join({"P": "N", "N": "P"}.get(c, c) for c in reversed(left))
     unit_w = 2.0
     order = left + right

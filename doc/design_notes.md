@@ -357,3 +357,22 @@ slower in fast speed (87 s to 236 s) and 2.8 times slower in slow speed
 piece. The whole-loop benches therefore still simulate integ1's schematic,
 which has lost its estimated wire loads, and the resistor pieces of the
 schematics are not written yet. Both are listed in `signoff/pending`.
+
+8.4 The CMFB diodes xmcd1 and xmcd2 were then made copies of a load (w = 2,
+l = 5, over 250 kOhm), on a tail of two units, so that they mirror 1:1. Both
+the diode's gm and its current double while its degeneration halves, so the
+cmfb node has half the impedance and its pole moves above the common-mode
+crossover. The drawn OTA places the CMFB tail units at the centre of the bias
+strip and the Miller zeros inside the shorter CMFB degeneration chains. On
+the extracted integ1 every margin is now at least 55 degrees, and both
+common-mode rows have left `signoff/pending`.
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| integ1_pm_dm_fast | 84.0 deg | 87.1 deg | 77.2 deg |
+| integ1_pm_cm_fast | 81.8 deg | 81.1 deg | 76.8 deg |
+| integ1_pm_dm_slow | 59.8 deg | 64.6 deg | 57.9 deg |
+| integ1_pm_cm_slow | 61.6 deg | 63.1 deg | 61.0 deg |
+
+The wiring on the CMFB nodes is 21.3 fF on cmfb, 16.4 fF on cref, 54.0 fF on
+mid and 20.4 fF on ctail.

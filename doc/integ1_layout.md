@@ -90,11 +90,11 @@ by `signoff run CONFIG --only drc,lvs,pex` and `signoff extract CONFIG integ1`.
 
 | Check | Result |
 |---|---|
-| Size | 363.9 um x 681.7 um, 0.248 mm2 |
+| Size | 363.9 um x 675.2 um, 0.246 mm2 |
 | DRC, kit KLayout deck | 0 errors |
 | DRC, Magic full rules | 0 errors |
-| LVS | 174 devices and 16 ports match |
-| Extracted wiring | 5719 fF in all |
+| LVS | 178 devices and 16 ports match |
+| Extracted wiring | 5533 fF in all |
 
 Extracted capacitance of the paired nets, summed over every other net:
 

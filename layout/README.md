@@ -95,8 +95,10 @@ own islands with every terminal on vdd (P) and LVS drops them as shorted.
 | resistors | load degeneration, sense MIMs, Miller zeros, CMFB degeneration |
 | sense | the two sense resistors, their mid ends joined on the axis |
 
-The node cmfb has about 0.6 MOhm, so its pole sits near the common-mode
-crossover and its wiring is kept short. The CMFB pair (BAAB, one shared cmfb
-drain) sits between the loads, the cmfb and cref straps cover only their own
-contacts, and the cmfb track is the lowest in the bus, beside the load
-sources and away from cref and mid.
+The node cmfb has about 0.3 MOhm in fast speed, and its pole stays above the
+common-mode crossover only while its wiring is kept short. The CMFB pair
+(BAAB, one shared cmfb drain) sits between the loads, the cmfb and cref
+straps cover only their own contacts, and the cmfb track is the lowest in
+the bus, beside the load sources and away from cref and mid. The four units
+of the CMFB tail take the centre of the bias strip, on the axis, so the
+ctail strap spans them alone.
