@@ -127,13 +127,14 @@ alter @vinjn[acmag] = -0.5
 ac dec 50 10 1g
 let va_v = (v(o1p) - v(o1n)) / 2
 let vb_v = (v(x1p) - v(x1n)) / 2
+set first = $curplot
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 0.5
 alter @iinjn[acmag] = -0.5
 ac dec 50 10 1g
-let va_v = ac1.va_v
-let vb_v = ac1.vb_v
+let va_v = {$first}.va_v
+let vb_v = {$first}.vb_v
 let ia_i = (i(vmap) - i(vman)) / 2
 let ib_i = (i(vmbp) - i(vmbn)) / 2
 wrdata loop_dm_fast.txt va_v vb_v ia_i ib_i
@@ -146,13 +147,14 @@ alter @vinjn[acmag] = 1
 ac dec 50 10 1g
 let va_v = (v(o1p) + v(o1n)) / 2
 let vb_v = (v(x1p) + v(x1n)) / 2
+set first = $curplot
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 1
 alter @iinjn[acmag] = 1
 ac dec 50 10 1g
-let va_v = ac3.va_v
-let vb_v = ac3.vb_v
+let va_v = {$first}.va_v
+let vb_v = {$first}.vb_v
 let ia_i = (i(vmap) + i(vman)) / 2
 let ib_i = (i(vmbp) + i(vmbn)) / 2
 wrdata loop_cm_fast.txt va_v vb_v ia_i ib_i
@@ -188,13 +190,14 @@ alter @vinjn[acmag] = -0.5
 ac dec 50 10 1g
 let va_v = (v(o1p) - v(o1n)) / 2
 let vb_v = (v(x1p) - v(x1n)) / 2
+set first = $curplot
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 0.5
 alter @iinjn[acmag] = -0.5
 ac dec 50 10 1g
-let va_v = ac5.va_v
-let vb_v = ac5.vb_v
+let va_v = {$first}.va_v
+let vb_v = {$first}.vb_v
 let ia_i = (i(vmap) - i(vman)) / 2
 let ib_i = (i(vmbp) - i(vmbn)) / 2
 wrdata loop_dm_slow.txt va_v vb_v ia_i ib_i
@@ -207,13 +210,14 @@ alter @vinjn[acmag] = 1
 ac dec 50 10 1g
 let va_v = (v(o1p) + v(o1n)) / 2
 let vb_v = (v(x1p) + v(x1n)) / 2
+set first = $curplot
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 1
 alter @iinjn[acmag] = 1
 ac dec 50 10 1g
-let va_v = ac7.va_v
-let vb_v = ac7.vb_v
+let va_v = {$first}.va_v
+let vb_v = {$first}.vb_v
 let ia_i = (i(vmap) + i(vman)) / 2
 let ib_i = (i(vmbp) + i(vmbn)) / 2
 wrdata loop_cm_slow.txt va_v vb_v ia_i ib_i

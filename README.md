@@ -166,8 +166,10 @@ couplings are described in `doc/integ1_layout.md`. The layout is shown below.
 ![integ1 layout](doc/integ1_layout.png)
 
 The rows of `signoff/integ1.toml`, from that configuration's run in the same
-CI, are listed below. The common-mode margins miss on the extracted netlist
-and stand in `signoff/pending` (design notes 8.2).
+CI, are listed below. At ss_cold the bench finds no direct operating point of
+the extracted integ1 in fast speed, so its operating-point rows miss there
+and stand in `signoff/pending`, and the fast-speed margins at ss_cold are
+read at the point that the transient fallback left (design notes 8.5).
 
 <!-- drawn: begin -->
 <!-- drawn: end -->
@@ -181,8 +183,9 @@ fault (`tests/faults/c1_plates_swapped.patch`) wires one C1 unit of the drawn
 integ1 with its plates swapped and must fail lvs of `signoff/integ1.toml`.
 
 The open items are kept in `signoff/pending`: the real-number model, the
-decimator, the common-mode margins of the drawn integ1, the extracted integ1
-in the whole-loop benches with the resistor pieces of the schematics, the
+decimator, the loop bench's operating point of the drawn integ1 at ss_cold,
+the extracted integ1 in the whole-loop benches with the resistor pieces of
+the schematics, the
 copy-change charge rows, and two cases found at the crossed corners (`make
 crossed`, design notes Section 7).
 

@@ -276,8 +276,9 @@ missed there. dac_op and gm_loop, which hold the same integ1 at DC at that
 crossing, converged directly with x1 within 1.7 mV of vcm, and integ1_loop
 converged in slow speed. `.option itl1=1000`, `.option rshunt` of 1e10 and
 1e12 Ohm, and the bench-servo nodeset that dac_op takes did not help, and the
-nodeset sent the locked ss_cold corner into the fallback in slow speed. The
-case is listed in `signoff/pending`.
+nodeset sent the locked ss_cold corner into the fallback in slow speed.
+Solving an operating point in slow speed before the fast-speed one did not
+help either. The case is listed in `signoff/pending`.
 
 7.4 The summing-node capacitance of both integrators was swept once, by
 setting the estimated wire loads cw_sp, cw_sn, cw_s2p and cw_s2n to 0.2, 0.4
@@ -345,9 +346,9 @@ gave the following margins.
 The wiring and dummies on the CMFB nodes carry most of the loss, and the
 rest lies in the drawn devices. Less CMFB gain helps in fast speed only:
 in slow speed every current is a quarter, so the cmfb pole sits four times
-lower and stays at the crossover. A CMFB that injects at a low-impedance
-node is the likely mend. The two common-mode rows stay in `signoff/pending`
-with their extracted figures.
+lower and stays at the crossover. The cmfb node was drawn short with its
+dummies moved to vdd, which gave 64.2 and 54.9 degrees at ff_hot, and its
+impedance was then halved in the circuit (8.4).
 
 8.3 Writing every res_high_po as the pieces that are drawn (about 1,000
 pieces in the modulator, each piece a kit subcircuit with its own body node
@@ -363,16 +364,23 @@ l = 5, over 250 kOhm), on a tail of two units, so that they mirror 1:1. Both
 the diode's gm and its current double while its degeneration halves, so the
 cmfb node has half the impedance and its pole moves above the common-mode
 crossover. The drawn OTA places the CMFB tail units at the centre of the bias
-strip and the Miller zeros inside the shorter CMFB degeneration chains. On
-the extracted integ1 every margin is now at least 55 degrees, and both
-common-mode rows have left `signoff/pending`.
+strip and the Miller zeros inside the shorter CMFB degeneration chains. In
+`signoff run signoff/integ1.toml` on the extracted integ1 every margin is now
+at least 55 degrees, and both common-mode rows have left `signoff/pending`.
+The change costs one more unit of bias current in each OTA, about 3.5 uW in
+fast speed and 0.9 uW in slow speed at tt, and raised the schematic's
+common-mode margins to at least 75.9 degrees (fast) and 69.0 degrees (slow)
+in integ1 and 83.3 and 74.0 degrees in integ2 at tt, ss_cold and ff_hot.
 
-| Row | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| integ1_pm_dm_fast | 84.0 deg | 87.1 deg | 77.2 deg |
-| integ1_pm_cm_fast | 81.8 deg | 81.1 deg | 76.8 deg |
-| integ1_pm_dm_slow | 59.8 deg | 64.6 deg | 57.9 deg |
-| integ1_pm_cm_slow | 61.6 deg | 63.1 deg | 61.0 deg |
-
+The margins of each corner stand in the README's table of the drawn integ1.
 The wiring on the CMFB nodes is 21.3 fF on cmfb, 16.4 fF on cref, 54.0 fF on
 mid and 20.4 fF on ctail.
+
+8.5 At ss_cold, integ1_loop finds no direct operating point of the extracted
+integ1 in fast speed, as it found none for the schematic at ss, -20 C with
+nominal R and C (7.3). ngspice's transient fallback leaves x1 at about
++-0.57 V, so the fast-speed margins that the run prints at ss_cold are read
+at that point, and the rows integ1_loop_op and integ1_loop_dc of
+`signoff/integ1.toml` fail there. Solving the slow-speed operating point
+first let the fast one converge with an earlier extraction, but not with the
+final one. Both rows are listed in `signoff/pending`.

@@ -80,11 +80,10 @@ $PYTHON_EXE layout/integ1.py       # build/gds/integ1.gds
 $PYTHON_EXE layout/plot.py         # doc/integ1_layout.png
 ```
 
-The layout is checked against `cells/integ1.spice` without its four wire
-loads (cw_sp, cw_sn, cw_x1p, cw_x1n), which stand for the wiring of the
-undrawn block and must be removed once the drawn cell is used. The
-configuration is of kind `analog` with `layout = "build/gds/{cell}.gds"`, run
-by `signoff run CONFIG --only drc,lvs,pex` and `signoff extract CONFIG integ1`.
+`make layout` runs the first command. `signoff run signoff/integ1.toml`
+checks the layout against `cells/integ1.spice`, which has lost its estimated
+wire loads, extracts it and runs integ1_loop on the extracted netlist. The
+figures below come from the extraction of that run on 20 December 2026.
 
 ## Results
 
@@ -100,12 +99,12 @@ Extracted capacitance of the paired nets, summed over every other net:
 
 | Net | Total (fF) | To vss (fF) | Net | Total (fF) | To vss (fF) | Between them (fF) |
 |---|---|---|---|---|---|---|
-| sp | 206.5 | 77.0 | sn | 202.7 | 80.6 | 24.4 |
-| x1p | 254.7 | 103.3 | x1n | 254.7 | 103.1 | 22.6 |
-| o1p | 130.1 | 27.0 | o1n | 126.1 | 29.6 | 1.9 |
+| sp | 202.5 | 76.9 | sn | 198.0 | 80.2 | 23.9 |
+| x1p | 247.0 | 106.3 | x1n | 245.8 | 106.8 | 22.5 |
+| o1p | 124.9 | 25.3 | o1n | 123.2 | 27.8 | 1.1 |
 | dp | 51.8 | 22.6 | dn | 51.9 | 22.3 | 21.5 |
 
-The coupling in parallel with C1 is 12.2 fF from sp to x1p and from sn to
+The coupling in parallel with C1 is 11.5 fF from sp to x1p and from sn to
 x1n, about 0.6 % of the fast-speed unit, most of it where the summing-node
 and output lanes run side by side over the pair. Magic counts met4 over met3
 inside the capm outline (84 aF/um2) and along met4 edges over the bottom
@@ -122,14 +121,14 @@ The couplings of the partner nets then match as the following table shows.
 |---|---|---|
 | sp to dp, sn to dn | 0.65 | 0.76 |
 | sp to dn, sn to dp | 0.32 | 0.17 |
-| sp to x1n, sn to x1p | 0.27 | 0.41 |
-| x1p to vdd, x1n to vdd | 7.7 | 7.1 |
-| x1p to vss, x1n to vss | 103.3 | 103.1 |
+| sp to x1n, sn to x1p | 0.21 | 0.35 |
+| x1p to vdd, x1n to vdd | 8.6 | 6.0 |
+| x1p to vss, x1n to vss | 106.3 | 106.8 |
 
 The remaining differences are listed below.
 
 | Coupling | p side (fF) | n side (fF) | Where |
 |---|---|---|---|
-| o1p to vdd, o1n to vdd | 22.1 | 19.5 | ota |
+| o1p to vdd, o1n to vdd | 25.5 | 21.5 | ota |
 | x of the p and n conveyors to vdd | 6.3 | 11.0 | top cell, the xn track runs beside vdd between the resistors and the pair |
 | x of the p conveyor to sn, of the n conveyor to sp | 1.1 | 0.1 | top cell, the xp track runs between sp and sn there |
