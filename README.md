@@ -185,9 +185,8 @@ integ1 with its plates swapped and must fail lvs of `signoff/integ1.toml`.
 The open items are kept in `signoff/pending`: the real-number model, the
 decimator, the loop bench's operating point of the drawn integ1 at ss_cold,
 the extracted integ1 in the whole-loop benches with the resistor pieces of
-the schematics, the
-copy-change charge rows, and two cases found at the crossed corners (`make
-crossed`, design notes Section 7).
+the schematics, the copy-change charge rows, and two cases found at the
+crossed corners (`make crossed`, design notes Section 7).
 
 ## 3. Verification time
 
