@@ -74,10 +74,10 @@ rsrcn   inn_src  inn   1k
 * Operating point
 * ------------------------------------------------------------------------------
 
-* Only the bench servo gets a nodeset, as in integ2_loop. Nodesets on x1,
-* y2 or the bias nets that were not exact to about a millivolt sent the same
-* circuit at ss_cold into the transient fallback.
-.nodeset v(xs)=0
+* No nodesets, as in integ1_loop. Nodesets on x1, y2 or the bias nets that
+* were not exact to about a millivolt sent the same circuit at ss_cold into
+* the transient fallback, and since the CMFB diodes mirror 1:1 the nodeset on
+* the bench servo does so in fast speed too.
 
 .control
 set num_threads=1

@@ -382,9 +382,20 @@ The findings are listed with severity, fix and coverage in the table below.
 The ``signoff run signoff/ctdsm.toml`` made by ``.ci/run`` in a clean clone
 on 20 December 2026 (schematic netlists) met every locked row whose part
 exists, at every corner and under mismatch, and the three mismatch-margin
-rows. The README's results table is written from that run's values. The
-project rows copy_change_charge_fast and copy_change_charge_slow missed and
-are listed in ``signoff/pending`` with their figures. The L-C figure of
-lc_break was held as a goal without a bound, which signoff does not accept
-for a bench figure, so it is now a stretch row. The rows of the model and
-the decimator are pending, because those parts are not built yet.
+rows, except noise_op, noise_vin and noise_dc at ss_cold and -20 C. Those
+three failed because the noise bench's servo nodeset sent its fast-speed
+operating point into the transient fallback once the CMFB diodes mirror 1:1;
+the nodeset was removed after the run and ``signoff sim`` of the noise bench
+at tt, ss_cold and ff_hot then met them (README Section 3). The project rows
+copy_change_charge_fast and copy_change_charge_slow missed and are listed in
+``signoff/pending`` with their figures. The rows of the model and the
+decimator are pending, because those parts are not built yet.
+
+The ``signoff run signoff/integ1.toml`` of the same CI judged the drawn
+first integrator: zero DRC errors in both decks, an LVS match, and the four
+locked margin rows met on the extracted netlist at tt, ss_cold and ff_hot
+(lowest 57.9 degrees, differential, slow speed, ff_hot). Its loop bench
+finds no direct operating point at ss_cold in fast speed, so the project
+rows integ1_loop_op and integ1_loop_dc stand in ``signoff/pending``. The
+planted layout fault failed lvs as it must. The README's tables are written
+from both runs' values.

@@ -71,12 +71,12 @@ status, are listed below.
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | dc_fast_p50 | <= 1 % of FS | 0.1696 | ss_cold | schematic | met |
-| dc_fast_m30 | <= 1 % of FS | 0.1066 | tt | schematic | met |
+| dc_fast_m30 | <= 1 % of FS | 0.1187 | ss_cold | schematic | met |
 | dc_slow_p50 | <= 1 % of FS | 0.1332 | ff_hot | schematic | met |
-| dc_fast_p50_mismatch | <= 1 % of FS | 0.2544 | tt sample 10 | schematic | met |
+| dc_fast_p50_mismatch | <= 1 % of FS | 0.218 | tt sample 7 | schematic | met |
 | dc_fast_m30_mismatch | <= 1 % of FS | 0.3973 | tt sample 5 | schematic | met |
-| dc_slow_p50_mismatch | <= 1 % of FS | 0.2544 | tt sample 7 | schematic | met |
-| transfer_fast | <= 1 % of FS | 0.1962 | tt | schematic | met |
+| dc_slow_p50_mismatch | <= 1 % of FS | 0.2665 | tt sample 7 | schematic | met |
+| transfer_fast | <= 1 % of FS | 0.1357 | tt | schematic | met |
 | transfer_slow | <= 1 % of FS | 0.1841 | tt | schematic | met |
 | agree_fast | <= 0.5 % of FS | none | | | not measured |
 | agree_slow | <= 0.5 % of FS | none | | | not measured |
@@ -86,17 +86,17 @@ status, are listed below.
 | sndr_slow_stretch | >= 78 dB | none | | | not measured |
 | noise_fast | <= 40 uVrms | 32.17 | ss_cold temp=85 | schematic | met |
 | noise_slow | <= 40 uVrms | 16.65 | ss_cold temp=85 | schematic | met |
-| power_fast | <= 150 uW | 75.56 | tt | schematic | met |
-| power_slow | <= 45 uW | 42.71 | tt | schematic | met |
-| power_slow_stretch | <= 30 uW | 42.71 | tt | schematic | missed (stretch) |
-| integ1_pm_dm_fast | >= 55 deg | 86.49 | ff_hot | schematic | met |
-| integ1_pm_cm_fast | >= 55 deg | 63.69 | ff_hot | schematic | met |
-| integ1_pm_dm_slow | >= 55 deg | 69.7 | ff_hot | schematic | met |
-| integ1_pm_cm_slow | >= 55 deg | 62.84 | ff_hot | schematic | met |
-| integ2_pm_dm_fast | >= 55 deg | 103.3 | ff_hot | schematic | met |
-| integ2_pm_cm_fast | >= 55 deg | 71.56 | ff_hot | schematic | met |
-| integ2_pm_dm_slow | >= 55 deg | 63.92 | ff_hot | schematic | met |
-| integ2_pm_cm_slow | >= 55 deg | 67.95 | ff_hot | schematic | met |
+| power_fast | <= 150 uW | 79.09 | tt | schematic | met |
+| power_slow | <= 45 uW | 43.62 | tt | schematic | met |
+| power_slow_stretch | <= 30 uW | 43.62 | tt | schematic | missed (stretch) |
+| integ1_pm_dm_fast | >= 55 deg | 87.46 | ff_hot | schematic | met |
+| integ1_pm_cm_fast | >= 55 deg | 75.9 | ff_hot | schematic | met |
+| integ1_pm_dm_slow | >= 55 deg | 70.65 | ff_hot | schematic | met |
+| integ1_pm_cm_slow | >= 55 deg | 68.97 | ff_hot | schematic | met |
+| integ2_pm_dm_fast | >= 55 deg | 103.4 | ff_hot | schematic | met |
+| integ2_pm_cm_fast | >= 55 deg | 83.28 | ff_hot | schematic | met |
+| integ2_pm_dm_slow | >= 55 deg | 63.94 | ff_hot | schematic | met |
+| integ2_pm_cm_slow | >= 55 deg | 73.98 | ff_hot | schematic | met |
 | dac_servo_pm | >= 55 deg | 60.2 | ff_hot | schematic | met |
 | bias_startup | <= 20 us | 16.58 | ss_cold temp=-20 vdd=1.62 | schematic | met |
 | decimator_mismatches | <= 0 words | none | | | not measured |
@@ -108,24 +108,24 @@ status, are listed below.
 | decimator_setup_fast | >= 0 ns | none | | | not measured |
 | decimator_hold_fast | >= 0 ns | none | | | not measured |
 | integ1_loop_op | >= 1 | 1 | tt | schematic | met |
-| noise_op | >= 1 | 1 | tt temp=-20 | schematic | met |
+| noise_op | >= 1 | 0 | ss_cold temp=-20 | schematic | missed |
 | integ2_loop_op | >= 1 | 1 | tt | schematic | met |
 | integ1_loop_vin | <= 5 % of FS | 0.1677 | ff_hot | schematic | met |
-| noise_vin | <= 5 % of FS | 0.196 | ff_hot temp=-20 | schematic | met |
+| noise_vin | <= 5 % of FS | 6.043 | ss_cold temp=-20 | schematic | missed |
 | integ1_loop_dc | <= 0 | 0 | tt | schematic | met |
 | integ2_loop_dc | <= 0 | 0 | tt | schematic | met |
 | servo_loop_dc | <= 0 | 0 | tt | schematic | met |
-| noise_dc | <= 0 | 0 | tt temp=-20 | schematic | met |
+| noise_dc | <= 0 | 2 | ss_cold temp=-20 | schematic | missed |
 | startup_dc | <= 0 | 0 | tt temp=-20 vdd=1.62 | schematic | met |
 | dac_op_dc | <= 0 | 0 | tt | schematic | met |
 | lc_break_dc | <= 0 | 0 | tt | schematic | met |
 | dac_servo_headroom | >= 100 mV | 492 | ss_cold | schematic | met |
 | dac_main_match | <= 1 % | 0.1878 | ss_cold | schematic | met |
-| dac_copy_match | <= 1 % | 0.851 | ff_hot | schematic | met |
-| dac_op_x1 | <= 50 mV | 1.565 | ss_cold | schematic | met |
-| dac_op_vin | <= 5 % of FS | 0.1678 | ff_hot | schematic | met |
-| lc_break_tian | >= 55 deg | 86.48 | ff_hot | schematic | met |
-| lc_break_lc | >= 55 deg | none | | | not measured |
+| dac_copy_match | <= 1 % | 0.8526 | ff_hot | schematic | met |
+| dac_op_x1 | <= 50 mV | 3.694 | ss_cold | schematic | met |
+| dac_op_vin | <= 5 % of FS | 0.1679 | ff_hot | schematic | met |
+| lc_break_tian | >= 55 deg | 87.46 | ff_hot | schematic | met |
+| lc_break_lc | >= 55 deg | -101.2 | ff_hot | schematic | missed (stretch) |
 | lc_break_measured | >= 1 | 1 | tt | schematic | met |
 | dac_late_vref | <= 20 us | 9.22 | ss_cold temp=-20 vdd=1.62 | schematic | met |
 | comp_edge_spread | <= 50 ps | 2.8 | ss_cold | schematic | met |
@@ -134,17 +134,17 @@ status, are listed below.
 | comp_delay | <= 40 ns | 24.45 | ss_cold | schematic | met |
 | comp_decisions_fast | <= 0 | 0 | tt | schematic | met |
 | comp_decisions_slow | <= 0 | 0 | tt | schematic | met |
-| comp_meta_window_fast | <= 1 uV | 1.662e-54 | ss_cold | schematic | met |
-| comp_meta_window_slow | <= 1 uV | 6.232e-78 | ss_cold | schematic | met |
-| dc_fast_p50_3sigma | >= -1 and <= 1 % of FS | -0.4998 | tt, 3sigma of 10 samples | schematic | met |
-| dc_fast_m30_3sigma | >= -1 and <= 1 % of FS | 0.5335 | tt, 3sigma of 10 samples | schematic | met |
-| dc_slow_p50_3sigma | >= -1 and <= 1 % of FS | -0.5409 | tt, 3sigma of 10 samples | schematic | met |
+| comp_meta_window_fast | <= 1 uV | 1.693e-54 | ss_cold | schematic | met |
+| comp_meta_window_slow | <= 1 uV | 6.215e-78 | ss_cold | schematic | met |
+| dc_fast_p50_3sigma | >= -1 and <= 1 % of FS | -0.5442 | tt, 3sigma of 10 samples | schematic | met |
+| dc_fast_m30_3sigma | >= -1 and <= 1 % of FS | 0.518 | tt, 3sigma of 10 samples | schematic | met |
+| dc_slow_p50_3sigma | >= -1 and <= 1 % of FS | -0.5366 | tt, 3sigma of 10 samples | schematic | met |
 | loop_options_fast | <= 0 bits | 0 | ss_cold | schematic | met |
 | loop_options_slow | <= 0 bits | 0 | ss_cold | schematic | met |
-| ota1_share_fast | <= 0.4 | 0.3783 | ff_hot | schematic | met |
-| ota1_share_slow | <= 0.2 | 0.1691 | ff_hot | schematic | met |
-| copy_change_charge_fast | <= 6 fC | 7.019 | ss_cold | schematic | missed |
-| copy_change_charge_slow | <= 18 fC | 24.24 | ff_hot | schematic | missed |
+| ota1_share_fast | <= 0.4 | 0.369 | ff_hot | schematic | met |
+| ota1_share_slow | <= 0.2 | 0.1697 | ff_hot | schematic | met |
+| copy_change_charge_fast | <= 6 fC | 7.079 | ss_cold | schematic | missed |
+| copy_change_charge_slow | <= 18 fC | 23.38 | ff_hot | schematic | missed |
 | copy_tail_step_fast | <= 50 mV | 13.4 | ff_hot | schematic | met |
 | copy_tail_step_slow | <= 50 mV | 9.2 | ff_hot | schematic | met |
 | copy_swing_err | <= 5 % | 2.984 | ff_hot | schematic | met |
@@ -172,6 +172,15 @@ and stand in `signoff/pending`, and the fast-speed margins at ss_cold are
 read at the point that the transient fallback left (design notes 8.5).
 
 <!-- drawn: begin -->
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| integ1_pm_dm_fast | >= 55 deg | 77.15 | ff_hot | extracted layout | met |
+| integ1_pm_cm_fast | >= 55 deg | 76.82 | ff_hot | extracted layout | met |
+| integ1_pm_dm_slow | >= 55 deg | 57.86 | ff_hot | extracted layout | met |
+| integ1_pm_cm_slow | >= 55 deg | 61.03 | ff_hot | extracted layout | met |
+| integ1_loop_op | >= 1 | 0 | ss_cold | extracted layout | missed |
+| integ1_loop_vin | <= 5 % of FS | 3.803 | ss_cold | extracted layout | met |
+| integ1_loop_dc | <= 0 | 5 | ss_cold | extracted layout | missed |
 <!-- drawn: end -->
 
 The planted faults are applied to copies of the project by the same run:
@@ -191,22 +200,30 @@ crossed corners (`make crossed`, design notes Section 7).
 ## 3. Verification time
 
 `.ci/run` was timed in a clean clone of this repository with an empty HOME
-on 8 cores on 20 December 2026: 6565 s (109 minutes) in all, of which
-6390 s for the benches of `signoff/ctdsm.toml`, 85 s for the planted
-faults (both caught) and under a minute for `signoff/integ1.toml`. That run
-ended `SIGNOFF FAIL`, because two project rows of the assist bench missed
-and the L-C figure was held as a goal; both are mended in the configuration
-and `signoff/pending` since, and the error-control bench, dispatched last,
-now runs two at a time to shorten the end of the run. The whole-loop benches dominate: the locked
-rows need about 13,000 clocks of the whole loop (three corners and ten
-mismatch samples of the DC benches, and the ten runs of the staircase). A
-10-clock whole-loop run of the schematic at tt (a scratch run, not a
-committed bench) takes 19.9 s alone on this machine and 25.6 to 29.1 s
-each with eight side by side, so the machine runs about 2.8 clocks a
-second, and those clocks alone take about 80 minutes. That is over the 30
-minutes aimed at and the 45 minutes targeted; the DC benches run one
-process a job, because a first run with two processes a DC
-job (14 on 8 cores) reached only about 2 clocks a second.
+on 8 cores on 20 December 2026, on the commit before the last bench change
+below: 6567 s (109 minutes) in all. `signoff/ctdsm.toml` took 6376 s for its
+benches and 112 s for its planted faults (both caught), and
+`signoff/integ1.toml`, which runs beside it, took about 5 minutes (DRC 29 s,
+LVS 10 s, extraction 10 s, integ1_loop on the extracted netlist 257 s, the
+layout fault 14 s, caught). `signoff/integ1.toml` ended `SIGNOFF OPEN`.
+`signoff/ctdsm.toml` ended `SIGNOFF FAIL` on noise_op, noise_vin and
+noise_dc at ss_cold and -20 C: with the CMFB diodes mirroring 1:1 the noise
+bench's nodeset on its servo sent the fast-speed operating point into the
+transient fallback. The nodeset was then removed, as integ1_loop has none,
+and `signoff sim signoff/ctdsm.toml noise` at tt, ss_cold and ff_hot met the
+three rows at every corner and temperature with unchanged noise (32.2 and
+16.6 uVrms at worst). The whole `.ci/run` was not repeated after that change.
+
+The whole-loop benches dominate: the locked rows need about 13,000 clocks
+of the whole loop (three corners and ten mismatch samples of the DC benches,
+and the ten runs of the staircase). A 10-clock whole-loop run of the
+schematic at tt (a scratch run, not a committed bench) takes 19.9 s alone on
+this machine and 25.6 to 29.1 s each with eight side by side, so the machine
+runs about 2.8 clocks a second, and those clocks alone take about 80
+minutes. That is over the 30 minutes aimed at and the 45 minutes targeted,
+and it leaves no room yet for the extracted integ1 in the whole-loop
+benches, whose resistor pieces made a whole-loop clock 2.7 times slower in a
+scratch run (design notes 8.3).
 
 ## 4. Use
 
