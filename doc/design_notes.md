@@ -384,3 +384,11 @@ at that point, and the rows integ1_loop_op and integ1_loop_dc of
 `signoff/integ1.toml` fail there. Solving the slow-speed operating point
 first let the fast one converge with an earlier extraction, but not with the
 final one. Both rows are listed in `signoff/pending`.
+
+8.6 In the CI run after the CMFB change, the noise bench fell back to a
+transient at ss_cold and -20 C in fast speed, with x1 at about +-0.69 V, so
+noise_op, noise_vin and noise_dc failed. Its only nodeset, on the bench
+servo, had been kept because it helped before; with the 1:1 CMFB mirror it
+led gmin stepping astray. The nodeset is removed, as in integ1_loop, and the
+noise bench then met the three rows at tt, ss_cold and ff_hot at both
+temperatures (`signoff sim signoff/ctdsm.toml noise`, schematic).
