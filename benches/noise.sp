@@ -76,8 +76,8 @@ rsrcn   inn_src  inn   1k
 
 * No nodesets, as in integ1_loop. Nodesets on x1, y2 or the bias nets that
 * were not exact to about a millivolt sent the same circuit at ss_cold into
-* the transient fallback, and since the CMFB diodes mirror 1:1 the nodeset on
-* the bench servo does so in fast speed too.
+* the transient fallback, and with the present OTA the nodeset on the bench
+* servo did so as well, in fast speed at -20 C.
 
 .control
 set num_threads=1

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import os
-import re
 
 import klayout.db as db
 
@@ -448,12 +447,7 @@ NARROW = 0.35
 
 def deg_lengths():
     """Degeneration lengths as dac_cell.spice defines them from rin_l."""
-    values = dv.loop_values()
-    with open(os.path.join(ROOT, "cells", "dac_cell.spice")) as handle:
-        for line in handle:
-            match = re.match(r"\.param\s+(\w+)\s*=\s*\{(.*)\}", line.strip())
-            if match:
-                values[match.group(1)] = eval(match.group(2), {"__builtins__": {}}, values)
+    values = dv.params(os.path.join(ROOT, "cells", "dac_cell.spice"), dv.loop_values())
     return {"main_p": values["dac_main_pdeg_l"], "main_n": values["dac_main_ndeg_l"],
             "copy_p": values["dac_copy_pdeg_l"], "copy_n": values["dac_copy_ndeg_l"],
             "copy_pvds": values["dac_copy_pvds_l"]}

@@ -213,19 +213,72 @@ def label_box(cell, layer_name, area, text):
 
 
 # ------------------------------------------------------------------------------
-# Loop values
+# Netlist values
 # ------------------------------------------------------------------------------
 
-def loop_values(path=None):
-    path = path or os.path.join(ROOT, "cells", "loop_values.spice")
-    values = {}
+def spice_lines(path):
+    lines = []
     with open(path) as handle:
-        for line in handle:
-            if not line.lower().startswith(".param"):
+        for raw in handle:
+            line = raw.strip()
+            if not line or line.startswith("*"):
                 continue
-            for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", line):
-                values[name] = float(value)
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    return lines
+
+
+def instance_params(path, instance):
+    for line in spice_lines(path):
+        tokens = line.split()
+        if tokens[0].lower() == instance:
+            return {k: float(v) for k, v in
+                    re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
+    raise KeyError(instance)
+
+
+def subckt_devices(path, name, overrides):
+    """Devices of one subcircuit with their nets, model and evaluated sizes."""
+    found, params, result = False, {}, {}
+    for line in spice_lines(path):
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".subckt" and tokens[1] == name:
+            found = True
+            params = {k: float(v) for k, v in
+                      re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
+            params.update(overrides)
+            continue
+        if not found:
+            continue
+        if head == ".ends":
+            break
+        values = {}
+        for key, value in re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line):
+            text = value.strip("{}")
+            values[key] = float(eval(text, {"__builtins__": {}}, dict(params)))
+        positional = [t for t in tokens[1:] if "=" not in t]
+        model = positional[-1].replace("sky130_fd_pr__", "")
+        result[tokens[0].lower()] = {"nets": positional[:-1], "model": model,
+                                     **values}
+    return result
+
+
+def params(path, known=None):
+    """.param values of a file, expressions evaluated over the earlier ones."""
+    values = dict(known or {})
+    for line in spice_lines(path):
+        if not line.lower().startswith(".param"):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[-+0-9.eE]+)", line):
+            values[name] = float(eval(value.strip("{}"), {"__builtins__": {}}, values))
     return values
+
+
+def loop_values(path=None):
+    return params(path or os.path.join(ROOT, "cells", "loop_values.spice"))
 
 
 # ------------------------------------------------------------------------------

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import os
-import re
 import sys
 
 import klayout.db as db
@@ -23,60 +22,10 @@ LEFT_PORTS = ["vdd", "slow", "ib", "vcm", "inn", "outp", "senp"]
 # Netlist
 # ------------------------------------------------------------------------------
 
-def spice_lines(path):
-    lines = []
-    with open(path) as handle:
-        for raw in handle:
-            line = raw.strip()
-            if not line or line.startswith("*"):
-                continue
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-    return lines
-
-
-def instance_params(path, instance):
-    for line in spice_lines(path):
-        tokens = line.split()
-        if tokens[0].lower() == instance:
-            return {k: float(v) for k, v in
-                    re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
-    raise KeyError(instance)
-
-
-def subckt_devices(path, name, overrides):
-    """Devices of one subcircuit with their nets, model and evaluated sizes."""
-    found, params, result = False, {}, {}
-    for line in spice_lines(path):
-        tokens = line.split()
-        head = tokens[0].lower()
-        if head == ".subckt" and tokens[1] == name:
-            found = True
-            params = {k: float(v) for k, v in
-                      re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
-            params.update(overrides)
-            continue
-        if not found:
-            continue
-        if head == ".ends":
-            break
-        values = {}
-        for key, value in re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line):
-            text = value.strip("{}")
-            values[key] = float(eval(text, {"__builtins__": {}}, dict(params)))
-        positional = [t for t in tokens[1:] if "=" not in t]
-        model = positional[-1].replace("sky130_fd_pr__", "")
-        result[tokens[0].lower()] = {"nets": positional[:-1], "model": model,
-                                     **values}
-    return result
-
-
 def ota_devices():
-    overrides = instance_params(os.path.join(ROOT, "cells", "integ1.spice"),
+    overrides = devices.instance_params(os.path.join(ROOT, "cells", "integ1.spice"),
                                 "xota")
-    return subckt_devices(os.path.join(ROOT, "cells", "ota.spice"), CELL,
+    return devices.subckt_devices(os.path.join(ROOT, "cells", "ota.spice"), CELL,
                           overrides)
 
 

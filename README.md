@@ -48,10 +48,11 @@ The pins of the top level `ctdsm` are listed below.
 Every figure of the first table comes from ngspice on the schematic
 netlists (kit devices with junction areas), in the `signoff run
 signoff/ctdsm.toml` that `.ci/run` made in a clean clone on 20 December 2026
-(Section 3). The first integrator is drawn (Section 2.1), but the whole-loop
-benches still simulate its schematic, which has lost its estimated wire
-loads, because the extracted netlist keeps about 1,000 resistor pieces that
-make a whole-loop clock 2.7 times slower. The table is written by `doc/results.py`
+at commit 3775876 (Section 3). The first integrator is drawn (Section 2.1),
+but the whole-loop benches still simulate its schematic, which has lost its
+estimated wire loads, because the extracted netlist keeps about 1,000
+resistor pieces, and such pieces made a whole-loop clock 2.7 times slower
+in a scratch run of the schematic (design notes 8.3). The table is written by `doc/results.py`
 from that run's `spec/values.csv`. Noise figures are estimates from
 `.noise`, because ngspice has no periodic noise analysis. "Worst" is the
 value nearest to its limit over the corners tt, ss_cold and ff_hot and the
@@ -166,7 +167,8 @@ couplings are described in `doc/integ1_layout.md`. The layout is shown below.
 ![integ1 layout](doc/integ1_layout.png)
 
 The rows of `signoff/integ1.toml`, from that configuration's run in the same
-CI, are listed below. At ss_cold the bench finds no direct operating point of
+CI (commit 3775876; integ1 from its extracted layout, the bench's other
+blocks from their schematics), are listed below. At ss_cold the bench finds no direct operating point of
 the extracted integ1 in fast speed, so its operating-point rows miss there
 and stand in `signoff/pending`, and the fast-speed margins at ss_cold are
 read at the point that the transient fallback left (design notes 8.5).
@@ -210,9 +212,13 @@ layout fault 14 s, caught). `signoff/integ1.toml` ended `SIGNOFF OPEN`.
 noise_dc at ss_cold and -20 C: with the CMFB diodes mirroring 1:1 the noise
 bench's nodeset on its servo sent the fast-speed operating point into the
 transient fallback. The nodeset was then removed, as integ1_loop has none,
-and `signoff sim signoff/ctdsm.toml noise` at tt, ss_cold and ff_hot met the
-three rows at every corner and temperature with unchanged noise (32.2 and
-16.6 uVrms at worst). The whole `.ci/run` was not repeated after that change.
+and `signoff sim signoff/ctdsm.toml noise` at tt, ss_cold and ff_hot
+(schematic) met the three rows at every corner and temperature with
+unchanged noise (32.2 and 16.6 uVrms at worst). A whole `.ci/run` on the
+final commit was started but had not finished when this was written; the
+tables above come from the run at commit 3775876. The commits after it touch
+the noise bench, the layout scripts' netlist reading (the drawn GDS is
+identical, compared with KLayout's LayoutDiff) and documents.
 
 The whole-loop benches dominate: the locked rows need about 13,000 clocks
 of the whole loop (three corners and ten mismatch samples of the DC benches,
@@ -223,7 +229,8 @@ runs about 2.8 clocks a second, and those clocks alone take about 80
 minutes. That is over the 30 minutes aimed at and the 45 minutes targeted,
 and it leaves no room yet for the extracted integ1 in the whole-loop
 benches, whose resistor pieces made a whole-loop clock 2.7 times slower in a
-scratch run (design notes 8.3).
+scratch run of the schematic with every resistor written as its pieces
+(design notes 8.3).
 
 ## 4. Use
 

@@ -370,7 +370,8 @@ at least 55 degrees, and both common-mode rows have left `signoff/pending`.
 The change costs one more unit of bias current in each OTA, about 3.5 uW in
 fast speed and 0.9 uW in slow speed at tt, and raised the schematic's
 common-mode margins to at least 75.9 degrees (fast) and 69.0 degrees (slow)
-in integ1 and 83.3 and 74.0 degrees in integ2 at tt, ss_cold and ff_hot.
+in integ1 and 83.3 and 74.0 degrees in integ2 at tt, ss_cold and ff_hot
+(`signoff sim` of integ1_loop, integ2_loop and assist, schematic).
 
 The margins of each corner stand in the README's table of the drawn integ1.
 The wiring on the CMFB nodes is 21.3 fF on cmfb, 16.4 fF on cref, 54.0 fF on
@@ -391,4 +392,6 @@ noise_op, noise_vin and noise_dc failed. Its only nodeset, on the bench
 servo, had been kept because it helped before; with the 1:1 CMFB mirror it
 led gmin stepping astray. The nodeset is removed, as in integ1_loop, and the
 noise bench then met the three rows at tt, ss_cold and ff_hot at both
-temperatures (`signoff sim signoff/ctdsm.toml noise`, schematic).
+temperatures (`signoff sim signoff/ctdsm.toml noise`, schematic). Why the
+fast-speed operating point at ss, -20 C is so sensitive to its start is not
+found yet (7.3, 8.5).

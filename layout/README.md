@@ -8,7 +8,8 @@ The first integrator is drawn by short Python scripts that use only
 `klayout.db`, run by `$PYTHON_EXE`. Every block module has a function that
 builds its cell, named as its subcircuit, and a `__main__` that writes
 `build/gds/<cell>.gds`. Sizes that the netlists give as parameters are read
-from `cells/loop_values.spice` by `devices.loop_values()`.
+from `cells/loop_values.spice` by `devices.loop_values()`, and other
+netlist values by `devices.params()` and `devices.subckt_devices()`.
 
 ```
 $PYTHON_EXE layout/passives.py     # build/gds/cap_pair.gds, build/gds/rin_array.gds
