@@ -130,6 +130,13 @@ def mos(row, kind, w, l, nets, fingers=1):
             "nwell": term.get("nwell")}
 
 
+def transistor(row, device, nets, fingers=1, parts=1):
+    """A netlist device drawn by mos(), or one of `parts` equal parts of its
+    width."""
+    return mos(row, device["model"], device["w"] / parts, device["l"], nets,
+               fingers)
+
+
 def group(row, polarity, body, build):
     """Devices drawn by build() over one tap strip. A P group shares one
     n-well; body "source" ties the tap to the one device's source bar."""
@@ -247,19 +254,21 @@ def _first_top(slots):
     return True
 
 
-def string(row, w, total, nets, dummy=None):
-    n = len(dv.res_pieces(total))
-    return strips(row, w, total, [(list(range(n)), nets)], dummy)
+def string(row, device, nets, dummy=None):
+    n = len(dv.res_pieces(device["l"]))
+    return strips(row, device["w"], device["l"], [(list(range(n)), nets)], dummy)
 
 
-def pair(row, w, total, nets_a, nets_b):
+def pair(row, first, second, nets_a, nets_b):
     """Two equal strings in common centroid between dummies: half of A, all
     of B, rest of A."""
-    n = len(dv.res_pieces(total))
+    if (first["w"], first["l"]) != (second["w"], second["l"]):
+        raise ValueError("a resistor pair needs two equal strings")
+    n = len(dv.res_pieces(first["l"]))
     k = n // 2
     a = list(range(k)) + list(range(k + n, 2 * n))
     b = list(range(k, k + n))
-    return strips(row, w, total, [(a, nets_a), (b, nets_b)], "vss")
+    return strips(row, first["w"], first["l"], [(a, nets_a), (b, nets_b)], "vss")
 
 
 # ------------------------------------------------------------------------------
@@ -439,98 +448,103 @@ BUS_WIDTH = 8.0
 EDGE_X    = 0.3
 HALF_GAP  = 3.0
 
-N_LVT  = "nfet_01v8_lvt"
-P_LVT  = "pfet_01v8_lvt"
-WIDE   = 0.7
-NARROW = 0.35
+# kinds drawn by the assist core
+N_LVT = "nfet_01v8_lvt"
+P_LVT = "pfet_01v8_lvt"
+
+INSTANCES = ["xdacm", "xcbias", "xdacc", "xdacx"]
 
 
-def deg_lengths():
-    """Degeneration lengths as dac_cell.spice defines them from rin_l."""
-    values = dv.params(os.path.join(ROOT, "cells", "dac_cell.spice"), dv.loop_values())
-    return {"main_p": values["dac_main_pdeg_l"], "main_n": values["dac_main_ndeg_l"],
-            "copy_p": values["dac_copy_pdeg_l"], "copy_n": values["dac_copy_ndeg_l"],
-            "copy_pvds": values["dac_copy_pvds_l"]}
+def netlist():
+    """Devices under each DAC instance of integ1, sizes evaluated over the
+    .param values of dac_cell.spice and loop_values.spice."""
+    library = os.path.join(ROOT, "cells", "dac_cell.spice")
+    known = dv.params(library, dv.loop_values())
+    placed = dv.subckt_devices(os.path.join(ROOT, "cells", "integ1.spice"),
+                               "integ1", {}, known)
+    return {name: dv.flat_devices(library, placed[name], known)
+            for name in INSTANCES}
 
 
-def sink_pair(row, kind, w, l, gate, a, b):
-    """Two sinks in ABBA, a and b as (drain, source)."""
-    half = w / 2
-    return [mos(row, kind, half, l, (a[0], gate, a[1])),
-            mos(row, kind, half, l, (b[0], gate, b[1])),
-            mos(row, kind, half, l, (b[0], gate, b[1])),
-            mos(row, kind, half, l, (a[0], gate, a[1]))]
+def sink_pair(row, a, b, gate, nets_a, nets_b):
+    """Two sinks in ABBA, each in two halves, nets as (drain, source)."""
+    return [transistor(row, a, (nets_a[0], gate, nets_a[1]), parts=2),
+            transistor(row, b, (nets_b[0], gate, nets_b[1]), parts=2),
+            transistor(row, b, (nets_b[0], gate, nets_b[1]), parts=2),
+            transistor(row, a, (nets_a[0], gate, nets_a[1]), parts=2)]
 
 
-def main_cell(top, bottom, deg):
+def main_cell(top, bottom, dev):
     group(top, "p", "source", lambda: [
-        mos(top, P_LVT, 32, 8, ("m_tail", "pg", "m_s"), fingers=4)])
+        transistor(top, dev["xsource.xm1"], ("m_tail", "pg", "m_s"), fingers=4)])
     group(top, "p", "vdd", lambda: [
-        mos(top, P_LVT, 1, 0.35, ("sp", "dp", "m_tail")),
-        mos(top, P_LVT, 1, 0.35, ("sn", "dn", "m_tail"))])
+        transistor(top, dev["xswa"], ("sp", "dp", "m_tail")),
+        transistor(top, dev["xswb"], ("sn", "dn", "m_tail"))])
     group(top, "n", "vss", lambda: sink_pair(
-        top, N_LVT, 16, 8, "ng", ("sp", "m_sa"), ("sn", "m_sb")))
+        top, dev["xsinka.xm1"], dev["xsinkb.xm1"], "ng", ("sp", "m_sa"), ("sn", "m_sb")))
 
-    string(bottom, WIDE, 2 * deg["main_p"], ("m_s", "vdd"), "vss")
-    pair(bottom, WIDE, 2 * deg["main_n"], ("m_sa", "vss"), ("m_sb", "vss"))
+    string(bottom, dev["xsource.xr1"], ("m_s", "vdd"), "vss")
+    pair(bottom, dev["xsinka.xr1"], dev["xsinkb.xr1"], ("m_sa", "vss"), ("m_sb", "vss"))
 
 
-def copy_bias(top, bottom, deg):
+def copy_bias(top, bottom, dev):
     group(top, "p", "source", lambda: [
-        mos(top, P_LVT, 32, 8, ("ngc", "pg", "b_pm"), fingers=4)])
+        transistor(top, dev["xpmain.xm1"], ("ngc", "pg", "b_pm"), fingers=4)])
     group(top, "p", "source", lambda: [
-        mos(top, P_LVT, 32, 2, ("pct", "pgc", "b_pd"), fingers=4)])
+        transistor(top, dev["xpdio.xm1"], ("pct", "pgc", "b_pd"), fingers=4)])
     group(top, "p", "vdd", lambda: [
-        mos(top, P_LVT, 16, 1, ("pgc", "pcb", "pct"), fingers=2),
-        mos(top, P_LVT, 8, 1, ("pcb", "pcb", "b_rc"))])
+        transistor(top, dev["xmpdc"], ("pgc", "pcb", "pct"), fingers=2),
+        transistor(top, dev["xmcas"], ("pcb", "pcb", "b_rc"))])
     group(top, "n", "vss", lambda: (
-        sink_pair(top, N_LVT, 16, 8, "ngc", ("ngc", "b_da"), ("ngc", "b_db"))
-        + sink_pair(top, N_LVT, 16, 8, "ng", ("pgc", "b_ma"), ("pgc", "b_mb"))
-        + [mos(top, N_LVT, 16, 8, ("pcb", "ng", "b_nc"), fingers=2)]))
+        sink_pair(top, dev["xndioa.xm1"], dev["xndiob.xm1"], "ngc",
+                  ("ngc", "b_da"), ("ngc", "b_db"))
+        + sink_pair(top, dev["xnmaina.xm1"], dev["xnmainb.xm1"], "ng",
+                    ("pgc", "b_ma"), ("pgc", "b_mb"))
+        + [transistor(top, dev["xncas.xm1"], ("pcb", "ng", "b_nc"), fingers=2)]))
 
-    string(bottom, WIDE, 2 * deg["main_p"], ("b_pm", "vdd"))
-    string(bottom, WIDE, 2 * deg["copy_p"], ("b_pd", "vdd"))
-    string(bottom, NARROW, 2 * (deg["copy_p"] + deg["copy_pvds"]), ("b_rc", "vdd"))
-    pair(bottom, WIDE, 2 * deg["copy_n"], ("b_da", "vss"), ("b_db", "vss"))
-    pair(bottom, WIDE, 2 * deg["main_n"], ("b_ma", "vss"), ("b_mb", "vss"))
-    string(bottom, WIDE, 2 * deg["main_n"], ("b_nc", "vss"))
+    string(bottom, dev["xpmain.xr1"], ("b_pm", "vdd"))
+    string(bottom, dev["xpdio.xr1"], ("b_pd", "vdd"))
+    string(bottom, dev["xrcas"], ("b_rc", "vdd"))
+    pair(bottom, dev["xndioa.xr1"], dev["xndiob.xr1"], ("b_da", "vss"), ("b_db", "vss"))
+    pair(bottom, dev["xnmaina.xr1"], dev["xnmainb.xr1"], ("b_ma", "vss"), ("b_mb", "vss"))
+    string(bottom, dev["xncas.xr1"], ("b_nc", "vss"))
 
 
-def copy_cell(top, bottom, deg):
+def copy_cell(top, bottom, dev):
     group(top, "p", "source", lambda: [
-        mos(top, P_LVT, 32, 2, ("c_tail", "pgc", "c_s"), fingers=4)])
+        transistor(top, dev["xsource.xm1"], ("c_tail", "pgc", "c_s"), fingers=4)])
     group(top, "p", "vdd", lambda: [
-        mos(top, P_LVT, 1, 0.35, ("c_ca", "dp", "c_tail")),
-        mos(top, P_LVT, 1, 0.35, ("c_cb", "dn", "c_tail")),
-        mos(top, P_LVT, 8, 1, ("x1n", "pcb", "c_ca")),
-        mos(top, P_LVT, 8, 1, ("x1p", "pcb", "c_cb")),
-        mos(top, P_LVT, 8, 1, ("x1p", "pcb", "c_cb")),
-        mos(top, P_LVT, 8, 1, ("x1n", "pcb", "c_ca"))])
+        transistor(top, dev["xswa"], ("c_ca", "dp", "c_tail")),
+        transistor(top, dev["xswb"], ("c_cb", "dn", "c_tail")),
+        transistor(top, dev["xmca"], ("x1n", "pcb", "c_ca"), parts=2),
+        transistor(top, dev["xmcb"], ("x1p", "pcb", "c_cb"), parts=2),
+        transistor(top, dev["xmcb"], ("x1p", "pcb", "c_cb"), parts=2),
+        transistor(top, dev["xmca"], ("x1n", "pcb", "c_ca"), parts=2)])
     group(top, "n", "vss", lambda: sink_pair(
-        top, N_LVT, 16, 8, "ngc", ("x1n", "c_sa"), ("x1p", "c_sb")))
+        top, dev["xsinka.xm1"], dev["xsinkb.xm1"], "ngc", ("x1n", "c_sa"), ("x1p", "c_sb")))
 
-    string(bottom, WIDE, 2 * deg["copy_p"], ("c_s", "vdd"))
-    pair(bottom, WIDE, 2 * deg["copy_n"], ("c_sa", "vss"), ("c_sb", "vss"))
+    string(bottom, dev["xsource.xr1"], ("c_s", "vdd"))
+    pair(bottom, dev["xsinka.xr1"], dev["xsinkb.xr1"], ("c_sa", "vss"), ("c_sb", "vss"))
 
 
-def miller_cell(top, bottom, deg):
+def miller_cell(top, bottom, dev):
     group(top, "p", "source", lambda: [
-        mos(top, P_LVT, 7.36, 2, ("x_tail", "pgc", "x_s"))])
+        transistor(top, dev["xmp"], ("x_tail", "pgc", "x_s"))])
     group(top, "p", "vdd", lambda: [
-        mos(top, P_LVT, 1, 0.35, ("x_ca", "dp", "x_tail")),
-        mos(top, P_LVT, 1, 0.35, ("x_cb", "dn", "x_tail")),
-        mos(top, P_LVT, 3.68, 1, ("x1n", "pcb", "x_ca")),
-        mos(top, P_LVT, 3.68, 1, ("x1p", "pcb", "x_cb")),
-        mos(top, P_LVT, 4, 0.35, ("x_vx", "slow", "vdd")),
-        mos(top, "pfet_01v8", 0.84, 0.15, ("slowb", "slow", "vdd"))])
+        transistor(top, dev["xswa"], ("x_ca", "dp", "x_tail")),
+        transistor(top, dev["xswb"], ("x_cb", "dn", "x_tail")),
+        transistor(top, dev["xmca"], ("x1n", "pcb", "x_ca")),
+        transistor(top, dev["xmcb"], ("x1p", "pcb", "x_cb")),
+        transistor(top, dev["xsp"], ("x_vx", "slow", "vdd")),
+        transistor(top, dev["xminvp"], ("slowb", "slow", "vdd"))])
     group(top, "n", "vss", lambda: [
-        mos(top, N_LVT, 3.68, 8, ("x1n", "ngc", "x_sa")),
-        mos(top, N_LVT, 3.68, 8, ("x1p", "ngc", "x_sb")),
-        mos(top, "nfet_01v8", 2, 0.15, ("x_nx", "slowb", "vss")),
-        mos(top, "nfet_01v8", 0.42, 0.15, ("slowb", "slow", "vss"))])
+        transistor(top, dev["xmna"], ("x1n", "ngc", "x_sa")),
+        transistor(top, dev["xmnb"], ("x1p", "ngc", "x_sb")),
+        transistor(top, dev["xsn"], ("x_nx", "slowb", "vss")),
+        transistor(top, dev["xminvn"], ("slowb", "slow", "vss"))])
 
-    string(bottom, NARROW, deg["copy_p"] / 0.23, ("x_s", "x_vx"))
-    pair(bottom, NARROW, deg["copy_n"] / 0.23, ("x_sa", "x_nx"), ("x_sb", "x_nx"))
+    string(bottom, dev["xrp"], ("x_s", "x_vx"))
+    pair(bottom, dev["xrna"], dev["xrnb"], ("x_sa", "x_nx"), ("x_sb", "x_nx"))
 
 
 # ------------------------------------------------------------------------------
@@ -569,22 +583,26 @@ def half(layout, name, cells, filters):
     top = Row(layout, f"{name}_devices")
     bottom = Row(layout, f"{name}_resistors")
     top.x = bottom.x = BUS_WIDTH
-    deg = deg_lengths()
-    for cell in cells:
-        cell(top, bottom, deg)
+    for cell, dev in cells:
+        cell(top, bottom, dev)
 
     # gate filters
-    for w, top_net, bottom_net in filters:
-        mim(top, w, w, top_net, bottom_net)
+    for device, top_net, bottom_net in filters:
+        mim(top, device["w"], device["l"], top_net, bottom_net)
     return top, bottom
 
 
 def draw(layout):
     """The DAC cells and the Miller copy share a channel; the copy bias has its
     own above it. Nets common to both rise on a met2 bus at the left edge."""
-    halves = [half(layout, "integ1_dac_cells", [main_cell, copy_cell, miller_cell],
-                   [(31, "ngc", "vss"), (20, "pcb", "vdd")]),
-              half(layout, "integ1_dac_bias", [copy_bias], [(31, "pgc", "vdd")])]
+    instances = netlist()
+    bias = instances["xcbias"]
+    halves = [half(layout, "integ1_dac_cells",
+                   [(main_cell, instances["xdacm"]), (copy_cell, instances["xdacc"]),
+                    (miller_cell, instances["xdacx"])],
+                   [(bias["xcng"], "ngc", "vss"), (bias["xcpcb"], "pcb", "vdd")]),
+              half(layout, "integ1_dac_bias", [(copy_bias, bias)],
+                   [(bias["xcpg"], "pgc", "vdd")])]
     nets = [{pin.net for pin in top.pins + bottom.pins} for top, bottom in halves]
     shared = [net for net in BUS if net in nets[0] and net in nets[1]]
     bus = {net: grid(0.6 + index * TRACK_PITCH) for index, net in enumerate(shared)}

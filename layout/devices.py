@@ -239,16 +239,18 @@ def instance_params(path, instance):
     raise KeyError(instance)
 
 
-def subckt_devices(path, name, overrides):
-    """Devices of one subcircuit with their nets, model and evaluated sizes."""
+def subckt_devices(path, name, overrides, known=None):
+    """Devices of one subcircuit with their nets, model and sizes, evaluated
+    over known (.param values), the subcircuit's defaults and overrides."""
     found, params, result = False, {}, {}
     for line in spice_lines(path):
         tokens = line.split()
         head = tokens[0].lower()
         if head == ".subckt" and tokens[1] == name:
             found = True
-            params = {k: float(v) for k, v in
-                      re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
+            params = dict(known or {})
+            params.update({k: float(v) for k, v in
+                           re.findall(r"(\w+)=([-+0-9.eE]+)", line)})
             params.update(overrides)
             continue
         if not found:
@@ -263,6 +265,25 @@ def subckt_devices(path, name, overrides):
         model = positional[-1].replace("sky130_fd_pr__", "")
         result[tokens[0].lower()] = {"nets": positional[:-1], "model": model,
                                      **values}
+    return result
+
+
+def flat_devices(path, instance, known=None):
+    """Primitive devices under an instance record of subckt_devices, keyed by
+    instance path (xsource.xm1). Subcircuits defined in path are expanded
+    with the instance's parameters, and any other model is a primitive. Nets
+    stay as named inside each subcircuit."""
+    names = {line.split()[1] for line in spice_lines(path)
+             if line.lower().startswith(".subckt")}
+    overrides = {k: v for k, v in instance.items() if k not in ("nets", "model")}
+    result = {}
+    for key, device in subckt_devices(path, instance["model"], overrides,
+                                      known).items():
+        if device["model"] in names:
+            for inner, leaf in flat_devices(path, device, known).items():
+                result[f"{key}.{inner}"] = leaf
+        else:
+            result[key] = device
     return result
 
 
