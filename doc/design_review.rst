@@ -318,8 +318,13 @@ The findings are listed with severity, fix and coverage in the table below.
        ``*_dc`` row (limit 0) on every bench that starts from ``.op``,
        ``.ac`` or ``.noise``; nodesets per bench.
      - 0 fallbacks at every corner. gmin stepping is still needed in the
-       integ1 and integ2 chain benches (up to 15 steppings); direct Newton
-       needs nodesets within about 1 mV, which differ by corner.
+       integ1 and integ2 chain benches (up to 15 steppings). Direct Newton
+       fails even from nodesets on every node at the solution, because the
+       held loop runs through both integrators open at DC; the bench servo's
+       DC gain is therefore 50, the value with the fewest fallbacks over the
+       locked corners, the extracted integ1 and the crossings (design notes
+       8.7). integ2_loop still falls back at the crossing ss, -20 C, 1.62 V,
+       nominal R and C, listed in ``signoff/pending``.
    * - L11
      - CI took 78 minutes on 8 cores; the mismatch samples are 61 % of the
        whole-loop clocks.
@@ -352,10 +357,11 @@ The findings are listed with severity, fix and coverage in the table below.
        and R_g as 20 pieces each, interleaved with dummies. The schematics
        are still to be written as the same pieces, R_ref and the replicas in
        the pieces of R_in.
-     - Open, listed in ``signoff/pending``: written as pieces, the
-       schematics made a whole-loop clock 2.7 times slower (design notes
-       8.3), so the pieces and the row on extracted R_in against R_ref come
-       with a cheaper whole-loop run.
+     - Open, listed in ``signoff/pending``: written as 1,140 pieces, the
+       schematics made a whole-loop clock 1.6 to 2.0 times dearer in
+       scratch runs side by side (design notes 8.3), which CI's 120-minute
+       limit cannot take, so the pieces and the row on extracted R_in
+       against R_ref come with a cheaper whole-loop run.
    * - L14
      - Once integ1 is drawn, the DAC fault that patches integ1's schematic
        would be simulated nowhere.

@@ -278,7 +278,11 @@ converged in slow speed. `.option itl1=1000`, `.option rshunt` of 1e10 and
 1e12 Ohm, and the bench-servo nodeset that dac_op takes did not help, and the
 nodeset sent the locked ss_cold corner into the fallback in slow speed.
 Solving an operating point in slow speed before the fast-speed one did not
-help either. The case is listed in `signoff/pending`.
+help either. With the bench servo's DC gain lowered to 50 (8.7),
+integ1_loop and dac_op converge at this crossing and integ2_loop falls back
+instead; that case is listed in `signoff/pending`. The dac_op rerun with the
+lower gain gives dac_copy_match 1.023 % at fs, 85 C (1.017 % in the table
+above, from the first run).
 
 7.4 The summing-node capacitance of both integrators was swept once, by
 setting the estimated wire loads cw_sp, cw_sn, cw_s2p and cw_s2n to 0.2, 0.4
@@ -350,14 +354,34 @@ lower and stays at the crossover. The cmfb node was drawn short with its
 dummies moved to vdd, which gave 64.2 and 54.9 degrees at ff_hot, and its
 impedance was then halved in the circuit (8.4).
 
-8.3 Writing every res_high_po as the pieces that are drawn (about 1,000
-pieces in the modulator, each piece a kit subcircuit with its own body node
-and parasitic capacitor) made a 40-clock whole-loop run at tt 2.7 times
-slower in fast speed (87 s to 236 s) and 2.8 times slower in slow speed
-(102 s to 287 s). The same holds for the extracted integ1, which keeps every
-piece. The whole-loop benches therefore still simulate integ1's schematic,
-which has lost its estimated wire loads, and the resistor pieces of the
-schematics are not written yet. Both are listed in `signoff/pending`.
+8.3 The extracted integ1 and the resistor pieces make a whole-loop clock
+two to three times dearer. The cost was measured on scratch decks (not
+committed benches) of the whole loop, 20 clocks at tt in fast speed from the
+defined start, four runs side by side. The time points stay the same in
+every case, so the cost is the load of the added elements at each Newton
+iteration. The table below gives one set of runs; a second set, two and
+three side by side, gave ratios of 1.6 to 2.4 for the same netlists, since
+the time of a run moves by about 20 % with what else the machine runs.
+
+| Modulator netlist | Equations | CPU time | Against the schematic |
+|---|---|---|---|
+| schematic, as simulated in CI | 1,785 | 46.8 s | 1 |
+| schematic, every res_high_po as pieces of about 25 um (1,140 pieces) | 4,217 | 93.8 s | 2.0 |
+| extracted integ1 (835 pieces, 243 transistors, 3,358 wiring capacitors) | 3,996 | 146.6 s | 3.1 |
+| the same, parallel fingers on the same nets merged (148 transistors) | 3,521 | 116.9 s | 2.5 |
+
+Magic writes every finger as its own transistor, so the drawn integ1 has
+243 BSIM4 instances where the schematic evaluates each device once. In the
+second set, removing the wiring capacitors saved about a sixth of the
+extracted run and merging the fingers about a quarter; the resistor pieces
+and the extra devices carry the rest. An earlier scratch run had given 2.7
+times for the pieces over 40 clocks; its deck was not kept. The whole-loop
+benches are about 87 of the 100 minutes of CI (5,985 s in the last recorded
+run), so either change would take CI past its 120-minute limit. The
+whole-loop benches therefore still simulate integ1's schematic without
+wire loads, and the schematics keep one res_high_po per resistor. Both are
+listed in `signoff/pending` until a whole-loop clock costs about half of
+what it does now.
 
 8.4 The CMFB diodes xmcd1 and xmcd2 were then made copies of a load (w = 2,
 l = 5, over 250 kOhm), on a tail of two units, so that they mirror 1:1. Both
@@ -384,7 +408,8 @@ nominal R and C (7.3). ngspice's transient fallback leaves x1 at about
 at that point, and the rows integ1_loop_op and integ1_loop_dc of
 `signoff/integ1.toml` fail there. Solving the slow-speed operating point
 first let the fast one converge with an earlier extraction, but not with the
-final one. Both rows are listed in `signoff/pending`.
+final one. With the bench servo's DC gain lowered to 50 (8.7), the extracted
+integ1 converges directly at ss_cold, tt and ff_hot, and both rows are met.
 
 8.6 In the CI run after the CMFB change, the noise bench fell back to a
 transient at ss_cold and -20 C in fast speed, with x1 at about +-0.69 V, so
@@ -395,3 +420,44 @@ noise bench then met the three rows at tt, ss_cold and ff_hot at both
 temperatures (`signoff sim signoff/ctdsm.toml noise`, schematic). Why the
 fast-speed operating point at ss, -20 C is so sensitive to its start is not
 found yet (7.3, 8.5).
+
+8.7 The fast-speed operating point at ss, -20 C was taken apart on scratch
+copies of the extracted integ1_loop deck at ss_cold. The same deck
+converges by true gmin stepping when ngspice starts without
+`ngbehavior=hsa`, which the sign-off's start-up file sets, and falls back
+with it. With a nodeset on each of its 1,842 nodes at that solution, direct
+Newton still failed, and dynamic gmin stepping then converged at each of the
+five fast-speed operating points. vntol of 1e-5 and 1e-4, reltol of 1e-4,
+50 gmin and source steps, itl1 of 1000 and removing the comparator did not
+help. The start is therefore not what is wrong. The held loop of these
+benches runs through both integrators, open at DC, and the bench servo,
+whose DC gain was 5e5, so the input must be found to a tiny fraction of a
+microvolt before x1 and y2 leave their rails, and Newton's basin around the
+solution is that narrow. Whether gmin stepping lands in it turns on
+rounding-level differences, which is why every nodeset, corner or option
+change moved the failure from bench to bench.
+
+The servo's DC gain (rsv) is the one element of the bench inside that loop.
+The five benches that hold the loop were run with each gain below, by
+`signoff sim` at tt, ss_cold and ff_hot (schematic), by `signoff sim` of
+`signoff/integ1.toml` (extracted integ1), and at the crossing ss, -20 C,
+1.62 V with nominal R and C. The table gives the runs that fell back to a
+transient.
+
+| Servo DC gain (rsv) | Schematic, five benches, locked corners | Extracted integ1_loop | Crossing: integ1_loop, integ2_loop, dac_op |
+|---|---|---|---|
+| 5e5 (1 GOhm) | none | ss_cold | integ1_loop |
+| 5e3 (10 MOhm) | none | ss_cold | integ2_loop, dac_op |
+| 500 (1 MOhm) | noise at ss_cold, -20 C | none | all three |
+| 50 (100 kOhm) | none | none | integ2_loop |
+| 5 (10 kOhm) | none | ss_cold | integ1_loop, dac_op |
+
+Lower gain widens the basin, but the outcome is not monotonic, so the
+narrow basin is not the whole story. A gain of 50 leaves the fewest
+failures and still holds y2 within 50 uV of its balance (the largest
+printed). The margins, DAC matches and noise figures at the locked corners
+are unchanged to the printed digits wherever the old gain had found the
+operating point directly. The benches now use it, and the one case
+left, integ2_loop at the crossing, is listed in `signoff/pending`. A cure
+that does not depend on the gain would start each operating point from
+nodesets on every node of a solved one, in two passes; it is not built.

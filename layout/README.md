@@ -9,7 +9,10 @@ The first integrator is drawn by short Python scripts that use only
 builds its cell, named as its subcircuit, and a `__main__` that writes
 `build/gds/<cell>.gds`. Sizes that the netlists give as parameters are read
 from `cells/loop_values.spice` by `devices.loop_values()`, and other
-netlist values by `devices.params()` and `devices.subckt_devices()`.
+netlist values by `devices.params()` and `devices.subckt_devices()`. The
+OTA and the DAC take every device's model, w and l from the schematic
+(`devices.flat_devices()` expands the DAC's subcircuits under each
+instance of integ1), so a size is written once, in `cells/`.
 
 ```
 $PYTHON_EXE layout/passives.py     # build/gds/cap_pair.gds, build/gds/rin_array.gds
