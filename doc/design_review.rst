@@ -324,7 +324,10 @@ The findings are listed with severity, fix and coverage in the table below.
        DC gain is therefore 50, the value with the fewest fallbacks over the
        locked corners, the extracted integ1 and the crossings (design notes
        8.7). integ2_loop still falls back at the crossing ss, -20 C, 1.62 V,
-       nominal R and C, listed in ``signoff/pending``.
+       nominal R and C, listed in ``signoff/pending``. comp_timing's
+       operating point at ss_cold still comes from the fallback, which the
+       sign-off notes; that bench has no ``*_dc`` row yet (design notes
+       4.9).
    * - L11
      - CI took 78 minutes on 8 cores; the mismatch samples are 61 % of the
        whole-loop clocks.
@@ -386,22 +389,18 @@ The findings are listed with severity, fix and coverage in the table below.
 ===========================
 
 The ``signoff run signoff/ctdsm.toml`` made by ``.ci/run`` in a clean clone
-on 20 December 2026 (schematic netlists) met every locked row whose part
-exists, at every corner and under mismatch, and the three mismatch-margin
-rows, except noise_op, noise_vin and noise_dc at ss_cold and -20 C. Those
-three failed because the noise bench's servo nodeset sent its fast-speed
-operating point into the transient fallback once the CMFB diodes mirror 1:1;
-the nodeset was removed after the run and ``signoff sim`` of the noise bench
-at tt, ss_cold and ff_hot then met them (README Section 3). The project rows
-copy_change_charge_fast and copy_change_charge_slow missed and are listed in
-``signoff/pending`` with their figures. The rows of the model and the
-decimator are pending, because those parts are not built yet.
+on 20 December 2026 at commit 1e23926 (schematic netlists) met every locked
+row whose part exists, at every corner and under mismatch, and the three
+mismatch-margin rows. The project rows copy_change_charge_fast and
+copy_change_charge_slow missed and are listed in ``signoff/pending`` with
+their figures. The rows of the model and the decimator are pending, because
+those parts are not built yet. The configuration ended ``SIGNOFF OPEN``.
 
 The ``signoff run signoff/integ1.toml`` of the same CI judged the drawn
-first integrator: zero DRC errors in both decks, an LVS match, and the four
+first integrator: zero DRC errors in both decks, an LVS match, the four
 locked margin rows met on the extracted netlist at tt, ss_cold and ff_hot
-(lowest 57.9 degrees, differential, slow speed, ff_hot). Its loop bench
-finds no direct operating point at ss_cold in fast speed, so the project
-rows integ1_loop_op and integ1_loop_dc stand in ``signoff/pending``. The
-planted layout fault failed lvs as it must. The README's tables are written
-from both runs' values.
+(lowest 57.9 degrees, differential, slow speed, ff_hot), and the loop
+bench's operating-point rows met at every corner with the bench servo's
+lower DC gain (design notes 8.7). The planted layout fault failed lvs as it
+must, and the configuration ended ``SIGNOFF PASS``. The README's tables are
+written from both runs' values.

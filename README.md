@@ -48,15 +48,15 @@ The pins of the top level `ctdsm` are listed below.
 Every figure of the first table comes from ngspice on the schematic
 netlists (kit devices with junction areas), in the `signoff run
 signoff/ctdsm.toml` that `.ci/run` made in a clean clone on 20 December 2026
-at commit 3775876 (Section 3). The first integrator is drawn (Section 2.1),
+at commit 1e23926 (Section 3). The first integrator is drawn (Section 2.1),
 but the whole-loop benches still simulate its schematic, which has lost its
-estimated wire loads, because the extracted netlist keeps about 1,000
-resistor pieces, and such pieces made a whole-loop clock 2.7 times slower
-in a scratch run of the schematic (design notes 8.3). The table is written by `doc/results.py`
-from that run's `spec/values.csv`. Noise figures are estimates from
-`.noise`, because ngspice has no periodic noise analysis. "Worst" is the
-value nearest to its limit over the corners tt, ss_cold and ff_hot and the
-temperatures, supplies or mismatch samples that the row names. Rows of the
+estimated wire loads, because a whole-loop clock with the extracted netlist
+cost about three times as much in scratch runs (design notes 8.3). The
+table is written by `doc/results.py` from that run's `spec/values.csv`.
+Noise figures are estimates from `.noise`, because ngspice has no periodic
+noise analysis. "Worst" is the value nearest to its limit over the
+corners tt, ss_cold and ff_hot and the temperatures, supplies or mismatch
+samples that the row names. Rows of the
 model and the decimator have no figure, because those parts are not built
 yet.
 
@@ -109,14 +109,14 @@ status, are listed below.
 | decimator_setup_fast | >= 0 ns | none | | | not measured |
 | decimator_hold_fast | >= 0 ns | none | | | not measured |
 | integ1_loop_op | >= 1 | 1 | tt | schematic | met |
-| noise_op | >= 1 | 0 | ss_cold temp=-20 | schematic | missed |
+| noise_op | >= 1 | 1 | tt temp=-20 | schematic | met |
 | integ2_loop_op | >= 1 | 1 | tt | schematic | met |
 | integ1_loop_vin | <= 5 % of FS | 0.1677 | ff_hot | schematic | met |
-| noise_vin | <= 5 % of FS | 6.043 | ss_cold temp=-20 | schematic | missed |
+| noise_vin | <= 5 % of FS | 0.196 | ff_hot temp=-20 | schematic | met |
 | integ1_loop_dc | <= 0 | 0 | tt | schematic | met |
 | integ2_loop_dc | <= 0 | 0 | tt | schematic | met |
 | servo_loop_dc | <= 0 | 0 | tt | schematic | met |
-| noise_dc | <= 0 | 2 | ss_cold temp=-20 | schematic | missed |
+| noise_dc | <= 0 | 0 | tt temp=-20 | schematic | met |
 | startup_dc | <= 0 | 0 | tt temp=-20 vdd=1.62 | schematic | met |
 | dac_op_dc | <= 0 | 0 | tt | schematic | met |
 | lc_break_dc | <= 0 | 0 | tt | schematic | met |
@@ -124,7 +124,7 @@ status, are listed below.
 | dac_main_match | <= 1 % | 0.1878 | ss_cold | schematic | met |
 | dac_copy_match | <= 1 % | 0.8526 | ff_hot | schematic | met |
 | dac_op_x1 | <= 50 mV | 3.694 | ss_cold | schematic | met |
-| dac_op_vin | <= 5 % of FS | 0.1679 | ff_hot | schematic | met |
+| dac_op_vin | <= 5 % of FS | 0.1677 | ff_hot | schematic | met |
 | lc_break_tian | >= 55 deg | 87.46 | ff_hot | schematic | met |
 | lc_break_lc | >= 55 deg | -101.2 | ff_hot | schematic | missed (stretch) |
 | lc_break_measured | >= 1 | 1 | tt | schematic | met |
@@ -167,11 +167,9 @@ couplings are described in `doc/integ1_layout.md`. The layout is shown below.
 ![integ1 layout](doc/integ1_layout.png)
 
 The rows of `signoff/integ1.toml`, from that configuration's run in the same
-CI (commit 3775876; integ1 from its extracted layout, the bench's other
-blocks from their schematics), are listed below. At ss_cold the bench finds no direct operating point of
-the extracted integ1 in fast speed, so its operating-point rows miss there
-and stand in `signoff/pending`, and the fast-speed margins at ss_cold are
-read at the point that the transient fallback left (design notes 8.5).
+CI (commit 1e23926; integ1 from its extracted layout, the bench's other
+blocks from their schematics), are listed below. The configuration ended
+`SIGNOFF PASS`.
 
 <!-- drawn: begin -->
 | Row | Limit | Worst | Where | Source | Status |
@@ -180,9 +178,9 @@ read at the point that the transient fallback left (design notes 8.5).
 | integ1_pm_cm_fast | >= 55 deg | 76.82 | ff_hot | extracted layout | met |
 | integ1_pm_dm_slow | >= 55 deg | 57.86 | ff_hot | extracted layout | met |
 | integ1_pm_cm_slow | >= 55 deg | 61.03 | ff_hot | extracted layout | met |
-| integ1_loop_op | >= 1 | 0 | ss_cold | extracted layout | missed |
-| integ1_loop_vin | <= 5 % of FS | 3.803 | ss_cold | extracted layout | met |
-| integ1_loop_dc | <= 0 | 5 | ss_cold | extracted layout | missed |
+| integ1_loop_op | >= 1 | 1 | tt | extracted layout | met |
+| integ1_loop_vin | <= 5 % of FS | 0.4285 | ss_cold | extracted layout | met |
+| integ1_loop_dc | <= 0 | 0 | tt | extracted layout | met |
 <!-- drawn: end -->
 
 The planted faults are applied to copies of the project by the same run:
@@ -194,31 +192,23 @@ fault (`tests/faults/c1_plates_swapped.patch`) wires one C1 unit of the drawn
 integ1 with its plates swapped and must fail lvs of `signoff/integ1.toml`.
 
 The open items are kept in `signoff/pending`: the real-number model, the
-decimator, the loop bench's operating point of the drawn integ1 at ss_cold,
-the extracted integ1 in the whole-loop benches with the resistor pieces of
-the schematics, the copy-change charge rows, and two cases found at the
-crossed corners (`make crossed`, design notes Section 7).
+decimator, the extracted integ1 in the whole-loop benches with the resistor
+pieces of the schematics, the copy-change charge rows, and two cases found
+at the crossed corners (`make crossed`, design notes Sections 7 and 8.7).
 
 ## 3. Verification time
 
 `.ci/run` was timed in a clean clone of this repository with an empty HOME
-on 8 cores on 20 December 2026, on the commit before the last bench change
-below: 6567 s (109 minutes) in all. `signoff/ctdsm.toml` took 6376 s for its
-benches and 112 s for its planted faults (both caught), and
-`signoff/integ1.toml`, which runs beside it, took about 5 minutes (DRC 29 s,
-LVS 10 s, extraction 10 s, integ1_loop on the extracted netlist 257 s, the
-layout fault 14 s, caught). `signoff/integ1.toml` ended `SIGNOFF OPEN`.
-`signoff/ctdsm.toml` ended `SIGNOFF FAIL` on noise_op, noise_vin and
-noise_dc at ss_cold and -20 C: with the CMFB diodes mirroring 1:1 the noise
-bench's nodeset on its servo sent the fast-speed operating point into the
-transient fallback. The nodeset was then removed, as integ1_loop has none,
-and `signoff sim signoff/ctdsm.toml noise` at tt, ss_cold and ff_hot
-(schematic) met the three rows at every corner and temperature with
-unchanged noise (32.2 and 16.6 uVrms at worst). A whole `.ci/run` on the
-final commit was started but had not finished when this was written; the
-tables above come from the run at commit 3775876. The commits after it touch
-the noise bench, the layout scripts' netlist reading (the drawn GDS is
-identical, compared with KLayout's LayoutDiff) and documents.
+on 8 cores on 20 December 2026, at commit 1e23926: 6118 s (102 minutes) in
+all. `signoff/ctdsm.toml` took 5948 s for its benches and 96 s for its planted
+faults (both caught), and ended `SIGNOFF OPEN`: every row that failed is
+listed in `signoff/pending`. `signoff/integ1.toml`, which runs beside it,
+took about 4 minutes (DRC 29 s, LVS 11 s, extraction 9 s, integ1_loop on
+the extracted netlist 170 s, the layout fault 15 s, caught) and ended
+`SIGNOFF PASS`. The tables above come from this run; the commit after it
+touches only documents. The sign-off notes that comp_timing's operating
+point at ss_cold came from ngspice's transient fallback. That bench has no
+operating-point row yet, so the note is the only record of it.
 
 The whole-loop benches dominate: the locked rows need about 13,000 clocks
 of the whole loop (three corners and ten mismatch samples of the DC benches,
@@ -228,9 +218,12 @@ this machine and 25.6 to 29.1 s each with eight side by side, so the machine
 runs about 2.8 clocks a second, and those clocks alone take about 80
 minutes. That is over the 30 minutes aimed at and the 45 minutes targeted,
 and it leaves no room yet for the extracted integ1 in the whole-loop
-benches, whose resistor pieces made a whole-loop clock 2.7 times slower in a
-scratch run of the schematic with every resistor written as its pieces
-(design notes 8.3).
+benches. In scratch runs of 20 clocks at tt, four side by side, a
+whole-loop clock cost 3.1 times as much with the extracted integ1 (its 835
+resistor pieces, 243 finger transistors and 3,358 wiring capacitors) and
+2.0 times as much with every resistor of the schematics written as its
+pieces (design notes 8.3), which would take CI well past its 120-minute
+limit.
 
 ## 4. Use
 

@@ -161,7 +161,9 @@ was needed for right 1 uV decisions at ss_cold in the timing bench.
 fallback left its servo where it started (y2 at 1.77 times its target). A 2
 Ohm supply resistance, a servo stiffer than needed and `.ic` on the latch
 nets were the causes. The bench now gates its servo off 1 ns into the run
-and holds the latches through gated 1 kOhm pulls.
+and holds the latches through gated 1 kOhm pulls. Its operating point at
+ss_cold still comes from the fallback, which the sign-off notes in every
+run, and the bench has no operating-point row yet.
 
 ## 5. Simulation
 
@@ -418,8 +420,7 @@ servo, had been kept because it helped before; with the 1:1 CMFB mirror it
 led gmin stepping astray. The nodeset is removed, as in integ1_loop, and the
 noise bench then met the three rows at tt, ss_cold and ff_hot at both
 temperatures (`signoff sim signoff/ctdsm.toml noise`, schematic). Why the
-fast-speed operating point at ss, -20 C is so sensitive to its start is not
-found yet (7.3, 8.5).
+fast-speed operating point at ss, -20 C is so sensitive is taken up in 8.7.
 
 8.7 The fast-speed operating point at ss, -20 C was taken apart on scratch
 copies of the extracted integ1_loop deck at ss_cold. The same deck
