@@ -461,4 +461,8 @@ are unchanged to the printed digits wherever the old gain had found the
 operating point directly. The benches now use it, and the one case
 left, integ2_loop at the crossing, is listed in `signoff/pending`. A cure
 that does not depend on the gain would start each operating point from
-nodesets on every node of a solved one, in two passes; it is not built.
+nodesets on every node of a solved one, in two passes. It was tried once by
+hand on integ2_loop at that crossing: the operating point solved with a
+servo gain of 5 gave 256 nodesets (every node that `print all` listed), and
+with them the deck at a gain of 50 found all ten of its operating points
+without the fallback. The benches do not work in two passes yet.
