@@ -361,9 +361,10 @@ two to three times dearer. The cost was measured on scratch decks (not
 committed benches) of the whole loop, 20 clocks at tt in fast speed from the
 defined start, four runs side by side. The time points stay the same in
 every case, so the cost is the load of the added elements at each Newton
-iteration. The table below gives one set of runs; a second set, two and
-three side by side, gave ratios of 1.6 to 2.4 for the same netlists, since
-the time of a run moves by about 20 % with what else the machine runs.
+iteration. The table below gives one set of runs. Other sets, two to four
+side by side, gave 1.6 for the pieces (1.8 in slow speed) and 2.4 for the
+extracted integ1, since the time of a run moves by about 20 % with what else
+the machine runs.
 
 | Modulator netlist | Equations | CPU time | Against the schematic |
 |---|---|---|---|
@@ -377,7 +378,8 @@ Magic writes every finger as its own transistor, so the drawn integ1 has
 second set, removing the wiring capacitors saved about a sixth of the
 extracted run and merging the fingers about a quarter; the resistor pieces
 and the extra devices carry the rest. An earlier scratch run had given 2.7
-times for the pieces over 40 clocks; its deck was not kept. The whole-loop
+times for the pieces over 40 clocks; that was not reproduced, and its deck
+was not kept. The whole-loop
 benches are about 87 of the 100 minutes of CI (5,985 s in the last recorded
 run), so either change would take CI past its 120-minute limit. The
 whole-loop benches therefore still simulate integ1's schematic without
