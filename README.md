@@ -205,8 +205,9 @@ faults (both caught), and ended `SIGNOFF OPEN`: every row that failed is
 listed in `signoff/pending`. `signoff/integ1.toml`, which runs beside it,
 took about 4 minutes (DRC 29 s, LVS 11 s, extraction 9 s, integ1_loop on
 the extracted netlist 170 s, the layout fault 15 s, caught) and ended
-`SIGNOFF PASS`. The tables above come from this run; the commit after it
-touches only documents. The sign-off notes that comp_timing's operating
+`SIGNOFF PASS`. The tables above come from this run. A second clean-clone
+run at commit 17a9c80, whose changes touch only documents, took 6532 s (109
+minutes), gave the same verdicts and a byte-identical `spec/values.csv`. The sign-off notes that comp_timing's operating
 point at ss_cold came from ngspice's transient fallback. That bench has no
 operating-point row yet, so the note is the only record of it.
 
