@@ -56,22 +56,11 @@ rdn     dn_src   dn    1k
 * ------------------------------------------------------------------------------
 
 * The held DAC is balanced by -vref at the input, which is fed forward. The
-* servo trims it until y2 sits at its balance. Its controlled sources are
-* noiseless and its unity gain sits far below 10 Hz.
-* Its DC gain is 50 (rsv). The held loop runs through both integrators,
-* open at DC, so a stiffer servo leaves Newton too narrow a start; 50
-* still holds y2 within 50 uV of its balance.
+* servo of held_servo.inc trims it until y2 sits at its balance.
 vdiff   vd       0     dc 0 ac 1
-exd     xd       0     y2n y2p 0.5
-gsv     0        xs    xd 0 1m
-rsv     xs       0     100k
-csv     xs       0     1e8
-vffp    ffp      vcm   {-vref/2}
-vffn    ffn      vcm   {vref/2}
 einp    inp_src  ffp   poly(2) xs 0 vd 0 0 1 0.5
 einn    inn_src  ffn   poly(2) xs 0 vd 0 0 -1 -0.5
-rsrcp   inp_src  inp   1k
-rsrcn   inn_src  inn   1k
+.include held_servo.inc
 
 * ------------------------------------------------------------------------------
 * Operating point

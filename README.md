@@ -207,19 +207,21 @@ took about 4 minutes (DRC 29 s, LVS 11 s, extraction 9 s, integ1_loop on
 the extracted netlist 170 s, the layout fault 15 s, caught) and ended
 `SIGNOFF PASS`. The tables above come from this run. A second clean-clone
 run at commit 17a9c80, whose changes touch only documents, took 6532 s (109
-minutes), gave the same verdicts and a byte-identical `spec/values.csv`. The sign-off notes that comp_timing's operating
-point at ss_cold came from ngspice's transient fallback. That bench has no
+minutes), gave the same verdicts and a byte-identical `spec/values.csv`.
+The sign-off notes that comp_timing's operating point at ss_cold came from
+ngspice's transient fallback. That bench has no
 operating-point row yet, so the note is the only record of it.
 
 The whole-loop benches dominate: the locked rows need about 13,000 clocks
 of the whole loop (three corners and ten mismatch samples of the DC benches,
 and the ten runs of the staircase). A 10-clock whole-loop run of the
-schematic at tt (a scratch run, not a committed bench) takes 19.9 s alone on
-this machine and 25.6 to 29.1 s each with eight side by side, so the machine
+schematic at tt (a scratch run before the layout, design notes 5.7) took
+19.9 s alone on this machine and 25.6 to 29.1 s each with eight side by side, so the machine
 runs about 2.8 clocks a second, and those clocks alone take about 80
 minutes. That is over the 30 minutes aimed at and the 45 minutes targeted,
 and it leaves no room yet for the extracted integ1 in the whole-loop
-benches. In scratch runs of 20 clocks at tt, four side by side, a
+benches. In scratch runs of 20 clocks at tt, four side by side, made from
+the schematics and the extracted integ1 of the CI run at commit 3775876, a
 whole-loop clock cost 3.1 times as much with the extracted integ1 (its 835
 resistor pieces, 243 finger transistors and 3,358 wiring capacitors) and
 2.0 times as much with every resistor of the schematics written as its
@@ -261,7 +263,7 @@ The files are laid out as follows.
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a file: `bias`, `dac_bias`, `integ1`, `integ2`, `comp` (leaf cells), their sub-blocks `ota`, `cap_bank`, `dac_cell`, `gm_assist`, the top level `ctdsm` and the generated `loop_values` |
-| `benches/` | ngspice decks of the block benches; `loop_run.py` (whole-loop decks and runs), `dc.py` (DC levels), `transfer.py` (five-level staircase) and `loop_options.py` (error control against a tight reference), the whole-loop surroundings `loop_bench.inc`, and `crossed.toml` (crossed corners) |
+| `benches/` | ngspice decks of the block benches; `loop_run.py` (whole-loop decks and runs), `dc.py` (DC levels), `transfer.py` (five-level staircase) and `loop_options.py` (error control against a tight reference), the whole-loop surroundings `loop_bench.inc`, the DC servo of the held-loop benches `held_servo.inc`, and `crossed.toml` (crossed corners) |
 | `loop/ntf_map.py` | NTF synthesis, impulse-invariant mapping with the loop delay and OTA2's lag, kit sizes |
 | `meas/` | bitstream means, phase margin by double injection, noise integration, assist share and change charge, operating-point log reader |
 | `tests/` | tests of the measurement code and the loop mapping, written logs in `tests/cases/`; planted faults and planted measurement bugs in `tests/faults/` |

@@ -359,7 +359,8 @@ impedance was then halved in the circuit (8.4).
 8.3 The extracted integ1 and the resistor pieces make a whole-loop clock
 two to three times dearer. The cost was measured on scratch decks (not
 committed benches) of the whole loop, 20 clocks at tt in fast speed from the
-defined start, four runs side by side. The time points stay the same in
+defined start, four runs side by side, made from the schematics and the
+extracted integ1 of the CI run at commit 3775876. The time points stay the same in
 every case, so the cost is the load of the added elements at each Newton
 iteration. The table below gives one set of runs. Other sets, two to four
 side by side, gave 1.6 for the pieces (1.8 in slow speed) and 2.4 for the
@@ -374,7 +375,7 @@ the machine runs.
 | the same, parallel fingers on the same nets merged (148 transistors) | 3,521 | 116.9 s | 2.5 |
 
 Magic writes every finger as its own transistor, so the drawn integ1 has
-243 BSIM4 instances where the schematic evaluates each device once. In the
+243 BSIM4 instances where the schematic has one for each device. In the
 second set, removing the wiring capacitors saved about a sixth of the
 extracted run and merging the fingers about a quarter; the resistor pieces
 and the extra devices carry the rest. An earlier scratch run had given 2.7
@@ -455,16 +456,17 @@ transient.
 | 50 (100 kOhm) | none | none | integ2_loop |
 | 5 (10 kOhm) | none | ss_cold | integ1_loop, dac_op |
 
-Lower gain widens the basin, but the outcome is not monotonic, so the
-narrow basin is not the whole story. A gain of 50 leaves the fewest
-failures and still holds y2 within 50 uV of its balance (the largest
+Lower gain should widen the basin, but the outcome is not monotonic, so
+the narrow basin is not the whole story. A gain of 50 leaves the fewest
+failures and still holds y2 within 51 uV of its balance (the largest
 printed). The margins, DAC matches and noise figures at the locked corners
 are unchanged to the printed digits wherever the old gain had found the
-operating point directly. The benches now use it, and the one case
-left, integ2_loop at the crossing, is listed in `signoff/pending`. A cure
-that does not depend on the gain would start each operating point from
-nodesets on every node of a solved one, in two passes. It was tried once by
-hand on integ2_loop at that crossing: the operating point solved with a
-servo gain of 5 gave 256 nodesets (every node that `print all` listed), and
-with them the deck at a gain of 50 found all ten of its operating points
+operating point directly. The five benches now take it from one include,
+`benches/held_servo.inc`, and the one case left, integ2_loop at the
+crossing, is listed in `signoff/pending`. A cure that does not depend on
+the gain would start each operating point from nodesets on every node of a
+solved one, in two passes. It was tried once by hand on integ2_loop at that
+crossing: the operating point solved with a servo gain of 5 gave 256
+nodesets (every node that `print all` listed), and with them the deck at a
+gain of 50 found all ten of its operating points
 without the fallback. The benches do not work in two passes yet.
