@@ -319,11 +319,12 @@ The findings are listed with severity, fix and coverage in the table below.
        ``.ac`` or ``.noise``; nodesets per bench.
      - 0 fallbacks at every corner. gmin stepping is still needed in the
        integ1 and integ2 chain benches (up to 15 steppings). Direct Newton
-       fails even from nodesets on every node at the solution, because the
-       held loop runs through both integrators open at DC; the bench servo's
-       DC gain is therefore 50, the value with the fewest fallbacks over the
-       locked corners, the extracted integ1 and the crossings (design notes
-       8.7). integ2_loop still falls back at the crossing ss, -20 C, 1.62 V,
+       failed even from nodesets on every node at the solution. The held
+       loop runs through both integrators, open at DC, and the bench
+       servo's DC gain (``benches/held_servo.inc``) is 50, the value with
+       the fewest fallbacks over the locked corners, the extracted integ1
+       and the crossings (design notes 8.7). The gain was chosen by trial,
+       and a two-pass start from a solved operating point is not built. integ2_loop still falls back at the crossing ss, -20 C, 1.62 V,
        nominal R and C, listed in ``signoff/pending``. comp_timing's
        operating point at ss_cold still comes from the fallback, which the
        sign-off notes; that bench has no ``*_dc`` row yet (design notes
