@@ -64,9 +64,6 @@ xrt     rtop  0     vss  sky130_fd_pr__res_high_po w={rin_w} l={rin_l}
 
 .control
 set num_threads=1
-let worst_pct = 0
-let err_pct = 0
-let legs_pct = 0
 let rin = 0
 let ideal_max = 0
 let slow_v = 0
@@ -84,30 +81,32 @@ foreach speed 0 1
   * the speed pin at a full logic level
   let slow_v = $speed * v(vdd)
   alter vslow dc = $&slow_v
+  if $speed = 0
+    set name = fast
+  else
+    set name = slow
+  end
   alter vind dc = 0
   op
-  let err_pct = 0
-  let legs_pct = 0
 
   * Each half starts from the balanced point at zero input; a cold start at
   * full input does not converge at ss_cold.
   foreach limit 0.72 -0.72
     if $limit > 0
       set step = 0.04
+      set half = pos
     else
       set step = -0.04
+      set half = neg
     end
     dc vind 0 $limit $step
 
     * the assist sinks from x1, so its current into vgmp is negative
-    let half_pct = 1e9
     let assist = -(i(vgmp) - i(vgmn)) / 2
     let ideal = (v(inp) - v(inn)) / (2 * rin)
     let ideal_max = maximum(abs(ideal))
     let half_pct = 100 * maximum(abs(assist - ideal)) / ideal_max
-    if half_pct > err_pct
-      let err_pct = half_pct
-    end
+    echo "assist_err_pct_{$name}_{$half} = $&half_pct"
 
     * Miller legs against the input current, 23 % in fast speed, none in slow
     let legs = -(i(vgxp) - i(vgxn)) / 2
@@ -115,23 +114,8 @@ foreach speed 0 1
     if $limit < 0
       let half_legs_pct = 100 * maximum(-legs) / ideal_max
     end
-    if half_legs_pct > legs_pct
-      let legs_pct = half_legs_pct
-    end
-  end
-
-  if $speed = 0
-    set name = fast
-  else
-    set name = slow
-  end
-  echo "assist_err_pct_$name = $&err_pct"
-  echo "miller_legs_pct_$name = $&legs_pct"
-  if err_pct > worst_pct
-    let worst_pct = err_pct
+    echo "miller_legs_pct_{$name}_{$half} = $&half_legs_pct"
   end
 end
-
-echo "assist_err_pct = $&worst_pct"
 .endc
 .end

@@ -83,9 +83,6 @@ vcb     cu_bot   0     0
 
 .control
 set num_threads=1
-let worst_pct = 1e9
-let worst_miller_pct = 0
-let least_vds_mv = 1e9
 let vdd_v = 0
 let vcm_v = 0
 let peak_v = 0
@@ -117,7 +114,6 @@ let rn = 1 / abs(i(vrn))
 let rpx = 1 / abs(i(vrpx))
 let rnx = 1 / abs(i(vrnx))
 let peak_v = x1_peak_typical * rc_typical / (rin * c1)
-let worst_pct = 0
 
 * ------------------------------------------------------------------------------
 * Both x1 polarities, both decisions
@@ -178,9 +174,6 @@ foreach polarity 1 -1
     if 100 * abs(abs(into_x1p) / (0.23 * unit) - 1) > err_x
       let err_x = 100 * abs(abs(into_x1p) / (0.23 * unit) - 1)
     end
-    if err_x > worst_miller_pct
-      let worst_miller_pct = err_x
-    end
     let source_vds = v(xint.xdacc.xsource.s) - v(xint.xdacc.tail)
     if source_vds < vds
       let vds = source_vds
@@ -194,19 +187,11 @@ foreach polarity 1 -1
     end
     echo "copy_err_pct_$case = $&err"
     echo "copy_least_vds_mv_$case = $&vds_mv"
-    if err > worst_pct
-      let worst_pct = err
-    end
-    if vds_mv < least_vds_mv
-      let least_vds_mv = vds_mv
-    end
+    echo "miller_copy_err_pct_$case = $&err_x"
   end
 end
 
 let peak_mv = 1000 * peak_v
 echo "x1_peak_mv = $&peak_mv"
-echo "copy_least_vds_mv = $&least_vds_mv"
-echo "copy_err_pct = $&worst_pct"
-echo "miller_copy_err_pct = $&worst_miller_pct"
 .endc
 .end

@@ -71,8 +71,6 @@ vmbn    bn    mnb   0
 
 .control
 set num_threads=1
-let op_ok = 1
-let x_dev_mv = 0
 let slow_v = 0
 let vdd_v = 0
 op
@@ -106,12 +104,6 @@ foreach speed 0 1
     echo "xp_op_{$speedname}_{$levelname}_mv = $&xp_mv"
     echo "xn_op_{$speedname}_{$levelname}_mv = $&xn_mv"
     echo "assist_op_{$speedname}_{$levelname}_na = $&gm_na"
-    if abs(xp_mv) > x_dev_mv
-      let x_dev_mv = abs(xp_mv)
-    end
-    if abs(xn_mv) > x_dev_mv
-      let x_dev_mv = abs(xn_mv)
-    end
 
     foreach side p n
       set tag = {$speedname}_{$side}_{$levelname}
@@ -134,17 +126,5 @@ foreach speed 0 1
     end
   end
 end
-
-* ------------------------------------------------------------------------------
-* Operating point check
-* ------------------------------------------------------------------------------
-
-* A node x more than 50 mV from vcm means a conveyor out of regulation,
-* whose loop gain is void.
-if x_dev_mv > 50
-  let op_ok = 0
-end
-echo "x_dev_mv = $&x_dev_mv"
-echo "x_op_ok = $&op_ok"
 .endc
 .end

@@ -32,6 +32,18 @@ def differences(bits, reference):
     return int((bits[:common] != reference[:common]).sum()) + abs(len(bits) - len(reference))
 
 
+def compare_runs(run, reference, vdd, clocks=CLOCKS):
+    """Bits of `run` that differ from those of `reference`; the reference
+    must hold every clock."""
+    run, reference = Path(run), Path(reference)
+    if run.resolve() == reference.resolve():
+        raise DataError(f"{run}: compared with itself")
+    reference_bits = bits_of(reference, vdd)
+    if len(reference_bits) < clocks:
+        raise DataError(f"{reference}: {len(reference_bits)} bits, expected {clocks}")
+    return differences(bits_of(run, vdd), reference_bits), len(reference_bits)
+
+
 def main(argv=None, simulate=simulate_all):
     parser = argparse.ArgumentParser(description=__doc__)
     signoff_arguments(parser)
@@ -56,11 +68,9 @@ def main(argv=None, simulate=simulate_all):
     try:
         for speed in ("fast", "slow"):
             loop, tight = (folder for run_speed, _, folder in runs if run_speed == speed)
-            bits, reference = bits_of(loop, args.vdd), bits_of(tight, args.vdd)
-            if len(reference) < CLOCKS:
-                raise DataError(f"{tight}: {len(reference)} bits, expected {CLOCKS}")
-            print(f"bit_differences_{speed} = {differences(bits, reference)}")
-            print(f"bits_{speed} = {len(reference)}")
+            count, bits = compare_runs(loop, tight, args.vdd)
+            print(f"bit_differences_{speed} = {count}")
+            print(f"bits_{speed} = {bits}")
             print(f"cpu_s_per_clock_{speed} = {cpu_seconds(loop / 'run.log') / CLOCKS:.4f}")
             print(f"cpu_ratio_tight_{speed} = "
                   f"{cpu_seconds(tight / 'run.log') / cpu_seconds(loop / 'run.log'):.2f}")

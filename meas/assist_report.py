@@ -126,6 +126,15 @@ def step_at_edges(time, signal, edges, width):
     return float(np.max(np.abs(steps)))
 
 
+def peak_excursion(time, first, second, start):
+    """Largest |first - second| from `start` on, signed as found."""
+    after = time >= start
+    if np.count_nonzero(after) < 2:
+        raise DataError("too few points in the measured span")
+    difference = (first - second)[after]
+    return float(difference[np.argmax(np.abs(difference))])
+
+
 def speed_figures(path, speed, vdd):
     period, units = SPEEDS[speed]
     time, wave = load(path)
@@ -148,6 +157,7 @@ def speed_figures(path, speed, vdd):
     to_x1 = (wave["i_o1p"] - wave["i_o1n"]) / 2
     x1_charge, _, _ = change_charge(time, to_x1, edges, width)
     tail_step = step_at_edges(time, wave["tail"], edges, width)
+    excursion = peak_excursion(time, wave["sp"], wave["sn"], start)
     x1_dm = (wave["x1p"] - wave["x1n"])[time >= start]
     vcm = (wave["inp"] + wave["inn"]) / 2
     x1_side = np.maximum(np.abs(wave["x1p"] - vcm), np.abs(wave["x1n"] - vcm))[time >= start]
@@ -163,6 +173,8 @@ def speed_figures(path, speed, vdd):
         (f"copy_tail_step_{speed}_mv", tail_step * 1e3, "%.1f"),
         (f"x1_dm_peak_{speed}_mv", float(np.max(np.abs(x1_dm))) * 1e3, "%.1f"),
         (f"x1_side_peak_{speed}_mv", float(np.max(x1_side)) * 1e3, "%.1f"),
+        (f"sum_excursion_{speed}_mv", abs(excursion) * 1e3, "%.2f"),
+        (f"sum_excursion_signed_{speed}_mv", excursion * 1e3, "%.2f"),
         (f"rin_{speed}_kohm", rin / 1e3, "%.2f"),
     ]
 

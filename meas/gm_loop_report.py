@@ -4,7 +4,10 @@
 # ==============================================================================
 """Reads gm_v_TAG.txt (wrdata of va vb) and gm_i_TAG.txt (wrdata of ia ib)
 for every TAG = SPEED_SIDE_LEVEL from the run folder, and prints each
-case's phase margin and the worst per speed as `name = value` lines."""
+case's phase margin and the worst per speed as `name = value` lines, then
+the conveyors' operating points and the operating-point figures of
+run.log. A node x more than 50 mV from vcm means a conveyor out of
+regulation, whose loop gain is void."""
 
 import argparse
 import os
@@ -14,7 +17,9 @@ from pathlib import Path
 import numpy as np
 
 from loopgain import loop_gain, worst_margin
+from oplog import report as op_report
 from spicedata import DataError, read_complex
+from worst import report as worst_report
 
 SPEEDS = ("fast", "slow")
 SIDES = ("p", "n")
@@ -53,6 +58,11 @@ def main(argv=None):
         # a speed with a missing case prints no worst figure, so its row fails
         if worst is not None and status == 0:
             print(f"pm_{speed}_deg = {worst:.2f}")
+
+    if worst_report("gm_loop", args.dir):
+        status = 1
+    if op_report(args.dir):
+        status = 1
     return status
 
 
