@@ -87,8 +87,6 @@ vmbn    bn    x1n   0
 
 .control
 set num_threads=1
-let op_ok = 1
-let vin_err = 1000
 let vdd_v = @vdd[dc]
 let vref_v = @vref[dc]
 
@@ -108,10 +106,6 @@ echo "x1n_op_fast_mv = $&x1n_mv"
 echo "y2_op_fast_mv = $&y2_mv"
 echo "vin_op_fast_mv = $&in_mv"
 echo "vin_err_fast_pct = $&in_err"
-if abs(x1p_mv) > 50 or abs(x1n_mv) > 50
-  let op_ok = 0
-end
-let vin_err = in_err
 
 * differential
 alter @vinjp[acmag] = 0.5
@@ -169,12 +163,6 @@ echo "x1n_op_slow_mv = $&x1n_mv"
 echo "y2_op_slow_mv = $&y2_mv"
 echo "vin_op_slow_mv = $&in_mv"
 echo "vin_err_slow_pct = $&in_err"
-if abs(x1p_mv) > 50 or abs(x1n_mv) > 50
-  let op_ok = 0
-end
-if in_err > vin_err
-  let vin_err = in_err
-end
 
 * differential
 alter @vinjp[acmag] = 0.5
@@ -216,15 +204,6 @@ wrdata loop_cm_slow.txt va_v vb_v ia_i ib_i
 alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
 
-* ------------------------------------------------------------------------------
-* Operating point checks
-* ------------------------------------------------------------------------------
-
-* An x1 more than 50 mV from vcm means a saturated OTA, whose loop gain is
-* void. The balancing input shows whether the held DAC carries its current,
-* because the servo would absorb a dead DAC.
-echo "x1_op_ok = $&op_ok"
-echo "vin_fs_err_pct = $&vin_err"
 rusage time
 
 .endc

@@ -87,7 +87,6 @@ vmbn    bn    y2n   0
 
 .control
 set num_threads=1
-let op_ok = 1
 let vdd_v = @vdd[dc]
 
 * ------------------------------------------------------------------------------
@@ -104,9 +103,6 @@ echo "y2p_op_fast_mv = $&y2p_mv"
 echo "y2n_op_fast_mv = $&y2n_mv"
 echo "x1_op_fast_mv = $&x1_mv"
 echo "vin_op_fast_mv = $&in_mv"
-if abs(y2p_mv) > 50 or abs(y2n_mv) > 50
-  let op_ok = 0
-end
 
 * differential
 alter @vinjp[acmag] = 0.5
@@ -160,9 +156,6 @@ echo "y2p_op_slow_mv = $&y2p_mv"
 echo "y2n_op_slow_mv = $&y2n_mv"
 echo "x1_op_slow_mv = $&x1_mv"
 echo "vin_op_slow_mv = $&in_mv"
-if abs(y2p_mv) > 50 or abs(y2n_mv) > 50
-  let op_ok = 0
-end
 * differential
 alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = -0.5
@@ -201,12 +194,6 @@ wrdata loop_cm_slow.txt va_v vb_v ia_i ib_i
 alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
 
-* ------------------------------------------------------------------------------
-* Operating point checks
-* ------------------------------------------------------------------------------
-
-* A y2 more than 50 mV from vcm means a saturated OTA, whose loop gain is void.
-echo "y2_op_ok = $&op_ok"
 rusage time
 
 .endc

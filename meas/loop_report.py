@@ -4,7 +4,8 @@
 # ==============================================================================
 """Reads loop_NAME.txt files (wrdata of va vb ia ib) from the run folder
 and prints `FIGURE = degrees` for each FILE=FIGURE argument, then the
-operating-point figures of run.log."""
+worst cases that worst.py names for --bench and the operating-point
+figures of run.log."""
 
 import argparse
 import os
@@ -14,6 +15,7 @@ from pathlib import Path
 from loopgain import loop_gain, worst_margin
 from oplog import report as op_report
 from spicedata import DataError, read_complex
+from worst import RULES, report as worst_report
 
 
 def margin_of(path):
@@ -25,6 +27,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("pairs", nargs="+", metavar="FILE=FIGURE")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--bench", choices=sorted(RULES))
     args = parser.parse_args(argv)
     status = 0
     for pair in args.pairs:
@@ -40,6 +43,8 @@ def main(argv=None):
             continue
         print(f"{figure} = {margin:.2f}")
         print(f"{figure.replace('_deg', '')}_crossing_hz = {crossing:.4g}")
+    if args.bench and worst_report(args.bench, args.dir):
+        status = 1
     if op_report(args.dir):
         status = 1
     return status

@@ -4,8 +4,8 @@
 # ==============================================================================
 """Reads noise_fast.txt and noise_slow.txt (wrdata of inoise_spectrum)
 from the run folder and prints the integrated input noise in uVrms, then
-the operating-point figures of run.log. An estimate from .noise: ngspice
-has no periodic noise analysis."""
+the worst operating-point cases and the fallbacks of run.log. An estimate
+from .noise: ngspice has no periodic noise analysis."""
 
 import argparse
 import os
@@ -15,6 +15,7 @@ from pathlib import Path
 from noise import integrated_rms
 from oplog import report as op_report
 from spicedata import DataError, read_real
+from worst import report as worst_report
 
 BANDS = {"fast": 8e3, "slow": 1e3}
 LOW = 10.0
@@ -34,6 +35,8 @@ def main(argv=None):
             status = 1
             continue
         print(f"vn_{speed}_uv = {value * 1e6:.3f}")
+    if worst_report("noise", args.dir):
+        status = 1
     if op_report(args.dir):
         status = 1
     return status

@@ -33,6 +33,11 @@ def cases(pattern, **choices):
 # ------------------------------------------------------------------------------
 # (figure, kind, cases): kind is max, min, absmax, or within:N, which prints 1
 # when every case lies within +-N and 0 otherwise.
+#
+# An integrator output or conveyor node more than 50 mV from vcm means an
+# amplifier out of regulation, whose loop or noise gain is void. The
+# balancing input shows whether the held DAC carries its current, because
+# the bench servo would absorb a dead DAC.
 
 SPEEDS = ("fast", "slow")
 COPY_CASES = ("x1p_high_dp0", "x1p_high_dp1", "x1p_low_dp0", "x1p_low_dp1")

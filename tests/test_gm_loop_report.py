@@ -39,7 +39,23 @@ def printed(capsys):
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
+def write_log(folder, offsets=None, fallback=False):
+    """run.log with node x of each conveyor at each case; `offsets` maps a
+    case name to its value in mV, all others read 2 mV."""
+    offsets = offsets or {}
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    if fallback:
+        lines.append("Transient op started")
+    for speed in SPEEDS:
+        for level in LEVELS:
+            for side in SIDES:
+                name = f"x{side}_op_{speed}_{level}_mv"
+                lines.append(f"{name} = {offsets.get(name, 2.0)}")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
 def write_all(folder, poor_tag=None):
+    write_log(folder)
     margins = {}
     for speed in SPEEDS:
         for side in SIDES:
@@ -82,3 +98,46 @@ def test_garbled_and_mismatched_files_fail(tmp_path, capsys):
     result = printed(capsys)
     assert "pm_fast_p_zero_deg" not in result and "pm_fast_n_zero_deg" not in result
     assert "pm_fast_deg" not in result
+
+
+# ------------------------------------------------------------------------------
+# Operating points of the conveyors
+# ------------------------------------------------------------------------------
+
+def test_operating_point_figures(tmp_path, capsys):
+    write_all(tmp_path)
+    write_log(tmp_path, {"xn_op_slow_full_mv": -7.5})
+    assert gm_main(["--dir", str(tmp_path)]) == 0
+    result = printed(capsys)
+    assert float(result["x_dev_mv"]) == pytest.approx(7.5)
+    assert result["x_op_ok"] == "1"
+    assert result["op_fallbacks"] == "0"
+
+
+@pytest.mark.parametrize("name", ["xp_op_fast_zero_mv", "xn_op_slow_full_mv"])
+def test_conveyor_out_of_regulation_in_either_position(tmp_path, capsys, name):
+    write_all(tmp_path)
+    write_log(tmp_path, {name: -50.5})
+    assert gm_main(["--dir", str(tmp_path)]) == 0
+    result = printed(capsys)
+    assert result["x_op_ok"] == "0"
+    assert float(result["x_dev_mv"]) == pytest.approx(50.5)
+
+
+def test_fallback_is_printed(tmp_path, capsys):
+    write_all(tmp_path)
+    write_log(tmp_path, fallback=True)
+    assert gm_main(["--dir", str(tmp_path)]) == 0
+    assert printed(capsys)["op_fallbacks"] == "1"
+
+
+def test_missing_or_garbled_log_fails(tmp_path, capsys):
+    write_all(tmp_path)
+    (tmp_path / "run.log").unlink()
+    assert gm_main(["--dir", str(tmp_path)]) == 1
+    result = printed(capsys)
+    assert "x_op_ok" not in result and "op_fallbacks" not in result
+
+    write_log(tmp_path, {"xp_op_fast_full_mv": "nan"})
+    assert gm_main(["--dir", str(tmp_path)]) == 1
+    assert "x_op_ok" not in printed(capsys)

@@ -44,14 +44,16 @@ def test_report_prints_the_exact_error(tmp_path):
 # Whole-loop command benches with a stand-in simulator
 # ------------------------------------------------------------------------------
 
-def fake_simulator(offset):
+def fake_simulator(offset, power=None):
     """Writes, for each deck, a bitstream whose mean is the deck's level
-    plus `offset`, as a run of the modulator would."""
+    plus `offset`, as a run of the modulator would, and the power that
+    `power` maps the level to (52.5 uW when it is not given)."""
     def simulate(folders, jobs):
         for folder in folders:
             deck = (folder / "run.sp").read_text()
             level = float(re.search(r"^\.param lev1\s*=\s*(\S+)", deck, re.M).group(1))
-            write_run(folder, first_order_stream(level + offset, SETTLE + BITS))
+            watts = power(level) if power else 52.5
+            write_run(folder, first_order_stream(level + offset, SETTLE + BITS), power=f"{watts}")
         return [0] * len(folders)
     return simulate
 
@@ -95,6 +97,16 @@ def test_offset_keeps_its_sign(tmp_path, capsys):
     figures = printed(capsys)
     assert float(figures["off_p50_pct"]) == pytest.approx(2.0, abs=0.4)
     assert float(figures["off_m30_pct"]) == pytest.approx(2.0, abs=0.4)
+
+
+@pytest.mark.parametrize("high, low", [(61.25, 47.5), (47.5, 61.25)])
+def test_power_is_the_higher_level_in_either_order(tmp_path, capsys, high, low):
+    simulate = fake_simulator(0.0, power=lambda level: high if level > 0 else low)
+    assert dc.main(["--speed", "fast"] + arguments(tmp_path), simulate=simulate) == 0
+    figures = printed(capsys)
+    assert float(figures["power_p50_uw"]) == pytest.approx(high)
+    assert float(figures["power_m30_uw"]) == pytest.approx(low)
+    assert float(figures["power_uw"]) == pytest.approx(max(high, low))
 
 
 def test_failed_simulation_or_missing_power_fails(tmp_path, capsys):

@@ -126,3 +126,21 @@ def test_report_without_run_log_fails(tmp_path):
         columns += [value.real, value.imag]
     np.savetxt(tmp_path / "loop_servo.txt", np.column_stack(columns))
     assert loop_main(["loop_servo.txt=pm_deg", "--dir", str(tmp_path)]) == 1
+
+
+def test_report_judges_the_bench_operating_points(tmp_path, capsys):
+    g, z_out, z_load, _ = two_pole_loop()
+    columns = [FREQUENCY]
+    for value in injections(g, z_out, z_load):
+        columns += [FREQUENCY, value.real, value.imag]
+    np.savetxt(tmp_path / "loop_dm_fast.txt", np.column_stack(columns[:1] + columns[2:4] + columns[4:]))
+    lines = ["y2p_op_fast_mv = 3", "y2n_op_fast_mv = -2", "y2p_op_slow_mv = 60.5", "y2n_op_slow_mv = 1"]
+    (tmp_path / "run.log").write_text((CASES / "op_direct.log").read_text() + "\n".join(lines) + "\n")
+    arguments = ["loop_dm_fast.txt=pm_dm_fast_deg", "--dir", str(tmp_path)]
+    assert loop_main(arguments + ["--bench", "integ2_loop"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["y2_op_ok"] == "0" and printed["op_fallbacks"] == "0"
+
+    # the same log lacks every case of integ1_loop
+    assert loop_main(arguments + ["--bench", "integ1_loop"]) == 1
+    assert "x1_op_ok" not in capsys.readouterr().out
