@@ -74,11 +74,6 @@ einn    inn_src  ffn   xs 0 -1
 
 .control
 set num_threads=1
-let headroom_mv = -1
-let main_pct = -1
-let copy_pct = -1
-let x1_mv = -1
-let vin_err = -1
 let vdd_v = @vdd[dc]
 let vref_v = @vref[dc]
 let high_v = vref_v / 2
@@ -106,15 +101,12 @@ foreach state 0 1
   end
   op
 
-  * servo output from the nearer rail
-  let room = 1000 * v(sg)
-  if 1000 * (v(vdd) - v(sg)) < room
-    let room = 1000 * (v(vdd) - v(sg))
-  end
-  if headroom_mv < 0 or room < headroom_mv
-    let headroom_mv = room
-  end
+  * servo output from each rail
+  let room_vss = 1000 * v(sg)
+  let room_vdd = 1000 * (v(vdd) - v(sg))
   echo "servo_sg_v_dp$state = $&v(sg)"
+  echo "servo_vss_room_mv_dp$state = $&room_vss"
+  echo "servo_vdd_room_mv_dp$state = $&room_vdd"
 
   * reference leg, 2 I_DAC
   let iref = @m.xdacref.xpref.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -125,61 +117,28 @@ foreach state 0 1
   let ep = 100 * abs(@m.xint1.xdacm.xsource.xm1.msky130_fd_pr__pfet_01v8_lvt[id] / iref - 1)
   let ea = 100 * abs(@m.xint1.xdacm.xsinka.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
   let eb = 100 * abs(@m.xint1.xdacm.xsinkb.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
-  let worst = ep
-  if ea > worst
-    let worst = ea
-  end
-  if eb > worst
-    let worst = eb
-  end
   echo "main_p_err_pct_dp$state = $&ep"
-  echo "main_n_err_pct_dp$state = $&ea"
-  if worst > main_pct
-    let main_pct = worst
-  end
+  echo "main_na_err_pct_dp$state = $&ea"
+  echo "main_nb_err_pct_dp$state = $&eb"
 
   * copy cell against the reference leg
   let ep = 100 * abs(@m.xint1.xdacc.xsource.xm1.msky130_fd_pr__pfet_01v8_lvt[id] / iref - 1)
   let ea = 100 * abs(@m.xint1.xdacc.xsinka.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
   let eb = 100 * abs(@m.xint1.xdacc.xsinkb.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
-  let worst = ep
-  if ea > worst
-    let worst = ea
-  end
-  if eb > worst
-    let worst = eb
-  end
-  echo "copy_err_pct_dp$state = $&worst"
-  if worst > copy_pct
-    let copy_pct = worst
-  end
+  echo "copy_p_err_pct_dp$state = $&ep"
+  echo "copy_na_err_pct_dp$state = $&ea"
+  echo "copy_nb_err_pct_dp$state = $&eb"
 
   * x1 and the balancing input
-  let x1p_mv = 1000 * abs(v(x1p) - v(vcm))
-  let x1n_mv = 1000 * abs(v(x1n) - v(vcm))
-  if x1p_mv > x1_mv
-    let x1_mv = x1p_mv
-  end
-  if x1n_mv > x1_mv
-    let x1_mv = x1n_mv
-  end
+  let x1p_mv = 1000 * (v(x1p) - v(vcm))
+  let x1n_mv = 1000 * (v(x1n) - v(vcm))
   let in_err = 100 * abs((v(inp) - v(inn)) / vin_fs - 1)
   let in_mv = 1000 * (v(inp) - v(inn))
+  echo "x1p_op_mv_dp$state = $&x1p_mv"
+  echo "x1n_op_mv_dp$state = $&x1n_mv"
   echo "vin_op_mv_dp$state = $&in_mv"
-  if in_err > vin_err
-    let vin_err = in_err
-  end
+  echo "vin_err_pct_dp$state = $&in_err"
 end
-
-* ------------------------------------------------------------------------------
-* Figures
-* ------------------------------------------------------------------------------
-
-echo "servo_headroom_mv = $&headroom_mv"
-echo "dac_cell_err_pct = $&main_pct"
-echo "dac_copy_err_pct = $&copy_pct"
-echo "x1_op_mv = $&x1_mv"
-echo "vin_fs_err_pct = $&vin_err"
 rusage time
 .endc
 .end

@@ -97,7 +97,8 @@ vlcn    lcn   vcm   0 ac 0
 
 .control
 set num_threads=1
-let meas_ok = 1
+let meas_ok = 0
+let readings = 0
 let pm_tian_deg = 0
 let pm_lc_deg = 0
 let ph_tian = -1e9
@@ -146,8 +147,7 @@ if f_unity > 0 and ph_unity > -1e9
   let pm_tian_deg = ph_unity - 360 * floor(ph_unity / 360) - 180
   let f_tian_mhz = f_unity / 1e6
   echo "f_tian_mhz = $&f_tian_mhz"
-else
-  let meas_ok = 0
+  let readings = readings + 1
 end
 echo "pm_tian_deg = $&pm_tian_deg"
 let ph_tian = ph_unity
@@ -179,8 +179,7 @@ if f_unity > 0 and ph_unity > -1e9 and ph_unity <> ph_tian
   let pm_lc_deg = ph_unity - 360 * floor(ph_unity / 360) - 180
   let f_lc_mhz = f_unity / 1e6
   echo "f_lc_mhz = $&f_lc_mhz"
-else
-  let meas_ok = 0
+  let readings = readings + 1
 end
 echo "pm_lc_deg = $&pm_lc_deg"
 
@@ -188,6 +187,10 @@ echo "pm_lc_deg = $&pm_lc_deg"
 * Figures
 * ------------------------------------------------------------------------------
 
+* Every figure starts failed, and only both readings set meas_ok.
+if readings = 2
+  let meas_ok = 1
+end
 echo "meas_ok = $&meas_ok"
 rusage time
 .endc

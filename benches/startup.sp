@@ -12,15 +12,16 @@
 * Supplies
 * ------------------------------------------------------------------------------
 
-vsupply vsrc  0     pwl(0 0 10u {vdd})
+* each ramp source holds its final value as DC value for the operating point
+vsupply vsrc  0     dc {vdd} pwl(0 0 10u {vdd})
 rsupply vsrc  vdd   10
 vss     vss   0     0
 * vref present from the start, or arriving at tlate after the supply
 .param tlate = 0
-vvref   vrsrc 0     pwl(0 0 {tlate} 0 {tlate+1u} {vref})
+vvref   vrsrc 0     dc {vref} pwl(0 0 {tlate} 0 {tlate+1u} {vref})
 rvref   vrsrc vref  1k
 * vcm follows the supply ramp
-vvcm    vcsrc 0     pwl(0 0 10u {vcm})
+vvcm    vcsrc 0     dc {vcm} pwl(0 0 10u {vcm})
 rvcm    vcsrc vcm   1k
 
 * ------------------------------------------------------------------------------
@@ -54,9 +55,38 @@ cdout   dout  vss   50f
 
 .control
 set num_threads=1
-save @m.xint1.xota.xmref.msky130_fd_pr__pfet_01v8_lvt[id] v(xdacref.ref) v(vdd)
+
+* ------------------------------------------------------------------------------
+* Operating point with the supplies at their final values
+* ------------------------------------------------------------------------------
+
+op
+set opplot = $curplot
+let ibias_op = abs(@m.xint1.xota.xmref.msky130_fd_pr__pfet_01v8_lvt[id])
+let iref_op = abs(@m.xdacref.xpref.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
+let ibias_op_ua = 1e6 * ibias_op
+let iref_op_ua = 1e6 * iref_op
+echo "ibias_op_ua = $&ibias_op_ua"
+echo "iref_op_ua = $&iref_op_ua"
+
+* ------------------------------------------------------------------------------
+* Supply ramp
+* ------------------------------------------------------------------------------
+
+save @m.xint1.xota.xmref.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdacref.xpref.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
++ v(xdacref.ref) v(vdd)
 tran 5n 60u 0 20n
 let iota1 = abs(@m.xint1.xota.xmref.msky130_fd_pr__pfet_01v8_lvt[id])
+let iref = abs(@m.xdacref.xpref.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
+
+* settled currents against the operating point
+let iref_end = iref[length(iref) - 1]
+let iref_end_ua = 1e6 * iref_end
+let ibias_err = 100 * abs(iota1[length(iota1) - 1] / {$opplot}.ibias_op - 1)
+let iref_err = 100 * abs(iref_end / {$opplot}.iref_op - 1)
+echo "iref_end_ua = $&iref_end_ua"
+echo "ibias_op_err_pct = $&ibias_err"
+echo "iref_op_err_pct = $&iref_err"
 
 * ------------------------------------------------------------------------------
 * Settling of the master bias and the DAC reference

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from assist_report import COLUMNS, RAMP, change_charge, main as assist_main, speed_figures
+from assist_report import COLUMNS, RAMP, change_charge, main as assist_main, peak_excursion, speed_figures
 from spicedata import DataError
 
 VDD = 1.8
@@ -17,11 +17,13 @@ R_Z = 84e3
 STEP = 0.5e-9
 
 
-def waveforms(share=0.3, miller=0.2, charge=0.0, tail_step=0.0, bits=(1, 1, 1, 0), through_miller=False):
+def waveforms(share=0.3, miller=0.2, charge=0.0, tail_step=0.0, bits=(1, 1, 1, 0), through_miller=False,
+              summing_step=0.0):
     """Fast-speed waveforms: x1 a sine, OTA1 carrying `share` of the C1
     current plus `miller` of it sent back through the Miller resistor,
     and a pulse of `charge` after each change of dp, from the output stage
-    or, with through_miller, from x1 into the Miller capacitor."""
+    or, with through_miller, from x1 into the Miller capacitor. The summing
+    nodes part by `summing_step` (sp - sn) for 10 ns after each change."""
     time = np.arange(0, CLOCKS * PERIOD, STEP)
     frequency = 1 / (4 * PERIOD)
     swing = 0.2 * np.sin(2 * np.pi * frequency * time)
@@ -41,6 +43,7 @@ def waveforms(share=0.3, miller=0.2, charge=0.0, tail_step=0.0, bits=(1, 1, 1, 0
         tail[time >= edge] += tail_step * (1 if number % 2 == 0 else -1)
 
     back = miller * through_c1 + (pulse if through_miller else 0.0)
+    summing = summing_step * (pulse != 0)
     wave = {name: np.zeros_like(time) for name in COLUMNS}
     wave.update({
         "clk": np.where((time % PERIOD) > PERIOD / 4, VDD, 0.0),
@@ -52,7 +55,7 @@ def waveforms(share=0.3, miller=0.2, charge=0.0, tail_step=0.0, bits=(1, 1, 1, 0
         "i_cunit": np.full_like(time, C_UNIT * RAMP),
         "inp": np.full_like(time, VCM + 0.225), "inn": np.full_like(time, VCM - 0.225),
         "x1p": VCM + swing / 2, "x1n": VCM - swing / 2,
-        "sp": np.full_like(time, VCM), "sn": np.full_like(time, VCM),
+        "sp": VCM + summing / 2, "sn": VCM - summing / 2,
         "d1": VCM + back * R_Z, "mp": np.full_like(time, VCM),
         "d2": VCM - back * R_Z, "mn": np.full_like(time, VCM),
         "tail": tail,
@@ -133,3 +136,41 @@ def test_missing_and_garbled_files_fail(tmp_path, capsys):
     assert assist_main(["--dir", str(tmp_path), "--vdd", "1.8"]) == 1
     assert "ota1_share" not in capsys.readouterr().out
     assert assist_main(["--dir", str(tmp_path)]) == 2
+
+
+# ------------------------------------------------------------------------------
+# Summing-node excursion
+# ------------------------------------------------------------------------------
+
+def test_summing_node_excursion_of_a_known_step(tmp_path):
+    quiet = figures(tmp_path, charge=10e-15)
+    assert quiet["sum_excursion_fast_mv"] == 0.0
+    result = figures(tmp_path, charge=10e-15, summing_step=0.041)
+    assert result["sum_excursion_fast_mv"] == pytest.approx(41.0, abs=0.01)
+    assert result["sum_excursion_signed_fast_mv"] == pytest.approx(41.0, abs=0.01)
+
+
+def test_negative_excursion_reads_as_its_size(tmp_path):
+    result = figures(tmp_path, charge=10e-15, summing_step=-0.013)
+    assert result["sum_excursion_fast_mv"] == pytest.approx(13.0, abs=0.01)
+    assert result["sum_excursion_signed_fast_mv"] == pytest.approx(-13.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(-0.013, 0.041), (0.041, -0.013)])
+def test_larger_excursion_in_either_order(first, second):
+    time = np.arange(0, 100e-9, 1e-9)
+    sp = np.full_like(time, 0.9)
+    sp[30] += first
+    sp[70] += second
+    assert peak_excursion(time, sp, np.full_like(time, 0.9), 0.0) == pytest.approx(0.041)
+    assert peak_excursion(time, np.full_like(time, 0.9), sp, 0.0) == pytest.approx(-0.041)
+
+
+def test_excursion_before_the_settling_span_is_left_out():
+    time = np.arange(0, 100e-9, 1e-9)
+    sp = np.full_like(time, 0.9)
+    sp[10] += 0.2
+    sp[70] += 0.005
+    assert peak_excursion(time, sp, np.full_like(time, 0.9), 50e-9) == pytest.approx(0.005)
+    with pytest.raises(DataError):
+        peak_excursion(time, sp, sp, 200e-9)

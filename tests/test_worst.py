@@ -181,3 +181,10 @@ def test_command_fails_without_log_or_case(tmp_path, capsys):
     (tmp_path / "run.log").write_text(log_text(values))
     assert worst_main(["copy_swing", "--dir", str(tmp_path)]) == 1
     assert "copy_least_vds_mv" not in printed(capsys)
+
+
+@pytest.mark.parametrize("bias, reference", [(0.3, 1.4), (1.4, 0.3)])
+def test_startup_worse_current_in_either_order(bias, reference):
+    text = log_text({"ibias_op_err_pct": bias, "iref_op_err_pct": reference})
+    assert dict(figures("startup", text)[0]) == {"op_match_err_pct": 1.4}
+    assert figures("startup", log_text({"ibias_op_err_pct": bias}))[1] != []
