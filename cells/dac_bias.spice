@@ -33,15 +33,16 @@ xccb  sg vss  sky130_fd_pr__cap_mim_m3_1  w=56.9 l=56.9
 * ------------------------------------------------------------------------------
 * Reference leg, replica of a main P source
 * ------------------------------------------------------------------------------
-xpref vdd vss sg ref  dac_psource  deg_l={dac_main_pdeg_l}
-xrref ref vss vss  sky130_fd_pr__res_high_po  w={rin_w} l={rin_l}
+xpref vdd vss sg ref  dac_psource
+* R_in's own pieces, so the full-scale ratio holds once R_in is drawn
+xrref ref vss vss  res_rin
 
 * ------------------------------------------------------------------------------
 * N sink gate
 * ------------------------------------------------------------------------------
-xpng  vdd vss sg ng  dac_psource  deg_l={dac_main_pdeg_l}
-xndia vss ng  ng     dac_nsink    deg_l={dac_main_ndeg_l}
-xndib vss ng  ng     dac_nsink    deg_l={dac_main_ndeg_l}
+xpng  vdd vss sg ng  dac_psource
+xndia vss ng  ng     dac_nsink
+xndib vss ng  ng     dac_nsink
 * kickback filter, corner near 250 kHz
 xcng  ng vss  sky130_fd_pr__cap_mim_m3_1  w=38 l=38
 

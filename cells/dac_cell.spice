@@ -5,53 +5,62 @@
 .include loop_values.spice
 
 * ------------------------------------------------------------------------------
-* Degeneration lengths
+* Degenerations
 * ------------------------------------------------------------------------------
-* Fractions of the R_in unit, which carries 1.8 uA at vref = 0.9 V, so the
-* degeneration drop tracks the reference over every corner. The resistors
-* are drawn twice as wide and twice as long as these lengths at the R_in
-* width, four times the area and half the mismatch, because they set most
+* The degenerations are fractions of the R_in unit, which carries 1.8 uA at
+* vref = 0.9 V, so the degeneration drop tracks the reference over every
+* corner. They are drawn at 0.7 um, twice the R_in width, and twice the
+* length, four times the area and half the mismatch, because they set most
 * of the DC error under mismatch. The wider body reads about 7 % lower.
-.param dac_main_pdeg_l = {0.444*rin_l}
-.param dac_main_ndeg_l = {0.889*rin_l}
-.param dac_copy_pdeg_l = {0.111*rin_l}
-.param dac_copy_ndeg_l = {0.4*rin_l}
-* drop across the copy P source under its cascode, 0.135 V
-.param dac_copy_pvds_l = {0.15*rin_l}
+* Their pieces (res_dac_*) come from loop_values.spice, and every replica
+* takes the same pieces as the resistor that it copies.
 
 * ------------------------------------------------------------------------------
 * Degenerated P source, 2 I_DAC
 * ------------------------------------------------------------------------------
-.subckt dac_psource vdd vss g d params: deg_l=100 len=8
-xr1 vdd s vss  sky130_fd_pr__res_high_po  w=0.7 l={2*deg_l}
-* own well at the source; W/L 4 (len 8) for ss_cold headroom and area for
-* flicker, the copy cells take len 2
-xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w=32 l={len} ad=9.28 as=9.28 pd=64.58 ps=64.58
+.subckt dac_psource vdd vss g d
+xr1 vdd s vss  res_dac_main_p
+* own well at the source; W/L 4 for ss_cold headroom and area for flicker
+xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends dac_psource
+
+.subckt dac_copy_psource vdd vss g d
+xr1 vdd s vss  res_dac_copy_p
+* own well at the source, W/L 16 for the drop under the cascode
+xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+.ends dac_copy_psource
 
 * ------------------------------------------------------------------------------
 * Degenerated N sink, I_DAC
 * ------------------------------------------------------------------------------
-.subckt dac_nsink vss g d params: deg_l=100
+.subckt dac_nsink vss g d
 * lvt keeps ng low enough for the ng leg at ss_cold, area for flicker
 xm1 d g s vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xr1 s vss vss  sky130_fd_pr__res_high_po  w=0.7 l={2*deg_l}
+xr1 s vss vss  res_dac_main_n
 .ends dac_nsink
+
+.subckt dac_copy_nsink vss g d
+* as the main sink
+xm1 d g s vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xr1 s vss vss  res_dac_copy_n
+.ends dac_copy_nsink
 
 * ------------------------------------------------------------------------------
 * DAC cell
 * ------------------------------------------------------------------------------
 * The source current goes to outa while ga is low and to outb while gb is
-* low. The drivers never hold ga and gb high together.
+* low. The drivers never hold ga and gb high together. The cells still
+* accept pdeg_l and ndeg_l, which some benches pass, but their
+* degenerations are the fixed pieces above.
 .subckt dac_cell vdd vss pg ng ga gb outa outb params: pdeg_l=100 ndeg_l=100
-xsource vdd vss pg tail  dac_psource  deg_l={pdeg_l}
+xsource vdd vss pg tail  dac_psource
 
 * small switches for low charge injection
 xswa outa ga tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswb outb gb tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xsinka vss ng outa  dac_nsink  deg_l={ndeg_l}
-xsinkb vss ng outb  dac_nsink  deg_l={ndeg_l}
+xsinka vss ng outa  dac_nsink
+xsinkb vss ng outb  dac_nsink
 .ends dac_cell
 
 * ------------------------------------------------------------------------------
@@ -62,7 +71,7 @@ xsinkb vss ng outb  dac_nsink  deg_l={ndeg_l}
 * of decision.
 .subckt dac_copy_cell vdd vss pg ng pcb ga gb outa outb params: pdeg_l=100 ndeg_l=100
 * W/L 16 keeps Vdsat near 0.1 V under the cascode at ss_cold
-xsource vdd vss pg tail  dac_psource  deg_l={pdeg_l} len=2
+xsource vdd vss pg tail  dac_copy_psource
 
 * small switches for low charge injection
 xswa ca ga tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -72,8 +81,8 @@ xswb cb gb tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.35 ad=0.29 as=0.29 pd=
 xmca outa pcb ca vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmcb outb pcb cb vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-xsinka vss ng outa  dac_nsink  deg_l={ndeg_l}
-xsinkb vss ng outb  dac_nsink  deg_l={ndeg_l}
+xsinka vss ng outa  dac_copy_nsink
+xsinkb vss ng outb  dac_copy_nsink
 .ends dac_copy_cell
 
 * ------------------------------------------------------------------------------
@@ -85,7 +94,7 @@ xsinkb vss ng outb  dac_nsink  deg_l={ndeg_l}
 * Copy source, cascodes and sinks at 0.23 of the width and 1/0.23 of the
 * resistor. The speed switches sit at the resistor ends, so that no switch
 * leakage reaches the shared gate nets pg and ng.
-xrp  vx   s    vss  sky130_fd_pr__res_high_po  w=0.35 l={pdeg_l/0.23}
+xrp  vx   s    vss  res_dac_miller_p
 xmp  tail pg   s    s    sky130_fd_pr__pfet_01v8_lvt  w=7.36 l=2 ad=2.1344 as=2.1344 pd=15.3 ps=15.3
 
 * small switches for low charge injection
@@ -96,9 +105,9 @@ xmca outa pcb ca vdd  sky130_fd_pr__pfet_01v8_lvt  w=3.68 l=1 ad=1.0672 as=1.067
 xmcb outb pcb cb vdd  sky130_fd_pr__pfet_01v8_lvt  w=3.68 l=1 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
 
 xmna outa ng sa vss  sky130_fd_pr__nfet_01v8_lvt  w=3.68 l=8 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
-xrna sa   nx   vss  sky130_fd_pr__res_high_po  w=0.35 l={ndeg_l/0.23}
+xrna sa   nx   vss  res_dac_miller_n
 xmnb outb ng sb vss  sky130_fd_pr__nfet_01v8_lvt  w=3.68 l=8 ad=1.0672 as=1.0672 pd=7.94 ps=7.94
-xrnb sb   nx   vss  sky130_fd_pr__res_high_po  w=0.35 l={ndeg_l/0.23}
+xrnb sb   nx   vss  res_dac_miller_n
 
 * speed switches, on in fast speed, wide for a drop of a few millivolts
 xsp  vx   slow  vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -115,17 +124,17 @@ xminvp slowb slow vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0
 * The copy cells have less degeneration than the main cells, so they get
 * their own gate voltages. Main-cell replicas set the current of each leg.
 .subckt dac_copy_bias vdd vss pg ng pgc ngc pcb
-xpmain  vdd vss pg  ngc  dac_psource  deg_l={dac_main_pdeg_l}
-xndioa  vss ngc ngc      dac_nsink    deg_l={dac_copy_ndeg_l}
-xndiob  vss ngc ngc      dac_nsink    deg_l={dac_copy_ndeg_l}
+xpmain  vdd vss pg  ngc  dac_psource
+xndioa  vss ngc ngc      dac_copy_nsink
+xndiob  vss ngc ngc      dac_copy_nsink
 
 * The copy source runs at 0.135 V of Vds, so its replica sits under a
 * cascode like the cell's and takes its gate from the cascode drain.
-xpdio   vdd vss pgc pct  dac_psource  deg_l={dac_copy_pdeg_l} len=2
+xpdio   vdd vss pgc pct  dac_copy_psource
 * as a copy cascode
 xmpdc   pgc pcb pct vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnmaina vss ng  pgc      dac_nsink    deg_l={dac_main_ndeg_l}
-xnmainb vss ng  pgc      dac_nsink    deg_l={dac_main_ndeg_l}
+xnmaina vss ng  pgc      dac_nsink
+xnmainb vss ng  pgc      dac_nsink
 
 * Cascode gate. The copy tail sits one cascode Vgs above pcb, which is the
 * drop of xrcas plus the same Vgs below vdd, so the source keeps about
@@ -133,10 +142,10 @@ xnmainb vss ng  pgc      dac_nsink    deg_l={dac_main_ndeg_l}
 * wider degeneration that it was sized against.
 * The leg runs at half the cascode current to save power, with half the
 * width and twice the resistor.
-xrcas   vdd  cs  vss  sky130_fd_pr__res_high_po  w=0.35 l={2*(dac_copy_pdeg_l+dac_copy_pvds_l)}
+xrcas   vdd  cs  vss  res_dac_cascode
 * half a copy cascode, same current density
 xmcas   pcb pcb cs vdd  sky130_fd_pr__pfet_01v8_lvt  w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xncas   vss ng  pcb      dac_nsink    deg_l={dac_main_ndeg_l}
+xncas   vss ng  pcb      dac_nsink
 
 * kickback filters, corners near 800 kHz
 xcpg pgc vdd  sky130_fd_pr__cap_mim_m3_1  w=31 l=31

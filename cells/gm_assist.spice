@@ -13,7 +13,7 @@
 * quiescent current of the pair by matching. The amplifier output ma and
 * the stack node mb are ports so that a bench can break the loop there.
 .subckt gm_conveyor vdd vss vcm in out outx slow slowb pbias nbias ma mb
-xrg   in x vss  sky130_fd_pr__res_high_po  w={rin_w} l={rin_l}
+xrg   in x vss  res_rin
 
 * follower pair, sized as the stack, P wells at their sources for ss_cold headroom
 xmn   dn gn x   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -14,8 +14,8 @@
 * Input resistors
 * ------------------------------------------------------------------------------
 
-xrinp   inp   sp    vss  sky130_fd_pr__res_high_po w={rin_w} l={rin_l}
-xrinn   inn   sn    vss  sky130_fd_pr__res_high_po w={rin_w} l={rin_l}
+xrinp   inp   sp    vss  res_rin
+xrinn   inn   sn    vss  res_rin
 
 * ------------------------------------------------------------------------------
 * Amplifier
@@ -35,12 +35,12 @@ xc1n    vdd   vss   slow vcm sn x1n cap_bank w={c1_w} l={c1_l}
 * Feedback DAC and its copy
 * ------------------------------------------------------------------------------
 
-xdacm   vdd   vss   pg   ng   dp dn sp  sn  dac_cell pdeg_l={dac_main_pdeg_l} ndeg_l={dac_main_ndeg_l}
+xdacm   vdd   vss   pg   ng   dp dn sp  sn  dac_cell
 
 xcbias  vdd   vss   pg   ng   pgc ngc pcb  dac_copy_bias
-xdacc   vdd   vss   pgc  ngc  pcb dp dn x1n x1p dac_copy_cell pdeg_l={dac_copy_pdeg_l} ndeg_l={dac_copy_ndeg_l}
+xdacc   vdd   vss   pgc  ngc  pcb dp dn x1n x1p dac_copy_cell
 * Miller copy, fast speed only
-xdacx   vdd   vss   slow pgc  ngc pcb dp dn x1n x1p dac_miller_cell pdeg_l={dac_copy_pdeg_l} ndeg_l={dac_copy_ndeg_l}
+xdacx   vdd   vss   slow pgc  ngc pcb dp dn x1n x1p dac_miller_cell
 
 * ------------------------------------------------------------------------------
 * Input current copy

@@ -12,8 +12,8 @@
 * Input resistors
 * ------------------------------------------------------------------------------
 
-xr2p    x1p   s2p   vss  sky130_fd_pr__res_high_po w={r2_w} l={r2_l}
-xr2n    x1n   s2n   vss  sky130_fd_pr__res_high_po w={r2_w} l={r2_l}
+xr2p    x1p   s2p   vss  res_r2
+xr2n    x1n   s2n   vss  res_r2
 
 * ------------------------------------------------------------------------------
 * Amplifier
@@ -27,8 +27,8 @@ xota    vdd   vss   slow ib_ota2 vcm s2n s2p o2p o2n y2p y2n ota
 
 xc2p    vdd   vss   slow vcm s2p zp cap_bank w={c2_w} l={c2_l}
 xc2n    vdd   vss   slow vcm s2n zn cap_bank w={c2_w} l={c2_l}
-xrzp    zp    y2p   vss  sky130_fd_pr__res_high_po w={rz_w} l={rz_l}
-xrzn    zn    y2n   vss  sky130_fd_pr__res_high_po w={rz_w} l={rz_l}
+xrzp    zp    y2p   vss  res_rz
+xrzn    zn    y2n   vss  res_rz
 
 * 0.2 pF lead, cancels the summing-node pole against R_z
 xclp    y2p   s2p   sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

@@ -2,6 +2,8 @@
 * ota.spice    two-stage Miller OTA with resistor-sensed CMFB
 * ==============================================================================
 
+.include loop_values.spice
+
 .subckt ota vdd vss slow ib vcm inp inn outp outn senp senn params: pair_w=36 pair_l=2
 
 * ------------------------------------------------------------------------------
@@ -25,8 +27,8 @@ xmin2   d2    inn   tail vdd  sky130_fd_pr__pfet_01v8_lvt w={pair_w} l={pair_l} 
 xmld1   d1    cmfb  s1   vss  sky130_fd_pr__nfet_01v8     w=2  l=5   ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmld2   d2    cmfb  s2   vss  sky130_fd_pr__nfet_01v8     w=2  l=5   ad=0.58  as=0.58  pd=4.58  ps=4.58
 * about 250 kOhm, 0.25 V drop at the fast current
-xrs1    s1    vss   vss  sky130_fd_pr__res_high_po w=0.35 l=250
-xrs2    s2    vss   vss  sky130_fd_pr__res_high_po w=0.35 l=250
+xrs1    s1    vss   vss  res_ota_deg
+xrs2    s2    vss   vss  res_ota_deg
 
 * ------------------------------------------------------------------------------
 * Second stage
@@ -44,8 +46,8 @@ xmdrvn  outn  d2    vss  vss  sky130_fd_pr__nfet_01v8     w=3  l=0.5 ad=0.87  as
 * ------------------------------------------------------------------------------
 
 * about 84 kOhm, above 1/gm2 in both speeds
-xrzp    d1    mp    vss  sky130_fd_pr__res_high_po w=0.35 l=90
-xrzn    d2    mn    vss  sky130_fd_pr__res_high_po w=0.35 l=90
+xrzp    d1    mp    vss  res_ota_zero
+xrzn    d2    mn    vss  res_ota_zero
 * 0.46 pF
 xccp    mp    outp  sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xccn    mn    outn  sky130_fd_pr__cap_mim_m3_1 w=15 l=15
@@ -75,8 +77,8 @@ xminvp  slowb slow  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.243
 * ------------------------------------------------------------------------------
 
 * about 3.4 MOhm, light load on the network
-xrsp    senp  mid   vss  sky130_fd_pr__res_high_po w=0.35 l=3700
-xrsn    senn  mid   vss  sky130_fd_pr__res_high_po w=0.35 l=3700
+xrsp    senp  mid   vss  res_ota_sense
+xrsn    senn  mid   vss  res_ota_sense
 * 0.2 pF bypass, keeps the sense pole off the slow CM loop
 xcsp    senp  mid   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsn    senn  mid   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -90,7 +92,7 @@ xmcm2   cref  vcm   ctail vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=1   ad=2.32  as
 * pole above the common-mode crossover once drawn.
 xmcd1   cmfb  cmfb  sc1  vss  sky130_fd_pr__nfet_01v8     w=2  l=5   ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmcd2   cref  cref  sc2  vss  sky130_fd_pr__nfet_01v8     w=2  l=5   ad=0.58  as=0.58  pd=4.58  ps=4.58
-xrsc1   sc1   vss   vss  sky130_fd_pr__res_high_po w=0.35 l=250
-xrsc2   sc2   vss   vss  sky130_fd_pr__res_high_po w=0.35 l=250
+xrsc1   sc1   vss   vss  res_ota_deg
+xrsc2   sc2   vss   vss  res_ota_deg
 
 .ends ota

@@ -185,18 +185,17 @@ def mim(row, w, l, top_net, bottom_net):
 # ------------------------------------------------------------------------------
 # Resistors
 # ------------------------------------------------------------------------------
-# Strings of equal strips at most 25 um long, joined on met1 at alternate
-# heads. A chain may leave a gap, which it crosses on a met1 link under the
+# Strings of equal strips, the pieces of the schematic, joined on met1 at
+# alternate heads. A chain may leave a gap, which it crosses on a met1 link under the
 # bottom heads; pairs use it to split one string around the other.
 
-def strips(row, w, total, chains, dummy=None):
+def strips(row, w, pieces, chains, dummy=None):
     """chains: list of (slots, (start_net, end_net)). Slots index strip
     positions from row.x. All top heads line up at y = 0 of the row. With a
     dummy net, one more strip at each end is shorted to it."""
-    pieces = dv.res_pieces(total)
-    piece_l = pieces[0]
     if max(pieces) - min(pieces) > 1e-6:
-        piece_l = grid(total / len(pieces))
+        raise ValueError("unequal pieces in one string")
+    piece_l = pieces[0]
     if dummy:
         chains = [([slot + 1 for slot in slots], nets) for slots, nets in chains]
     count = max(max(slots) for slots, _ in chains) + 1 + (1 if dummy else 0)
@@ -255,20 +254,21 @@ def _first_top(slots):
 
 
 def string(row, device, nets, dummy=None):
-    n = len(dv.res_pieces(device["l"]))
-    return strips(row, device["w"], device["l"], [(list(range(n)), nets)], dummy)
+    w, pieces = dv.res_chain(device)
+    return strips(row, w, pieces, [(list(range(len(pieces))), nets)], dummy)
 
 
 def pair(row, first, second, nets_a, nets_b):
     """Two equal strings in common centroid between dummies: half of A, all
     of B, rest of A."""
-    if (first["w"], first["l"]) != (second["w"], second["l"]):
+    w, pieces = dv.res_chain(first)
+    if (w, pieces) != dv.res_chain(second):
         raise ValueError("a resistor pair needs two equal strings")
-    n = len(dv.res_pieces(first["l"]))
+    n = len(pieces)
     k = n // 2
     a = list(range(k)) + list(range(k + n, 2 * n))
     b = list(range(k, k + n))
-    return strips(row, first["w"], first["l"], [(a, nets_a), (b, nets_b)], "vss")
+    return strips(row, w, pieces, [(a, nets_a), (b, nets_b)], "vss")
 
 
 # ------------------------------------------------------------------------------
@@ -624,7 +624,7 @@ def draw(layout):
         heights.append({net: grid(value + y) for net, value in ys.items()})
         below = outline(part).moved(0, dv.units(grid(y))) + (below or db.Region())
 
-    for net, x in bus.items():
+    for index, (net, x) in enumerate(bus.items()):
         low, high = heights[0][net], heights[1][net]
         dv.add(cell, "met2", dbox(x - STUB / 2, low - CUT2 / 2, x + STUB / 2, high + CUT2 / 2))
         levels = [low, high] + [y for key, y in heights[0].items()
@@ -633,7 +633,9 @@ def draw(layout):
             if not low <= level <= high:
                 raise RuntimeError(f"{net} shield off its bus line")
             dv.via(cell, "met2", "met3", square(x, level, CUT2))
-        dv.label(cell, "met2", (x, grid((low + high) / 2)), net)
+        # Each label is where the top cell's met3 reaches its line, so the
+        # labels take heights of their own.
+        dv.label(cell, "met2", (x, grid((low + high) / 2 + 2 * index * TRACK_PITCH)), net)
     cell.flatten(True)
     return cell
 

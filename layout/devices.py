@@ -302,6 +302,21 @@ def loop_values(path=None):
     return params(path or os.path.join(ROOT, "cells", "loop_values.spice"))
 
 
+def res_chain(device):
+    """Width and piece lengths of a resistor record: a res_NAME subcircuit of
+    loop_values.spice (NAME_pw, NAME_pieces, NAME_piece_l) or one kit
+    res_high_po."""
+    model = device["model"]
+    if model == "res_high_po":
+        return device["w"], [device["l"]]
+    if not model.startswith("res_"):
+        raise ValueError(f"{model} is no resistor")
+    name = model[len("res_"):]
+    values = loop_values()
+    count = int(round(values[name + "_pieces"]))
+    return values[name + "_pw"], [values[name + "_piece_l"]] * count
+
+
 # ------------------------------------------------------------------------------
 # MOS transistor
 # ------------------------------------------------------------------------------

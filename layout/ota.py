@@ -348,12 +348,12 @@ def res_terminal(cell, head, strap_y, strap_left, strap_right, net):
 def res_block(layout, netlist, name, rows=1):
     device = netlist[name]
     net_a, net_b = device["nets"][:2]
-    pieces = devices.res_pieces(device["l"])
+    width, pieces = devices.res_chain(device)
     if len(set(pieces)) != 1 or len(pieces) % (2 * rows):
         raise ValueError(f"{name}: {len(pieces)} pieces in {rows} rows")
     per_row = len(pieces) // rows
     cell = layout.create_cell(name)
-    chain, terms = devices.resistor(layout, name + "_row", device["w"],
+    chain, terms = devices.resistor(layout, name + "_row", width,
                                     pieces[0], per_row, dummy=rows == 1)
     span = terms["heads"][-1][0].center().x - terms["heads"][0][0].center().x
 

@@ -356,7 +356,6 @@ RESISTORS = {
     "D":  ("inn", "xn"),
 }
 PATTERN = "ABCDDCBA"
-PIECES = 20
 STUB_W = 0.4
 TRACK_GAP = 1.0
 RAIL_GAP = 3.0
@@ -380,16 +379,17 @@ def assign_tracks(intervals):
 
 
 def draw_rin_array(layout):
-    values = dv.loop_values()
-    w, total = values["rin_w"], values["rin_l"]
-    lengths = dv.res_pieces(total, count=PIECES)
+    w, lengths = dv.res_chain({"model": "res_rin"})
+    count = len(lengths)
+    if count % 2:
+        raise ValueError(f"R_in in {count} pieces cannot interleave")
     longest = max(lengths)
     top = layout.create_cell("rin_array")
     pitch = (dv.units(w) + dv.RES_SPACE) * dv.DBU
 
     # strips
     owners = [None] + [PATTERN[index % len(PATTERN)]
-                       for index in range(PIECES * len(RESISTORS))] + [None]
+                       for index in range(count * len(RESISTORS))] + [None]
     used = {key: 0 for key in RESISTORS}
     heads, centres = [], []
     for index, owner in enumerate(owners):

@@ -50,6 +50,8 @@ CORNER_RC = {"tt": 1.0, "ss_cold": 1.24, "ff_hot": 0.78}
 RES_SHEET = 325.0          # res_high_po body, Ohm/sq
 RES_HEAD = 345.8312        # head resistance, Ohm um
 RES_W = 0.35
+RES_GRID = 0.005           # drawn lengths, um
+PIECE_MOST = 250.0         # longest piece, um
 MIM_CA = 2e-15             # F/um2
 MIM_DW = 0.15              # um
 
@@ -66,6 +68,20 @@ def res_value(width, length):
 def res_length(width, ohms):
     weff = res_weff(width)
     return (ohms - RES_HEAD / (weff + 0.1558)) * weff / RES_SHEET - 0.247
+
+
+def res_pieces(width, ohms, multiple=1, most=PIECE_MOST):
+    """Fewest equal pieces (a multiple of `multiple`) of at most `most` um
+    whose series sum, heads included, is ohms. Returns the count and the
+    piece length on the drawing grid."""
+    if not res_length(width, ohms / multiple) > 0:
+        raise ValueError(f"{ohms} Ohm is less than {multiple} pieces' heads")
+    count = multiple * int(np.ceil(res_length(width, ohms) / (most * multiple)))
+    while True:
+        length = round(res_length(width, ohms / count) / RES_GRID) * RES_GRID
+        if length <= most:
+            return count, round(length, 3)
+        count += multiple
 
 
 def mim_value(side_w, side_l):
@@ -225,6 +241,45 @@ def component_values(a_coef, b_coef):
     return {"a2": a2, "b": b, "c1": c1, "c2": c2, "r_z": r_z}
 
 
+# DAC degenerations as fractions of the one-piece R_in length (at the R_in
+# width; the DAC draws them twice as wide and twice as long), and the OTA's
+# resistors as one-piece lengths at 0.35 um
+DAC_FRACTIONS = {
+    "dac_main_pdeg_l": 0.444,
+    "dac_main_ndeg_l": 0.889,
+    "dac_copy_pdeg_l": 0.111,
+    "dac_copy_ndeg_l": 0.4,
+    "dac_copy_pvds_l": 0.15,
+}
+OTA_LENGTHS = {"ota_deg": 250.0, "ota_zero": 90.0, "ota_sense": 3700.0}
+MILLER_SCALE = 0.23
+
+
+def resistor_values(values):
+    """(width, value, multiple) of every resistor in pieces. A drawn string
+    ends on the side where it starts, so its count is even (a multiple of 4
+    for the sense string, which is drawn in two rows). R2 and R_z are not
+    drawn."""
+    rin_l = float("%.5g" % res_length(RES_W, R_IN))
+    frac = DAC_FRACTIONS
+    return {
+        "rin":          (RES_W, R_IN, 2),
+        "r2":           (RES_W, R_2, 1),
+        "rz":           (RES_W, values["r_z"], 1),
+        "dac_main_p":   (0.7, res_value(0.7, 2 * frac["dac_main_pdeg_l"] * rin_l), 2),
+        "dac_main_n":   (0.7, res_value(0.7, 2 * frac["dac_main_ndeg_l"] * rin_l), 2),
+        "dac_copy_p":   (0.7, res_value(0.7, 2 * frac["dac_copy_pdeg_l"] * rin_l), 2),
+        "dac_copy_n":   (0.7, res_value(0.7, 2 * frac["dac_copy_ndeg_l"] * rin_l), 2),
+        "dac_cascode":  (RES_W, res_value(RES_W, 2 * (frac["dac_copy_pdeg_l"]
+                                                       + frac["dac_copy_pvds_l"]) * rin_l), 2),
+        "dac_miller_p": (RES_W, res_value(RES_W, frac["dac_copy_pdeg_l"] * rin_l / MILLER_SCALE), 2),
+        "dac_miller_n": (RES_W, res_value(RES_W, frac["dac_copy_ndeg_l"] * rin_l / MILLER_SCALE), 2),
+        "ota_deg":      (RES_W, res_value(RES_W, OTA_LENGTHS["ota_deg"]), 2),
+        "ota_zero":     (RES_W, res_value(RES_W, OTA_LENGTHS["ota_zero"]), 2),
+        "ota_sense":    (RES_W, res_value(RES_W, OTA_LENGTHS["ota_sense"]), 4),
+    }
+
+
 def param_lines(values):
     sizes = {
         "rin": (RES_W, res_length(RES_W, R_IN)),
@@ -236,6 +291,34 @@ def param_lines(values):
     lines = []
     for name, (width, length) in sizes.items():
         lines.append(f".param {name}_w = {width:<8.4g} {name}_l = {length:.5g}")
+    lines.append("* DAC degenerations, one piece at the R_in width")
+    rin_l = float("%.5g" % sizes["rin"][1])
+    for name, fraction in DAC_FRACTIONS.items():
+        lines.append(f".param {name:<16s}= {fraction * rin_l:.5g}")
+    return lines
+
+
+def piece_lines(values):
+    """Width, count and length of the pieces, and a subcircuit res_NAME of
+    the pieces in series for each resistor."""
+    lines = []
+    resistors = resistor_values(values)
+    pad = max(len(name) for name in resistors)
+    for name, (width, ohms, multiple) in resistors.items():
+        count, length = res_pieces(width, ohms, multiple)
+        lines.append(f".param {name + '_pw':<{pad + 3}s} = {width:<6.4g}"
+                     f"{name + '_pieces':<{pad + 7}s} = {count:<4d}"
+                     f"{name + '_piece_l':<{pad + 8}s} = {length:.3f}")
+    lines.append("")
+    for name, (width, ohms, multiple) in resistor_values(values).items():
+        count, _ = res_pieces(width, ohms, multiple)
+        nets = ["r0"] + [f"n{index}" for index in range(1, count)] + ["r1"]
+        lines.append(f".subckt res_{name} r0 r1 b")
+        for index in range(count):
+            lines.append(f"xr{index + 1:<3d}{nets[index]:<4s}{nets[index + 1]:<4s}b  "
+                         f"sky130_fd_pr__res_high_po w={{{name}_pw}} l={{{name}_piece_l}}")
+        lines.append(f".ends res_{name}")
+        lines.append("")
     return lines
 
 
@@ -249,6 +332,13 @@ def write_values(path, values, a_coef, b_coef):
         "* C1 and C2 are one bank unit (fast speed); slow adds seven more.",
         *param_lines(values),
         "",
+        "* " + "-" * 78,
+        "* Resistors in pieces",
+        "* " + "-" * 78,
+        "* Every piece has its own heads (about 0.96 kOhm at 0.35 um and 0.52 kOhm",
+        "* at 0.7 um), so the pieces are sized for the one-piece value and drawn",
+        "* exactly as written here.",
+        *piece_lines(values),
     ]
     Path(path).write_text("\n".join(text))
 

@@ -59,3 +59,42 @@ def test_lag_delays_the_ramp_by_its_time_constant():
     assert lag_double[2:] == pytest.approx(double[2:] - 0.1, abs=1e-3)
     assert lag_single[2:] == pytest.approx(single[2:], abs=1e-3)
     assert lag_single[0] == pytest.approx(0.96 - 0.1 * (1 - np.exp(-9.6)), abs=1e-3)
+
+
+def test_pieces_sum_to_the_value_heads_included():
+    # 500 kOhm at 0.35 um: 501.1 um in one piece, so four pieces (even) of
+    # (125 kOhm - 717.6 Ohm of head) * 0.32615 um / 325 Ohm - 0.247 um
+    count, length = ntf_map.res_pieces(0.35, 500e3, multiple=2)
+    assert count == 4
+    assert length == pytest.approx(124.475, abs=1e-9)
+    assert count * ntf_map.res_value(0.35, length) == pytest.approx(500e3, rel=2e-5)
+    # one piece of the summed length would read four heads low
+    assert ntf_map.res_value(0.35, count * length) < 500e3 - 2800
+
+
+def test_piece_count_respects_the_longest_piece_and_the_multiple():
+    count, length = ntf_map.res_pieces(0.35, 2e6)
+    assert (count, length) == (9, pytest.approx(222.045, abs=1e-9))
+    count, length = ntf_map.res_pieces(0.35, 2e6, multiple=4)
+    assert count == 12 and length <= 250
+    count, length = ntf_map.res_pieces(0.7, 100e3, multiple=2)
+    assert count == 2 and 100 < length < 110
+    assert length == pytest.approx(round(length / 0.005) * 0.005, abs=1e-9)
+
+
+def test_every_drawn_string_has_an_even_count():
+    num, den = ntf_map.synthesise_ntf()
+    a_coef, b_coef = ntf_map.fit_coefficients(num, den, ntf_map.TD_FAST / ntf_map.T_FAST)
+    values = ntf_map.component_values(a_coef, b_coef)
+    for name, (width, ohms, multiple) in ntf_map.resistor_values(values).items():
+        count, length = ntf_map.res_pieces(width, ohms, multiple)
+        assert count % multiple == 0 and length <= 250, name
+        if name not in ("r2", "rz"):
+            assert count % 2 == 0, name
+
+
+def test_a_value_below_the_heads_fails():
+    with pytest.raises(ValueError):
+        ntf_map.res_pieces(0.35, 1500.0, multiple=2)
+    with pytest.raises(ValueError):
+        ntf_map.res_pieces(0.35, -500e3)
