@@ -281,23 +281,30 @@ def pair_strip(layout, netlist):
 
 
 def bias_strip(layout, netlist):
-    """Every ib mirror device in units of two 2 um fingers, mirrored about
-    the centre so that outp and outn sources swap sides."""
+    """Every ib mirror device in single 4 um fingers, mirrored about the
+    centre so that outp and outn sources swap sides. Neighbours share a
+    source column in pairs, and the diffusion breaks between unlike drains.
+    The mirror needs no close matching, so few fingers keep the extracted
+    netlist small."""
     names = {"P": "xmsrcp", "N": "xmsrcn", "T": "xmtail", "R": "xmref",
              "C": "xmctail"}
     # CMFB tail units at the centre, on the axis, to keep ctail short
     left = "PNTRTPNPCC"
     right = "".join({"P": "N", "N": "P"}.get(c, c) for c in reversed(left))
-    unit_w = 2.0
+    unit_w = 4.0
     order = left + right
     for code, name in names.items():
-        if abs(order.count(code) * 2 * unit_w - netlist[name]["w"]) > 1e-6:
+        if abs(order.count(code) * unit_w - netlist[name]["w"]) > 1e-6:
             raise ValueError(f"bias strip: {name} does not fit its units")
     ref = netlist["xmref"]
     body, source = ref["nets"][3], ref["nets"][2]
     fingers = [(body, source, source)]
-    for code in order:
-        fingers += device_fingers(netlist[names[code]], 2)
+    for position, code in enumerate(order):
+        drain, gate, own_source = netlist[names[code]]["nets"][:3]
+        if position % 2 == 0:
+            fingers.append((gate, own_source, drain))
+        else:
+            fingers.append((gate, drain, own_source))
     fingers.append((body, source, source))
 
     # outp and outn straps each between a vdd strap and an ib strap

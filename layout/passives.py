@@ -65,18 +65,21 @@ def place_mirrored(top, cell, x, y):
 # by a small met4 pad at the capm edge rather than by a met4 plate, which
 # keeps the sum to out coupling outside the device under 2 fF a side.
 
+# The series switches need no matching, so they take few fingers, which
+# keeps the extracted netlist small. The P switches keep two, so that sum
+# and out see one shared drain.
 SWITCHES = [
     # name     kind              w     l     fingers  s       d        g
-    ("mston", "nfet_01v8_lvt",  10,   0.15, 4,       "top",  "out",   "slow"),
+    ("mston", "nfet_01v8_lvt",  10,   0.15, 1,       "top",  "out",   "slow"),
     ("mhtn",  "nfet_01v8_lvt",  0.42, 0.15, 1,       "top",  "vcm",   "slowb"),
     ("mhbn",  "nfet_01v8_lvt",  0.42, 0.15, 1,       "bot",  "vcm",   "slowb"),
     ("minvn", "nfet_01v8",      0.42, 0.15, 1,       "vss",  "slowb", "slow"),
-    ("msbn",  "nfet_01v8_lvt",  10,   0.15, 4,       "bot",  "sum",   "slow"),
-    ("msbp",  "pfet_01v8_lvt",  24,   0.35, 8,       "bot",  "sum",   "slowb"),
+    ("msbn",  "nfet_01v8_lvt",  10,   0.15, 1,       "bot",  "sum",   "slow"),
+    ("msbp",  "pfet_01v8_lvt",  24,   0.35, 2,       "bot",  "sum",   "slowb"),
     ("minvp", "pfet_01v8",      0.84, 0.15, 1,       "vdd",  "slowb", "slow"),
     ("mhtp",  "pfet_01v8_lvt",  0.42, 0.35, 1,       "top",  "vcm",   "slow"),
     ("mhbp",  "pfet_01v8_lvt",  0.42, 0.35, 1,       "bot",  "vcm",   "slow"),
-    ("mstop", "pfet_01v8_lvt",  24,   0.35, 8,       "top",  "out",   "slowb"),
+    ("mstop", "pfet_01v8_lvt",  24,   0.35, 2,       "top",  "out",   "slowb"),
 ]
 
 TRACKS = ["sum", "slow", "slowb", "vcm", "bot", "top", "out"]
@@ -86,7 +89,7 @@ GAP          = 1.0      # terminal pads beside a device's diffusion
 DEVICE_SPACE = 2.8
 GROUP_SPACE  = 4.0
 RAIL_Y       = -1.6
-CHANNEL_Y    = 5.0
+CHANNEL_GAP  = 1.0      # tallest device to the lowest channel track
 DROP_PITCH   = 1.2
 
 LEDGE        = 1.5      # bottom plate past the capm on the contact side
@@ -169,7 +172,9 @@ def draw_switch_row(layout, name):
                  max(b.top for b in wells))
 
     # channel tracks, joined by risers from the pads
-    track_y = {net: CHANNEL_Y + index * TRACK_PITCH
+    tallest = max(t["bbox"].top for t in groups["n"] + groups["p"])
+    channel = dv.snap(dv.units(tallest + CHANNEL_GAP)) * dv.DBU
+    track_y = {net: channel + index * TRACK_PITCH
                for index, net in enumerate(TRACKS)}
     spans = {net: [box.center().x for box in pads.get(net, [])] for net in TRACKS}
     for net, entries in pads.items():
