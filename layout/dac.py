@@ -131,10 +131,10 @@ def mos(row, kind, w, l, nets, fingers=1):
 
 
 def transistor(row, device, nets, fingers=1, parts=1):
-    """A netlist device (all of its m units) drawn by mos(), or one of
-    `parts` equal parts of its width."""
-    width = device["w"] * device.get("m", 1.0)
-    return mos(row, device["model"], width / parts, device["l"], nets, fingers)
+    """A netlist device drawn by mos(), or one of `parts` equal parts of its
+    width."""
+    return mos(row, device["model"], device["w"] / parts, device["l"], nets,
+               fingers)
 
 
 def group(row, polarity, body, build):
@@ -467,18 +467,11 @@ def netlist():
 
 
 def sink_pair(row, a, b, gate, nets_a, nets_b):
-    """Two sinks in ABBA, each in two halves of two unit fingers, nets as
-    (drain, source)."""
-    return [transistor(row, a, (nets_a[0], gate, nets_a[1]), fingers=2, parts=2),
-            transistor(row, b, (nets_b[0], gate, nets_b[1]), fingers=2, parts=2),
-            transistor(row, b, (nets_b[0], gate, nets_b[1]), fingers=2, parts=2),
-            transistor(row, a, (nets_a[0], gate, nets_a[1]), fingers=2, parts=2)]
-
-
-def unit_pair(row, a, b, gate, nets_a, nets_b):
-    """Two one-unit replicas side by side, nets as (drain, source)."""
-    return [transistor(row, a, (nets_a[0], gate, nets_a[1])),
-            transistor(row, b, (nets_b[0], gate, nets_b[1]))]
+    """Two sinks in ABBA, each in two halves, nets as (drain, source)."""
+    return [transistor(row, a, (nets_a[0], gate, nets_a[1]), parts=2),
+            transistor(row, b, (nets_b[0], gate, nets_b[1]), parts=2),
+            transistor(row, b, (nets_b[0], gate, nets_b[1]), parts=2),
+            transistor(row, a, (nets_a[0], gate, nets_a[1]), parts=2)]
 
 
 def main_cell(top, bottom, dev):
@@ -496,16 +489,16 @@ def main_cell(top, bottom, dev):
 
 def copy_bias(top, bottom, dev):
     group(top, "p", "source", lambda: [
-        transistor(top, dev["xpmain.xm1"], ("ngc", "pg", "b_pm"))])
+        transistor(top, dev["xpmain.xm1"], ("ngc", "pg", "b_pm"), fingers=4)])
     group(top, "p", "source", lambda: [
-        transistor(top, dev["xpdio.xm1"], ("pct", "pgc", "b_pd"))])
+        transistor(top, dev["xpdio.xm1"], ("pct", "pgc", "b_pd"), fingers=4)])
     group(top, "p", "vdd", lambda: [
-        transistor(top, dev["xmpdc"], ("pgc", "pcb", "pct")),
+        transistor(top, dev["xmpdc"], ("pgc", "pcb", "pct"), fingers=2),
         transistor(top, dev["xmcas"], ("pcb", "pcb", "b_rc"))])
     group(top, "n", "vss", lambda: (
-        unit_pair(top, dev["xndioa.xm1"], dev["xndiob.xm1"], "ngc",
+        sink_pair(top, dev["xndioa.xm1"], dev["xndiob.xm1"], "ngc",
                   ("ngc", "b_da"), ("ngc", "b_db"))
-        + unit_pair(top, dev["xnmaina.xm1"], dev["xnmainb.xm1"], "ng",
+        + sink_pair(top, dev["xnmaina.xm1"], dev["xnmainb.xm1"], "ng",
                     ("pgc", "b_ma"), ("pgc", "b_mb"))
         + [transistor(top, dev["xncas.xm1"], ("pcb", "ng", "b_nc"), fingers=2)]))
 
@@ -523,10 +516,10 @@ def copy_cell(top, bottom, dev):
     group(top, "p", "vdd", lambda: [
         transistor(top, dev["xswa"], ("c_ca", "dp", "c_tail")),
         transistor(top, dev["xswb"], ("c_cb", "dn", "c_tail")),
-        transistor(top, dev["xmca"], ("x1n", "pcb", "c_ca"), fingers=2, parts=2),
-        transistor(top, dev["xmcb"], ("x1p", "pcb", "c_cb"), fingers=2, parts=2),
-        transistor(top, dev["xmcb"], ("x1p", "pcb", "c_cb"), fingers=2, parts=2),
-        transistor(top, dev["xmca"], ("x1n", "pcb", "c_ca"), fingers=2, parts=2)])
+        transistor(top, dev["xmca"], ("x1n", "pcb", "c_ca"), parts=2),
+        transistor(top, dev["xmcb"], ("x1p", "pcb", "c_cb"), parts=2),
+        transistor(top, dev["xmcb"], ("x1p", "pcb", "c_cb"), parts=2),
+        transistor(top, dev["xmca"], ("x1n", "pcb", "c_ca"), parts=2)])
     group(top, "n", "vss", lambda: sink_pair(
         top, dev["xsinka.xm1"], dev["xsinkb.xm1"], "ngc", ("x1n", "c_sa"), ("x1p", "c_sb")))
 
