@@ -514,17 +514,6 @@ RES_SLOT = (190, 2000)
 RES_SPACE = 480
 
 
-def res_pieces(total, most=25.0, count=None):
-    """Equal pieces of at most `most` um (or `count` pieces) on the 5 nm grid
-    that sum to total."""
-    if count is None:
-        count = math.ceil(round(total / most, 9))
-    steps = int(round(total / (GRID * DBU)))
-    base, extra = divmod(steps, count)
-    lengths = [base + (1 if index < extra else 0) for index in range(count)]
-    return [step * GRID * DBU for step in lengths]
-
-
 def res_strip(cell, x, w, piece_l):
     """One strip with its left edge at x (um) and its body from y = 0 up.
     Returns the met1 boxes of its bottom and top heads."""

@@ -82,31 +82,42 @@ $PYTHON_EXE layout/plot.py         # doc/integ1_layout.png
 
 `make layout` runs the first command. `signoff run signoff/integ1.toml`
 checks the layout against `cells/integ1.spice`, which has lost its estimated
-wire loads, extracts it and runs integ1_loop on the extracted netlist. The
-figures below come from the extraction of that run on 20 December 2026.
+wire loads, extracts it and runs integ1_loop and rin_ref on the extracted
+netlist. The figures below come from `signoff extract signoff/integ1.toml
+integ1` of the layout that passed that run on 21 December 2026.
 
 ## Results
 
 | Check | Result |
 |---|---|
-| Size | 363.9 um x 675.2 um, 0.246 mm2 |
+| Size | 363.9 um x 1546.4 um, 0.563 mm2 |
 | DRC, kit KLayout deck | 0 errors |
 | DRC, Magic full rules | 0 errors |
 | LVS | 178 devices and 16 ports match |
-| Extracted wiring | 5533 fF in all |
+| Extracted devices | 134 resistor pieces, 187 transistors, 27 MIM capacitors |
+| Extracted wiring | 5578 fF in 1195 capacitors |
+| Extracted R_in against R_ref (rin_ref, tt) | 0.0024 % |
+
+Resistors are drawn in pieces of up to 250 um (four of 124.475 um for each
+R_in and R_g), and the column is taller than the first drawing's 675 um
+because the strips of the DAC and the OTA's sense and degeneration resistors
+now stand up to 230 um tall beside their transistor rows. The first drawing,
+in pieces of at most 25 um, extracted to 835 resistor pieces, 243
+transistors and 3358 wiring capacitors (5533 fF).
 
 Extracted capacitance of the paired nets, summed over every other net:
 
 | Net | Total (fF) | To vss (fF) | Net | Total (fF) | To vss (fF) | Between them (fF) |
 |---|---|---|---|---|---|---|
-| sp | 202.5 | 76.9 | sn | 198.0 | 80.2 | 23.9 |
-| x1p | 247.0 | 106.3 | x1n | 245.8 | 106.8 | 22.5 |
-| o1p | 124.9 | 25.3 | o1n | 123.2 | 27.8 | 1.1 |
+| sp | 216.3 | 82.5 | sn | 213.1 | 84.6 | 30.1 |
+| x1p | 291.6 | 135.4 | x1n | 286.4 | 136.1 | 22.5 |
+| o1p | 117.0 | 24.1 | o1n | 116.8 | 26.4 | 8.6 |
 | dp | 51.8 | 22.6 | dn | 51.9 | 22.3 | 21.5 |
 
-The coupling in parallel with C1 is 11.5 fF from sp to x1p and from sn to
-x1n, about 0.6 % of the fast-speed unit, most of it where the summing-node
-and output lanes run side by side over the pair. Magic counts met4 over met3
+The coupling in parallel with C1 is 16.9 fF from sp to x1p and from sn to
+x1n, about 0.9 % of the fast-speed unit, most of it where the summing-node
+and output lanes run side by side over the pair and past the taller
+resistor rows. Magic counts met4 over met3
 inside the capm outline (84 aF/um2) and along met4 edges over the bottom
 plate (71 aF/um), on top of the MIM device itself. A met4 plate over the
 whole capm would therefore add about 90 fF from out to sum to each fixed
@@ -122,13 +133,13 @@ The couplings of the partner nets then match as the following table shows.
 | sp to dp, sn to dn | 0.65 | 0.76 |
 | sp to dn, sn to dp | 0.32 | 0.17 |
 | sp to x1n, sn to x1p | 0.21 | 0.35 |
-| x1p to vdd, x1n to vdd | 8.6 | 6.0 |
-| x1p to vss, x1n to vss | 106.3 | 106.8 |
+| x1p to vdd, x1n to vdd | 7.1 | 5.2 |
+| x1p to vss, x1n to vss | 135.4 | 136.1 |
 
 The remaining differences are listed below.
 
 | Coupling | p side (fF) | n side (fF) | Where |
 |---|---|---|---|
-| o1p to vdd, o1n to vdd | 25.5 | 21.5 | ota |
-| x of the p and n conveyors to vdd | 6.3 | 11.0 | top cell, the xn track runs beside vdd between the resistors and the pair |
+| o1p to vdd, o1n to vdd | 15.5 | 18.7 | ota |
+| x of the p and n conveyors to vdd | 6.4 | 11.1 | top cell, the xn track runs beside vdd between the resistors and the pair |
 | x of the p conveyor to sn, of the n conveyor to sp | 1.1 | 0.1 | top cell, the xp track runs between sp and sn there |

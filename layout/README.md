@@ -39,18 +39,27 @@ cell's own coordinates.
 
 A P device's body is its n-well, which must be joined to a tap of the right
 net by drawing n-well over both. Every diffusion must lie within 15 um of a
-tap of its own well. A resistor longer than 25 um is split by
-`res_pieces(total)` into equal pieces on the 5 nm grid. Magic extracts a
-strip's length from the poly resistor marker (66/13), so the pieces add up
-to the drawn total exactly. Any met3 that is not a MIM's own bottom plate
+tap of its own well. Every resistor is drawn as the series pieces that its
+schematic names. A resistor written as `res_NAME` (a subcircuit of
+`cells/loop_values.spice`) is looked up by `res_chain(device)`, which
+returns the piece width and the NAME_pieces lengths of NAME_piece_l that
+`loop/ntf_map.py` sized, and a plain res_high_po is one piece. Each piece has
+its own heads (about 0.96 kOhm at 0.35 um and 0.52 kOhm at 0.7 um), so a
+drawing in other pieces would read differently from the schematic, and LVS,
+which does not compare resistor bodies, would not see it. Magic extracts a
+strip's length from the poly resistor marker (66/13), so each piece is
+extracted at its drawn length. Any met3 that is not a MIM's own bottom plate
 must stay 1.34 um from its capm.
+
+The series switches of the banks and the OTA bias strip need no matching, so
+they are drawn with few fingers, which keeps the extracted netlist small.
 
 ## Passive blocks
 
 | Cell | Contents | Ports |
 |---|---|---|
 | cap_pair | both C1 banks (xc1p, xc1n): sixteen MIM units c1_w x c1_l in common centroid, and for each side its series and hold switches and speed inverter | vdd vss slow vcm sp x1p (met3, left edge), sn x1n (met3, right edge) |
-| rin_array | R_in and R_g of both sides, 20 pieces each at rin_w, rin_l / 20, interleaved ABCD DCBA with a dummy at each end | inp inn sp sn xp xn vss (met2) |
+| rin_array | R_in and R_g of both sides, rin_pieces pieces each of rin_piece_l (4 of 124.475 um at 0.35 um), interleaved ABCD DCBA with a dummy at each end | inp inn sp sn xp xn vss (met2) |
 
 The pair stands in for the two cap_bank instances of the schematic, which
 LVS flattens, so the pair only has to give the same devices and nets. Its
