@@ -90,12 +90,12 @@ integ1` of the layout that passed that run on 21 December 2026.
 
 | Check | Result |
 |---|---|
-| Size | 363.9 um x 1541.9 um, 0.561 mm2 |
+| Size | 363.9 um x 1546.4 um, 0.563 mm2 |
 | DRC, kit KLayout deck | 0 errors |
 | DRC, Magic full rules | 0 errors |
-| LVS | 174 devices and 16 ports match |
-| Extracted devices | 148 resistor pieces, 173 transistors, 27 MIM capacitors |
-| Extracted wiring | 5334 fF in 1241 capacitors |
+| LVS | 178 devices and 16 ports match |
+| Extracted devices | 134 resistor pieces, 187 transistors, 27 MIM capacitors |
+| Extracted wiring | 5578 fF in 1195 capacitors |
 | Extracted R_in against R_ref (rin_ref, tt) | 0.0024 % |
 
 Resistors are drawn in pieces of up to 250 um (four of 124.475 um for each
