@@ -13,9 +13,7 @@
 * length, four times the area and half the mismatch, because they set most
 * of the DC error under mismatch. The wider body reads about 7 % lower.
 * Their pieces (res_dac_*) come from loop_values.spice, and every replica
-* takes the same pieces as the resistor that it copies. The transistors are
-* written as the units that are drawn (m units with mult for one draw),
-* because the kit's models shift the threshold with the finger width.
+* takes the same pieces as the resistor that it copies.
 
 * ------------------------------------------------------------------------------
 * Degenerated P source, 2 I_DAC
@@ -23,13 +21,13 @@
 .subckt dac_psource vdd vss g d
 xr1 vdd s vss  res_dac_main_p
 * own well at the source; W/L 4 for ss_cold headroom and area for flicker
-xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w=8 l=8 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends dac_psource
 
 .subckt dac_copy_psource vdd vss g d
 xr1 vdd s vss  res_dac_copy_p
 * own well at the source, W/L 16 for the drop under the cascode
-xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends dac_copy_psource
 
 * ------------------------------------------------------------------------------
@@ -37,45 +35,15 @@ xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 p
 * ------------------------------------------------------------------------------
 .subckt dac_nsink vss g d
 * lvt keeps ng low enough for the ng leg at ss_cold, area for flicker
-xm1 d g s vss  sky130_fd_pr__nfet_01v8_lvt  w=8 l=8 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1 d g s vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xr1 s vss vss  res_dac_main_n
 .ends dac_nsink
 
 .subckt dac_copy_nsink vss g d
 * as the main sink
-xm1 d g s vss  sky130_fd_pr__nfet_01v8_lvt  w=8 l=8 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1 d g s vss  sky130_fd_pr__nfet_01v8_lvt  w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xr1 s vss vss  res_dac_copy_n
 .ends dac_copy_nsink
-
-* ------------------------------------------------------------------------------
-* Copy bias replicas
-* ------------------------------------------------------------------------------
-* One unit of a source or sink over repeated strings of the same pieces, so
-* each runs at the gate voltage of the device that it copies: a P unit at a
-* quarter of the source's current, an N unit at half the sink's.
-.subckt dac_quarter_psource vdd vss g d
-xr1 vdd s vss  res_dac_main_p_quarter
-* one unit of dac_psource
-xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-.ends dac_quarter_psource
-
-.subckt dac_quarter_copy_psource vdd vss g d
-xr1 vdd s vss  res_dac_copy_p_quarter
-* one unit of dac_copy_psource
-xm1 d g s s    sky130_fd_pr__pfet_01v8_lvt  w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-.ends dac_quarter_copy_psource
-
-.subckt dac_half_nsink vss g d
-* one unit of dac_nsink
-xm1 d g s vss  sky130_fd_pr__nfet_01v8_lvt  w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xr1 s vss vss  res_dac_main_n_half
-.ends dac_half_nsink
-
-.subckt dac_half_copy_nsink vss g d
-* one unit of dac_copy_nsink
-xm1 d g s vss  sky130_fd_pr__nfet_01v8_lvt  w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xr1 s vss vss  res_dac_copy_n_half
-.ends dac_half_copy_nsink
 
 * ------------------------------------------------------------------------------
 * DAC cell
@@ -110,8 +78,8 @@ xswa ca ga tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.35 ad=0.29 as=0.29 pd=
 xswb cb gb tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * weak inversion, Vdsat under 0.1 V at the x1 peaks
-xmca outa pcb ca vdd  sky130_fd_pr__pfet_01v8_lvt  w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcb outb pcb cb vdd  sky130_fd_pr__pfet_01v8_lvt  w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmca outa pcb ca vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmcb outb pcb cb vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 xsinka vss ng outa  dac_copy_nsink
 xsinkb vss ng outb  dac_copy_nsink
@@ -156,27 +124,28 @@ xminvp slowb slow vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0
 * The copy cells have less degeneration than the main cells, so they get
 * their own gate voltages. Main-cell replicas set the current of each leg.
 .subckt dac_copy_bias vdd vss pg ng pgc ngc pcb
-* Every leg runs at a quarter of the main P source's current, through the
-* replicas above. The copies' noise is suppressed by OTA1's loop, so the
-* legs need no more.
-xpmain  vdd vss pg  ngc  dac_quarter_psource
-xndio   vss ngc ngc      dac_half_copy_nsink
+xpmain  vdd vss pg  ngc  dac_psource
+xndioa  vss ngc ngc      dac_copy_nsink
+xndiob  vss ngc ngc      dac_copy_nsink
 
 * The copy source runs at 0.135 V of Vds, so its replica sits under a
 * cascode like the cell's and takes its gate from the cascode drain.
-xpdio   vdd vss pgc pct  dac_quarter_copy_psource
-* a quarter of a copy cascode, same current density
-xmpdc   pgc pcb pct vdd  sky130_fd_pr__pfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnmain  vss ng  pgc      dac_half_nsink
+xpdio   vdd vss pgc pct  dac_copy_psource
+* as a copy cascode
+xmpdc   pgc pcb pct vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnmaina vss ng  pgc      dac_nsink
+xnmainb vss ng  pgc      dac_nsink
 
 * Cascode gate. The copy tail sits one cascode Vgs above pcb, which is the
 * drop of xrcas plus the same Vgs below vdd, so the source keeps about
 * 0.14 V. xrcas stays at the R_in width, so it drops about 7 % more than the
 * wider degeneration that it was sized against.
-xrcas   vdd  cs  vss  res_dac_cascode_half
-* a quarter of a copy cascode, same current density
-xmcas   pcb pcb cs vdd  sky130_fd_pr__pfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xncas   vss ng  pcb      dac_half_nsink
+* The leg runs at half the cascode current to save power, with half the
+* width and twice the resistor.
+xrcas   vdd  cs  vss  res_dac_cascode
+* half a copy cascode, same current density
+xmcas   pcb pcb cs vdd  sky130_fd_pr__pfet_01v8_lvt  w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xncas   vss ng  pcb      dac_nsink
 
 * kickback filters, corners near 800 kHz
 xcpg pgc vdd  sky130_fd_pr__cap_mim_m3_1  w=31 l=31

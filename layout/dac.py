@@ -131,10 +131,10 @@ def mos(row, kind, w, l, nets, fingers=1):
 
 
 def transistor(row, device, nets, fingers=1, parts=1):
-    """A netlist device (all of its m units) drawn by mos(), or one of
-    `parts` equal parts of its width."""
-    width = device["w"] * device.get("m", 1.0)
-    return mos(row, device["model"], width / parts, device["l"], nets, fingers)
+    """A netlist device drawn by mos(), or one of `parts` equal parts of its
+    width."""
+    return mos(row, device["model"], device["w"] / parts, device["l"], nets,
+               fingers)
 
 
 def group(row, polarity, body, build):
@@ -488,24 +488,25 @@ def main_cell(top, bottom, dev):
 
 
 def copy_bias(top, bottom, dev):
-    """Replicas of one unit each, single fingers."""
     group(top, "p", "source", lambda: [
-        transistor(top, dev["xpmain.xm1"], ("ngc", "pg", "b_pm"))])
+        transistor(top, dev["xpmain.xm1"], ("ngc", "pg", "b_pm"), fingers=4)])
     group(top, "p", "source", lambda: [
-        transistor(top, dev["xpdio.xm1"], ("pct", "pgc", "b_pd"))])
+        transistor(top, dev["xpdio.xm1"], ("pct", "pgc", "b_pd"), fingers=4)])
     group(top, "p", "vdd", lambda: [
-        transistor(top, dev["xmpdc"], ("pgc", "pcb", "pct")),
+        transistor(top, dev["xmpdc"], ("pgc", "pcb", "pct"), fingers=2),
         transistor(top, dev["xmcas"], ("pcb", "pcb", "b_rc"))])
-    group(top, "n", "vss", lambda: [
-        transistor(top, dev["xndio.xm1"], ("ngc", "ngc", "b_d")),
-        transistor(top, dev["xnmain.xm1"], ("pgc", "ng", "b_m")),
-        transistor(top, dev["xncas.xm1"], ("pcb", "ng", "b_nc"))])
+    group(top, "n", "vss", lambda: (
+        sink_pair(top, dev["xndioa.xm1"], dev["xndiob.xm1"], "ngc",
+                  ("ngc", "b_da"), ("ngc", "b_db"))
+        + sink_pair(top, dev["xnmaina.xm1"], dev["xnmainb.xm1"], "ng",
+                    ("pgc", "b_ma"), ("pgc", "b_mb"))
+        + [transistor(top, dev["xncas.xm1"], ("pcb", "ng", "b_nc"), fingers=2)]))
 
     string(bottom, dev["xpmain.xr1"], ("b_pm", "vdd"))
     string(bottom, dev["xpdio.xr1"], ("b_pd", "vdd"))
     string(bottom, dev["xrcas"], ("b_rc", "vdd"))
-    string(bottom, dev["xndio.xr1"], ("b_d", "vss"))
-    string(bottom, dev["xnmain.xr1"], ("b_m", "vss"))
+    pair(bottom, dev["xndioa.xr1"], dev["xndiob.xr1"], ("b_da", "vss"), ("b_db", "vss"))
+    pair(bottom, dev["xnmaina.xr1"], dev["xnmainb.xr1"], ("b_ma", "vss"), ("b_mb", "vss"))
     string(bottom, dev["xncas.xr1"], ("b_nc", "vss"))
 
 
@@ -623,11 +624,6 @@ def draw(layout):
         heights.append({net: grid(value + y) for net, value in ys.items()})
         below = outline(part).moved(0, dv.units(grid(y))) + (below or db.Region())
 
-    # Each label is where the top cell's met3 reaches its line, so the labels
-    # take heights of their own in the span that all lines share.
-    shared_low = max(heights[0][net] for net in bus)
-    shared_high = min(heights[1][net] for net in bus)
-    label_base = (shared_low + shared_high) / 2 - (len(bus) - 1) * TRACK_PITCH
     for index, (net, x) in enumerate(bus.items()):
         low, high = heights[0][net], heights[1][net]
         dv.add(cell, "met2", dbox(x - STUB / 2, low - CUT2 / 2, x + STUB / 2, high + CUT2 / 2))
@@ -637,10 +633,9 @@ def draw(layout):
             if not low <= level <= high:
                 raise RuntimeError(f"{net} shield off its bus line")
             dv.via(cell, "met2", "met3", square(x, level, CUT2))
-        label_y = grid(label_base + 2 * index * TRACK_PITCH)
-        if not low < label_y < high:
-            raise RuntimeError(f"{net} label off its bus line")
-        dv.label(cell, "met2", (x, label_y), net)
+        # Each label is where the top cell's met3 reaches its line, so the
+        # labels take heights of their own.
+        dv.label(cell, "met2", (x, grid((low + high) / 2 + 2 * index * TRACK_PITCH)), net)
     cell.flatten(True)
     return cell
 

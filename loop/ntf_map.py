@@ -298,43 +298,20 @@ def param_lines(values):
     return lines
 
 
-# The copy bias legs run at a fraction of the current of the devices that
-# they copy, so their resistors repeat the same pieces (name: copied string,
-# times).
-SCALED_REPLICAS = {
-    "dac_main_p_quarter": ("dac_main_p", 4),
-    "dac_copy_p_quarter": ("dac_copy_p", 4),
-    "dac_main_n_half":    ("dac_main_n", 2),
-    "dac_copy_n_half":    ("dac_copy_n", 2),
-    "dac_cascode_half":   ("dac_cascode", 2),
-}
-
-
-def strings(values):
-    """(name, width, count, piece length) of every string of pieces."""
-    result = []
-    for name, (width, ohms, multiple) in resistor_values(values).items():
-        count, length = res_pieces(width, ohms, multiple)
-        result.append((name, width, count, length))
-    found = {name: (width, count, length) for name, width, count, length in result}
-    for name, (copied, times) in SCALED_REPLICAS.items():
-        width, count, length = found[copied]
-        result.append((name, width, times * count, length))
-    return result
-
-
 def piece_lines(values):
     """Width, count and length of the pieces, and a subcircuit res_NAME of
-    the pieces in series for each string."""
+    the pieces in series for each resistor."""
     lines = []
-    table = strings(values)
-    pad = max(len(name) for name, *_ in table)
-    for name, width, count, length in table:
+    resistors = resistor_values(values)
+    pad = max(len(name) for name in resistors)
+    for name, (width, ohms, multiple) in resistors.items():
+        count, length = res_pieces(width, ohms, multiple)
         lines.append(f".param {name + '_pw':<{pad + 3}s} = {width:<6.4g}"
                      f"{name + '_pieces':<{pad + 7}s} = {count:<4d}"
                      f"{name + '_piece_l':<{pad + 8}s} = {length:.3f}")
     lines.append("")
-    for name, width, count, length in table:
+    for name, (width, ohms, multiple) in resistor_values(values).items():
+        count, _ = res_pieces(width, ohms, multiple)
         nets = ["r0"] + [f"n{index}" for index in range(1, count)] + ["r1"]
         lines.append(f".subckt res_{name} r0 r1 b")
         for index in range(count):

@@ -98,14 +98,3 @@ def test_a_value_below_the_heads_fails():
         ntf_map.res_pieces(0.35, 1500.0, multiple=2)
     with pytest.raises(ValueError):
         ntf_map.res_pieces(0.35, -500e3)
-
-
-def test_replica_strings_repeat_the_pieces_they_copy():
-    num, den = ntf_map.synthesise_ntf()
-    a_coef, b_coef = ntf_map.fit_coefficients(num, den, ntf_map.TD_FAST / ntf_map.T_FAST)
-    table = {name: (width, count, length) for name, width, count, length
-             in ntf_map.strings(ntf_map.component_values(a_coef, b_coef))}
-    assert table["dac_main_p"] == (0.7, 2, pytest.approx(221.8, abs=1e-9))
-    assert table["dac_main_p_quarter"] == (0.7, 8, pytest.approx(221.8, abs=1e-9))
-    assert table["dac_main_n_half"][1] == 2 * table["dac_main_n"][1]
-    assert table["dac_cascode_half"][2] == table["dac_cascode"][2]
