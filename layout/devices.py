@@ -302,6 +302,21 @@ def loop_values(path=None):
     return params(path or os.path.join(ROOT, "cells", "loop_values.spice"))
 
 
+def res_chain(device):
+    """Width and piece lengths of a resistor record: a res_NAME subcircuit of
+    loop_values.spice (NAME_pw, NAME_pieces, NAME_piece_l) or one kit
+    res_high_po."""
+    model = device["model"]
+    if model == "res_high_po":
+        return device["w"], [device["l"]]
+    if not model.startswith("res_"):
+        raise ValueError(f"{model} is no resistor")
+    name = model[len("res_"):]
+    values = loop_values()
+    count = int(round(values[name + "_pieces"]))
+    return values[name + "_pw"], [values[name + "_piece_l"]] * count
+
+
 # ------------------------------------------------------------------------------
 # MOS transistor
 # ------------------------------------------------------------------------------
@@ -497,17 +512,6 @@ def tap_ring(layout, name, kind, inner):
 RES_HEAD = 2080
 RES_SLOT = (190, 2000)
 RES_SPACE = 480
-
-
-def res_pieces(total, most=25.0, count=None):
-    """Equal pieces of at most `most` um (or `count` pieces) on the 5 nm grid
-    that sum to total."""
-    if count is None:
-        count = math.ceil(round(total / most, 9))
-    steps = int(round(total / (GRID * DBU)))
-    base, extra = divmod(steps, count)
-    lengths = [base + (1 if index < extra else 0) for index in range(count)]
-    return [step * GRID * DBU for step in lengths]
 
 
 def res_strip(cell, x, w, piece_l):
