@@ -38,10 +38,13 @@ xcln    y2n   s2n   sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 * Wire loads
 * ------------------------------------------------------------------------------
 
-* estimated wire load
-cw_s2p  s2p   vss   20f
-cw_s2n  s2n   vss   20f
-cw_y2p  y2p   vss   20f
-cw_y2n  y2n   vss   20f
+* Each net takes the total wiring of its like in the extracted integ1:
+* summing node as sp, output as x1 and amplifier output as o1 (tt).
+cw_s2p  s2p   vss   215f
+cw_s2n  s2n   vss   215f
+cw_y2p  y2p   vss   290f
+cw_y2n  y2n   vss   290f
+cw_o2p  o2p   vss   117f
+cw_o2n  o2n   vss   117f
 
 .ends integ2
