@@ -50,7 +50,7 @@ set num_threads=1
 op
 echo "servo_so_v = $&v(so)"
 echo "servo_ref_v = $&v(xservo.ref)"
-let ib_ua = 1e6 * @m.xbias.xmo5a.msky130_fd_pr__nfet_01v8[id] * 4
+let ib_ua = 1e6 * @m.xbias.xmo5.msky130_fd_pr__nfet_01v8[id]
 echo "ib_servo_ua = $&ib_ua"
 
 * voltage injection

@@ -11,12 +11,9 @@
 * mirror, 1 uA a branch
 xmp1    nd    pg    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=4   ad=2.32  as=2.32  pd=16.58 ps=16.58
 xmp2    pg    pg    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8  l=4   ad=2.32  as=2.32  pd=16.58 ps=16.58
-* four output units, drawn alike for the narrow-width shift
-xmn1a   nd    nd    vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmn1b   nd    nd    vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmn1c   nd    nd    vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58
-xmn1d   nd    nd    vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58
-* K = 4 against xmn1a-d
+* four output units as one array, drawn alike for the narrow-width shift
+xmn1    nd    nd    vss  vss  sky130_fd_pr__nfet_01v8     w=1  l=4   m=4 mult=4 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* K = 4 against xmn1
 xmn2    pg    nd    ns   vss  sky130_fd_pr__nfet_01v8     w=16 l=4   ad=4.64  as=4.64  pd=32.58 ps=32.58
 * about 73 kOhm, 1.0 uA a branch at tt
 xrs     ns    vss   vss  sky130_fd_pr__res_high_po w=0.35 l=79
@@ -52,31 +49,20 @@ xminvp  slowb slow  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.243
 * Output sinks
 * ------------------------------------------------------------------------------
 
-* 0.25 uA units, one always on
-xmo1a   ib_ota1 nd      vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo1b   ib_ota1 ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo1c   ib_ota1 ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo1d   ib_ota1 ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.25 uA units, one always on, three as one array on ng_fast
+xmo1a   ib_ota1  nd      vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo1b   ib_ota1  ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xmo2a   ib_ota2 nd      vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo2b   ib_ota2 ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo2c   ib_ota2 ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo2d   ib_ota2 ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo2a   ib_ota2  nd      vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo2b   ib_ota2  ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xmo3a   ib_gm   nd      vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo3b   ib_gm   ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo3c   ib_gm   ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo3d   ib_gm   ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo3a   ib_gm    nd      vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo3b   ib_gm    ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xmo4a   ib_comp nd      vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo4b   ib_comp ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo4c   ib_comp ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo4d   ib_comp ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo4a   ib_comp  nd      vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo4b   ib_comp  ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * servo tail, never divided
-xmo5a   ib_servo nd     vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo5b   ib_servo nd     vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo5c   ib_servo nd     vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo5d   ib_servo nd     vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo5    ib_servo nd      vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias

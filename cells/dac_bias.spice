@@ -7,20 +7,12 @@
 .subckt dac_bias vdd vss ib vref so sg ng pg
 
 * ------------------------------------------------------------------------------
-* Tail bias from ib_servo
-* ------------------------------------------------------------------------------
-xmpdio ib   ib   vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* unit mirror into the tail diode
-xmpmir nb   ib   vdd vdd  sky130_fd_pr__pfet_01v8_lvt  w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmndio nb   nb   vss vss  sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtail tail nb   vss vss  sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ------------------------------------------------------------------------------
 * Servo amplifier
 * ------------------------------------------------------------------------------
 * The pair's flicker reaches the input one to one, so it gets a large area.
-xmin1 d1 ref  tail vss  sky130_fd_pr__nfet_01v8      w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmin2 so vref tail vss  sky130_fd_pr__nfet_01v8      w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Its tail is the ib_servo sink itself.
+xmin1 d1 ref  ib   vss  sky130_fd_pr__nfet_01v8      w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmin2 so vref ib   vss  sky130_fd_pr__nfet_01v8      w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * long L for gain and flicker
 xmld1 d1 d1   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmld2 so d1   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
