@@ -110,24 +110,74 @@ bpq    0 xcomp.q   i = v(gate)*1m*({bit0*vdd} - v(xcomp.q))
 bpqb   0 xcomp.qb  i = v(gate)*1m*({(1-bit0)*vdd} - v(xcomp.qb))
 
 * ------------------------------------------------------------------------------
+* Preamp copy for .noise
+* ------------------------------------------------------------------------------
+
+* Own bias block and inputs at vcm. The StrongARM pair with its channel on,
+* as during a decision, loads each output.
+xbiasn vdd 0 slow vdd vdd vdd ib_noise vdd bias
+vnip   nip vcm    dc 0 ac 1
+vnin   nin vcm    0
+xpren  vdd 0 nip nin ib_noise apn ann comp_preamp
+xnlp   0 apn 0 0  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnln   0 ann 0 0  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
 
 * Error control of the loop benches. The default charge tolerance leaves the
-* latch nodes outside it.
+* latch nodes outside it. KLU is left off, because .noise cannot run with it
+* and the solver can't be changed within a run.
 .option trtol=0.5 chgtol=1e-15
-.option klu
 .option noinit
 
 .control
 set num_threads=1
 * transient operating point long enough for the bias start-up at ss_cold
 optran 1 1 1 100n 50u 0
-save clk dp dn dout y2p y2n xcomp.dec1 xcomp.dec0 xcomp.dlyr vicomp#branch vdd
 compose level values 1e-6 1e-5 1e-4 1e-3 1e-2 0.1 0.3
 let nlevel = length(level)
-let td_worst = 0
-let overlap_worst = 0
+
+* Worst-of figures start at a value that fails and count what they have
+* taken, so a figure that no run reached stays failing.
+let td_worst = 1
+let ntd = 0
+let overlap_worst = 1
+let noverlap = 0
+let above_worst = 1e9
+let below_worst = 1e9
+let nextreme = 0
+let start_faults = 0
+
+* Preamp input noise of each speed, an estimate: ngspice has no periodic
+* noise analysis. The output noise from 10 Hz to 1 GHz is referred to the
+* input by the preamp's gain at 10 Hz. Spectra and totals are in V/rtHz and
+* V. Both speeds run ahead of every transient, so that their plots are
+* noise1 to noise4, and each result passes to the const plot as text.
+alterparam slowsel = 0
+reset
+noise v(apn, ann) vnip dec 20 10 1g
+alterparam slowsel = 1
+reset
+noise v(apn, ann) vnip dec 20 10 1g
+setplot noise1
+let gain = onoise_spectrum[0]/inoise_spectrum[0]
+set gain_fast_text = "$&gain"
+setplot noise2
+let out_rms = onoise_total
+set out_fast_text = "$&out_rms"
+setplot noise3
+let gain = onoise_spectrum[0]/inoise_spectrum[0]
+set gain_slow_text = "$&gain"
+setplot noise4
+let out_rms = onoise_total
+set out_slow_text = "$&out_rms"
+setplot const
+let noise_fast_uv = 1e6*$out_fast_text/$gain_fast_text
+let noise_slow_uv = 1e6*$out_slow_text/$gain_slow_text
+let gain_fast_db = 20*log10($gain_fast_text)
+let gain_slow_db = 20*log10($gain_slow_text)
 
 let speed = 0
 while speed lt 2
@@ -145,15 +195,24 @@ while speed lt 2
   let tstop = 1.25*tclk
   let tmax = tclk/100
 
-  let rmin = 1
-  let rmax = 0
-  let fmin = 1
-  let fmax = 0
+  let noise_uv = noise_fast_uv
+  let gain_db = gain_fast_db
+  if speed = 1
+    let noise_uv = noise_slow_uv
+    let gain_db = gain_slow_db
+  end
+
+  let rmin = 1e9
+  let rmax = -1e9
+  let fmin = 1e9
+  let fmax = -1e9
+  let nres = 0
   let failures = 0
   let held = 0
-  let window = 0
-  let tau_worst = 0
-  let margin_worst = 1
+  let window = 1e9
+  let nwindow = 0
+  let tau_worst = 1e9
+  let margin_worst = -1e9
   let isum = 0
 
   let sign = 1
@@ -172,6 +231,9 @@ while speed lt 2
       end
       alterparam od = $&overdrive
       reset
+      save clk dp dn dout y2p y2n vicomp#branch vdd
+      save xcomp.dec1 xcomp.dec0 xcomp.dlyr xcomp.ap xcomp.an
+      save xcomp.cq xcomp.cqb xcomp.q xcomp.qb
       tran 0.1n $&tstop 0 $&tmax
 
       * nets that move for this sign
@@ -191,6 +253,44 @@ while speed lt 2
       end
       let last = length(up) - 1
       let bad = 0
+
+      * defined start, 2 ns before the first clock edge
+      let tstart = tclk/4 - 2n
+      meas tran cq_start find v(xcomp.cq) at=$&tstart
+      meas tran cqb_start find v(xcomp.cqb) at=$&tstart
+      meas tran q_start find v(xcomp.q) at=$&tstart
+      meas tran qb_start find v(xcomp.qb) at=$&tstart
+      meas tran up_start find up at=$&tstart
+      meas tran down_start find down at=$&tstart
+      if sign gt 0
+        let high_bit = 0
+      else
+        let high_bit = 1
+      end
+      let start_ok = ((cq_start gt vh) eq high_bit) and ((cqb_start gt vh) eq (1 - high_bit))
+      let start_ok = start_ok and ((q_start gt vh) eq high_bit) and ((qb_start gt vh) eq (1 - high_bit))
+      let start_ok = start_ok and (up_start lt vh) and (down_start gt vh)
+      if start_ok = 0
+        let start_faults = start_faults + 1
+      end
+
+      * preamp outputs against the rails
+      let vtop = v(vdd)[0]
+      let above = 1e3*(vecmax(v(xcomp.ap)) - vtop)
+      if vecmax(v(xcomp.an)) - vtop gt above/1e3
+        let above = 1e3*(vecmax(v(xcomp.an)) - vtop)
+      end
+      let below = -1e3*vecmin(v(xcomp.ap))
+      if -vecmin(v(xcomp.an)) gt below/1e3
+        let below = -1e3*vecmin(v(xcomp.an))
+      end
+      if (nextreme = 0) or (above gt above_worst)
+        let above_worst = above
+      end
+      if (nextreme = 0) or (below gt below_worst)
+        let below_worst = below
+      end
+      let nextreme = nextreme + 1
 
       * clock edge, close of the capture latch and y2 before the edge
       meas tran tc when v(clk)=$&vh rise=1
@@ -260,9 +360,10 @@ while speed lt 2
           let overlap = tsplit - tboth
         end
       end
-      if overlap gt overlap_worst
+      if (noverlap = 0) or (overlap gt overlap_worst)
         let overlap_worst = overlap
       end
+      let noverlap = noverlap + 1
 
       * comparator supply current over one clock
       let tfrom = tclk/4
@@ -274,28 +375,30 @@ while speed lt 2
       let fall_ns = 1e9*tf
       let dec_ns = 1e9*tdec
       let y2_uv = 1e6*y2at
-      echo "run overdrive_uv $&overdrive_uv y2_uv $&y2_uv dec_ns $&dec_ns rise_ns $&rise_ns fall_ns $&fall_ns errors $&bad"
+      echo "run overdrive_uv $&overdrive_uv y2_uv $&y2_uv dec_ns $&dec_ns rise_ns $&rise_ns fall_ns $&fall_ns errors $&bad start_ok $&start_ok above_mv $&above below_mv $&below"
 
-      * edge spread over the resolved runs
+      * edge spread and delay over the resolved runs
       if bad = 0
-        if tr lt rmin
+        if (nres = 0) or (tr lt rmin)
           let rmin = tr
         end
-        if tr gt rmax
+        if (nres = 0) or (tr gt rmax)
           let rmax = tr
         end
-        if tf lt fmin
+        if (nres = 0) or (tf lt fmin)
           let fmin = tf
         end
-        if tf gt fmax
+        if (nres = 0) or (tf gt fmax)
           let fmax = tf
         end
-        if tr gt td_worst
+        if (ntd = 0) or (tr gt td_worst)
           let td_worst = tr
         end
         if tf gt td_worst
           let td_worst = tf
         end
+        let ntd = ntd + 1
+        let nres = nres + 1
         if n = 0
           let tdec1u = tdec
           let tclose1u = tclose - tc
@@ -319,41 +422,48 @@ while speed lt 2
       let side_window = 1
       let failures = failures + 1
     end
-    if side_window gt window
+    if (nwindow = 0) or (side_window gt window)
       let window = side_window
-    end
-    if tau gt tau_worst
       let tau_worst = tau
-    end
-    if margin lt margin_worst
       let margin_worst = margin
     end
+    let nwindow = nwindow + 1
     let sign = sign - 2
   end
 
   * figures
-  let spread = rmax - rmin
-  if fmax - fmin gt spread
-    let spread = fmax - fmin
+  let spread = 1
+  if nres gt 0
+    let spread = rmax - rmin
+    if fmax - fmin gt spread
+      let spread = fmax - fmin
+    end
   end
   let spread_ps = 1e12*spread
   let window_uv = 1e6*window
-  let tau_ps = 1e12*tau_worst
+  let window_noise = window_uv/noise_uv
+  let tau_ns = 1e9*tau_worst
   let margin_ns = 1e9*margin_worst
   let idd_ua = 1e6*isum/(2*nlevel)
   if speed = 0
     echo "edge_spread_ps = $&spread_ps"
     echo "meta_window_fast_uv = $&window_uv"
-    echo "regen_tau_fast_ps = $&tau_ps"
+    echo "regen_tau_fast_ns = $&tau_ns"
     echo "hold_margin_fast_ns = $&margin_ns"
+    echo "preamp_gain_fast_db = $&gain_db"
+    echo "preamp_noise_fast_uv = $&noise_uv"
+    echo "window_noise_fast = $&window_noise"
     echo "held_fast = $&held"
     echo "idd_fast_ua = $&idd_ua"
     echo "failures_fast = $&failures"
   else
     echo "edge_spread_slow_ps = $&spread_ps"
     echo "meta_window_slow_uv = $&window_uv"
-    echo "regen_tau_slow_ps = $&tau_ps"
+    echo "regen_tau_slow_ns = $&tau_ns"
     echo "hold_margin_slow_ns = $&margin_ns"
+    echo "preamp_gain_slow_db = $&gain_db"
+    echo "preamp_noise_slow_uv = $&noise_uv"
+    echo "window_noise_slow = $&window_noise"
     echo "held_slow = $&held"
     echo "idd_slow_ua = $&idd_ua"
     echo "failures_slow = $&failures"
@@ -365,6 +475,9 @@ let td_max_ns = 1e9*td_worst
 let overlap_ns = 1e9*overlap_worst
 echo "td_max_ns = $&td_max_ns"
 echo "overlap_ns = $&overlap_ns"
+echo "preamp_above_vdd_mv = $&above_worst"
+echo "preamp_below_vss_mv = $&below_worst"
+echo "start_faults = $&start_faults"
 rusage all
 .endc
 

@@ -36,6 +36,27 @@ xmpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.2
 xmpb y   b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends comp_nor2
 
+* ------------------------------------------------------------------------------
+* Preamp
+* ------------------------------------------------------------------------------
+
+* The pair runs on the ib_comp sink itself, 1 uA fast and 0.25 uA slow.
+.subckt comp_preamp vdd vss inp inn ib outp outn
+* weak inversion pair, fits vcm = 0.81 V
+xma1 outn inp ib   vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+xma2 outp inn ib   vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+* strong inversion diode loads set the gain, twice the width for twice the
+* current keeps the output level
+xma3 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xma4 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The StrongARM's precharge drives its pair's channel charge into these
+* nets, and the diode loads cannot pull them down. Each capacitor (about
+* 35 fF) takes that charge under the rail while the pair current carries it
+* away. Without them ap reached 1.96 V in the whole loop at tt.
+xcka outn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xckb outp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends comp_preamp
+
 .subckt comp vdd vss clk y2p y2n ib_comp dp dn dout
 
 * ------------------------------------------------------------------------------
@@ -55,28 +76,10 @@ xclk3 clki clkm vdd vss comp_inv
 xclk4 clkm clks vdd vss comp_inv wn=0.84 wp=1.68
 
 * ------------------------------------------------------------------------------
-* Preamp bias
-* ------------------------------------------------------------------------------
-
-* takes the whole ib_comp sink
-xmb1 ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=2 ad=0.58   as=0.58   pd=4.58 ps=4.58
-* one tenth of ib_comp to save current
-xmb2 nbias   ib_comp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* long for mirror accuracy at 0.1 uA
-xmb3 nbias   nbias   vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* ------------------------------------------------------------------------------
 * Preamp
 * ------------------------------------------------------------------------------
 
-* five times the diode, half of ib_comp
-xma0 ptail nbias vss   vss sky130_fd_pr__nfet_01v8     w=2.1  l=4 ad=0.609  as=0.609  pd=4.78 ps=4.78
-* weak inversion pair, fits vcm = 0.81 V
-xma1 an    y2p   ptail vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
-xma2 ap    y2n   ptail vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
-* strong inversion diode loads set the gain
-xma3 an    an    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xma4 ap    ap    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpre vdd vss y2p y2n ib_comp ap an comp_preamp
 
 * ------------------------------------------------------------------------------
 * StrongARM latch
@@ -111,7 +114,8 @@ xdec0 outp dec0 vdd vss comp_inv wn=1 wp=0.42 lenp=1
 
 * The dly node is discharged through a poly resistor while clk is high, so
 * t_r is about 0.7 RC and follows neither vdd nor the MOS corner.
-* fast precharge while clk is low
+* Fast reset while clk is low. A reset ten times weaker (l = 2) cost 13
+* more time points a clock in the whole loop, not fewer.
 xmd1 dly  clki vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.65 MOhm sets t_r with the receiver gate
 xrd  dly  dmid vss  sky130_fd_pr__res_high_po w=0.35 l=700
@@ -174,11 +178,10 @@ cw_dn dn vss 20f
 * Logic output
 * ------------------------------------------------------------------------------
 
-* minimum size on q
-xdo1 q     doutb vdd vss comp_inv
-* same load on qb, so dp and dn switch alike
-xdo0 qb    qdummy vdd vss comp_inv
-* 50 fF pad and logic load
-xdo2 doutb dout  vdd vss comp_inv wn=0.84 wp=1.68
+* One minimum stage drives the 50 fF pad and logic load. A weaker one
+* gave slower dout edges that cost more time points, not fewer. The dummy
+* gives q the same load as qb, so dp and dn switch alike.
+xdo1 qb    dout   vdd vss comp_inv
+xdo0 q     qdummy vdd vss comp_inv
 
 .ends comp
