@@ -55,9 +55,10 @@ xma4 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=3 ad=0.2436 as=0.243
 * away. Without them ap reached 1.96 V in the whole loop at tt.
 xcka outn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xckb outp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* A fully steered pair leaves the off side's load without current, at vdd.
-* These clamps, off within +-0.3 V, hold that side one PMOS threshold above
-* the other, so that the kick starts below the rail.
+* A fully steered pair leaves the off side's load without current, at vdd,
+* and the kick then lifted it 63 mV above vdd at ff_hot. These clamps hold
+* that side about one PMOS threshold above the other, so that the kick
+* starts below the rail. They stay off near balance (gain unchanged).
 xcl1 outn outn outp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcl2 outp outp outn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends comp_preamp
