@@ -254,8 +254,15 @@ while speed lt 2
       let last = length(up) - 1
       let bad = 0
 
-      * defined start, 2 ns before the first clock edge
+      * Defined start, 2 ns before the first clock edge. A failed meas keeps
+      * its old value, so each starts at -1, which fails one net of each pair.
       let tstart = tclk/4 - 2n
+      let cq_start = -1
+      let cqb_start = -1
+      let q_start = -1
+      let qb_start = -1
+      let up_start = -1
+      let down_start = -1
       meas tran cq_start find v(xcomp.cq) at=$&tstart
       meas tran cqb_start find v(xcomp.cqb) at=$&tstart
       meas tran q_start find v(xcomp.q) at=$&tstart
