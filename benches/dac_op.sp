@@ -72,6 +72,22 @@ einn    inn_src  ffn   xs 0 -1
 * circuit at ss_cold into the transient fallback.
 .nodeset v(xs)=0
 
+* ------------------------------------------------------------------------------
+* Resistor meters
+* ------------------------------------------------------------------------------
+
+* The extracted integ1 keeps its inner net names but not its device names,
+* so each cell current is read as the drop across its own degeneration over
+* the value of the same pieces, measured here off the circuit at 1 uA.
+xmmp    rmp      0     0     res_dac_main_p
+imrp    0        rmp   1u
+xmmn    rmn      0     0     res_dac_main_n
+imrn    0        rmn   1u
+xmcp    rcp      0     0     res_dac_copy_p
+imcp    0        rcp   1u
+xmcn    rcn      0     0     res_dac_copy_n
+imcn    0        rcn   1u
+
 .control
 set num_threads=1
 let vdd_v = @vdd[dc]
@@ -114,17 +130,21 @@ foreach state 0 1
   echo "iref_ua_dp$state = $&iref_ua"
 
   * main cell against the reference leg
-  let ep = 100 * abs(@m.xint1.xdacm.xsource.xm1.msky130_fd_pr__pfet_01v8_lvt[id] / iref - 1)
-  let ea = 100 * abs(@m.xint1.xdacm.xsinka.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
-  let eb = 100 * abs(@m.xint1.xdacm.xsinkb.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
+  let rmain_p = v(rmp) / 1u
+  let rmain_n = v(rmn) / 1u
+  let ep = 100 * abs((v(vdd) - v(xint1.xdacm_xsource_s)) / rmain_p / iref - 1)
+  let ea = 100 * abs(v(xint1.xdacm_xsinka_s) / rmain_n / (iref / 2) - 1)
+  let eb = 100 * abs(v(xint1.xdacm_xsinkb_s) / rmain_n / (iref / 2) - 1)
   echo "main_p_err_pct_dp$state = $&ep"
   echo "main_na_err_pct_dp$state = $&ea"
   echo "main_nb_err_pct_dp$state = $&eb"
 
   * copy cell against the reference leg
-  let ep = 100 * abs(@m.xint1.xdacc.xsource.xm1.msky130_fd_pr__pfet_01v8_lvt[id] / iref - 1)
-  let ea = 100 * abs(@m.xint1.xdacc.xsinka.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
-  let eb = 100 * abs(@m.xint1.xdacc.xsinkb.xm1.msky130_fd_pr__nfet_01v8_lvt[id] / (iref / 2) - 1)
+  let rcopy_p = v(rcp) / 1u
+  let rcopy_n = v(rcn) / 1u
+  let ep = 100 * abs((v(vdd) - v(xint1.xdacc_xsource_s)) / rcopy_p / iref - 1)
+  let ea = 100 * abs(v(xint1.xdacc_xsinka_s) / rcopy_n / (iref / 2) - 1)
+  let eb = 100 * abs(v(xint1.xdacc_xsinkb_s) / rcopy_n / (iref / 2) - 1)
   echo "copy_p_err_pct_dp$state = $&ep"
   echo "copy_na_err_pct_dp$state = $&ea"
   echo "copy_nb_err_pct_dp$state = $&eb"

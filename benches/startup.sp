@@ -44,7 +44,9 @@ xdacref vdd   vss   ib_servo vref sg sg ng pg dac_bias
 * Every bias output and both DAC gate nets carry the blocks that use them.
 * With the clock stopped the integrators drift to a rail, which moves
 * neither the bias diodes nor the DAC gates.
-xint1   vdd   vss   slow vcm inp inn dp dn ng pg ib_ota1 ib_gm x1p x1n x1p x1n integ1
+xint1   vdd   vss   slow vcm inp inn dp dn ng pg ib_ota1m ib_gm x1p x1n x1p x1n integ1
+* ammeter on OTA1's bias sink, since the extracted integ1 has no device names
+vib1    ib_ota1m ib_ota1 0
 xint2   vdd   vss   slow vcm x1p x1n ib_ota2 y2p y2n y2p y2n integ2
 xcomp   vdd   vss   clk y2p y2n ib_comp dp dn dout comp
 * pad and logic load on dout
@@ -62,7 +64,7 @@ set num_threads=1
 
 op
 set opplot = $curplot
-let ibias_op = abs(@m.xint1.xota.xmref.msky130_fd_pr__pfet_01v8_lvt[id])
+let ibias_op = abs(i(vib1))
 let iref_op = abs(@m.xdacref.xpref.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
 let ibias_op_ua = 1e6 * ibias_op
 let iref_op_ua = 1e6 * iref_op
@@ -73,10 +75,10 @@ echo "iref_op_ua = $&iref_op_ua"
 * Supply ramp
 * ------------------------------------------------------------------------------
 
-save @m.xint1.xota.xmref.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdacref.xpref.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
+save vib1#branch @m.xdacref.xpref.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
 + v(xdacref.ref) v(vdd)
 tran 5n 60u 0 20n
-let iota1 = abs(@m.xint1.xota.xmref.msky130_fd_pr__pfet_01v8_lvt[id])
+let iota1 = abs(i(vib1))
 let iref = abs(@m.xdacref.xpref.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
 
 * settled currents against the operating point
@@ -92,7 +94,7 @@ echo "iref_op_err_pct = $&iref_err"
 * Settling of the master bias and the DAC reference
 * ------------------------------------------------------------------------------
 
-* The master bias is read in OTA1's input diode, and the R_ref voltage
+* The master bias is read in OTA1's bias sink, and the R_ref voltage
 * stands for the DAC reference current, since R_ref is linear. A reference
 * that never started prints 1000 us.
 let settle = 1000
