@@ -147,7 +147,7 @@ The findings are listed with severity, fix and coverage in the table below.
        time; transient decks set the maximum step to T/50; the whole-loop
        decks print CPU seconds per clock.
      - The CI time and CPU seconds a clock of the last run are in
-       Section 3 and in the README (L11).
+       Section 5 and in the README (L11).
    * - C1
      - The model takes one bandwidth per integrator, so a slow OTA2 adds
        lag to the proportional path that the SNDR row never sees.
@@ -186,7 +186,7 @@ waveforms were read, and its benches and measurement code were run and
 mutated. L13 and L14 come from a reading of the layout plan. The figures
 below come from ``signoff sim signoff/ctdsm.toml BENCH`` on the schematic
 netlists at tt, ss_cold and ff_hot while the repairs were made; the whole
-run of Section 3 judges the final circuit.
+run of Section 5 judges the final circuit.
 
 The findings are listed with severity, fix and coverage in the table below.
 
@@ -321,14 +321,11 @@ The findings are listed with severity, fix and coverage in the table below.
        integ1 and integ2 chain benches (up to 15 steppings). Direct Newton
        failed even from nodesets on every node at the solution. The held
        loop runs through both integrators, open at DC, and the bench
-       servo's DC gain (``benches/held_servo.inc``) is 50, the value with
-       the fewest fallbacks over the locked corners, the extracted integ1
-       and the crossings (design notes 8.7). The gain was chosen by trial,
-       and a two-pass start from a solved operating point is not built. integ2_loop still falls back at the crossing ss, -20 C, 1.62 V,
-       nominal R and C, listed in ``signoff/pending``. comp_timing's
-       operating point at ss_cold still comes from the fallback, which the
-       sign-off notes; that bench has no ``*_dc`` row yet (design notes
-       4.9).
+       servo's DC gain (``benches/held_servo.inc``) was chosen by trial
+       (design notes 8.7). This repair was incomplete: gm_loop, copy_swing
+       and assist_sweep started from ``.op`` or ``.ac`` with no fallback
+       row, and comp_timing forced a transient operating point with no row.
+       Those benches got their rows later (L23).
    * - L11
      - CI took 78 minutes on 8 cores; the mismatch samples are 61 % of the
        whole-loop clocks.
@@ -342,7 +339,7 @@ The findings are listed with severity, fix and coverage in the table below.
        about 2 clocks a second against 2.8 with eight; the staircase runs
        five levels at a time. KLU is set explicitly, though it saves only
        about 7 % here.
-     - CI time in Section 3 and in the README. The 45-minute target is
+     - CI time in Section 5 and in the README. The 45-minute target is
        not met: the whole-loop clocks that the locked rows need (about
        13,000) take about 80 minutes at this machine's throughput.
    * - L12
@@ -352,7 +349,7 @@ The findings are listed with severity, fix and coverage in the table below.
      - ``make setup`` builds ``build/venv`` from Debian's Python with
        python3-venv; CI installs make, patch, python3 and python3-venv and
        puts the venv first on PATH for the benches' scripts.
-     - ``.ci/run`` in a clean clone with an empty HOME (Section 3).
+     - ``.ci/run`` in a clean clone with an empty HOME (Section 5).
    * - L13
      - R_in drawn as 20 pieces reads 3.7 % above one piece in the kit's
        models, while R_ref stays one piece, so full scale moves by 3.7 %.
@@ -386,7 +383,215 @@ The findings are listed with severity, fix and coverage in the table below.
      - gm_loop at every corner, both speeds, 0 and 0.72 V input: lowest
        margin 90.6 degrees (rows gm_pm_fast and gm_pm_slow, limit 55).
 
-3. Results of the whole run
+3. Findings on the drawn modulator
+==================================
+
+The modulator with its first integrator drawn was then tried as a new user
+would: its netlists and waveforms were read, two whole-loop decks were run
+with ammeters on every block, the GDS and its extraction were measured, and
+the measurement code was mutated. The figures below come from ``signoff
+sim`` at tt, ss_cold and ff_hot while the repairs were made, with integ1 as
+extracted unless a line says schematic. The whole run of Section 5 judges
+the final circuit.
+
+The findings are listed with severity, fix and coverage in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - L17
+     - tt, slow, +0.5 FS: 43.6 uW against 45 uW. The blocks that the speed
+       pin never touches drew 16.9 uA where 8.1 uA was planned.
+     - high
+     - The servo's NMOS pair runs on the ib_servo sink (its diode and
+       mirror chain is gone), the preamp's pair on the ib_comp sink, and the
+       bias block's unit arrays are single instances with ``m`` and
+       ``mult``. The copy bias at a quarter of the main cell's current was
+       tried twice and not kept (design notes 9.4).
+     - Scratch whole-loop deck, tt, fast, +0.5 FS (schematic): dac_bias
+       6.58 to 4.54 uA, comp 2.12 to 1.46 uA. power_slow and power_fast
+       of the whole run in Section 5. The 36 uW aim is not reached; the
+       copy bias (4.5 uA) and the ng leg (1.8 uA) are what is left.
+   * - L18
+     - tt and ss_cold, fast, +0.5 FS: sp - sn steps between -13 and
+       +41 mV at each change of decision, because OTA1's input pair carries
+       its Miller capacitor's current.
+     - high
+     - Open. A copy of the DAC and Gm currents scaled by Cc / C1 is to feed
+       the first stage's output, and comes with the redrawn integ1 (L27).
+     - assist prints the peak excursion in both speeds (rows
+       sum_excursion_fast and sum_excursion_slow, limit 10 mV, in
+       ``signoff/pending``): 36.8 to 41.0 mV fast and 23.4 to 27.4 mV slow
+       on the schematic, 41.2 and 30.1 mV at tt on the extracted integ1.
+   * - L19
+     - Every corner: resistors drawn in pieces of at most 25 um read 3.5 to
+       4.4 % above their one-piece schematics, and LVS cannot see it.
+     - high
+     - ``loop/ntf_map.py`` sizes every resistor as equal pieces of at most
+       250 um whose sum, heads included, is the one-piece value, and writes
+       them as subcircuits (``cells/loop_values.spice``). The schematics and
+       the layout use the same pieces, and R_ref and the DAC replicas in
+       dac_bias take the pieces of R_in and the degenerations they copy.
+     - rin_ref in ``signoff/integ1.toml`` (row integ1_rin_ref, limit
+       0.1 %, tt): the extracted R_in reads 0.0024 % from R_ref.
+   * - L20
+     - tt, fast: the extraction as drawn (835 pieces, 243 transistors, 3,358
+       wiring capacitors) made a whole-loop clock 1.8 times the schematic's.
+     - high
+     - Pieces of up to 250 um (L19), bank switches in one or two fingers,
+       the OTA bias strip in single fingers.
+     - The extraction now holds 134 resistor pieces, 187 transistors and
+       1,195 wiring capacitors. Scratch decks, 20 clocks at tt, fast, side
+       by side: the old extraction 126.9 s and the new one 57.3 s; the
+       schematic 39.2 s and the new extraction 44.7 s (1.14). The
+       whole-loop cost against the first cut is in Section 5.
+   * - L21
+     - tt: the StrongARM's kickback lifted the preamp output to 2.09 V,
+       0.29 V above vdd, forward-biasing its load's drain junction; about
+       300 of 400 time points a clock fall at comparator edges.
+     - medium
+     - 35 fF kick capacitors and PMOS clamps between the preamp outputs;
+       the preamp's pair on the ib_comp sink; a one-stage dout buffer.
+       Slower precharge and delay-line reset were tried and not kept,
+       because they moved time points out of the edge clusters instead of
+       removing them (design notes 4.12).
+     - comp_timing, both speeds, every corner (rows comp_preamp_high and
+       comp_preamp_low, limit 0 mV): highest preamp output 214 to 385 mV
+       below vdd, lowest 673 to 1243 mV above vss; edge spread at most
+       6.0 ps, no wrong, held or late decision. The time points a clock are
+       unchanged (7950 against 7918 accepted in 20 clocks, side by side).
+   * - L22
+     - Every bench of ``signoff/ctdsm.toml`` simulated integ1 with no wire
+       loads, and integ2 kept a 20 fF summing-node estimate, about a tenth
+       of what integ1's extraction shows.
+     - high
+     - integ1 has its layout key in ``signoff/ctdsm.toml``. integ2's wire
+       loads take the totals of integ1's like nets (215 fF on each summing
+       node, 290 fF on y2, 117 fF on o2), and its lead capacitor was raised
+       from 0.2 to 0.4 pF to keep its slow-speed margin. dac_op, startup
+       and assist read integ1's inner nets by their extracted names.
+     - integ2_loop at ff_hot, slow, differential: 52.6 degrees with the new
+       loads and the 0.2 pF lead, 65.6 with the 0.4 pF lead. Every row of
+       the whole run in Section 5 names its netlist.
+   * - L23
+     - gm_loop, copy_swing and assist_sweep started from ``.op`` or
+       ``.ac`` with no fallback row; comp_timing forced a transient
+       operating point with no row.
+     - medium
+     - Rows gm_loop_dc, copy_swing_dc and assist_sweep_dc (limit 0).
+       comp_timing's row comp_start counts the runs whose capture latch,
+       output latch or DAC gates were not at the forced bit 2 ns before the
+       first clock edge. L10 is corrected below.
+     - 0 fallbacks and comp_start 0 at tt, ss_cold and ff_hot.
+   * - L24
+     - ``benches/loop_options.py`` had no tests; comparing the tight run
+       with itself passed every test.
+     - medium
+     - The comparison is a function with known-answer tests (a flipped bit
+       gives 1, a missing or extra bit counts, both orders agree, a missing
+       or garbled ``dout.txt`` fails); the self-comparison is a planted
+       bug (``tests/faults/loop_options_self.patch``).
+     - ``make test``: the planted bug fails the tests and the clean copy
+       passes.
+   * - L25
+     - The metastability-window rows could not fail: 1 uV times
+       exp(-margin/tau) is under 1 uV whenever the margin is positive.
+     - medium
+     - comp_timing prints the regeneration constant and the hold margin,
+       and judges the window against the preamp's input-referred noise from
+       ``.noise``, an estimate (rows comp_window_noise_fast and _slow,
+       limit 1).
+     - tt, fast: tau 0.029 ns, margin 13.8 ns, input noise 278 uVrms; the
+       window lies more than 80 decades below the noise at every corner, so
+       the hold window plays no part and noise sets the comparator's
+       resolution.
+   * - L26
+     - Taking the lowest power of the two levels in ``benches/dc.py``, and
+       the worst-of arithmetic in the decks' ``.control`` blocks, were
+       tested nowhere.
+     - medium
+     - The decks print each case, and ``meas/worst.py`` takes each worst
+       and fails on a missing, repeated or garbled case; the stand-ins
+       write unequal values in both orders; the lowest power and the last
+       case are planted bugs. Figures still taken in a deck start at a
+       failing value.
+     - ``make test``: 139 tests, every planted bug caught.
+   * - L27
+     - The drawn integ1 covers 245,700 um2 (563,000 um2 with the longer
+       resistor strips of L19) against 65,000 to 75,000 um2 that its
+       devices need, and its layout Python holds four track-assignment
+       routines.
+     - high
+     - Open. integ1 is redrawn by a short script with a placement table
+       and explicit paths once the whole specification is built.
+     - integ1.area_um2 of the redrawn block, not yet drawn.
+
+Smaller repairs: startup compares its settled currents with the operating
+point (row startup_op_match, limit 1 %, at most 0.027 %), noise reads the
+current plot, and the empty ``benches/review/`` folder is gone.
+
+4. The changed plan
+===================
+
+The changed plan (R18 to R30 of the review of the drawn first integrator)
+is covered by the findings and runs listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - #
+     - Fault in the plan
+     - Covered by
+   * - R18
+     - Slow-speed power at 3 % of margin.
+     - L17, power_slow of the whole run.
+   * - R19
+     - OTA1's pair carries the Miller current.
+     - L18, open.
+   * - R20
+     - Preamp output above vdd, time points at comparator edges.
+     - L21.
+   * - R21
+     - Resistors drawn in 25 um pieces read high.
+     - L19, integ1_rin_ref.
+   * - R22
+     - The extracted integ1 made a clock 1.8 times dearer.
+     - L20, and the cost ratio in Section 5.
+   * - R23
+     - The drawn integ1 covers 245,700 um2.
+     - L27, open.
+   * - R24
+     - A unit array with ``mult`` alone draws one unit's current.
+     - The bias block's arrays take ``m`` and ``mult`` together (L17);
+       bias draws 2.18 uA before and after in the whole loop at tt.
+   * - R25
+     - The cost measures give 0.75 to 0.81 of the first cut's clock on
+       paper.
+     - Each measure timed side by side (L20, L21); Section 5.
+   * - R26
+     - No bench gave the model OTA1's pair curve or Miller share.
+     - Open, with the model.
+   * - R27
+     - A ring of full-size dummies around C1 adds 20,500 um2.
+     - L27, open.
+   * - R28
+     - The delay line's ramp sets t_r.
+     - L21: the delay line's reset stays fast; comp_delay at most 24.5 ns.
+   * - R29
+     - The slow-speed power figures disagreed.
+     - L17, power_slow of the whole run.
+   * - R30
+     - 64 settling clocks in the bench table against 12 in the count.
+     - The DC benches run 12 settling clocks (``benches/loop_run.py``).
+
+5. Results of the whole run
 ===========================
 
 The ``signoff run signoff/ctdsm.toml`` made by ``.ci/run`` in a clean clone
