@@ -1,20 +1,41 @@
 * ==============================================================================
-* held_servo.inc    DC servo of the benches that hold the loop
+* held_servo.inc    DC servos of the benches that hold the loop
 * ==============================================================================
-* Needs the param vref and the nets y2p, y2n, vcm, inp, inn, inp_src and
-* inn_src. The bench drives inp_src and inn_src from ffp, ffn and xs.
+* Needs the param vref and the nets x1p, x1n, x2p, x2n, y2p, y2n, vcm, inp,
+* inn, inp_src and inn_src. The bench drives inp_src and inn_src from ffp,
+* ffn and xs, ties integ1's x1 pins to x1 and integ2's inputs to x2.
 
-* The servo integrates y2 into the input through controlled sources, far
-* below 10 Hz, on top of the fed-forward DAC balance. csv shunts the noise
-* of rsv, so the servo adds no noise in band. Its DC gain is 50 (rsv).
-* Gains from 5 to 5e5 were tried, and 50 sent the fewest operating points
-* into the transient fallback. y2 then sat at most 51 uV from its balance
-* at the locked corners, as printed.
-exd     xd       0     y2n y2p 0.5
+* Each servo closes around one OTA, since a servo on y2 alone ran through
+* both open integrators and Newton rarely found its basin. xs trims the
+* input until x1 balances, and ys trims a DC offset between x1 and integ2's
+* inputs until y2 balances. Both integrate far below 10 Hz through
+* controlled sources, so neither adds loop gain or noise in band (csv shunts
+* the noise of rsv, and ys has no resistor). ys has no DC path of its own,
+* which makes y2 = 0 an exact constraint at DC. The input servo has a DC
+* gain of 5, since 50, 500 and an ideal integrator each sent integ1_loop or
+* integ2_loop at ss_cold in fast speed into the transient fallback.
+
+* ------------------------------------------------------------------------------
+* Input servo on x1
+* ------------------------------------------------------------------------------
+
+exd     xd       0     x1p x1n 0.5
 gsv     0        xs    xd 0 1m
-rsv     xs       0     100k
+rsv     xs       0     10k
 csv     xs       0     1e8
+
 vffp    ffp      vcm   {-vref/2}
 vffn    ffn      vcm   {vref/2}
 rsrcp   inp_src  inp   1k
 rsrcn   inn_src  inn   1k
+
+* ------------------------------------------------------------------------------
+* Offset servo on y2
+* ------------------------------------------------------------------------------
+
+eyd     yd       0     y2p y2n 0.5
+gsy     0        ys    yd 0 1m
+csy     ys       0     1e8
+
+ex2p    x2p      x1p   ys 0 0.5
+ex2n    x2n      x1n   ys 0 -0.5

@@ -33,7 +33,7 @@ xbias   vdd   vss   slow ib_ota1 ib_ota2 ib_gm ib_comp ib_servo bias
 xdacref vdd   vss   ib_servo vref sg sg ng pg dac_bias
 
 xint1   vdd   vss   slow vcm inp inn dp dn ng pg ib_ota1 ib_gm o1p o1n x1p x1n integ1
-xint2   vdd   vss   slow vcm x1p x1n ib_ota2 y2p y2n y2p y2n integ2
+xint2   vdd   vss   slow vcm x2p x2n ib_ota2 y2p y2n y2p y2n integ2
 xcomp   vdd   vss   clk y2p y2n ib_comp cdp cdn dout comp
 
 * pad and logic load on dout
@@ -56,8 +56,9 @@ rdn     dn_src   dn    1k
 * ------------------------------------------------------------------------------
 
 * The held DAC is balanced by -vref at the input, which is fed forward. The
-* servo of held_servo.inc trims it until y2 sits at its balance, so both
-* integrators sit at their running operating point.
+* servos of held_servo.inc trim the input until x1 sits at its balance and
+* the offset into integ2 until y2 does, so both integrators sit at their
+* running operating point.
 einp    inp_src  ffp   xs 0 1
 einn    inn_src  ffn   xs 0 -1
 .include held_servo.inc
@@ -66,10 +67,8 @@ einn    inn_src  ffn   xs 0 -1
 * Operating point
 * ------------------------------------------------------------------------------
 
-* No nodesets. The gmin-stepping path is sensitive to every start value:
-* nodesets on x1, y2, the summing nodes or the bias nets, and even the
-* nodeset on the servo alone that the other integ1 benches take, sent this
-* bench at ss_cold in fast speed into the transient fallback.
+* No nodesets. With the servos of held_servo.inc, a nodeset on xs sent
+* integ2_loop at ss_cold in fast speed into the transient fallback.
 
 * ------------------------------------------------------------------------------
 * Loop break

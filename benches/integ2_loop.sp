@@ -33,7 +33,7 @@ xbias   vdd   vss   slow ib_ota1 ib_ota2 ib_gm ib_comp ib_servo bias
 xdacref vdd   vss   ib_servo vref sg sg ng pg dac_bias
 
 xint1   vdd   vss   slow vcm inp inn dp dn ng pg ib_ota1 ib_gm x1p x1n x1p x1n integ1
-xint2   vdd   vss   slow vcm x1p x1n ib_ota2 o2p o2n y2p y2n integ2
+xint2   vdd   vss   slow vcm x2p x2n ib_ota2 o2p o2n y2p y2n integ2
 xcomp   vdd   vss   clk y2p y2n ib_comp cdp cdn dout comp
 
 * pad and logic load on dout
@@ -56,8 +56,9 @@ rdn     dn_src   dn    1k
 * ------------------------------------------------------------------------------
 
 * The held DAC is balanced by -vref at the input, which is fed forward. The
-* servo of held_servo.inc trims it until y2 sits at its balance, so both
-* integrators sit at their running operating point.
+* servos of held_servo.inc trim the input until x1 sits at its balance and
+* the offset into integ2 until y2 does, so both integrators sit at their
+* running operating point.
 einp    inp_src  ffp   xs 0 1
 einn    inn_src  ffn   xs 0 -1
 .include held_servo.inc
@@ -66,10 +67,8 @@ einn    inn_src  ffn   xs 0 -1
 * Operating point
 * ------------------------------------------------------------------------------
 
-* Only the bench servo gets a nodeset. Without it this bench fell back to a
-* transient at ss_cold in slow speed, and nodesets on x1, y2 or the bias
-* nets that were not exact to about a millivolt did the same.
-.nodeset v(xs)=0
+* No nodesets. With the servos of held_servo.inc, a nodeset on xs sent
+* integ2_loop at ss_cold in fast speed into the transient fallback.
 
 * ------------------------------------------------------------------------------
 * Loop break

@@ -33,7 +33,7 @@ xbias   vdd   vss   slow ib_ota1 ib_ota2 ib_gm ib_comp ib_servo bias
 xdacref vdd   vss   ib_servo vref sg sg ng pg dac_bias
 
 xint1   vdd   vss   slow vcm inp inn dp dn ng pg ib_ota1 ib_gm x1p x1n x1p x1n integ1
-xint2   vdd   vss   slow vcm x1p x1n ib_ota2 y2p y2n y2p y2n integ2
+xint2   vdd   vss   slow vcm x2p x2n ib_ota2 y2p y2n y2p y2n integ2
 xcomp   vdd   vss   clk y2p y2n ib_comp cdp cdn dout comp
 
 * pad and logic load on dout
@@ -56,7 +56,9 @@ rdn     dn_src   dn    1k
 * ------------------------------------------------------------------------------
 
 * The held DAC is balanced by -vref at the input, which is fed forward. The
-* servo of held_servo.inc trims it until y2 sits at its balance.
+* servos of held_servo.inc trim the input until x1 sits at its balance and
+* the offset into integ2 until y2 does, so both integrators sit at their
+* running operating point.
 vdiff   vd       0     dc 0 ac 1
 einp    inp_src  ffp   poly(2) xs 0 vd 0 0 1 0.5
 einn    inn_src  ffn   poly(2) xs 0 vd 0 0 -1 -0.5
@@ -66,10 +68,8 @@ einn    inn_src  ffn   poly(2) xs 0 vd 0 0 -1 -0.5
 * Operating point
 * ------------------------------------------------------------------------------
 
-* No nodesets, as in integ1_loop. Nodesets on x1, y2 or the bias nets that
-* were not exact to about a millivolt sent the same circuit at ss_cold into
-* the transient fallback, and with the present OTA the nodeset on the bench
-* servo did so as well, in fast speed at -20 C.
+* No nodesets. With the servos of held_servo.inc, a nodeset on xs sent
+* integ2_loop at ss_cold in fast speed into the transient fallback.
 
 .control
 set num_threads=1
