@@ -470,3 +470,200 @@ crossing: the operating point solved with a servo gain of 5 gave 256
 nodesets (every node that `print all` listed), and with them the deck at a
 gain of 50 found all ten of its operating points
 without the fallback. The benches do not work in two passes yet.
+
+## 9. A leaner modulator with its first integrator drawn as simulated
+
+9.1 The bias block's unit arrays were separate instances. The three ng_fast
+units of each divided sink, the servo sink's four units and the core's four
+xmn1 units are now one instance each, with `m` and `mult` both set to the
+count, since `mult` alone scales only the mismatch in the kit's models. The
+bias block draws 2.18 uA as before (scratch whole-loop deck, tt, fast).
+
+9.2 The servo took its tail through a PMOS diode, a unit mirror and an NMOS
+diode, and dac_bias drew 6.58 uA at tt in fast speed at +0.5 FS (scratch
+whole-loop deck, schematic). The NMOS pair now sits on the ib_servo sink,
+and dac_bias draws 4.54 uA (the servo 1 uA, the reference leg 1.8 uA and the
+ng leg 1.8 uA). The sink reads 0.94 uA at tt because it runs at the pair's
+source voltage. The servo's margin is 64.1 degrees at tt (63.2 before), 66.3
+at ss_cold and 61.8 at ff_hot, its headroom at ss_cold 492 mV, and start-up
+settles in 16.5 us at ss_cold, -20 C and 1.62 V (`signoff sim` of
+servo_loop, dac_op and startup, schematic). The ng leg stays at 2 I_DAC.
+
+9.3 The preamp's pair runs on the ib_comp sink itself, which removes its
+diode, mirror and 0.1 uA leg. The pair current doubles to 1 uA in fast
+speed and the loads are twice as wide, so the output level and the gain
+(10.3 dB at tt) are unchanged. The comparator draws 1.46 uA in the whole
+loop at tt in fast speed, against 2.12 uA before. On the extracted integ1,
+power_slow reads 39.6 uW and power_fast 74.1 uW at tt (`signoff sim` of
+dc_slow and dc_fast), against 43.6 and 79.1 uW before, so the 36 uW aim of
+the plan is not reached.
+
+9.4 The copy DAC bias at a quarter of the main cell's current was tried
+twice and not kept. With its devices scaled to a quarter of the width, the
+copy match read 3.44 % and copy_swing 9.45 % at tt, because the kit's
+threshold depends on the finger width. With every DAC device written as its
+drawn unit and the legs at a quarter of the units, one version with 4 um
+units sent the extracted integ1_loop into the transient fallback at ss_cold
+(the narrow basin of 8.7), and one with 8 um units passed the integ1
+sign-off but read a copy match of 1.119 % at ss_cold (limit 1 %) and a
+copy_swing of 4.74 % at ff_hot. Leg by leg at ss_cold, against 0.54 % with
+full-current legs, the copy match was 3.35 % with only the P leg at a
+quarter, 0.91 % with only the pgc leg and 0.65 % with only the pcb leg. In
+the P-leg run the replica carried exactly a quarter of the current, but
+with one half-current copy sink as its diode ngc sat 7 mV lower and the
+copy sinks ran 3.6 % low. The cause was not found. The copy bias and the ng
+leg (together about 6.3 uA) are what is left of the power budget.
+
+9.5 The StrongARM's precharge lifted the preamp output ap to 2.095 V at tt
+in the whole loop, because the diode loads cannot pull an output down. A
+slower precharge alone still left 1.96 V, and 35 fF MIM capacitors on ap
+and an held it to 1.59 V. comp_timing then read 62.9 mV above vdd at ff_hot
+in slow speed at +-300 mV, where the steered-off load carries no current and
+its output sits at vdd. PMOS clamps between ap and an hold that side about
+one threshold above the other, and the preamp's highest output is now 298
+mV below vdd at tt, 385 mV at ss_cold and 214 mV at ff_hot. The clamps stay
+off near balance.
+
+9.6 Comparator edges that fall together share their time points, so a
+slower edge costs more points unless it stays inside another edge's
+cluster. In the whole loop at tt in fast speed, 76 time points a clock fall
+within 1 ns of the decision, 62 at the clkd and DAC edges and 75 within 1 ns
+of precharge. The accepted and rejected time points over 20 clocks of
+scratch whole-loop decks, run side by side with the new bias in each, are
+listed below.
+
+| Comparator variant | Accepted | Rejected |
+|---|---|---|
+| as before | 7918 | 2965 |
+| weak clks fall, 1 um precharge, 2 um delay-line reset, weak dout | 8352 | 3201 |
+| as above with the original precharge | 8242 | 3186 |
+| as above with a minimum dout inverter | 8240 | 3185 |
+| as above with the fast delay-line reset | 7966 | 2996 |
+| kept, with the preamp clamps | 7950 | 3005 |
+
+The slow reset moved the delay line's crossing out of the precharge cluster
+into a new one, 6 to 10 ns after the falling edge, at about 44 points a
+clock, so the reset is fast again. The kept comparator costs the same as the
+old one (45.0 s against 44.4 s of analysis CPU side by side).
+
+9.7 comp_timing forced a transient operating point with no row. The row
+comp_start now counts the runs whose capture latch, output latch or DAC
+gates were not at the forced bit 2 ns before the first clock edge (0 at
+every corner). The hold window, 1 uV times exp(-margin/tau), was below 1 uV
+whenever the decision rows passed. It is now also compared with the
+preamp's rms input noise, a `.noise` estimate from 10 Hz to 1 GHz divided
+by the gain at 10 Hz (278 uV at tt in fast speed), and it stays more than 80
+decades below that noise at every corner. The deck runs without KLU,
+because `.noise` cannot use it and the solver can't be switched within a
+run.
+
+9.8 Every res_high_po is now written as the pieces that are drawn.
+`ntf_map.res_pieces` picks the fewest equal pieces of at most 250 um whose
+sum, heads included, equals the one-piece value (R_in is 4 x 124.475 um).
+R_ref and the DAC replicas use the same subcircuits. In a scratch operating
+point at tt, `res_rin` read 499.235 kOhm against 499.240 kOhm for one piece
+of 500.81 um, and the row integ1_rin_ref reads 0.0024 % on the extracted
+integ1. The OTA zero resistor (2 x 44.5 um) and the copy P degeneration
+(2 x 55.03 um) stay under 100 um, because a drawn string must end on the
+side where it starts.
+
+9.9 With the taller DAC, LVS reported vdd shorted to vss while both DRC
+decks were clean. The DAC's bus labels sat at the midpoints of their lines,
+and the vdd and vss lines had equal spans, so the top cell's met3 stubs to
+the two rings landed on one track. A KLayout check for labels on merged met3
+polygons found it, and the labels are now offset per net.
+
+9.10 rin_ref first read R_in 0.0955 % low on both the schematic and the
+extracted netlist, with 0.3 V on the unpowered integrator. The conveyor's P
+follower passed about 0.3 nA from the end of R_g into its mirror diode. At
+0.1 V the bench reads 0.0024 %.
+
+9.11 The bank switches drop from 48 to 12 instances and the OTA bias strip
+from 40 to 20. The extracted integ1 falls from 835 resistor pieces, 243
+transistors and 3,358 capacitors to 134, 187 and 1,195. On scratch
+whole-loop decks (tt, fast, 20 clocks, side by side) the old and new
+extractions cost 126.9 s and 57.3 s of CPU, and the schematic and the new
+extraction 39.2 s and 44.7 s. The resistor strips now stand up to 230 um
+tall beside their transistor rows, so the drawn column grew from 363.9 x
+675.2 um to 363.9 x 1546.4 um. The floorplan is left for the redrawing.
+
+9.12 With integ1's layout key in `signoff/ctdsm.toml`, three benches that
+read integ1's devices by name stopped with "no such device": startup read
+the master bias in OTA1's reference device, dac_op each DAC cell's
+transistors, and assist OTA1's inner nets by their hierarchical names. The
+extracted netlist keeps the schematic's inner net names (xota_d1,
+xdacm_xsource_s) but not its device names. startup now reads the master
+bias through an ammeter on OTA1's bias sink, and dac_op reads each cell's
+current as the drop across its own degeneration over the value of the same
+pieces, measured in the bench off the circuit at 1 uA. The DAC replica fault
+had to keep the replica's instance name, so that dac_op still reads the
+short replica (4.24 % at tt with the patch, limit 1 %).
+
+9.13 integ2's wire loads were 20 fF on its summing nodes and outputs. They
+now take the totals of the like nets in integ1's extraction (215 fF on each
+summing node, 290 fF on y2 and 117 fF on o2), and integ2_loop's slow-speed
+differential margin at ff_hot fell to 52.6 degrees. Its lead capacitor from
+y2 to the summing node compensates the divider of R2 and R_z against the
+summing-node capacitance, which asks for R_z Cl = R2 Cs, about 0.4 pF with
+the new load. At 0.4 pF the margin is 65.6 degrees at ff_hot; at 0.1 pF it
+fell to 42.3 (`signoff sim` of integ2_loop at ff_hot, extracted integ1).
+
+9.14 With the extracted integ1 in every bench, integ2_loop fell back to a
+transient at the locked corner ss_cold in fast speed (5 fallbacks, y2 at
+-808 and +800 mV), while tt and ff_hot converged. The bench servo then
+sensed y2 and trimmed the input, so its loop ran through both open
+integrators. It is now split into one servo around each OTA
+(`benches/held_servo.inc`): an input servo senses x1 and trims the input,
+and an offset servo senses y2 and trims a DC offset between integ1's x1
+pins and integ2's inputs. Both integrate far below 10 Hz through noiseless
+controlled sources, so the offset is 0 V at AC. At tt every margin, noise
+and balancing-input figure stayed the same to the printed digits, and
+integ2_loop converged at ss_cold and at the crossing ss, -20 C, 1.62 V with
+nominal R and C. integ1_loop (5 fallbacks) and dac_op (2) still fall back at
+that crossing, as they did with the single servo. Scratch copies of the
+decks, run with the sign-off's start-up settings, gave the fallbacks below
+against the input servo's DC gain, with the offset servo an ideal
+integrator.
+
+| Input servo gain | integ2_loop, ss_cold | integ1_loop, ss_cold | integ1_loop, crossing |
+|---|---|---|---|
+| 0.5 | not run | not run | fell back |
+| 5 (kept) | converged | converged | fell back |
+| 50 | converged | fell back | converged |
+| 500 | fell back | not run | fell back |
+| ideal | converged | fell back | fell back |
+
+In integ2_loop at ss_cold in fast speed the operating point converged with
+both servos off (x1 and y2 railed) and with the input servo alone (y2 at
+-97 mV), but fell back with x1's differential voltage pinned to zero by a
+0 V source and no servo, also with the comparator removed. The hard state
+is therefore integ2 at its own balance in fast speed with the extracted
+integ1 in place, not the loop through both integrators. With the schematic
+integ1 the same deck converged. A nodeset on xs, a tanh limit on both servo
+outputs, and the gminsteps, srcsteps and gminfactor options made no
+difference or made things worse, and ngspice offers no way to carry one
+solution into the next analysis as nodesets.
+
+9.15 The DC and AC benches took their worst figures inside `.control`
+blocks, each starting from a value that passes, so a branch never taken
+could go unnoticed. The decks now print each case, and `meas/worst.py` takes
+each worst, fails on a missing, repeated, garbled or non-finite case, and
+counts the operating points reached through the transient fallback.
+gm_loop, copy_swing and assist_sweep got fallback rows of their own. At tt,
+ss_cold and ff_hot there were no fallbacks in those three, and every row was
+met (schematic): gm_loop's conveyor node within 6.2 mV of vcm, copy_swing
+at most 2.98 % and assist_sweep at most 3.90 %.
+
+9.16 The startup bench first solves the DC operating point with its
+supplies at their final values, and the master bias and the DAC reference
+leg at the end of the ramp must lie within 1 % of it (row
+startup_op_match). The worst was 0.027 % at ff_hot, -20 C, 1.98 V
+(schematic).
+
+9.17 The assist bench prints the peak of sp - sn over 32 clocks at +0.5 FS.
+Because OTA1's input pair carries the Miller capacitor's current, it reads
+36.8 to 41.0 mV in fast speed and 23.4 to 27.4 mV in slow speed over tt,
+ss_cold and ff_hot on the schematic, against a row limit of 10 mV, and 41.2
+and 30.1 mV at tt on the extracted integ1. The peak is positive in every
+run. Both rows stay in `signoff/pending` until the Miller-current copy at
+the first stage's output comes with the redrawn integ1.
