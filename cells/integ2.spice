@@ -30,9 +30,9 @@ xc2n    vdd   vss   slow vcm s2n zn cap_bank w={c2_w} l={c2_l}
 xrzp    zp    y2p   vss  res_rz
 xrzn    zn    y2n   vss  res_rz
 
-* 0.4 pF lead, above the divider R2 Cs = R_z Cl of the wired summing node
-xclp    y2p   s2p   sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
-xcln    y2n   s2n   sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
+* 0.31 pF lead, near the divider R2 Cs = R_z Cl of the wired summing node
+xclp    y2p   s2p   sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xcln    y2n   s2n   sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 
 * ------------------------------------------------------------------------------
 * Wire loads

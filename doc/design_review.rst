@@ -474,10 +474,10 @@ The findings are listed with severity, fix and coverage in the table below.
      - integ1 has its layout key in ``signoff/ctdsm.toml``. integ2's wire
        loads take the totals of integ1's like nets (215 fF on each summing
        node, 290 fF on y2, 117 fF on o2), and its lead capacitor was raised
-       from 0.2 to 0.4 pF to keep its slow-speed margin. dac_op, startup
+       from 0.2 to 0.31 pF to keep its slow-speed margin. dac_op, startup
        and assist read integ1's inner nets by their extracted names.
      - integ2_loop at ff_hot, slow, differential: 52.6 degrees with the new
-       loads and the 0.2 pF lead, 65.6 with the 0.4 pF lead. Every row of
+       loads and the 0.2 pF lead, 61.8 with the 0.31 pF lead. Every row of
        the whole run in Section 5 names its netlist.
    * - L23
      - gm_loop, copy_swing and assist_sweep started from ``.op`` or

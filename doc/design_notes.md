@@ -605,8 +605,13 @@ summing node, 290 fF on y2 and 117 fF on o2), and integ2_loop's slow-speed
 differential margin at ff_hot fell to 52.6 degrees. Its lead capacitor from
 y2 to the summing node compensates the divider of R2 and R_z against the
 summing-node capacitance, which asks for R_z Cl = R2 Cs, about 0.4 pF with
-the new load. At 0.4 pF the margin is 65.6 degrees at ff_hot; at 0.1 pF it
-fell to 42.3 (`signoff sim` of integ2_loop at ff_hot, extracted integ1).
+the new load. The margin at ff_hot was 42.3 degrees at 0.1 pF, 58.5 at
+0.26 pF, 61.8 at 0.31 pF and 65.6 at 0.39 pF (`signoff sim` of integ2_loop
+at ff_hot, extracted integ1). The larger lead raised OTA1's share of the C1
+current in the running loop at tt in fast speed, from 0.345 at 0.2 pF to
+0.362 at 0.31 pF and 0.409 at 0.39 pF (assist, schematic integ1), through a
+different decision pattern over the 32 clocks that the row reads rather
+than any change at x1. The lead is 0.31 pF (12.5 um square).
 
 9.14 With the extracted integ1 in every bench, integ2_loop fell back to a
 transient at the locked corner ss_cold in fast speed (5 fallbacks, y2 at
