@@ -609,9 +609,8 @@ the new load. The margin at ff_hot was 42.3 degrees at 0.1 pF, 58.5 at
 0.26 pF, 61.8 at 0.31 pF and 65.6 at 0.39 pF (`signoff sim` of integ2_loop
 at ff_hot, extracted integ1). The larger lead raised OTA1's share of the C1
 current in the running loop at tt in fast speed, from 0.345 at 0.2 pF to
-0.362 at 0.31 pF and 0.409 at 0.39 pF (assist, schematic integ1), through a
-different decision pattern over the 32 clocks that the row reads rather
-than any change at x1. The lead is 0.31 pF (12.5 um square).
+0.362 at 0.31 pF and 0.409 at 0.39 pF (assist, schematic integ1). The
+cause was not isolated. The lead is 0.31 pF (12.5 um square).
 
 9.14 With the extracted integ1 in every bench, integ2_loop fell back to a
 transient at the locked corner ss_cold in fast speed (5 fallbacks, y2 at
