@@ -90,8 +90,8 @@ vcbot   c_bot    0       0
 set num_threads=1
 save vdd_src vsup#branch clk dp vo1p#branch vo1n#branch vrin#branch vrz#branch vcbot#branch
 + inp inn x1p x1n xinteg1.sp xinteg1.sn
-+ xinteg1.xota_d1 xinteg1.xota_mp xinteg1.xota_d2 xinteg1.xota_mn
-+ xinteg1.xdacc_tail
++ xinteg1.xota.d1 xinteg1.xota.mp xinteg1.xota.d2 xinteg1.xota.mn
++ xinteg1.xdacc.tail
 
 * ------------------------------------------------------------------------------
 * Fast speed
@@ -100,8 +100,8 @@ save vdd_src vsup#branch clk dp vo1p#branch vo1n#branch vrin#branch vrz#branch v
 tran 2n 21.48u 0 9.7n
 wrdata assist_fast.txt v(clk) v(dp) i(vo1p) i(vo1n) i(vrin) i(vrz) i(vcbot)
 + v(inp) v(inn) v(x1p) v(x1n) v(xinteg1.sp) v(xinteg1.sn)
-+ v(xinteg1.xota_d1) v(xinteg1.xota_mp) v(xinteg1.xota_d2) v(xinteg1.xota_mn)
-+ v(xinteg1.xdacc_tail)
++ v(xinteg1.xota.d1) v(xinteg1.xota.mp) v(xinteg1.xota.d2) v(xinteg1.xota.mn)
++ v(xinteg1.xdacc.tail)
 let supply = -v(vdd_src)*vsup#branch
 meas tran power_fast_w avg supply from=5.86u to=21.48u
 let power_uw = power_fast_w*1e6
@@ -118,8 +118,8 @@ reset
 tran 16n 171.9u 0 78n
 wrdata assist_slow.txt v(clk) v(dp) i(vo1p) i(vo1n) i(vrin) i(vrz) i(vcbot)
 + v(inp) v(inn) v(x1p) v(x1n) v(xinteg1.sp) v(xinteg1.sn)
-+ v(xinteg1.xota_d1) v(xinteg1.xota_mp) v(xinteg1.xota_d2) v(xinteg1.xota_mn)
-+ v(xinteg1.xdacc_tail)
++ v(xinteg1.xota.d1) v(xinteg1.xota.mp) v(xinteg1.xota.d2) v(xinteg1.xota.mn)
++ v(xinteg1.xdacc.tail)
 let supply = -v(vdd_src)*vsup#branch
 meas tran power_slow_w avg supply from=46.9u to=171.9u
 let power_uw = power_slow_w*1e6

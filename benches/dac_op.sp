@@ -74,9 +74,9 @@ einn    inn_src  ffn   xs 0 -1
 * Resistor meters
 * ------------------------------------------------------------------------------
 
-* The extracted integ1 keeps its inner net names but not its device names,
-* so each cell current is read as the drop across its own degeneration over
-* the value of the same pieces, measured here off the circuit at 1 uA.
+* Each cell current is read as the drop across its own degeneration over the
+* value of the same pieces, measured here off the circuit at 1 uA, since an
+* extracted integ1 keeps its inner net names but not its device names.
 xmmp    rmp      0     0     res_dac_main_p
 imrp    0        rmp   1u
 xmmn    rmn      0     0     res_dac_main_n
@@ -130,9 +130,9 @@ foreach state 0 1
   * main cell against the reference leg
   let rmain_p = v(rmp) / 1u
   let rmain_n = v(rmn) / 1u
-  let ep = 100 * abs((v(vdd) - v(xint1.xdacm_xsource_s)) / rmain_p / iref - 1)
-  let ea = 100 * abs(v(xint1.xdacm_xsinka_s) / rmain_n / (iref / 2) - 1)
-  let eb = 100 * abs(v(xint1.xdacm_xsinkb_s) / rmain_n / (iref / 2) - 1)
+  let ep = 100 * abs((v(vdd) - v(xint1.xdacm.xsource.s)) / rmain_p / iref - 1)
+  let ea = 100 * abs(v(xint1.xdacm.xsinka.s) / rmain_n / (iref / 2) - 1)
+  let eb = 100 * abs(v(xint1.xdacm.xsinkb.s) / rmain_n / (iref / 2) - 1)
   echo "main_p_err_pct_dp$state = $&ep"
   echo "main_na_err_pct_dp$state = $&ea"
   echo "main_nb_err_pct_dp$state = $&eb"
@@ -140,9 +140,9 @@ foreach state 0 1
   * copy cell against the reference leg
   let rcopy_p = v(rcp) / 1u
   let rcopy_n = v(rcn) / 1u
-  let ep = 100 * abs((v(vdd) - v(xint1.xdacc_xsource_s)) / rcopy_p / iref - 1)
-  let ea = 100 * abs(v(xint1.xdacc_xsinka_s) / rcopy_n / (iref / 2) - 1)
-  let eb = 100 * abs(v(xint1.xdacc_xsinkb_s) / rcopy_n / (iref / 2) - 1)
+  let ep = 100 * abs((v(vdd) - v(xint1.xdacc.xsource.s)) / rcopy_p / iref - 1)
+  let ea = 100 * abs(v(xint1.xdacc.xsinka.s) / rcopy_n / (iref / 2) - 1)
+  let eb = 100 * abs(v(xint1.xdacc.xsinkb.s) / rcopy_n / (iref / 2) - 1)
   echo "copy_p_err_pct_dp$state = $&ep"
   echo "copy_na_err_pct_dp$state = $&ea"
   echo "copy_nb_err_pct_dp$state = $&eb"

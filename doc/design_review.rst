@@ -447,10 +447,12 @@ The findings are listed with severity, fix and coverage in the table below.
      - Pieces of up to 250 um (L19), bank switches in one or two fingers,
        the OTA bias strip in single fingers.
      - The extraction now holds 134 resistor pieces, 187 transistors and
-       1,195 wiring capacitors. Scratch decks, 20 clocks at tt, fast, side
-       by side: the old extraction 126.9 s and the new one 57.3 s; the
-       schematic 39.2 s and the new extraction 44.7 s (1.14). The
-       whole-loop cost against the first cut is in Section 5.
+       1,195 wiring capacitors. Scratch decks, 20 clocks at tt, fast, run
+       side by side (design notes 9.18): the first cut 33.5 s, this circuit
+       with integ1's schematic 30.7 s (0.92) and with the extracted integ1
+       48.4 s (1.44, against 0.8 asked). The extra cost lies in the drawn
+       devices, not the wiring. Open: the whole-loop benches keep integ1's
+       schematic.
    * - L21
      - tt: the StrongARM's kickback lifted the preamp output to 2.09 V,
        0.29 V above vdd, forward-biasing its load's drain junction; about
@@ -471,14 +473,20 @@ The findings are listed with severity, fix and coverage in the table below.
        loads, and integ2 kept a 20 fF summing-node estimate, about a tenth
        of what integ1's extraction shows.
      - high
-     - integ1 has its layout key in ``signoff/ctdsm.toml``. integ2's wire
-       loads take the totals of integ1's like nets (215 fF on each summing
-       node, 290 fF on y2, 117 fF on o2), and its lead capacitor was raised
-       from 0.2 to 0.31 pF to keep its slow-speed margin. dac_op, startup
-       and assist read integ1's inner nets by their extracted names.
+     - integ2's wire loads take the totals of integ1's like nets (215 fF on
+       each summing node, 290 fF on y2, 117 fF on o2), and its lead
+       capacitor was raised from 0.2 to 0.31 pF to keep its slow-speed
+       margin. integ1's layout key in ``signoff/ctdsm.toml`` was tried and
+       taken out again, because the extracted integ1 makes a whole-loop
+       clock about 1.5 times the first cut's (L20). ``signoff/integ1.toml``
+       judges the noise rows on the extracted integ1 as well. dac_op and
+       startup read integ1's currents in ways that also work on the
+       extraction.
      - integ2_loop at ff_hot, slow, differential: 52.6 degrees with the new
-       loads and the 0.2 pF lead, 61.8 with the 0.31 pF lead. Every row of
-       the whole run in Section 5 names its netlist.
+       loads and the 0.2 pF lead, 61.8 with the 0.31 pF lead. Noise on the
+       extracted integ1 at tt: 31.0 uVrms fast and 16.4 uVrms slow. Open:
+       the whole-loop rows on the extracted integ1 (``integ1_in_loop`` in
+       ``signoff/pending``).
    * - L23
      - gm_loop, copy_swing and assist_sweep started from ``.op`` or
        ``.ac`` with no fallback row; comp_timing forced a transient

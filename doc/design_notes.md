@@ -587,15 +587,19 @@ extraction 39.2 s and 44.7 s. The resistor strips now stand up to 230 um
 tall beside their transistor rows, so the drawn column grew from 363.9 x
 675.2 um to 363.9 x 1546.4 um. The floorplan is left for the redrawing.
 
-9.12 With integ1's layout key in `signoff/ctdsm.toml`, three benches that
-read integ1's devices by name stopped with "no such device": startup read
+9.12 With integ1's layout key in `signoff/ctdsm.toml` (tried and taken out
+again, 9.18), three benches that read integ1's devices by name stopped with
+"no such device": startup read
 the master bias in OTA1's reference device, dac_op each DAC cell's
 transistors, and assist OTA1's inner nets by their hierarchical names. The
 extracted netlist keeps the schematic's inner net names (xota_d1,
 xdacm_xsource_s) but not its device names. startup now reads the master
 bias through an ammeter on OTA1's bias sink, and dac_op reads each cell's
 current as the drop across its own degeneration over the value of the same
-pieces, measured in the bench off the circuit at 1 uA. The DAC replica fault
+pieces, measured in the bench off the circuit at 1 uA. On the schematic the
+drops give the same main-cell match as the device currents did (0.0132 % at
+tt). assist and dac_op name integ1's inner nets hierarchically again, since
+`signoff/ctdsm.toml` simulates the schematic. The DAC replica fault
 had to keep the replica's instance name, so that dac_op still reads the
 short replica (4.24 % at tt with the patch, limit 1 %).
 
@@ -609,8 +613,10 @@ the new load. The margin at ff_hot was 42.3 degrees at 0.1 pF, 58.5 at
 0.26 pF, 61.8 at 0.31 pF and 65.6 at 0.39 pF (`signoff sim` of integ2_loop
 at ff_hot, extracted integ1). The larger lead raised OTA1's share of the C1
 current in the running loop at tt in fast speed, from 0.345 at 0.2 pF to
-0.362 at 0.31 pF and 0.409 at 0.39 pF (assist, schematic integ1). The
-cause was not isolated. The lead is 0.31 pF (12.5 um square).
+0.362 at 0.31 pF and 0.409 at 0.39 pF (assist, schematic integ1), and to
+0.444 at 0.39 pF on the extracted integ1, against a row limit of 0.4. The
+cause was not isolated. The lead is 0.31 pF (12.5 um square), with which
+the share reads 0.392 at ss_cold and 0.386 at ff_hot on the schematic.
 
 9.14 With the extracted integ1 in every bench, integ2_loop fell back to a
 transient at the locked corner ss_cold in fast speed (5 fallbacks, y2 at
@@ -671,3 +677,28 @@ ss_cold and ff_hot on the schematic, against a row limit of 10 mV, and 41.2
 and 30.1 mV at tt on the extracted integ1. The peak is positive in every
 run. Both rows stay in `signoff/pending` until the Miller-current copy at
 the first stage's output comes with the redrawn integ1.
+
+9.18 The cost of a whole-loop clock was measured on scratch decks written by
+`benches/loop_run.py`, 20 clocks at tt in fast speed at +0.5 FS from the
+defined start, the decks run side by side at the same time on an otherwise
+idle machine. The table gives one set of three (CPU seconds of each
+ngspice run).
+
+| Modulator netlist | Equations | Accepted / rejected time points | CPU |
+|---|---|---|---|
+| as landed before the resistor pieces (commit 5444690), schematic | 1,785 | 7,893 / 2,954 | 33.5 s |
+| this circuit, integ1's schematic | 1,970 | 7,841 / 2,918 | 30.7 s |
+| this circuit, integ1 extracted | 2,341 | 7,729 / 2,872 | 48.4 s |
+
+A pair of the first and last alone gave 37.4 s and 60.0 s, and a run of the
+extracted deck with its 1,195 wiring capacitors removed was no cheaper (48.4
+s against 43.0 s beside it), so the extra cost lies in the drawn devices,
+187 transistors where the schematic has 118, and not in the wiring. The
+extracted integ1 therefore costs about 1.45 to 1.6 times the first cut's
+clock, against the 0.8 asked, and CI, which took 102 to 112 minutes on the
+schematic, would pass its 120-minute limit. `signoff/ctdsm.toml` keeps
+integ1's schematic, whose clock costs 0.92 of the first cut's, and
+`signoff/integ1.toml` judges integ1_loop, rin_ref and the noise rows on the
+extracted integ1. The schematic carries no wire loads, because LVS refuses
+ideal elements in it, and its summing nodes are inner nets that no bench can
+load.
