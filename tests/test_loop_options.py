@@ -9,6 +9,7 @@ import loop_options
 from loop_options import CLOCKS, compare_runs
 from spicedata import DataError
 from test_bitstream import VDD, clock_and_dout, first_order_stream
+from test_known_answers import arguments, printed
 
 STREAM = first_order_stream(0.3, CLOCKS)
 
@@ -105,14 +106,6 @@ def stand_in(loop_flips, tight_missing=False):
                 write_bits(folder, STREAM, cpu_seconds=25.0)
         return [0] * len(folders)
     return simulate
-
-
-def arguments(tmp_path):
-    return ["--dir", str(tmp_path), "--header", "h.spice", "--netlist", "n.spice", "--vdd", str(VDD)]
-
-
-def printed(capsys):
-    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
 def test_bench_counts_each_speed_against_its_tight_run(tmp_path, capsys):
