@@ -390,9 +390,9 @@ The modulator with its first integrator drawn was then tried as a new user
 would: its netlists and waveforms were read, two whole-loop decks were run
 with ammeters on every block, the GDS and its extraction were measured, and
 the measurement code was mutated. The figures below come from ``signoff
-sim`` at tt, ss_cold and ff_hot while the repairs were made, with integ1 as
-extracted unless a line says schematic. The whole run of Section 5 judges
-the final circuit.
+sim`` at tt, ss_cold and ff_hot while the repairs were made, on the
+schematics unless a line says that integ1 was extracted. The whole run of
+Section 5 judges the final circuit.
 
 The findings are listed with severity, fix and coverage in the table below.
 
@@ -482,8 +482,9 @@ The findings are listed with severity, fix and coverage in the table below.
        judges the noise rows on the extracted integ1 as well. dac_op and
        startup read integ1's currents in ways that also work on the
        extraction.
-     - integ2_loop at ff_hot, slow, differential: 52.6 degrees with the new
-       loads and the 0.2 pF lead, 61.8 with the 0.31 pF lead. Noise on the
+     - integ2_loop at ff_hot, slow, differential, with integ1 extracted:
+       52.6 degrees with the new loads and the 0.2 pF lead, 61.8 with the
+       0.31 pF lead. Noise on the
        extracted integ1 at tt: 31.0 uVrms fast and 16.4 uVrms slow. Open:
        the whole-loop rows on the extracted integ1 (``integ1_in_loop`` in
        ``signoff/pending``).

@@ -16,7 +16,9 @@ modulator from a 2.048 MHz clock (8 kHz band) to 256 kHz (1 kHz band) by
 multiplying the capacitor banks by eight and dividing the OTA, assist and
 comparator bias currents by four. Every block is a hand-written SPICE
 subcircuit of kit transistors, res_high_po resistors and cap_mim_m3_1
-capacitors.
+capacitors. Every resistor is written as the series pieces of at most
+250 um in which it is drawn, sized by `loop/ntf_map.py` with the pieces'
+contact heads included.
 
 ## 1. Block diagram
 
@@ -263,9 +265,9 @@ The files are laid out as follows.
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a file: `bias`, `dac_bias`, `integ1`, `integ2`, `comp` (leaf cells), their sub-blocks `ota`, `cap_bank`, `dac_cell`, `gm_assist`, the top level `ctdsm` and the generated `loop_values` |
-| `benches/` | ngspice decks of the block benches; `loop_run.py` (whole-loop decks and runs), `dc.py` (DC levels), `transfer.py` (five-level staircase) and `loop_options.py` (error control against a tight reference), the whole-loop surroundings `loop_bench.inc`, the DC servo of the held-loop benches `held_servo.inc`, and `crossed.toml` (crossed corners) |
-| `loop/ntf_map.py` | NTF synthesis, impulse-invariant mapping with the loop delay and OTA2's lag, kit sizes |
-| `meas/` | bitstream means, phase margin by double injection, noise integration, assist share and change charge, operating-point log reader |
+| `benches/` | ngspice decks of the block benches; `loop_run.py` (whole-loop decks and runs), `dc.py` (DC levels), `transfer.py` (five-level staircase) and `loop_options.py` (error control against a tight reference), the whole-loop surroundings `loop_bench.inc`, the two DC servos of the held-loop benches `held_servo.inc`, `rin_ref.sp` (the drawn R_in against R_ref) and `crossed.toml` (crossed corners) |
+| `loop/ntf_map.py` | NTF synthesis, impulse-invariant mapping with the loop delay and OTA2's lag, kit sizes and resistor pieces |
+| `meas/` | bitstream means, phase margin by double injection, noise integration, assist share and change charge, worst cases of the block benches (`worst.py`), operating-point log reader |
 | `tests/` | tests of the measurement code and the loop mapping, written logs in `tests/cases/`; planted faults and planted measurement bugs in `tests/faults/` |
 | `layout/` | klayout.db scripts of the drawn first integrator: device shapes (`devices.py`), the C1 pair and the input resistor array (`passives.py`), `ota.py`, `dac.py`, `assist.py`, the top cell `integ1.py` and the picture `plot.py` |
 | `signoff/` | `ctdsm.toml` (the modulator), `integ1.toml` (the drawn first integrator), the locked limits files and `pending` |
