@@ -487,7 +487,8 @@ The findings are listed with severity, fix and coverage in the table below.
        0.31 pF lead. Noise on the
        extracted integ1 at tt: 31.0 uVrms fast and 16.4 uVrms slow. Open:
        the whole-loop rows on the extracted integ1 (``integ1_in_loop`` in
-       ``signoff/pending``).
+       ``signoff/pending``), and wire-load estimates for comp (still its
+       earlier 10 and 20 fF), bias and dac_bias (none).
    * - L23
      - gm_loop, copy_swing and assist_sweep started from ``.op`` or
        ``.ac`` with no fallback row; comp_timing forced a transient
@@ -604,18 +605,24 @@ is covered by the findings and runs listed below.
 ===========================
 
 The ``signoff run signoff/ctdsm.toml`` made by ``.ci/run`` in a clean clone
-on 20 December 2026 at commit 1e23926 (schematic netlists) met every locked
-row whose part exists, at every corner and under mismatch, and the three
-mismatch-margin rows. The project rows copy_change_charge_fast and
-copy_change_charge_slow missed and are listed in ``signoff/pending`` with
-their figures. The rows of the model and the decimator are pending, because
-those parts are not built yet. The configuration ended ``SIGNOFF OPEN``.
+on 21 December 2026 at commit 098e1dd (schematic netlists, integ1
+included) met every locked row whose part exists, at every corner and under
+mismatch, and the three mismatch-margin rows (lowest -0.86 % of FS, slow
+speed, against -0.54 % in the run before the resistor pieces and the leaner
+circuit; the cause was not analysed). power_fast read 74.2 uW and
+power_slow 39.6 uW at tt. The project rows copy_change_charge_fast (7.69 fC
+at ss_cold) and copy_change_charge_slow (25.6 fC at ff_hot) and the
+summing-node rows of L18 (41.1 and 27.4 mV at ss_cold) missed and are
+listed in ``signoff/pending`` with their figures. ota1_share_fast read
+0.392 at ss_cold against 0.4. The rows of the model and the decimator are
+pending, because those parts are not built yet. Both planted circuit faults
+were caught, and the configuration ended ``SIGNOFF OPEN``.
 
 The ``signoff run signoff/integ1.toml`` of the same CI judged the drawn
 first integrator: zero DRC errors in both decks, an LVS match, the four
 locked margin rows met on the extracted netlist at tt, ss_cold and ff_hot
-(lowest 57.9 degrees, differential, slow speed, ff_hot), and the loop
-bench's operating-point rows met at every corner with the bench servo's
-lower DC gain (design notes 8.7). The planted layout fault failed lvs as it
-must, and the configuration ended ``SIGNOFF PASS``. The README's tables are
-written from both runs' values.
+(lowest 57.5 degrees, differential, slow speed, ff_hot), the extracted R_in
+within 0.0024 % of R_ref, and the noise rows on the extracted integ1 (at most
+32.2 uVrms fast and 16.9 uVrms slow). The planted layout fault failed lvs as
+it must, and the configuration ended ``SIGNOFF PASS``. The README's tables
+are written from both runs' values, and the run took 3,756 s.

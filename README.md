@@ -47,20 +47,22 @@ The pins of the top level `ctdsm` are listed below.
 
 ## 2. Results
 
-Every figure of the first table comes from ngspice on the schematic
-netlists (kit devices with junction areas), in the `signoff run
-signoff/ctdsm.toml` that `.ci/run` made in a clean clone on 20 December 2026
-at commit 1e23926 (Section 3). The first integrator is drawn (Section 2.1),
-but the whole-loop benches still simulate its schematic, which has lost its
-estimated wire loads, because a whole-loop clock with the extracted netlist
-cost about three times as much in scratch runs (design notes 8.3). The
-table is written by `doc/results.py` from that run's `spec/values.csv`.
-Noise figures are estimates from `.noise`, because ngspice has no periodic
-noise analysis. "Worst" is the value nearest to its limit over the
-corners tt, ss_cold and ff_hot and the temperatures, supplies or mismatch
-samples that the row names. Rows of the
-model and the decimator have no figure, because those parts are not built
-yet.
+Every figure of the first table comes from ngspice in the `signoff run
+signoff/ctdsm.toml` that `.ci/run` made in a clean clone on 21 December 2026 at
+commit 098e1dd (Section 3). That configuration simulates every block as its
+schematic (kit devices with junction areas), integ1 included. The first
+integrator is drawn and checked (Section 2.1), but its extracted netlist
+makes a whole-loop clock about 1.5 times as dear as the first cut's
+schematic clock (Section 3), which CI's time limit cannot carry yet.
+integ1's schematic has no wire loads, because LVS refuses ideal elements in
+it. integ2 carries wire loads estimated from the like nets of integ1's
+extraction and comp its earlier estimates, while bias and dac_bias have
+none yet. The table is written by `doc/results.py` from that
+run's `spec/values.csv`. Noise figures are estimates from `.noise`, because
+ngspice has no periodic noise analysis. "Worst" is the value nearest to its
+limit over the corners tt, ss_cold and ff_hot and the temperatures,
+supplies or mismatch samples that the row names. Rows of the model and the
+decimator have no figure, because those parts are not built yet.
 
 The assist is shown by ota1_share_fast and ota1_share_slow: the rms current
 of OTA1's output stage over the rms current through C1, in the running loop
@@ -73,35 +75,35 @@ status, are listed below.
 <!-- results: begin -->
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| dc_fast_p50 | <= 1 % of FS | 0.1696 | ss_cold | schematic | met |
-| dc_fast_m30 | <= 1 % of FS | 0.1187 | ss_cold | schematic | met |
-| dc_slow_p50 | <= 1 % of FS | 0.1332 | ff_hot | schematic | met |
-| dc_fast_p50_mismatch | <= 1 % of FS | 0.218 | tt sample 7 | schematic | met |
-| dc_fast_m30_mismatch | <= 1 % of FS | 0.3973 | tt sample 5 | schematic | met |
-| dc_slow_p50_mismatch | <= 1 % of FS | 0.2665 | tt sample 7 | schematic | met |
-| transfer_fast | <= 1 % of FS | 0.1357 | tt | schematic | met |
-| transfer_slow | <= 1 % of FS | 0.1841 | tt | schematic | met |
+| dc_fast_p50 | <= 1 % of FS | 0.2059 | tt | schematic | met |
+| dc_fast_m30 | <= 1 % of FS | 0.1308 | ss_cold | schematic | met |
+| dc_slow_p50 | <= 1 % of FS | 0.1453 | ff_hot | schematic | met |
+| dc_fast_p50_mismatch | <= 1 % of FS | 0.5693 | tt sample 1 | schematic | met |
+| dc_fast_m30_mismatch | <= 1 % of FS | 0.3779 | tt sample 1 | schematic | met |
+| dc_slow_p50_mismatch | <= 1 % of FS | 0.6056 | tt sample 1 | schematic | met |
+| transfer_fast | <= 1 % of FS | 0.2326 | tt | schematic | met |
+| transfer_slow | <= 1 % of FS | 0.1599 | tt | schematic | met |
 | agree_fast | <= 0.5 % of FS | none | | | not measured |
 | agree_slow | <= 0.5 % of FS | none | | | not measured |
 | sndr_fast | >= 72 dB | none | | | not measured |
 | sndr_slow | >= 72 dB | none | | | not measured |
 | sndr_fast_stretch | >= 78 dB | none | | | not measured |
 | sndr_slow_stretch | >= 78 dB | none | | | not measured |
-| noise_fast | <= 40 uVrms | 32.17 | ss_cold temp=85 | schematic | met |
-| noise_slow | <= 40 uVrms | 16.65 | ss_cold temp=85 | schematic | met |
-| power_fast | <= 150 uW | 79.09 | tt | schematic | met |
-| power_slow | <= 45 uW | 43.62 | tt | schematic | met |
-| power_slow_stretch | <= 30 uW | 43.62 | tt | schematic | missed (stretch) |
-| integ1_pm_dm_fast | >= 55 deg | 87.46 | ff_hot | schematic | met |
-| integ1_pm_cm_fast | >= 55 deg | 75.9 | ff_hot | schematic | met |
-| integ1_pm_dm_slow | >= 55 deg | 70.65 | ff_hot | schematic | met |
-| integ1_pm_cm_slow | >= 55 deg | 68.97 | ff_hot | schematic | met |
-| integ2_pm_dm_fast | >= 55 deg | 103.4 | ff_hot | schematic | met |
-| integ2_pm_cm_fast | >= 55 deg | 83.28 | ff_hot | schematic | met |
-| integ2_pm_dm_slow | >= 55 deg | 63.94 | ff_hot | schematic | met |
-| integ2_pm_cm_slow | >= 55 deg | 73.98 | ff_hot | schematic | met |
-| dac_servo_pm | >= 55 deg | 60.2 | ff_hot | schematic | met |
-| bias_startup | <= 20 us | 16.58 | ss_cold temp=-20 vdd=1.62 | schematic | met |
+| noise_fast | <= 40 uVrms | 32.19 | ss_cold temp=85 | schematic | met |
+| noise_slow | <= 40 uVrms | 16.66 | ss_cold temp=85 | schematic | met |
+| power_fast | <= 150 uW | 74.19 | tt | schematic | met |
+| power_slow | <= 45 uW | 39.64 | tt | schematic | met |
+| power_slow_stretch | <= 30 uW | 39.64 | tt | schematic | missed (stretch) |
+| integ1_pm_dm_fast | >= 55 deg | 89.26 | ff_hot | schematic | met |
+| integ1_pm_cm_fast | >= 55 deg | 81.05 | ff_hot | schematic | met |
+| integ1_pm_dm_slow | >= 55 deg | 71.27 | ff_hot | schematic | met |
+| integ1_pm_cm_slow | >= 55 deg | 69.34 | ff_hot | schematic | met |
+| integ2_pm_dm_fast | >= 55 deg | 93.45 | ff_hot | schematic | met |
+| integ2_pm_cm_fast | >= 55 deg | 81.31 | ff_hot | schematic | met |
+| integ2_pm_dm_slow | >= 55 deg | 61.78 | ff_hot | schematic | met |
+| integ2_pm_cm_slow | >= 55 deg | 69.32 | ff_hot | schematic | met |
+| dac_servo_pm | >= 55 deg | 61.87 | ff_hot | schematic | met |
+| bias_startup | <= 20 us | 16.46 | ss_cold temp=-20 vdd=1.62 | schematic | met |
 | decimator_mismatches | <= 0 words | none | | | not measured |
 | decimator_words | >= 1000 words | none | | | not measured |
 | decimator_reset | <= 0 bits | none | | | not measured |
@@ -113,8 +115,8 @@ status, are listed below.
 | integ1_loop_op | >= 1 | 1 | tt | schematic | met |
 | noise_op | >= 1 | 1 | tt temp=-20 | schematic | met |
 | integ2_loop_op | >= 1 | 1 | tt | schematic | met |
-| integ1_loop_vin | <= 5 % of FS | 0.1677 | ff_hot | schematic | met |
-| noise_vin | <= 5 % of FS | 0.196 | ff_hot temp=-20 | schematic | met |
+| integ1_loop_vin | <= 5 % of FS | 0.1747 | ff_hot | schematic | met |
+| noise_vin | <= 5 % of FS | 0.201 | ff_hot temp=-20 | schematic | met |
 | integ1_loop_dc | <= 0 | 0 | tt | schematic | met |
 | integ2_loop_dc | <= 0 | 0 | tt | schematic | met |
 | servo_loop_dc | <= 0 | 0 | tt | schematic | met |
@@ -122,39 +124,50 @@ status, are listed below.
 | startup_dc | <= 0 | 0 | tt temp=-20 vdd=1.62 | schematic | met |
 | dac_op_dc | <= 0 | 0 | tt | schematic | met |
 | lc_break_dc | <= 0 | 0 | tt | schematic | met |
+| startup_op_match | <= 1 % | 0.02666 | ff_hot temp=-20 vdd=1.98 | schematic | met |
 | dac_servo_headroom | >= 100 mV | 492 | ss_cold | schematic | met |
-| dac_main_match | <= 1 % | 0.1878 | ss_cold | schematic | met |
-| dac_copy_match | <= 1 % | 0.8526 | ff_hot | schematic | met |
-| dac_op_x1 | <= 50 mV | 3.694 | ss_cold | schematic | met |
-| dac_op_vin | <= 5 % of FS | 0.1677 | ff_hot | schematic | met |
-| lc_break_tian | >= 55 deg | 87.46 | ff_hot | schematic | met |
-| lc_break_lc | >= 55 deg | -101.2 | ff_hot | schematic | missed (stretch) |
+| dac_main_match | <= 1 % | 0.1879 | ss_cold | schematic | met |
+| dac_copy_match | <= 1 % | 0.8521 | ff_hot | schematic | met |
+| dac_op_x1 | <= 50 mV | 3.787 | ss_cold | schematic | met |
+| dac_op_vin | <= 5 % of FS | 0.1747 | ff_hot | schematic | met |
+| lc_break_tian | >= 55 deg | 89.26 | ff_hot | schematic | met |
+| lc_break_lc | >= 55 deg | -99.02 | ff_hot | schematic | missed (stretch) |
 | lc_break_measured | >= 1 | 1 | tt | schematic | met |
-| dac_late_vref | <= 20 us | 9.22 | ss_cold temp=-20 vdd=1.62 | schematic | met |
-| comp_edge_spread | <= 50 ps | 2.8 | ss_cold | schematic | met |
-| comp_edge_spread_slow | <= 50 ps | 3 | ss_cold | schematic | met |
+| dac_late_vref | <= 20 us | 9.234 | ss_cold temp=-20 vdd=1.62 | schematic | met |
+| comp_edge_spread | <= 50 ps | 5.9 | ss_cold | schematic | met |
+| comp_edge_spread_slow | <= 50 ps | 6 | ss_cold | schematic | met |
 | comp_overlap | <= 0 ns | 0 | tt | schematic | met |
 | comp_delay | <= 40 ns | 24.45 | ss_cold | schematic | met |
 | comp_decisions_fast | <= 0 | 0 | tt | schematic | met |
 | comp_decisions_slow | <= 0 | 0 | tt | schematic | met |
-| comp_meta_window_fast | <= 1 uV | 1.693e-54 | ss_cold | schematic | met |
-| comp_meta_window_slow | <= 1 uV | 6.215e-78 | ss_cold | schematic | met |
-| dc_fast_p50_3sigma | >= -1 and <= 1 % of FS | -0.5442 | tt, 3sigma of 10 samples | schematic | met |
-| dc_fast_m30_3sigma | >= -1 and <= 1 % of FS | 0.518 | tt, 3sigma of 10 samples | schematic | met |
-| dc_slow_p50_3sigma | >= -1 and <= 1 % of FS | -0.5366 | tt, 3sigma of 10 samples | schematic | met |
+| comp_meta_window_fast | <= 1 uV | 6.448e-79 | ss_cold | schematic | met |
+| comp_meta_window_slow | <= 1 uV | 5.061e-88 | ss_cold | schematic | met |
+| comp_window_noise_fast | <= 1 | 2.616e-81 | ss_cold | schematic | met |
+| comp_window_noise_slow | <= 1 | 1.663e-90 | ss_cold | schematic | met |
+| comp_preamp_high | <= 0 mV | -213.6 | ff_hot | schematic | met |
+| comp_preamp_low | <= 0 mV | -672.7 | ss_cold | schematic | met |
+| comp_start | <= 0 | 0 | tt | schematic | met |
+| dc_fast_p50_3sigma | >= -1 and <= 1 % of FS | -0.8028 | tt, 3sigma of 10 samples | schematic | met |
+| dc_fast_m30_3sigma | >= -1 and <= 1 % of FS | 0.6997 | tt, 3sigma of 10 samples | schematic | met |
+| dc_slow_p50_3sigma | >= -1 and <= 1 % of FS | -0.8603 | tt, 3sigma of 10 samples | schematic | met |
 | loop_options_fast | <= 0 bits | 0 | ss_cold | schematic | met |
 | loop_options_slow | <= 0 bits | 0 | ss_cold | schematic | met |
-| ota1_share_fast | <= 0.4 | 0.369 | ff_hot | schematic | met |
-| ota1_share_slow | <= 0.2 | 0.1697 | ff_hot | schematic | met |
-| copy_change_charge_fast | <= 6 fC | 7.079 | ss_cold | schematic | missed |
-| copy_change_charge_slow | <= 18 fC | 23.38 | ff_hot | schematic | missed |
-| copy_tail_step_fast | <= 50 mV | 13.4 | ff_hot | schematic | met |
+| ota1_share_fast | <= 0.4 | 0.3918 | ss_cold | schematic | met |
+| ota1_share_slow | <= 0.2 | 0.1701 | ff_hot | schematic | met |
+| copy_change_charge_fast | <= 6 fC | 7.689 | ss_cold | schematic | missed |
+| copy_change_charge_slow | <= 18 fC | 25.62 | ff_hot | schematic | missed |
+| copy_tail_step_fast | <= 50 mV | 16.6 | ff_hot | schematic | met |
 | copy_tail_step_slow | <= 50 mV | 9.2 | ff_hot | schematic | met |
-| copy_swing_err | <= 5 % | 2.984 | ff_hot | schematic | met |
-| assist_err | <= 10 % | 3.899 | ff_hot | schematic | met |
-| gm_pm_fast | >= 55 deg | 90.61 | ff_hot | schematic | met |
-| gm_pm_slow | >= 55 deg | 91.29 | ff_hot | schematic | met |
+| sum_excursion_fast | <= 10 mV | 41.12 | ss_cold | schematic | missed |
+| sum_excursion_slow | <= 10 mV | 27.42 | ss_cold | schematic | missed |
+| copy_swing_err | <= 5 % | 2.975 | ff_hot | schematic | met |
+| assist_err | <= 10 % | 3.908 | ff_hot | schematic | met |
+| gm_pm_fast | >= 55 deg | 90.63 | ff_hot | schematic | met |
+| gm_pm_slow | >= 55 deg | 91.3 | ff_hot | schematic | met |
 | gm_loop_op | >= 1 | 1 | tt | schematic | met |
+| gm_loop_dc | <= 0 | 0 | tt | schematic | met |
+| copy_swing_dc | <= 0 | 0 | tt | schematic | met |
+| assist_sweep_dc | <= 0 | 0 | tt | schematic | met |
 <!-- results: end -->
 
 ### 2.1 Drawn first integrator
@@ -162,27 +175,38 @@ status, are listed below.
 The first integrator is drawn by `layout/integ1.py` (klayout.db only; `make
 layout` writes `build/gds/integ1.gds`), and `signoff/integ1.toml` checks it
 with the kit's KLayout deck and Magic's full rules, LVS against
-`cells/integ1.spice`, and a capacitance extraction, then runs integ1_loop on
-the extracted netlist. The floorplan, the matching and the extracted
-couplings are described in `doc/integ1_layout.md`. The layout is shown below.
+`cells/integ1.spice`, and a capacitance extraction, then runs integ1_loop,
+rin_ref (the drawn R_in against R_ref of dac_bias) and the noise bench on
+the extracted netlist. Every resistor is drawn in the pieces that the
+schematics name. The block is 363.9 x 1546.4 um, far more than the 65,000
+to 75,000 um2 that its devices need, and it is to be redrawn once the whole
+specification is built (design review L27). The floorplan, the matching and
+the extracted couplings are described in `doc/integ1_layout.md`. The layout
+is shown below.
 
 ![integ1 layout](doc/integ1_layout.png)
 
 The rows of `signoff/integ1.toml`, from that configuration's run in the same
-CI (commit 1e23926; integ1 from its extracted layout, the bench's other
-blocks from their schematics), are listed below. The configuration ended
+CI (commit 098e1dd; integ1 from its extracted layout, the benches' other blocks
+from their schematics), are listed below. The configuration ended
 `SIGNOFF PASS`.
 
 <!-- drawn: begin -->
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| integ1_pm_dm_fast | >= 55 deg | 77.15 | ff_hot | extracted layout | met |
-| integ1_pm_cm_fast | >= 55 deg | 76.82 | ff_hot | extracted layout | met |
-| integ1_pm_dm_slow | >= 55 deg | 57.86 | ff_hot | extracted layout | met |
-| integ1_pm_cm_slow | >= 55 deg | 61.03 | ff_hot | extracted layout | met |
+| integ1_pm_dm_fast | >= 55 deg | 76.35 | ff_hot | extracted layout | met |
+| integ1_pm_cm_fast | >= 55 deg | 72.8 | ff_hot | extracted layout | met |
+| integ1_pm_dm_slow | >= 55 deg | 57.47 | ff_hot | extracted layout | met |
+| integ1_pm_cm_slow | >= 55 deg | 62.72 | ff_hot | extracted layout | met |
+| integ1_rin_ref | <= 0.1 % | 0.00238 | tt | extracted layout | met |
 | integ1_loop_op | >= 1 | 1 | tt | extracted layout | met |
-| integ1_loop_vin | <= 5 % of FS | 0.4285 | ss_cold | extracted layout | met |
+| integ1_loop_vin | <= 5 % of FS | 0.557 | ss_cold | extracted layout | met |
 | integ1_loop_dc | <= 0 | 0 | tt | extracted layout | met |
+| noise_fast | <= 40 uVrms | 32.22 | ss_cold temp=85 | extracted layout | met |
+| noise_slow | <= 40 uVrms | 16.85 | ss_cold temp=85 | extracted layout | met |
+| noise_op | >= 1 | 1 | tt temp=-20 | extracted layout | met |
+| noise_vin | <= 5 % of FS | 0.557 | ss_cold temp=-20 | extracted layout | met |
+| noise_dc | <= 0 | 0 | tt temp=-20 | extracted layout | met |
 <!-- drawn: end -->
 
 The planted faults are applied to copies of the project by the same run:
@@ -191,44 +215,49 @@ must fail bias_startup) and the DAC reference replica's degeneration 5 %
 short in dac_bias (`tests/faults/dac_replica_short.patch`, must fail
 dac_main_match). Both were caught in the timed run (Section 3). The layout
 fault (`tests/faults/c1_plates_swapped.patch`) wires one C1 unit of the drawn
-integ1 with its plates swapped and must fail lvs of `signoff/integ1.toml`.
+integ1 with its plates swapped and must fail lvs of `signoff/integ1.toml`,
+and it did.
 
 The open items are kept in `signoff/pending`: the real-number model, the
-decimator, the extracted integ1 in the whole-loop benches with the resistor
-pieces of the schematics, the copy-change charge rows, and two cases found
-at the crossed corners (`make crossed`, design notes Sections 7 and 8.7).
+decimator, the extracted integ1 in the benches of `signoff/ctdsm.toml`, the
+copy-change charge rows, the summing-node excursion rows, and the cases
+found at the crossed corners (design notes Sections 7, 8.7 and 9.14).
 
 ## 3. Verification time
 
 `.ci/run` was timed in a clean clone of this repository with an empty HOME
-on 8 cores on 20 December 2026, at commit 1e23926: 6118 s (102 minutes) in
-all. `signoff/ctdsm.toml` took 5948 s for its benches and 96 s for its planted
-faults (both caught), and ended `SIGNOFF OPEN`: every row that failed is
-listed in `signoff/pending`. `signoff/integ1.toml`, which runs beside it,
-took about 4 minutes (DRC 29 s, LVS 11 s, extraction 9 s, integ1_loop on
-the extracted netlist 170 s, the layout fault 15 s, caught) and ended
-`SIGNOFF PASS`. The tables above come from this run. A second clean-clone
-run at commit 17a9c80, whose changes touch only documents, took 6532 s (109
-minutes), gave the same verdicts and a byte-identical `spec/values.csv`.
-The sign-off notes that comp_timing's operating point at ss_cold came from
-ngspice's transient fallback. That bench has no
-operating-point row yet, so the note is the only record of it.
+on 8 cores on 21 December 2026, at commit 098e1dd, with nothing else running on the
+machine: 3756 s (63 minutes) in all. `signoff/ctdsm.toml` took
+3604 s for its benches and 74 s for its planted faults (both caught), and
+ended `SIGNOFF OPEN`: every row that failed is listed in `signoff/pending`.
+`signoff/integ1.toml`, which runs beside it, took about 110 s (DRC 24 s, LVS 6 s,
+extraction 5 s, its benches 68 s, the layout fault 8 s, caught) and ended
+`SIGNOFF PASS`. The tables above come from this run.
 
 The whole-loop benches dominate: the locked rows need about 13,000 clocks
 of the whole loop (three corners and ten mismatch samples of the DC benches,
-and the ten runs of the staircase). A 10-clock whole-loop run of the
-schematic at tt (a scratch run before the layout, design notes 5.7) took
-19.9 s alone on this machine and 25.6 to 29.1 s each with eight side by side, so the machine
-runs about 2.8 clocks a second, and those clocks alone take about 80
-minutes. That is over the 30 minutes aimed at and the 45 minutes targeted,
-and it leaves no room yet for the extracted integ1 in the whole-loop
-benches. In scratch runs of 20 clocks at tt, four side by side, made from
-the schematics and the extracted integ1 of the CI run at commit 3775876, a
-whole-loop clock cost 3.1 times as much with the extracted integ1 (its 835
-resistor pieces, 243 finger transistors and 3,358 wiring capacitors) and
-2.0 times as much with every resistor of the schematics written as its
-pieces (design notes 8.3), which would take CI well past its 120-minute
-limit.
+and the ten runs of the staircase). The cost of a whole-loop clock was
+measured on scratch decks of 20 clocks at tt in fast speed, run side by
+side at the same time on an otherwise idle machine (design notes 9.18). The
+CPU seconds of one such set are listed below.
+
+| Modulator netlist | CPU | Against the first cut |
+|---|---|---|
+| first cut, as landed at commit 5444690 (schematic) | 33.5 s | 1 |
+| this circuit, integ1's schematic (as in CI) | 30.7 s | 0.92 |
+| this circuit, integ1 extracted | 48.4 s | 1.44 |
+
+A second pair of the first and last alone gave 37.4 s and 60.0 s (1.60).
+With integ1 extracted the clock misses the 0.8 of the first cut that it must
+meet by about 0.65 of a first-cut clock, because the drawn integ1 holds 187
+transistors where its schematic has 118 and each costs a device evaluation
+at every iteration. Its 1,195 wiring capacitors cost nothing measurable. CI
+on the schematic is over the 30 minutes aimed at and the 45 minutes
+targeted. With the extracted integ1 the whole-loop benches would take about
+1.5 times as long. The CI of the previous landing took 6,723 s for a circuit
+that costs about as much a clock, 1.8 times this idle run, so the 120-minute
+limit leaves no room for that, and `signoff/ctdsm.toml` keeps integ1's
+schematic.
 
 ## 4. Use
 
