@@ -615,7 +615,7 @@ at ff_hot, extracted integ1). The larger lead raised OTA1's share of the C1
 current in the running loop at tt in fast speed, from 0.345 at 0.2 pF to
 0.362 at 0.31 pF and 0.409 at 0.39 pF (assist, schematic integ1), and to
 0.444 at 0.39 pF on the extracted integ1, against a row limit of 0.4. The
-cause was not isolated. The lead capacitor is 0.31 pF (12.5 um square), with which
+cause was not isolated. xclp and xcln are now 0.31 pF (12.5 um square), with which
 the share reads 0.392 at ss_cold and 0.386 at ff_hot on the schematic.
 
 9.14 With the extracted integ1 in every bench, integ2_loop fell back to a
