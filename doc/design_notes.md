@@ -702,3 +702,37 @@ integ1's schematic, whose clock costs 0.92 of the first cut's, and
 extracted integ1. The schematic carries no wire loads, because LVS refuses
 ideal elements in it, and its summing nodes are inner nets that no bench can
 load.
+
+9.19 The block benches startup, servo_loop, dac_op, integ1_loop,
+integ2_loop, gm_loop and comp_timing were run once at the twelve crossings
+of `benches/crossed.toml` with integ1 extracted (a scratch configuration
+that includes it and gives integ1 its layout key, 16 minutes on 8 cores,
+on the circuit of commit 098e1dd). Every row that these benches carry was
+met at every crossing except the cases below, which stand in
+`signoff/pending`. The worst figures of the rows that were met are listed
+in the following table.
+
+| Row | Worst at the crossings | Where | Limit |
+|---|---|---|---|
+| integ1_pm_dm_slow | 56.3 deg | tt, low R and C, 1.62 V | at least 55 |
+| integ2_pm_dm_slow | 62.2 deg | tt, low R and C, 1.62 V | at least 55 |
+| dac_servo_pm | 60.3 deg | tt, low R and C, 1.98 V | at least 55 |
+| gm_pm_fast | 90.8 deg | tt, low R and C, 1.98 V | at least 55 |
+| bias_startup | 17.7 us | sf, -20 C, 1.62 V | at most 20 |
+| dac_late_vref | 10.4 us | sf, -20 C, 1.62 V | at most 20 |
+| comp_delay | 22.1 ns | tt, high R and C, 1.62 V | at most 40 |
+| comp_preamp_high | -216.6 mV | fs, 85 C | at most 0 |
+| dac_main_match | 0.42 % | sf, -20 C | at most 1 |
+| dac_copy_match | 0.92 % | fs, 85 C | at most 1 |
+
+At ss, -20 C, 1.62 V with nominal R and C, integ1_loop and integ2_loop now
+converge with the split bench servo (9.14), while dac_op and the operating
+point that startup solves before its ramp (9.16) go through the transient
+fallback, so their figures there are read at a railed point (x1 806 mV from
+vcm in dac_op). startup's own settling (bias_startup, dac_late_vref) is met
+there. At fs, 85 C, 1.8 V in slow speed the comparator left both 1 uV
+overdrives undecided at the capture edge (comp_decisions_slow 6), where the
+preamp on the ib_comp sink has only 3.2 dB of gain in slow speed (7.3 dB at
+tt); every decision from 10 uV up was right, and fast speed passed. This
+came with the preamp of 9.3, since the first cut met every comparator row
+at every crossing (7.1). Neither case was mended in this change.
