@@ -626,3 +626,9 @@ within 0.0024 % of R_ref, and the noise rows on the extracted integ1 (at most
 32.2 uVrms fast and 16.9 uVrms slow). The planted layout fault failed lvs as
 it must, and the configuration ended ``SIGNOFF PASS``. The README's tables
 are written from both runs' values, and the run took 3,756 s.
+
+The block benches were then run once at the twelve crossed corners with
+integ1 extracted (design notes 9.19). dac_op and startup's operating point
+fall back at ss, -20 C, 1.62 V with nominal R and C, and the comparator
+leaves 1 uV undecided at fs, 85 C in slow speed; both cases stand in
+``signoff/pending``, and every other row was met at every crossing.
