@@ -95,10 +95,10 @@ cdout  dout 0 50f
 * Main, copy and Miller copy cells with their own gate bias, outputs at the
 * first integrator's virtual ground and x1, both held at vcm here.
 xdacref vdd 0 ib_servo vref sg sg ng pg dac_bias
-xdacm   vdd 0 pg  ng  dp dn vcm vcm dac_cell pdeg_l={dac_main_pdeg_l} ndeg_l={dac_main_ndeg_l}
+xdacm   vdd 0 pg  ng  dp dn vcm vcm dac_cell
 xcbias  vdd 0 pg  ng  pgc ngc pcb dac_copy_bias
-xdacc   vdd 0 pgc ngc pcb dp dn vcm vcm dac_copy_cell pdeg_l={dac_copy_pdeg_l} ndeg_l={dac_copy_ndeg_l}
-xdacx   vdd 0 slow pgc ngc pcb dp dn vcm vcm dac_miller_cell pdeg_l={dac_copy_pdeg_l} ndeg_l={dac_copy_ndeg_l}
+xdacc   vdd 0 pgc ngc pcb dp dn vcm vcm dac_copy_cell
+xdacx   vdd 0 slow pgc ngc pcb dp dn vcm vcm dac_miller_cell
 
 * Defined start of both latches. .ic on these nets fails the operating point
 * at ss_cold, and the transient operating point that ngspice falls back on

@@ -64,17 +64,18 @@ vx1n    x1n   0     {vcm}
 * Kit resistor values at the corner
 * ------------------------------------------------------------------------------
 
-* R_in, and the copy cell's P and N degeneration, each with 1 V across a copy
+* R_in, and the copy and Miller cells' degenerations in their drawn pieces,
+* each with 1 V across a copy
 vrin    rin_top  0     1
-xrin    rin_top  0     vss  sky130_fd_pr__res_high_po w={rin_w} l={rin_l}
+xrin    rin_top  0     vss  res_rin
 vrp     rp_top   0     1
-xrp     rp_top   0     vss  sky130_fd_pr__res_high_po w=0.7 l={2*dac_copy_pdeg_l}
+xrp     rp_top   0     vss  res_dac_copy_p
 vrn     rn_top   0     1
-xrn     rn_top   0     vss  sky130_fd_pr__res_high_po w=0.7 l={2*dac_copy_ndeg_l}
+xrn     rn_top   0     vss  res_dac_copy_n
 vrpx    rpx_top  0     1
-xrpx    rpx_top  0     vss  sky130_fd_pr__res_high_po w=0.35 l={dac_copy_pdeg_l/0.23}
+xrpx    rpx_top  0     vss  res_dac_miller_p
 vrnx    rnx_top  0     1
-xrnx    rnx_top  0     vss  sky130_fd_pr__res_high_po w=0.35 l={dac_copy_ndeg_l/0.23}
+xrnx    rnx_top  0     vss  res_dac_miller_n
 
 * one C1 unit, read by a 1 kHz AC run at its far plate
 vcu     cu_top   0     0 ac 1

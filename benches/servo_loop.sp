@@ -37,9 +37,9 @@ rdp   dpsrc dp 1k
 rdn   dnsrc dn 1k
 
 xcopybias vdd 0 pg ng pgc ngc pcb  dac_copy_bias
-xmain vdd 0 pg  ng  dp dn sp sn  dac_cell  pdeg_l={dac_main_pdeg_l} ndeg_l={dac_main_ndeg_l}
-xcopy vdd 0 pgc ngc pcb dp dn xn xp  dac_copy_cell  pdeg_l={dac_copy_pdeg_l} ndeg_l={dac_copy_ndeg_l}
-xmill vdd 0 slow pgc ngc pcb dp dn xn xp  dac_miller_cell  pdeg_l={dac_copy_pdeg_l} ndeg_l={dac_copy_ndeg_l}
+xmain vdd 0 pg  ng  dp dn sp sn  dac_cell
+xcopy vdd 0 pgc ngc pcb dp dn xn xp  dac_copy_cell
+xmill vdd 0 slow pgc ngc pcb dp dn xn xp  dac_miller_cell
 vsp   sp 0  {vcm}
 vsn   sn 0  {vcm}
 vxp   xp 0  {vcm}

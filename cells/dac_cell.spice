@@ -49,10 +49,8 @@ xr1 s vss vss  res_dac_copy_n
 * DAC cell
 * ------------------------------------------------------------------------------
 * The source current goes to outa while ga is low and to outb while gb is
-* low. The drivers never hold ga and gb high together. The cells still
-* accept pdeg_l and ndeg_l, which some benches pass, but their
-* degenerations are the fixed pieces above.
-.subckt dac_cell vdd vss pg ng ga gb outa outb params: pdeg_l=100 ndeg_l=100
+* low. The drivers never hold ga and gb high together.
+.subckt dac_cell vdd vss pg ng ga gb outa outb
 xsource vdd vss pg tail  dac_psource
 
 * small switches for low charge injection
@@ -69,7 +67,7 @@ xsinkb vss ng outb  dac_nsink
 * Each switch feeds x1 through its own cascode, so the tail sits at a fixed
 * level and no longer takes the x1 step between outa and outb at each change
 * of decision.
-.subckt dac_copy_cell vdd vss pg ng pcb ga gb outa outb params: pdeg_l=100 ndeg_l=100
+.subckt dac_copy_cell vdd vss pg ng pcb ga gb outa outb
 * W/L 16 keeps Vdsat near 0.1 V under the cascode at ss_cold
 xsource vdd vss pg tail  dac_copy_psource
 
@@ -90,7 +88,7 @@ xsinkb vss ng outb  dac_copy_nsink
 * ------------------------------------------------------------------------------
 * A copy cell scaled to 0.23 of the DAC current, on in fast speed only. With
 * the assist's Miller legs it supplies the current of OTA1's Miller capacitor.
-.subckt dac_miller_cell vdd vss slow pg ng pcb ga gb outa outb params: pdeg_l=100 ndeg_l=100
+.subckt dac_miller_cell vdd vss slow pg ng pcb ga gb outa outb
 * Copy source, cascodes and sinks at 0.23 of the width and 1/0.23 of the
 * resistor. The speed switches sit at the resistor ends, so that no switch
 * leakage reaches the shared gate nets pg and ng.
