@@ -588,20 +588,23 @@ tall beside their transistor rows, so the drawn column grew from 363.9 x
 675.2 um to 363.9 x 1546.4 um. The floorplan is left for the redrawing.
 
 9.12 With integ1's layout key in `signoff/ctdsm.toml` (tried and taken out
-again, 9.18), three benches that read integ1's devices by name stopped with
-"no such device": startup read
-the master bias in OTA1's reference device, dac_op each DAC cell's
-transistors, and assist OTA1's inner nets by their hierarchical names. The
-extracted netlist keeps the schematic's inner net names (xota_d1,
-xdacm_xsource_s) but not its device names. startup now reads the master
+again, 9.18), two benches that read integ1's devices by name stopped with
+"no such device": startup read the master bias in OTA1's reference device,
+and dac_op each DAC cell's transistors. The extracted netlist keeps the
+schematic's inner net names (flattened, as xota_d1 and xdacm_xsource_s) but
+not its device names, and signoff maps a hierarchical probe such as
+v(xint1.xdacm.xsource.s) onto the flattened net, as the crossed run of 9.19
+showed with dac_op on the extracted integ1. startup now reads the master
 bias through an ammeter on OTA1's bias sink, and dac_op reads each cell's
 current as the drop across its own degeneration over the value of the same
 pieces, measured in the bench off the circuit at 1 uA. On the schematic the
 drops give the same main-cell match as the device currents did (0.0132 % at
-tt). assist and dac_op name integ1's inner nets hierarchically again, since
-`signoff/ctdsm.toml` simulates the schematic. The DAC replica fault
-had to keep the replica's instance name, so that dac_op still reads the
-short replica (4.24 % at tt with the patch, limit 1 %).
+tt). copy_swing read its cells the same way but over one-piece copies of the
+degenerations, which differ from the drawn pieces by their contact heads,
+and now takes the drawn pieces too (copy_swing_err 2.98 % at ff_hot, as
+before). The DAC replica fault had to keep the replica's instance name, so
+that dac_op still reads the short replica (4.24 % at tt with the patch,
+limit 1 %).
 
 9.13 integ2's wire loads were 20 fF on its summing nodes and outputs. They
 now take the totals of the like nets in integ1's extraction (215 fF on each
