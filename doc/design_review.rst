@@ -605,7 +605,7 @@ is covered by the findings and runs listed below.
 ===========================
 
 The ``signoff run signoff/ctdsm.toml`` made by ``.ci/run`` in a clean clone
-on 21 December 2026 at commit 098e1dd (schematic netlists, integ1
+on 21 December 2026 at commit 6f8e0e1 (schematic netlists, integ1
 included) met every locked row whose part exists, at every corner and under
 mismatch, and the three mismatch-margin rows (lowest -0.86 % of FS, slow
 speed, against -0.54 % in the run before the resistor pieces and the leaner
@@ -625,7 +625,7 @@ locked margin rows met on the extracted netlist at tt, ss_cold and ff_hot
 within 0.0024 % of R_ref, and the noise rows on the extracted integ1 (at most
 32.2 uVrms fast and 16.9 uVrms slow). The planted layout fault failed lvs as
 it must, and the configuration ended ``SIGNOFF PASS``. The README's tables
-are written from both runs' values, and the run took 3,756 s.
+are written from both runs' values, and the run took 3,380 s.
 
 The block benches were then run once at the twelve crossed corners with
 integ1 extracted (design notes 9.19). dac_op and startup's operating point

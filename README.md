@@ -49,7 +49,7 @@ The pins of the top level `ctdsm` are listed below.
 
 Every figure of the first table comes from ngspice in the `signoff run
 signoff/ctdsm.toml` that `.ci/run` made in a clean clone on 21 December 2026 at
-commit 098e1dd (Section 3). That configuration simulates every block as its
+commit 6f8e0e1 (Section 3). That configuration simulates every block as its
 schematic (kit devices with junction areas), integ1 included. The first
 integrator is drawn and checked (Section 2.1), but its extracted netlist
 makes a whole-loop clock about 1.5 times as dear as the first cut's
@@ -160,7 +160,7 @@ status, are listed below.
 | copy_tail_step_slow | <= 50 mV | 9.2 | ff_hot | schematic | met |
 | sum_excursion_fast | <= 10 mV | 41.12 | ss_cold | schematic | missed |
 | sum_excursion_slow | <= 10 mV | 27.42 | ss_cold | schematic | missed |
-| copy_swing_err | <= 5 % | 2.975 | ff_hot | schematic | met |
+| copy_swing_err | <= 5 % | 2.984 | ff_hot | schematic | met |
 | assist_err | <= 10 % | 3.908 | ff_hot | schematic | met |
 | gm_pm_fast | >= 55 deg | 90.63 | ff_hot | schematic | met |
 | gm_pm_slow | >= 55 deg | 91.3 | ff_hot | schematic | met |
@@ -187,7 +187,7 @@ is shown below.
 ![integ1 layout](doc/integ1_layout.png)
 
 The rows of `signoff/integ1.toml`, from that configuration's run in the same
-CI (commit 098e1dd; integ1 from its extracted layout, the benches' other blocks
+CI (commit 6f8e0e1; integ1 from its extracted layout, the benches' other blocks
 from their schematics), are listed below. The configuration ended
 `SIGNOFF PASS`.
 
@@ -226,12 +226,12 @@ found at the crossed corners (design notes Sections 7, 8.7 and 9.14).
 ## 3. Verification time
 
 `.ci/run` was timed in a clean clone of this repository with an empty HOME
-on 8 cores on 21 December 2026, at commit 098e1dd, with nothing else running on the
-machine: 3756 s (63 minutes) in all. `signoff/ctdsm.toml` took
-3604 s for its benches and 74 s for its planted faults (both caught), and
+on 8 cores on 21 December 2026, at commit 6f8e0e1, with nothing else running on the
+machine: 3380 s (56 minutes) in all. `signoff/ctdsm.toml` took
+3251 s for its benches and 56 s for its planted faults (both caught), and
 ended `SIGNOFF OPEN`: every row that failed is listed in `signoff/pending`.
-`signoff/integ1.toml`, which runs beside it, took about 110 s (DRC 24 s, LVS 6 s,
-extraction 5 s, its benches 68 s, the layout fault 8 s, caught) and ended
+`signoff/integ1.toml`, which runs beside it, took about 105 s (DRC 22 s, LVS 6 s,
+extraction 6 s, its benches 63 s, the layout fault 8 s, caught) and ended
 `SIGNOFF PASS`. The tables above come from this run.
 
 The whole-loop benches dominate: the locked rows need about 13,000 clocks
@@ -255,7 +255,7 @@ at every iteration. Its 1,195 wiring capacitors cost nothing measurable. CI
 on the schematic is over the 30 minutes aimed at and the 45 minutes
 targeted. With the extracted integ1 the whole-loop benches would take about
 1.5 times as long. The CI of the previous landing took 6,723 s for a circuit
-that costs about as much a clock, 1.8 times this idle run, so the 120-minute
+that costs about as much a clock, twice this idle run, so the 120-minute
 limit leaves no room for that, and `signoff/ctdsm.toml` keeps integ1's
 schematic.
 
