@@ -74,6 +74,9 @@ RULES = {
     "integ2_loop": [
         ("y2_op_ok", "within:50", cases("y2{side}_op_{speed}_mv", side="pn", speed=SPEEDS)),
     ],
+    "integ2_map": [
+        ("y2_op_ok", "within:50", cases("y2{side}_op_{speed}_mv", side="pn", speed=SPEEDS)),
+    ],
     "startup": [
         ("op_match_err_pct", "max", ["ibias_op_err_pct", "iref_op_err_pct"]),
     ],

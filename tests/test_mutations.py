@@ -12,9 +12,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 FOLDERS = ("meas", "benches", "loop", "tests")
 CHECKS = ["tests/test_known_answers.py", "tests/test_bitstream.py", "tests/test_loopgain.py",
-          "tests/test_loop_options.py", "tests/test_worst.py"]
+          "tests/test_loop_options.py", "tests/test_worst.py", "tests/test_integ2_map.py"]
 PATCHES = ["meas_error_half", "meas_report_half", "dc_schedule_sign", "loopgain_no_interpolation",
-           "loop_options_self", "dc_power_lowest", "worst_last_case"]
+           "loop_options_self", "dc_power_lowest", "worst_last_case", "integ2_map_prop_sign"]
 
 
 def copy_project(target):
