@@ -4,7 +4,7 @@
 
 .include loop_values.spice
 .include ota.spice
-.include cap_bank.spice
+.include integ2_bank.spice
 
 .subckt integ2 vdd vss slow vcm x1p x1n ib_ota2 o2p o2n y2p y2n
 
@@ -25,14 +25,10 @@ xota    vdd   vss   slow ib_ota2 vcm s2n s2p o2p o2n y2p y2n ota
 * Feedback networks
 * ------------------------------------------------------------------------------
 
-xc2p    vdd   vss   slow vcm s2p zp cap_bank w={c2_w} l={c2_l}
-xc2n    vdd   vss   slow vcm s2n zn cap_bank w={c2_w} l={c2_l}
+xbankp  vdd   vss   slow vcm s2p zp y2p x1p integ2_bank
+xbankn  vdd   vss   slow vcm s2n zn y2n x1n integ2_bank
 xrzp    zp    y2p   vss  res_rz
 xrzn    zn    y2n   vss  res_rz
-
-* 0.31 pF lead, near the divider R2 Cs = R_z Cl of the wired summing node
-xclp    y2p   s2p   sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
-xcln    y2n   s2n   sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -160,14 +160,17 @@ The findings are listed with severity, fix and coverage in the table below.
      - Above about 110 kHz OTA2's feedback is R_z against R2, so the
        summing-node capacitance adds a pole near 1 MHz to OTA2's loop.
      - medium
-     - A 0.2 pF lead capacitor from y2 to OTA2's summing node; OTA2's
-       stability is measured in place, in both speeds.
-     - integ2_loop: lowest margin 63.9 degrees. ``loop/ntf_map.py`` takes
-       OTA2's closed-loop lag (1 / 2 pi f_c from integ2_loop, 0.09 to 0.13 T
-       fast) at each corner and prints the NTF over the RC spread: the
-       out-of-band gain rises to 1.5 to 2.1 and the ideal peak SQNR stays
-       82.0 to 85.1 dB. A fit with the lag gave no better loop (-1.0 to
-       +0.2 dB), so the sizes stay.
+     - A lead capacitor from y2 to OTA2's summing node (0.13 pF fast,
+       0.48 pF slow) and a feed-forward capacitor across R2 that cancels
+       its pole, with C2 and R_z sized around both by ``loop/ntf_map.py``
+       (L28); OTA2's stability is measured in place, in both speeds.
+     - integ2_loop: lowest margin 68.3 degrees. integ2_map (rows
+       integ2_int and integ2_prop): 0.968 to 1.004 of the mapping's
+       coefficients. ``loop/ntf_map.py`` prints the NTF of the loop as
+       built, with integ2's lag from integ2_map (0.11 to 0.19 T fast, 0.04
+       to 0.08 T slow), over the RC spread: the out-of-band gain is 1.50 to
+       2.36 and the ideal peak SQNR 80.8 to 84.5 dB. A fit with the lag gave
+       no better loop (-0.7 to +0.1 dB), so the sizes stay.
    * - C3
      - A DAC servo that mirrors its tail from its own output stays off when
        vref arrives after vdd.
@@ -541,6 +544,13 @@ The findings are listed with severity, fix and coverage in the table below.
      - Open. integ1 is redrawn by a short script with a placement table
        and explicit paths once the whole specification is built.
      - integ1.area_um2 of the redrawn block, not yet drawn.
+   * - L28
+     - Fast speed: the 0.31 pF lead across one C2 unit gave integ2 0.81 of
+       a2 and a pole near fclk/3.5.
+     - low
+     - A feed-forward capacitor across R2 cancels the pole, and C2 and R_z
+       are resized.
+     - integ2_map: 0.968 or more.
 
 Smaller repairs: startup compares its settled currents with the operating
 point (row startup_op_match, limit 1 %, at most 0.027 %), noise reads the

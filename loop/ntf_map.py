@@ -3,8 +3,9 @@
 # ntf_map.py    NTF synthesis and NRZ loop mapping to kit sizes
 # ==============================================================================
 """Synthesise the second-order NTF, map it to the continuous-time loop
-L(s) = A/(sT)^2 + B/(sT) with a delayed NRZ DAC pulse, and write the
-res_high_po lengths and cap_mim_m3_1 sizes as .param lines."""
+L(s) = A/(sT)^2 + B/(sT) with a delayed NRZ DAC pulse, size integ2's
+network around OTA2's phase lead, and write the res_high_po lengths and
+cap_mim_m3_1 sizes as .param lines."""
 
 import argparse
 import sys
@@ -34,14 +35,22 @@ SLOW_BANK = 8
 
 RC_SPREAD = {"rc_low": 0.78, "nominal": 1.0, "rc_high": 1.24}
 
-# OTA2's closed-loop lag, 1 / (2 pi f_c) at the differential crossover f_c
-# that integ2_loop gives on the schematic at each corner (fast, slow), s
-OTA2_LAG = {
-    "tt":      (51.8e-9, 308e-9),
-    "ss_cold": (65.2e-9, 371e-9),
-    "ff_hot":  (42.9e-9, 245e-9),
+# OTA2's phase lead from y2 to its summing node, against the summing node's
+# capacitance, fast and slow (integ2_loop). The slow crossover sits near the
+# summing-node pole, so the slow bank adds lead.
+LEAD = 0.13e-12
+LEAD_SLOW = 0.48e-12
+
+# integ2's equivalent first-order lag against its own network, from the
+# phase of y2/x1 at fclk/8 that integ2_map gives on the schematic at each
+# corner (fast, slow), s
+INTEG2_LAG = {
+    "tt":      (69.6e-9, 232e-9),
+    "ss_cold": (92.7e-9, 323e-9),
+    "ff_hot":  (51.9e-9, 161e-9),
 }
 CORNER_RC = {"tt": 1.0, "ss_cold": 1.24, "ff_hot": 0.78}
+TAPS = 8                   # realised loop numerator, from z^0
 
 # ------------------------------------------------------------------------------
 # Kit device equations (nominal corner)
@@ -166,19 +175,26 @@ def fit_coefficients(num, den, td, count=16, lag=0.0):
     return a_coef, b_coef
 
 
+def loop_numerator(samples, taps=6):
+    """Numerator of L(z) over (1 - z^-1)^2, from z^0, of pulse samples
+    n = 1, 2, ..."""
+    return np.convolve(np.concatenate([[0.0], samples]), [1.0, -2.0, 1.0])[:taps]
+
+
 def realised_loop(a_coef, b_coef, td, taps=6, lag=0.0):
     """Numerator of the realised L(z) over (1 - z^-1)^2, from z^0."""
     double, single = pulse_samples(td, taps + 4, lag)
-    samples = np.concatenate([[0.0], a_coef * double + b_coef * single])
-    numerator = np.convolve(samples, [1.0, -2.0, 1.0])[:taps]
-    return numerator
+    return loop_numerator(a_coef * double + b_coef * single, taps)
 
 
-def realised_ntf(a_coef, b_coef, td, lag=0.0):
-    loop_num = realised_loop(a_coef, b_coef, td, lag=lag)
+def ntf_of(loop_num):
     base = np.zeros(len(loop_num))
     base[:3] = [1.0, -2.0, 1.0]
     return base, base + loop_num
+
+
+def realised_ntf(a_coef, b_coef, td, lag=0.0):
+    return ntf_of(realised_loop(a_coef, b_coef, td, lag=lag))
 
 
 def out_of_band_gain(num, den, points=4096):
@@ -233,12 +249,71 @@ def peak_sqnr(loop_num, points=1 << 16):
 # ------------------------------------------------------------------------------
 
 def component_values(a_coef, b_coef):
+    """Element values of both integrators. The lead across integ2's feedback
+    takes its part of C2, which R_z makes up, and puts a pole R_z C2 C_l /
+    (C2 + C_l) into the proportional path. The feed-forward capacitor across
+    R2, b C_l, places the matching zero, so y2/x1 = -(a2/sT + b) exactly in
+    fast speed. In slow speed the added C2 units make up the larger lead, so
+    a2 holds, but the feed-forward is not scaled with the lead, because a
+    larger one loads x1 and raised OTA1's change charge in slow speed by half.
+    The slow loop as built is therefore close to the mapping, not exact, and
+    main() prints it."""
     a2 = a_coef * Y2_SCALE / A1
     b = b_coef * Y2_SCALE / A1
     c1 = T_FAST / (A1 * R_IN)
-    c2 = T_FAST / (a2 * R_2)
-    r_z = b * R_2
-    return {"a2": a2, "b": b, "c1": c1, "c2": c2, "r_z": r_z}
+    c_total = T_FAST / (a2 * R_2)
+    c2 = c_total - LEAD
+    return {
+        "a2": a2, "b": b, "c1": c1, "c_total": c_total,
+        "c2": c2,
+        "c2_added": c_total - (LEAD_SLOW - LEAD) / (SLOW_BANK - 1),
+        "lead": LEAD,
+        "lead_added": LEAD_SLOW - LEAD,
+        "feed": b * LEAD,
+        "r_z": b * R_2 * c_total / c2,
+    }
+
+
+# ------------------------------------------------------------------------------
+# integ2 as built
+# ------------------------------------------------------------------------------
+
+def integ2_network(values, slow=False, scale=1.0):
+    """R2, R_z, C2, lead and feed-forward of one speed, with every
+    capacitor scaled by an RC spread."""
+    c2 = values["c2"] + (SLOW_BANK - 1) * values["c2_added"] * slow
+    lead = values["lead"] + values["lead_added"] * slow
+    return {"r2": R_2, "r_z": values["r_z"], "c2": c2 * scale,
+            "lead": lead * scale, "feed": values["feed"] * scale}
+
+
+def integ2_response(network):
+    """y2/x1 of the network with an ideal amplifier, as -(num/den) in s:
+    (1 + s R_z C2)(1 + s R2 C_ff) / (s R2 (C2 + C_l + s R_z C2 C_l))."""
+    r2, r_z, c2 = network["r2"], network["r_z"], network["c2"]
+    lead, feed = network["lead"], network["feed"]
+    num = np.polymul([r_z * c2, 1.0], [r2 * feed, 1.0])
+    den = [r2 * r_z * c2 * lead, r2 * (c2 + lead), 0.0]
+    return num, den
+
+
+def network_samples(values, slow, scale, td, count, lag=0.0, steps=2000):
+    """Samples n = 1..count of the loop as built, divided by the y2 scale
+    so that it compares with A/(sT)^2 + B/(sT), for an NRZ pulse of one
+    period from td: integ1 as a1/(sT), integ2 as its network, and a
+    first-order lag of `lag` periods for OTA2."""
+    period = T_SLOW if slow else T_FAST
+    a1 = period / (R_IN * values["c1"] * (SLOW_BANK if slow else 1) * scale)
+    num, den = integ2_response(integ2_network(values, slow, scale))
+    # normalised frequency p = s T
+    num = np.asarray(num) / period ** np.arange(len(num) - 1, -1, -1)
+    den = np.asarray(den) / period ** np.arange(len(den) - 1, -1, -1)
+    num = np.polymul(num, [a1 / Y2_SCALE])
+    den = np.polymul(np.polymul(den, [1.0, 0.0]), [lag, 1.0])
+    t = np.linspace(0.0, count, count * steps + 1)
+    pulse = ((t >= td) & (t < td + 1)).astype(float)
+    _, response, _ = signal.lsim((num, den), pulse, t, interp=False)
+    return response[steps::steps]
 
 
 # DAC degenerations as fractions of the one-piece R_in length (at the R_in
@@ -287,10 +362,14 @@ def param_lines(values):
         "rz": (RES_W, res_length(RES_W, values["r_z"])),
         "c1": (mim_side(values["c1"]),) * 2,
         "c2": (mim_side(values["c2"]),) * 2,
+        "c2a": (mim_side(values["c2_added"]),) * 2,
+        "lead": (mim_side(values["lead"]),) * 2,
+        "leada": (mim_side(values["lead_added"]),) * 2,
+        "feed": (mim_side(values["feed"]),) * 2,
     }
     lines = []
     for name, (width, length) in sizes.items():
-        lines.append(f".param {name}_w = {width:<8.4g} {name}_l = {length:.5g}")
+        lines.append(f".param {name + '_w':<8s}= {width:<9.5g}{name + '_l':<8s}= {length:.5g}")
     lines.append("* DAC degenerations, one piece at the R_in width")
     rin_l = float("%.5g" % sizes["rin"][1])
     for name, fraction in DAC_FRACTIONS.items():
@@ -329,7 +408,8 @@ def write_values(path, values, a_coef, b_coef):
         "* loop_values.spice    loop coefficients as kit device sizes",
         banner,
         "* Generated by loop/ntf_map.py from A = %.4f, B = %.4f; do not edit." % (a_coef, b_coef),
-        "* C1 and C2 are one bank unit (fast speed); slow adds seven more.",
+        "* C1 and C2 are the fast-speed units; slow adds seven more, of c1 and c2a.",
+        "* lead and feed sit across integ2's feedback and R2; slow adds leada.",
         *param_lines(values),
         "",
         "* " + "-" * 78,
@@ -366,35 +446,39 @@ def main(argv=None):
     a_coef, b_coef = fit_coefficients(num, den, td_fast)
     print("fitted at td = %.1f %% of T: A = %.4f  B = %.4f" % (100 * td_fast, a_coef, b_coef))
 
-    # A fit that takes OTA2's lag in gives no better loop at the corners
-    # (fast, 2^16 points: peak SQNR -0.6 dB at tt, -1.0 dB at ss_cold and
-    # +0.2 dB at ff_hot), so the sizes stay those of the fit without it and
-    # the lag is shown below.
-    lag_fast = OTA2_LAG["tt"][0] / T_FAST
+    # A fit that takes integ2's lag at tt in gives no better loop at the
+    # corners (fast, 2^16 points, each corner's RC and lag: peak SQNR -0.6 dB
+    # at tt, -0.7 dB at ss_cold and +0.1 dB at ff_hot), so the sizes stay
+    # those of the fit without it and the lag is shown below.
+    lag_fast = INTEG2_LAG["tt"][0] / T_FAST
     a_lag, b_lag = fit_coefficients(num, den, td_fast, lag=lag_fast)
-    print("fitted with OTA2's lag of %.1f %% of T (tt, fast): A = %.4f  B = %.4f, not used"
+    print("fitted with integ2's lag of %.1f %% of T (tt, fast): A = %.4f  B = %.4f, not used"
           % (100 * lag_fast, a_lag, b_lag))
 
     values = component_values(a_coef, b_coef)
-    print("a1 = %.3f  a2 = %.4f  b = %.4f  C1 = %.3f pF  C2 = %.3f pF  R_z = %.4g Ohm"
-          % (A1, values["a2"], values["b"], values["c1"] * 1e12, values["c2"] * 1e12, values["r_z"]))
+    print("a1 = %.3f  a2 = %.4f  b = %.4f  C1 = %.3f pF  R_z = %.4g Ohm"
+          % (A1, values["a2"], values["b"], values["c1"] * 1e12, values["r_z"]))
+    print("C2 = %.3f pF (%.3f pF with the lead)  lead %.3f pF (slow %.3f pF)  feed-forward %.4f pF"
+          % (values["c2"] * 1e12, values["c_total"] * 1e12, LEAD * 1e12, LEAD_SLOW * 1e12,
+             values["feed"] * 1e12))
 
-    # Each corner's OTA2 lag over the whole RC spread, the corner's own RC marked
-    for corner, lags in OTA2_LAG.items():
+    # The loop as built, with each corner's integ2 lag over the whole RC
+    # spread, the corner's own RC marked
+    for corner, lags in INTEG2_LAG.items():
         for speed, td_s, period, lag_s in (("fast", args.td_fast, T_FAST, lags[0]),
                                            ("slow", args.td_slow, T_SLOW, lags[1])):
             td, lag = td_s / period, lag_s / period
             for label, scale in RC_SPREAD.items():
-                a_k, b_k = a_coef / scale ** 2, b_coef / scale
-                base, full = realised_ntf(a_k, b_k, td, lag)
+                samples = network_samples(values, speed == "slow", scale, td, TAPS + 4, lag)
+                loop_num = loop_numerator(samples, TAPS)
+                base, full = ntf_of(loop_num)
                 gain = out_of_band_gain(base, full)
                 own = "*" if scale == CORNER_RC[corner] else " "
                 line = "%-7s %s lag %4.1f %% %-8s RC x%.2f%s NTF den %s  |NTF|max %.3f" % (
                     corner, speed, 100 * lag, label, scale, own,
                     np.array2string(full[:4], precision=4), gain)
                 if not args.no_sqnr:
-                    line += "  peak SQNR %.1f dB" % peak_sqnr(
-                        realised_loop(a_k, b_k, td, lag=lag), args.points)
+                    line += "  peak SQNR %.1f dB" % peak_sqnr(loop_num, args.points)
                 print(line)
 
     write_values(args.out, values, a_coef, b_coef)

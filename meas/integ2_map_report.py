@@ -4,8 +4,9 @@
 # ==============================================================================
 """Reads the figures that integ2_map.sp echoes into run.log and prints, for
 each speed, integ2's integrating coefficient at fclk/128 and proportional
-coefficient at fclk/8 over the mapping's a2 and b, then the operating-point
-figures of run.log. integ2 inverts, so y2/x1 = -(a2 / sT + b)."""
+coefficient at fclk/8 over the mapping's a2 and b, and its equivalent lag
+against its own network at fclk/8, then the operating-point figures of
+run.log. integ2 inverts, so y2/x1 = -(a2 / sT + b)."""
 
 import argparse
 import math
@@ -14,6 +15,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "loop"))
+
+import numpy as np  # noqa: E402
 
 import ntf_map  # noqa: E402
 from oplog import report as op_report  # noqa: E402
@@ -46,16 +49,33 @@ def check_frequency(name, frequency, period, divider):
         raise DataError(f"{name}: {frequency:.6g} Hz, expected fclk/{divider} = {expected:.6g} Hz")
 
 
+def network_lag(response, frequency, speed, rc, values):
+    """Equivalent first-order lag, s, of the measured y2/x1 against the
+    network as built at this corner with an ideal amplifier, from the phase
+    alone. A phase lead gives a negative lag; a phase beyond 90 degrees is
+    a wrong sign or a broken loop and fails."""
+    num, den = ntf_map.integ2_response(ntf_map.integ2_network(values, speed == "slow", rc))
+    s = 2j * math.pi * frequency
+    ideal = -np.polyval(num, s) / np.polyval(den, s)
+    phase = -np.angle(response / ideal)
+    if abs(phase) >= math.pi / 2:
+        raise DataError(f"{speed}: phase {math.degrees(phase):.1f} deg against the network")
+    return math.tan(phase) / (2 * math.pi * frequency)
+
+
 def coefficients(found, speed, rc, values):
-    """(integrating, proportional) of one speed over the mapping's a2 and b."""
+    """(integrating, proportional, lag) of one speed, the first two over the
+    mapping's a2 and b, the lag in periods."""
     period = PERIODS[speed]
-    f_low, h_im_low, f_high, h_re_high = case_values(found, [
-        f"f_{speed}_low_hz", f"h_im_{speed}_low", f"f_{speed}_high_hz", f"h_re_{speed}_high"])
+    f_low, h_im_low, f_high, h_re_high, h_im_high = case_values(found, [
+        f"f_{speed}_low_hz", f"h_im_{speed}_low", f"f_{speed}_high_hz", f"h_re_{speed}_high",
+        f"h_im_{speed}_high"])
     check_frequency(f"f_{speed}_low_hz", f_low, period, LOW_DIVIDER)
     check_frequency(f"f_{speed}_high_hz", f_high, period, HIGH_DIVIDER)
     integrating = h_im_low * 2 * math.pi * f_low * period
     proportional = -h_re_high
-    return integrating * rc / values["a2"], proportional / values["b"]
+    lag = network_lag(complex(h_re_high, h_im_high), f_high, speed, rc, values)
+    return integrating * rc / values["a2"], proportional / values["b"], lag / period
 
 
 def figures(text):
@@ -67,8 +87,9 @@ def figures(text):
     rc = corner_rc(r2_ohm, c_ref_farad)
     results = [("corner_rc", rc)]
     for speed in PERIODS:
-        integrating, proportional = coefficients(found, speed, rc, values)
-        results += [(f"int_{speed}", integrating), (f"prop_{speed}", proportional)]
+        integrating, proportional, lag = coefficients(found, speed, rc, values)
+        results += [(f"int_{speed}", integrating), (f"prop_{speed}", proportional),
+                    (f"lag_{speed}_pct", 100 * lag)]
     return results
 
 

@@ -98,3 +98,61 @@ def test_a_value_below_the_heads_fails():
         ntf_map.res_pieces(0.35, 1500.0, multiple=2)
     with pytest.raises(ValueError):
         ntf_map.res_pieces(0.35, -500e3)
+
+
+def mapped_values():
+    num, den = ntf_map.synthesise_ntf()
+    a_coef, b_coef = ntf_map.fit_coefficients(num, den, ntf_map.TD_FAST / ntf_map.T_FAST)
+    return a_coef, b_coef, ntf_map.component_values(a_coef, b_coef)
+
+
+def test_fast_network_realises_the_mapping_exactly():
+    _, _, values = mapped_values()
+    num, den = ntf_map.integ2_response(ntf_map.integ2_network(values, slow=False))
+    for frequency in (100.0, 16e3, 256e3, 2e6):
+        s = 2j * np.pi * frequency
+        built = np.polyval(num, s) / np.polyval(den, s)
+        mapped = values["a2"] / (s * ntf_map.T_FAST) + values["b"]
+        assert built == pytest.approx(mapped, rel=1e-9)
+
+
+def test_slow_network_keeps_a2_and_the_bank_ratio():
+    _, _, values = mapped_values()
+    fast = ntf_map.integ2_network(values, slow=False)
+    slow = ntf_map.integ2_network(values, slow=True)
+    assert slow["c2"] + slow["lead"] == pytest.approx(8 * (fast["c2"] + fast["lead"]), rel=1e-12)
+    assert slow["lead"] == pytest.approx(ntf_map.LEAD_SLOW, rel=1e-12)
+    num, den = ntf_map.integ2_response(slow)
+    s = 2j * np.pi * 1.0
+    assert (np.polyval(num, s) / np.polyval(den, s) * s * ntf_map.T_SLOW).real == pytest.approx(
+        values["a2"], rel=1e-4)
+
+
+def test_network_samples_are_the_pulse_samples_of_a_and_b():
+    a_coef, b_coef, values = mapped_values()
+    td = ntf_map.TD_FAST / ntf_map.T_FAST
+    double, single = ntf_map.pulse_samples(td, 8)
+    built = ntf_map.network_samples(values, False, 1.0, td, 8)
+    assert built == pytest.approx(a_coef * double + b_coef * single, abs=2e-3)
+    lagged = ntf_map.network_samples(values, False, 1.0, td, 8, lag=0.1)
+    double, single = ntf_map.pulse_samples(td, 8, lag=0.1)
+    assert lagged == pytest.approx(a_coef * double + b_coef * single, abs=2e-3)
+
+
+def test_rc_spread_scales_a_and_b():
+    a_coef, b_coef, values = mapped_values()
+    td = ntf_map.TD_FAST / ntf_map.T_FAST
+    double, single = ntf_map.pulse_samples(td, 8)
+    built = ntf_map.network_samples(values, False, 1.24, td, 8)
+    assert built == pytest.approx(a_coef / 1.24 ** 2 * double + b_coef / 1.24 * single, abs=2e-3)
+
+
+def test_a_lead_without_feed_forward_breaks_the_ntf():
+    _, _, values = mapped_values()
+    td = ntf_map.TD_FAST / ntf_map.T_FAST
+    built = ntf_map.loop_numerator(ntf_map.network_samples(values, False, 1.0, td, 12), 8)
+    assert ntf_map.out_of_band_gain(*ntf_map.ntf_of(built)) == pytest.approx(1.53, abs=0.01)
+    bare = dict(values, c2=values["c_total"], feed=0.0, r_z=values["b"] * ntf_map.R_2,
+                lead=ntf_map.mim_value(12.5, 12.5))
+    broken = ntf_map.loop_numerator(ntf_map.network_samples(bare, False, 1.0, td, 12), 8)
+    assert ntf_map.out_of_band_gain(*ntf_map.ntf_of(broken)) > 2.5

@@ -67,7 +67,11 @@ decimator have no figure, because those parts are not built yet.
 The assist is shown by ota1_share_fast and ota1_share_slow: the rms current
 of OTA1's output stage over the rms current through C1, in the running loop
 at +0.5 FS. The mismatch margin rows (`*_3sigma`) hold the mean of the ten
-samples' signed errors, plus and minus three standard deviations.
+samples' signed errors, plus and minus three standard deviations. The rows
+integ2_int and integ2_prop compare integ2's y2/x1, read in place with the
+loop held, with the mapping's a2/sT + b: the integrating coefficient at
+fclk/128, scaled by the corner's R2 C product, and the proportional one at
+fclk/8.
 
 The rows of the specification and of the project, with their limits and
 status, are listed below.
@@ -281,7 +285,7 @@ The make targets are listed below.
 | `make layout` | draws the first integrator into `build/gds/integ1.gds` with `$PYTHON_EXE` |
 | `make signoff` | runs `signoff run` on the configuration |
 | `make crossed` | runs each block's shortest bench at the crossed corners of `benches/crossed.toml` (outside CI) |
-| `make values` | regenerates `cells/loop_values.spice` with `loop/ntf_map.py`, which also prints the realised NTF with OTA2's closed-loop lag at each corner over the RC spread, and its ideal peak SQNR |
+| `make values` | regenerates `cells/loop_values.spice` with `loop/ntf_map.py`, which also prints the NTF of the loop as built (integ2's network with its lag from integ2_map) at each corner over the RC spread, and its ideal peak SQNR |
 
 `.ci/run` runs `make setup`, `make check-values`, `make test` and `make
 layout`, then `signoff run` on every configuration in `signoff/`, and prints
@@ -293,10 +297,10 @@ The files are laid out as follows.
 
 | Path | Contents |
 |---|---|
-| `cells/` | one subcircuit a file: `bias`, `dac_bias`, `integ1`, `integ2`, `comp` (leaf cells), their sub-blocks `ota`, `cap_bank`, `dac_cell`, `gm_assist`, the top level `ctdsm` and the generated `loop_values` |
+| `cells/` | one subcircuit a file: `bias`, `dac_bias`, `integ1`, `integ2`, `comp` (leaf cells), their sub-blocks `ota`, `cap_bank`, `integ2_bank`, `dac_cell`, `gm_assist`, the top level `ctdsm` and the generated `loop_values` |
 | `benches/` | ngspice decks of the block benches; `loop_run.py` (whole-loop decks and runs), `dc.py` (DC levels), `transfer.py` (five-level staircase) and `loop_options.py` (error control against a tight reference), the whole-loop surroundings `loop_bench.inc`, the two DC servos of the held-loop benches `held_servo.inc`, `rin_ref.sp` (the drawn R_in against R_ref) and `crossed.toml` (crossed corners) |
-| `loop/ntf_map.py` | NTF synthesis, impulse-invariant mapping with the loop delay and OTA2's lag, kit sizes and resistor pieces |
-| `meas/` | bitstream means, phase margin by double injection, noise integration, assist share and change charge, worst cases of the block benches (`worst.py`), operating-point log reader |
+| `loop/ntf_map.py` | NTF synthesis, impulse-invariant mapping with the loop delay, integ2's network sized around OTA2's lead, kit sizes and resistor pieces |
+| `meas/` | bitstream means, phase margin by double injection, noise integration, assist share and change charge, integ2's coefficients against the mapping, worst cases of the block benches (`worst.py`), operating-point log reader |
 | `tests/` | tests of the measurement code and the loop mapping, written logs in `tests/cases/`; planted faults and planted measurement bugs in `tests/faults/` |
 | `layout/` | klayout.db scripts of the drawn first integrator: device shapes (`devices.py`), the C1 pair and the input resistor array (`passives.py`), `ota.py`, `dac.py`, `assist.py`, the top cell `integ1.py` and the picture `plot.py` |
 | `signoff/` | `ctdsm.toml` (the modulator), `integ1.toml` (the drawn first integrator), the locked limits files and `pending` |

@@ -619,7 +619,8 @@ current in the running loop at tt in fast speed, from 0.345 at 0.2 pF to
 0.362 at 0.31 pF and 0.409 at 0.39 pF (assist, schematic integ1), and to
 0.444 at 0.39 pF on the extracted integ1, against a row limit of 0.4. The
 cause was not isolated. xclp and xcln are now 0.31 pF (12.5 um square), with which
-the share reads 0.392 at ss_cold and 0.386 at ff_hot on the schematic.
+the share reads 0.392 at ss_cold and 0.386 at ff_hot on the schematic. Section 10
+replaces this lead.
 
 9.14 With the extracted integ1 in every bench, integ2_loop fell back to a
 transient at the locked corner ss_cold in fast speed (5 fallbacks, y2 at
@@ -739,3 +740,60 @@ preamp on the ib_comp sink has only 3.2 dB of gain in slow speed (7.3 dB at
 tt); every decision from 10 uV up was right, and fast speed passed. This
 came with the preamp of 9.3, since the first cut met every comparator row
 at every crossing (7.1). Neither case was mended in this change.
+
+## 10. integ2's lead and the loop mapping
+
+10.1 In fast speed the modulator did not realise the mapped NTF. integ2's
+0.31 pF lead from y2 to its summing node (9.13) sat across a single 1.32 pF
+C2 unit, so integ2's integrating coefficient fell to C2 / (C2 + C_l), 0.81
+of the mapping's, and its proportional path took a pole at R_z C2 C_l /
+(C2 + C_l), about fclk/3.5. `loop/ntf_map.py` had mapped A and B with
+OTA2's lag alone. The bench `integ2_map` now reads y2/x1 in place, with the
+loop held and balanced by the DC servos, and compares the integrating
+coefficient at fclk/128 (scaled by the corner's R2 C) and the proportional
+one at fclk/8 with the mapping's a2 and b (rows integ2_int_fast and _slow,
+integ2_prop_fast and _slow, limits 0.9 to 1.1). On the old integ2 it read
+0.80 for the fast integrating coefficient and 0.48, 0.42 and 0.53 for the
+fast proportional one at tt, ss_cold and ff_hot, with 0.91 to 0.93 in slow
+speed (`signoff sim` of integ2_map, schematic).
+
+10.2 A fit of A and B that takes the pole in as a lag cannot mend it: with a
+lag of 0.65 T the fitted loop's out-of-band gain stays at 3.3 in the
+mapping's own pulse-response method. The pole has to be cancelled. A
+feed-forward capacitor across R2 of R_z C2 C_l / ((C2 + C_l) R2), which is
+b C_l once C2 and R_z are resized, places the matching zero, and with C2 =
+C_t - C_l and R_z = b R2 C_t / C2 integ2's network is exactly -(a2/sT + b)
+with an ideal amplifier. The mapping now takes the lead in, sizes C2, R_z
+and the feed-forward around it, and prints the loop as built from the
+network itself (`integ2_network`, `network_samples`).
+
+10.3 Three ways of compensating OTA2 were tried and not kept, each with
+`signoff sim` of integ2_loop, integ2_map and assist at tt, ss_cold and
+ff_hot on scratch copies of the schematic.
+
+| Attempt | Result |
+|---|---|
+| no lead, OTA2's Miller zero moved onto the summing-node pole (nulling resistor 84 to 500 kOhm) | differential margins met from 400 kOhm, but the common-mode loop crossed at 15 MHz with 13 to 18 degrees (400 kOhm); 300 kOhm left 49.9 degrees, differential, slow, ff_hot |
+| lead and feed-forward switched with the bank (eight times each in slow speed) | exact in both speeds, margins 62 degrees or more, but copy_change_charge_slow rose from 25.6 to 39.7 fC (0.13 pF lead) and 50.9 fC (0.21 pF), because the 0.58 pF slow feed-forward loads x1 |
+| one fixed 0.13 pF lead, slow margin from OTA2's added slow Miller capacitor | differential margin in slow speed at ff_hot 45.3 degrees, 54.0 with the added capacitor at 20 um square |
+
+10.4 integ2 now has a 0.13 pF lead and a 0.071 pF feed-forward capacitor in
+both speeds, C2 of 1.207 pF and R_z of 1.209 MOhm, so fast speed realises
+the mapping exactly. The slow speed adds a 0.35 pF lead unit on the C2
+bank's switched bottom node (`cells/integ2_bank.spice`), and its seven
+added C2 units are sized so that C2 plus the lead is eight times the fast
+total. The feed-forward is not scaled, so the slow network is close to the
+mapping and not exact (out-of-band gain 1.63 against 1.51 with an ideal
+amplifier in the mapping). On the schematic at tt, ss_cold and ff_hot,
+integ2_map reads 0.989 to 0.992 and 0.993 to 0.994 for the integrating
+coefficients and 0.968 to 0.976 and 0.979 to 1.004 for the proportional ones
+(fast, slow), integ2_loop's lowest margin is 68.3 degrees (common mode,
+slow, ff_hot), and assist gives ota1_share_fast 0.340, copy_change_charge
+6.50 fC fast and 26.6 fC slow, and sum_excursion 41.0 and 27.4 mV, against
+0.392, 7.69 and 25.6 fC, and 41.1 and 27.4 mV before.
+
+10.5 integ2's closed loop is slower in fast speed than before, because the
+smaller lead gives OTA2 less feedback at high frequency. Its equivalent
+lag against its own network, from the phase at fclk/8, is 10.6 to 19.0 %
+of T in fast speed and 4.1 to 8.3 % in slow speed, and `make values` now
+prints the loop as built with these lags.
