@@ -38,7 +38,7 @@ The pins of the top level `ctdsm` are listed below.
 | Pin | Kind | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | analog in | differential input, full scale +-0.9 V (1.8 Vppd), common mode vcm |
+| inp, inn | analog in | differential input, full scale +-0.9 V (1.8 Vppd), common mode vcm, resistive, 0.25 MOhm per side (R_in, 0.5 MOhm into OTA1's virtual ground, in parallel with its copy R_g into the assist's conveyor at vcm), so a source resistance R_s per side adds a gain error of R_s / 0.25 MOhm |
 | vref | analog in | DAC reference, 0.900 V, gate load only |
 | vcm | analog in | common-mode reference, vdd / 2, gate load only |
 | clk | digital in | 2.048 MHz or 256 kHz, 50 % duty |
@@ -49,8 +49,9 @@ The pins of the top level `ctdsm` are listed below.
 
 Every figure of the first table comes from ngspice in the `signoff run
 signoff/ctdsm.toml` that `.ci/run` made in a clean clone on 21 December 2026 at
-commit 6f8e0e1 (Section 3). That configuration simulates every block as its
-schematic (kit devices with junction areas), integ1 included. The first
+commit 6f8e0e1 (Section 3). The whole-loop benches drive each input
+through 1 kOhm. That configuration simulates every block as its schematic
+(kit devices with junction areas), integ1 included. The first
 integrator is drawn and checked (Section 2.1), but its extracted netlist
 makes a whole-loop clock about 1.5 times as dear as the first cut's
 schematic clock (Section 3), which CI's time limit cannot carry yet.
