@@ -615,27 +615,30 @@ is covered by the findings and runs listed below.
 ===========================
 
 The ``signoff run signoff/ctdsm.toml`` made by ``.ci/run`` in a clean clone
-on 21 December 2026 at commit 6f8e0e1 (schematic netlists, integ1
+on 21 December 2026 at commit e62d972 (schematic netlists, integ1
 included) met every locked row whose part exists, at every corner and under
 mismatch, and the three mismatch-margin rows (lowest -0.86 % of FS, slow
 speed, against -0.54 % in the run before the resistor pieces and the leaner
-circuit; the cause was not analysed). power_fast read 74.2 uW and
-power_slow 39.6 uW at tt. The project rows copy_change_charge_fast (7.69 fC
-at ss_cold) and copy_change_charge_slow (25.6 fC at ff_hot) and the
-summing-node rows of L18 (41.1 and 27.4 mV at ss_cold) missed and are
+circuit; the cause was not analysed). power_fast read 74.3 uW and
+power_slow 39.6 uW at tt. integ2's coefficients read 0.968 to 1.004 of the
+mapping (L28). The project rows copy_change_charge_fast (6.08 fC at
+ss_cold) and copy_change_charge_slow (26.0 fC at ff_hot) and the
+summing-node rows of L18 (41.0 and 27.4 mV at ss_cold) missed and are
 listed in ``signoff/pending`` with their figures. ota1_share_fast read
-0.392 at ss_cold against 0.4. The rows of the model and the decimator are
+0.340 at tt against 0.4. The rows of the model and the decimator are
 pending, because those parts are not built yet. Both planted circuit faults
 were caught, and the configuration ended ``SIGNOFF OPEN``.
 
 The ``signoff run signoff/integ1.toml`` of the same CI judged the drawn
 first integrator: zero DRC errors in both decks, an LVS match, the four
 locked margin rows met on the extracted netlist at tt, ss_cold and ff_hot
-(lowest 57.5 degrees, differential, slow speed, ff_hot), the extracted R_in
+(lowest 57.0 degrees, differential, slow speed, ff_hot), the extracted R_in
 within 0.0024 % of R_ref, and the noise rows on the extracted integ1 (at most
 32.2 uVrms fast and 16.9 uVrms slow). The planted layout fault failed lvs as
 it must, and the configuration ended ``SIGNOFF PASS``. The README's tables
-are written from both runs' values, and the run took 3,380 s.
+are written from both runs' values. The run took 7,315 s on a machine about
+1.5 times slower than that of the 3,380 s run at commit 6f8e0e1 (design
+notes 10.6).
 
 The block benches were then run once at the twelve crossed corners with
 integ1 extracted (design notes 9.19). dac_op and startup's operating point

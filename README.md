@@ -49,7 +49,7 @@ The pins of the top level `ctdsm` are listed below.
 
 Every figure of the first table comes from ngspice in the `signoff run
 signoff/ctdsm.toml` that `.ci/run` made in a clean clone on 21 December 2026 at
-commit 6f8e0e1 (Section 3). The whole-loop benches drive each input
+commit e62d972 (Section 3). The whole-loop benches drive each input
 through 1 kOhm. That configuration simulates every block as its schematic
 (kit devices with junction areas), integ1 included. The first
 integrator is drawn and checked (Section 2.1), but its extracted netlist
@@ -80,13 +80,13 @@ status, are listed below.
 <!-- results: begin -->
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| dc_fast_p50 | <= 1 % of FS | 0.2059 | tt | schematic | met |
-| dc_fast_m30 | <= 1 % of FS | 0.1308 | ss_cold | schematic | met |
+| dc_fast_p50 | <= 1 % of FS | 0.1575 | ss_cold | schematic | met |
+| dc_fast_m30 | <= 1 % of FS | 0.1066 | tt | schematic | met |
 | dc_slow_p50 | <= 1 % of FS | 0.1453 | ff_hot | schematic | met |
-| dc_fast_p50_mismatch | <= 1 % of FS | 0.5693 | tt sample 1 | schematic | met |
-| dc_fast_m30_mismatch | <= 1 % of FS | 0.3779 | tt sample 1 | schematic | met |
+| dc_fast_p50_mismatch | <= 1 % of FS | 0.5329 | tt sample 1 | schematic | met |
+| dc_fast_m30_mismatch | <= 1 % of FS | 0.3731 | tt sample 8 | schematic | met |
 | dc_slow_p50_mismatch | <= 1 % of FS | 0.6056 | tt sample 1 | schematic | met |
-| transfer_fast | <= 1 % of FS | 0.2326 | tt | schematic | met |
+| transfer_fast | <= 1 % of FS | 0.1841 | tt | schematic | met |
 | transfer_slow | <= 1 % of FS | 0.1599 | tt | schematic | met |
 | agree_fast | <= 0.5 % of FS | none | | | not measured |
 | agree_slow | <= 0.5 % of FS | none | | | not measured |
@@ -96,17 +96,17 @@ status, are listed below.
 | sndr_slow_stretch | >= 78 dB | none | | | not measured |
 | noise_fast | <= 40 uVrms | 32.19 | ss_cold temp=85 | schematic | met |
 | noise_slow | <= 40 uVrms | 16.66 | ss_cold temp=85 | schematic | met |
-| power_fast | <= 150 uW | 74.19 | tt | schematic | met |
+| power_fast | <= 150 uW | 74.32 | tt | schematic | met |
 | power_slow | <= 45 uW | 39.64 | tt | schematic | met |
 | power_slow_stretch | <= 30 uW | 39.64 | tt | schematic | missed (stretch) |
-| integ1_pm_dm_fast | >= 55 deg | 89.26 | ff_hot | schematic | met |
-| integ1_pm_cm_fast | >= 55 deg | 81.05 | ff_hot | schematic | met |
-| integ1_pm_dm_slow | >= 55 deg | 71.27 | ff_hot | schematic | met |
-| integ1_pm_cm_slow | >= 55 deg | 69.34 | ff_hot | schematic | met |
-| integ2_pm_dm_fast | >= 55 deg | 93.45 | ff_hot | schematic | met |
-| integ2_pm_cm_fast | >= 55 deg | 81.31 | ff_hot | schematic | met |
-| integ2_pm_dm_slow | >= 55 deg | 61.78 | ff_hot | schematic | met |
-| integ2_pm_cm_slow | >= 55 deg | 69.32 | ff_hot | schematic | met |
+| integ1_pm_dm_fast | >= 55 deg | 87.83 | ff_hot | schematic | met |
+| integ1_pm_cm_fast | >= 55 deg | 80.2 | ff_hot | schematic | met |
+| integ1_pm_dm_slow | >= 55 deg | 70.35 | ff_hot | schematic | met |
+| integ1_pm_cm_slow | >= 55 deg | 68.93 | ff_hot | schematic | met |
+| integ2_pm_dm_fast | >= 55 deg | 72.1 | ff_hot | schematic | met |
+| integ2_pm_cm_fast | >= 55 deg | 82.89 | ff_hot | schematic | met |
+| integ2_pm_dm_slow | >= 55 deg | 68.75 | ff_hot | schematic | met |
+| integ2_pm_cm_slow | >= 55 deg | 68.3 | ff_hot | schematic | met |
 | dac_servo_pm | >= 55 deg | 61.87 | ff_hot | schematic | met |
 | bias_startup | <= 20 us | 16.46 | ss_cold temp=-20 vdd=1.62 | schematic | met |
 | decimator_mismatches | <= 0 words | none | | | not measured |
@@ -135,7 +135,7 @@ status, are listed below.
 | dac_copy_match | <= 1 % | 0.8521 | ff_hot | schematic | met |
 | dac_op_x1 | <= 50 mV | 3.787 | ss_cold | schematic | met |
 | dac_op_vin | <= 5 % of FS | 0.1747 | ff_hot | schematic | met |
-| lc_break_tian | >= 55 deg | 89.26 | ff_hot | schematic | met |
+| lc_break_tian | >= 55 deg | 87.83 | ff_hot | schematic | met |
 | lc_break_lc | >= 55 deg | -99.02 | ff_hot | schematic | missed (stretch) |
 | lc_break_measured | >= 1 | 1 | tt | schematic | met |
 | dac_late_vref | <= 20 us | 9.234 | ss_cold temp=-20 vdd=1.62 | schematic | met |
@@ -146,25 +146,31 @@ status, are listed below.
 | comp_decisions_fast | <= 0 | 0 | tt | schematic | met |
 | comp_decisions_slow | <= 0 | 0 | tt | schematic | met |
 | comp_meta_window_fast | <= 1 uV | 6.448e-79 | ss_cold | schematic | met |
-| comp_meta_window_slow | <= 1 uV | 5.061e-88 | ss_cold | schematic | met |
+| comp_meta_window_slow | <= 1 uV | 4.631e-88 | ss_cold | schematic | met |
 | comp_window_noise_fast | <= 1 | 2.616e-81 | ss_cold | schematic | met |
-| comp_window_noise_slow | <= 1 | 1.663e-90 | ss_cold | schematic | met |
+| comp_window_noise_slow | <= 1 | 1.522e-90 | ss_cold | schematic | met |
 | comp_preamp_high | <= 0 mV | -213.6 | ff_hot | schematic | met |
 | comp_preamp_low | <= 0 mV | -672.7 | ss_cold | schematic | met |
 | comp_start | <= 0 | 0 | tt | schematic | met |
-| dc_fast_p50_3sigma | >= -1 and <= 1 % of FS | -0.8028 | tt, 3sigma of 10 samples | schematic | met |
-| dc_fast_m30_3sigma | >= -1 and <= 1 % of FS | 0.6997 | tt, 3sigma of 10 samples | schematic | met |
-| dc_slow_p50_3sigma | >= -1 and <= 1 % of FS | -0.8603 | tt, 3sigma of 10 samples | schematic | met |
+| dc_fast_p50_3sigma | >= -1 and <= 1 % of FS | -0.8015 | tt, 3sigma of 10 samples | schematic | met |
+| dc_fast_m30_3sigma | >= -1 and <= 1 % of FS | 0.6853 | tt, 3sigma of 10 samples | schematic | met |
+| dc_slow_p50_3sigma | >= -1 and <= 1 % of FS | -0.8606 | tt, 3sigma of 10 samples | schematic | met |
 | loop_options_fast | <= 0 bits | 0 | ss_cold | schematic | met |
 | loop_options_slow | <= 0 bits | 0 | ss_cold | schematic | met |
-| ota1_share_fast | <= 0.4 | 0.3918 | ss_cold | schematic | met |
-| ota1_share_slow | <= 0.2 | 0.1701 | ff_hot | schematic | met |
-| copy_change_charge_fast | <= 6 fC | 7.689 | ss_cold | schematic | missed |
-| copy_change_charge_slow | <= 18 fC | 25.62 | ff_hot | schematic | missed |
-| copy_tail_step_fast | <= 50 mV | 16.6 | ff_hot | schematic | met |
+| integ2_int_fast | >= 0.9 and <= 1.1 | 0.9887 | ss_cold | schematic | met |
+| integ2_int_slow | >= 0.9 and <= 1.1 | 0.9933 | ss_cold | schematic | met |
+| integ2_prop_fast | >= 0.9 and <= 1.1 | 0.9679 | ss_cold | schematic | met |
+| integ2_prop_slow | >= 0.9 and <= 1.1 | 0.9792 | ss_cold | schematic | met |
+| integ2_map_op | >= 1 | 1 | tt | schematic | met |
+| integ2_map_dc | <= 0 | 0 | tt | schematic | met |
+| ota1_share_fast | <= 0.4 | 0.34 | tt | schematic | met |
+| ota1_share_slow | <= 0.2 | 0.1691 | ff_hot | schematic | met |
+| copy_change_charge_fast | <= 6 fC | 6.083 | ss_cold | schematic | missed |
+| copy_change_charge_slow | <= 18 fC | 25.98 | ff_hot | schematic | missed |
+| copy_tail_step_fast | <= 50 mV | 11.3 | tt | schematic | met |
 | copy_tail_step_slow | <= 50 mV | 9.2 | ff_hot | schematic | met |
-| sum_excursion_fast | <= 10 mV | 41.12 | ss_cold | schematic | missed |
-| sum_excursion_slow | <= 10 mV | 27.42 | ss_cold | schematic | missed |
+| sum_excursion_fast | <= 10 mV | 40.96 | ss_cold | schematic | missed |
+| sum_excursion_slow | <= 10 mV | 27.44 | ss_cold | schematic | missed |
 | copy_swing_err | <= 5 % | 2.984 | ff_hot | schematic | met |
 | assist_err | <= 10 % | 3.908 | ff_hot | schematic | met |
 | gm_pm_fast | >= 55 deg | 90.63 | ff_hot | schematic | met |
@@ -192,17 +198,17 @@ is shown below.
 ![integ1 layout](doc/integ1_layout.png)
 
 The rows of `signoff/integ1.toml`, from that configuration's run in the same
-CI (commit 6f8e0e1; integ1 from its extracted layout, the benches' other blocks
+CI (commit e62d972; integ1 from its extracted layout, the benches' other blocks
 from their schematics), are listed below. The configuration ended
 `SIGNOFF PASS`.
 
 <!-- drawn: begin -->
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| integ1_pm_dm_fast | >= 55 deg | 76.35 | ff_hot | extracted layout | met |
-| integ1_pm_cm_fast | >= 55 deg | 72.8 | ff_hot | extracted layout | met |
-| integ1_pm_dm_slow | >= 55 deg | 57.47 | ff_hot | extracted layout | met |
-| integ1_pm_cm_slow | >= 55 deg | 62.72 | ff_hot | extracted layout | met |
+| integ1_pm_dm_fast | >= 55 deg | 75.4 | ff_hot | extracted layout | met |
+| integ1_pm_cm_fast | >= 55 deg | 72.06 | ff_hot | extracted layout | met |
+| integ1_pm_dm_slow | >= 55 deg | 56.96 | ff_hot | extracted layout | met |
+| integ1_pm_cm_slow | >= 55 deg | 62.35 | ff_hot | extracted layout | met |
 | integ1_rin_ref | <= 0.1 % | 0.00238 | tt | extracted layout | met |
 | integ1_loop_op | >= 1 | 1 | tt | extracted layout | met |
 | integ1_loop_vin | <= 5 % of FS | 0.557 | ss_cold | extracted layout | met |
@@ -231,38 +237,45 @@ found at the crossed corners (design notes Sections 7, 8.7 and 9.14).
 ## 3. Verification time
 
 `.ci/run` was timed in a clean clone of this repository with an empty HOME
-on 8 cores on 21 December 2026, at commit 6f8e0e1, with nothing else running on the
-machine: 3380 s (56 minutes) in all. `signoff/ctdsm.toml` took
-3251 s for its benches and 56 s for its planted faults (both caught), and
+on 8 cores on 21 December 2026, at commit e62d972, with nothing else running on the
+machine: 7315 s (122 minutes) in all. `signoff/ctdsm.toml` took
+7168 s for its benches and 78 s for its planted faults (both caught), and
 ended `SIGNOFF OPEN`: every row that failed is listed in `signoff/pending`.
-`signoff/integ1.toml`, which runs beside it, took about 105 s (DRC 22 s, LVS 6 s,
-extraction 6 s, its benches 63 s, the layout fault 8 s, caught) and ended
-`SIGNOFF PASS`. The tables above come from this run.
+`signoff/integ1.toml`, which runs beside it, took about 100 s (DRC 22 s, LVS 6 s,
+extraction 6 s, its benches 54 s, the layout fault 8 s, caught) and ended
+`SIGNOFF PASS`. The tables above come from this run. The same CI took
+3380 s at commit 6f8e0e1 earlier on the same day. The machine was slower
+this time: the 20-clock deck of the circuit before integ2's feed-forward,
+which took 30.7 s in the set below, took 46.6 to 48.9 s on it after this
+run. signoff runs the staircase after every DC row, so its second round
+of five levels ends the run with cores to spare.
 
 The whole-loop benches dominate: the locked rows need about 13,000 clocks
 of the whole loop (three corners and ten mismatch samples of the DC benches,
 and the ten runs of the staircase). The cost of a whole-loop clock was
 measured on scratch decks of 20 clocks at tt in fast speed, run side by
-side at the same time on an otherwise idle machine (design notes 9.18). The
-CPU seconds of one such set are listed below.
+side at the same time on an otherwise idle machine (design notes 9.18 and
+10.6). The CPU seconds of one such set are listed below.
 
 | Modulator netlist | CPU | Against the first cut |
 |---|---|---|
 | first cut, as landed at commit 5444690 (schematic) | 33.5 s | 1 |
-| this circuit, integ1's schematic (as in CI) | 30.7 s | 0.92 |
-| this circuit, integ1 extracted | 48.4 s | 1.44 |
+| before integ2's feed-forward, integ1's schematic (as in CI) | 30.7 s | 0.92 |
+| before integ2's feed-forward, integ1 extracted | 48.4 s | 1.44 |
 
 A second pair of the first and last alone gave 37.4 s and 60.0 s (1.60).
+A later set of two decks of that circuit (commit db296b7) and two of
+this circuit (integ2 with its feed-forward and slow-lead bank, integ1's
+schematic) gave 48.9 and 46.6 s against 51.7 and 51.7 s, so this circuit's
+clock costs about 1.08 times that one's, about 0.99 of the first cut's.
 With integ1 extracted the clock misses the 0.8 of the first cut that it must
 meet by about 0.65 of a first-cut clock, because the drawn integ1 holds 187
 transistors where its schematic has 118 and each costs a device evaluation
 at every iteration. Its 1,195 wiring capacitors cost nothing measurable. CI
 on the schematic is over the 30 minutes aimed at and the 45 minutes
-targeted. With the extracted integ1 the whole-loop benches would take about
-1.5 times as long. The CI of the previous landing took 6,723 s for a circuit
-that costs about as much a clock, twice this idle run, so the 120-minute
-limit leaves no room for that, and `signoff/ctdsm.toml` keeps integ1's
-schematic.
+targeted, and on the slower machine of this run over its 120-minute
+limit. With the extracted integ1 the whole-loop benches would take about
+1.5 times as long, so `signoff/ctdsm.toml` keeps integ1's schematic.
 
 ## 4. Use
 

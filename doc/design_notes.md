@@ -784,16 +784,32 @@ bank's switched bottom node (`cells/integ2_bank.spice`), and its seven
 added C2 units are sized so that C2 plus the lead is eight times the fast
 total. The feed-forward is not scaled, so the slow network is close to the
 mapping and not exact (out-of-band gain 1.63 against 1.51 with an ideal
-amplifier in the mapping). On the schematic at tt, ss_cold and ff_hot,
-integ2_map reads 0.989 to 0.992 and 0.993 to 0.994 for the integrating
-coefficients and 0.968 to 0.976 and 0.979 to 1.004 for the proportional ones
-(fast, slow), integ2_loop's lowest margin is 68.3 degrees (common mode,
-slow, ff_hot), and assist gives ota1_share_fast 0.340, copy_change_charge
-6.50 fC fast and 26.6 fC slow, and sum_excursion 41.0 and 27.4 mV, against
-0.392, 7.69 and 25.6 fC, and 41.1 and 27.4 mV before.
+amplifier in the mapping). In the CI run at commit e62d972 (schematic, tt,
+ss_cold and ff_hot), integ2_map reads 0.989 to 0.992 and 0.993 to 0.994
+for the integrating coefficients and 0.968 to 0.976 and 0.979 to 1.004 for
+the proportional ones (fast, slow), integ2_loop's lowest margin is 68.3
+degrees (common mode, slow, ff_hot), and ota1_share_fast reads 0.340 at tt
+against 0.392 at ss_cold before. Of the listed misses, copy_change_charge
+reads 6.08 fC fast and 26.0 fC slow (7.69 and 25.6 before) and
+sum_excursion 41.0 and 27.4 mV (41.1 and 27.4 before). On the extracted
+integ1, integ1_pm_dm_slow at ff_hot fell from 57.5 to 57.0 degrees, since
+x1 now also drives the feed-forward.
 
-10.5 integ2's closed loop is slower in fast speed than before, because the
-smaller lead gives OTA2 less feedback at high frequency. Its equivalent
-lag against its own network, from the phase at fclk/8, is 10.6 to 19.0 %
-of T in fast speed and 4.1 to 8.3 % in slow speed, and `make values` now
-prints the loop as built with these lags.
+10.5 OTA2's differential crossover in fast speed fell from 2.7 to 1.44 MHz at
+tt (1.18 MHz at ss_cold, integ2_loop), because the smaller lead and the
+feed-forward on the summing node give OTA2 less feedback at high
+frequency. integ2's equivalent lag against its own network, from the phase
+at fclk/8, is 10.6 to 19.0 % of T in fast speed and 4.1 to 8.3 % in slow
+speed, and `make values` now prints the loop as built with these lags.
+
+10.6 `cells/integ2_bank.spice` puts the slow C2 units and the added lead on
+one switched bottom node, so integ2 has 28 bank transistors where two
+C2 banks had 20. Four 20-clock decks at tt in fast speed, run side by side
+as in 9.18, took 48.9 and 46.6 s for the circuit before this change
+(commit db296b7) and 51.7 and 51.7 s for this one, about 1.08 times as
+much. dc_fast at tt, the two circuits run side by side, took 1.64 and 2.01
+CPU seconds a clock (+0.5 and -0.3 FS) against 1.79 and 2.13, with the same
+bits at -0.3 FS and errors of 0.206 and 0.133 % of FS at +0.5 FS
+(schematic). The same decks took 30.7 s in 9.18, so the machine was about
+1.5 times slower on this day, and the CI run at e62d972 took 7315 s against
+3380 s at 6f8e0e1.
