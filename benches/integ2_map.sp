@@ -66,8 +66,8 @@ vacn    inn_src  inn_ac 0 ac -0.5
 * Mapping references
 * ------------------------------------------------------------------------------
 
-* R2 as written, at vcm as in the circuit, and one MIM reference unit; the
-* report scales the mapping's coefficients by this corner's R2 C product.
+* R2 as written, biased at vcm as in the circuit, and one MIM reference
+* unit. The report scales the mapping's a2 by this corner's R2 C product.
 vr2ref  r2ref    vcm   0.05
 xr2ref  r2ref    vcm   vss  res_r2
 vcref   cref     0     0 ac 1

@@ -249,12 +249,12 @@ def peak_sqnr(loop_num, points=1 << 16):
 # ------------------------------------------------------------------------------
 
 def component_values(a_coef, b_coef):
-    """Element values of both integrators. The lead across integ2's feedback
+    """Element values of both integrators. OTA2's lead across integ2's feedback
     takes its part of C2, which R_z makes up, and puts a pole R_z C2 C_l /
     (C2 + C_l) into the proportional path. The feed-forward capacitor across
     R2, b C_l, places the matching zero, so y2/x1 = -(a2/sT + b) exactly in
     fast speed. In slow speed the added C2 units make up the larger lead, so
-    a2 holds, but the feed-forward is not scaled with the lead, because a
+    a2 holds, but the feed-forward is not scaled with that lead, because a
     larger one loads x1 and raised OTA1's change charge in slow speed by half.
     The slow loop as built is therefore close to the mapping, not exact, and
     main() prints it."""
@@ -458,7 +458,7 @@ def main(argv=None):
     values = component_values(a_coef, b_coef)
     print("a1 = %.3f  a2 = %.4f  b = %.4f  C1 = %.3f pF  R_z = %.4g Ohm"
           % (A1, values["a2"], values["b"], values["c1"] * 1e12, values["r_z"]))
-    print("C2 = %.3f pF (%.3f pF with the lead)  lead %.3f pF (slow %.3f pF)  feed-forward %.4f pF"
+    print("C2 = %.3f pF (%.3f pF with its lead)  lead %.3f pF (slow %.3f pF)  feed-forward %.4f pF"
           % (values["c2"] * 1e12, values["c_total"] * 1e12, LEAD * 1e12, LEAD_SLOW * 1e12,
              values["feed"] * 1e12))
 

@@ -763,7 +763,7 @@ mapping's own pulse-response method. The pole has to be cancelled. A
 feed-forward capacitor across R2 of R_z C2 C_l / ((C2 + C_l) R2), which is
 b C_l once C2 and R_z are resized, places the matching zero, and with C2 =
 C_t - C_l and R_z = b R2 C_t / C2 integ2's network is exactly -(a2/sT + b)
-with an ideal amplifier. The mapping now takes the lead in, sizes C2, R_z
+with an ideal amplifier. The mapping now takes OTA2's lead in, sizes C2, R_z
 and the feed-forward around it, and prints the loop as built from the
 network itself (`integ2_network`, `network_samples`).
 
@@ -781,7 +781,7 @@ ff_hot on scratch copies of the schematic.
 both speeds, C2 of 1.207 pF and R_z of 1.209 MOhm, so fast speed realises
 the mapping exactly. The slow speed adds a 0.35 pF lead unit on the C2
 bank's switched bottom node (`cells/integ2_bank.spice`), and its seven
-added C2 units are sized so that C2 plus the lead is eight times the fast
+added C2 units are sized so that C2 plus its lead is eight times the fast
 total. The feed-forward is not scaled, so the slow network is close to the
 mapping and not exact (out-of-band gain 1.63 against 1.51 with an ideal
 amplifier in the mapping). In the CI run at commit e62d972 (schematic, tt,
