@@ -25,6 +25,7 @@ xota    vdd   vss   slow ib_ota2 vcm s2n s2p o2p o2n y2p y2n ota
 * Feedback networks
 * ------------------------------------------------------------------------------
 
+* C2 to R_z, OTA2's lead to y2 and the feed-forward from x1, per side
 xbankp  vdd   vss   slow vcm s2p zp y2p x1p integ2_bank
 xbankn  vdd   vss   slow vcm s2n zn y2n x1n integ2_bank
 xrzp    zp    y2p   vss  res_rz

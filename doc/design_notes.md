@@ -744,7 +744,7 @@ at every crossing (7.1). Neither case was mended in this change.
 ## 10. integ2's lead and the loop mapping
 
 10.1 In fast speed the modulator did not realise the mapped NTF. integ2's
-0.31 pF lead from y2 to its summing node (9.13) sat across a single 1.32 pF
+0.31 pF lead from y2 to its summing node (9.13) sat across a single 1.34 pF
 C2 unit, so integ2's integrating coefficient fell to C2 / (C2 + C_l), 0.81
 of the mapping's, and its proportional path took a pole at R_z C2 C_l /
 (C2 + C_l), about fclk/3.5. `loop/ntf_map.py` had mapped A and B with
