@@ -20,8 +20,10 @@ rinn   inn_src inn 1k
 * StrongARM's regeneration constant flips the sign of its decision, and the
 * default charge tolerance (10 fC) leaves the femtofarad latch nodes outside
 * the error control, so a held decision can jump at the next breakpoint.
-.option trtol=0.5 chgtol=1e-15
-* KLU gives the same time points and bits here at about 0.7 of the CPU.
+* trtol = 1 gives the bits of trtol = 0.5 at about 0.8 of the CPU; 1.4 and
+* looser, or a looser chgtol, change bits against the tight reference.
+.option trtol=1 chgtol=1e-15
+* KLU gives the same time points and bits here with a little less CPU.
 .option klu
 vclk   clk_src 0  pulse(0 {vdd} {tclk/4} 5n 5n {tclk/2-5n} {tclk})
 rclk   clk_src clk 50

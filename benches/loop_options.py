@@ -3,8 +3,8 @@
 # loop_options.py    whole-loop error control against a tight reference
 # ==============================================================================
 """Runs the whole loop for 40 clocks in each speed twice, with the error
-control of the loop benches and with ten times tighter control, and
-prints how many bits differ. The input steps from a large level to a
+control of the loop benches and with a tight reference (trtol 0.05,
+chgtol 1e-16), and prints how many bits differ. The input steps from a large level to a
 small one halfway, so that both kinds of decision are met."""
 
 import argparse
@@ -59,7 +59,8 @@ def main(argv=None, simulate=simulate_all):
                                 args.netlist, settle=0, bits=CLOCKS, level2=SMALL,
                                 step_clock=CLOCKS // 2, options=options)
             runs.append((speed, kind, folder))
-    codes = simulate([folder for _, _, folder in runs], 2)
+    # all four at once, so the tight runs do not follow each other
+    codes = simulate([folder for _, _, folder in runs], len(runs))
     failed = [str(folder) for (_, _, folder), code in zip(runs, codes) if code != 0]
     if failed:
         print(f"loop_options: ngspice failed in {', '.join(failed)}", file=sys.stderr)

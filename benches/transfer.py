@@ -14,9 +14,9 @@ from loop_run import (SPEEDS, collect, complete, level_name, signoff_arguments,
 
 LEVELS = (-0.7, -0.3, 0.0, 0.3, 0.7)
 
-# Two rounds of five. signoff keeps the other cores busy with its own runs,
-# so ten at once would only slow every run down.
-JOBS = 5
+# All ten at once. In rounds of five, signoff dispatched the staircase after
+# every DC job and its second round ended the run alone on a few cores.
+JOBS = 10
 
 
 def worst_error(errors):

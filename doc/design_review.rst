@@ -307,9 +307,10 @@ The findings are listed with severity, fix and coverage in the table below.
      - medium
      - loop_options runs 40 clocks of the whole loop in each speed, the
        input stepping from +0.7 to -0.05 FS halfway, with the loop options
-       and with trtol and chgtol ten times tighter, and counts the bits that
-       differ (rows loop_options_fast and loop_options_slow, limit 0, at
-       ss_cold and ff_hot).
+       (trtol 1, chgtol 1e-15) and with a tight reference (trtol 0.05,
+       chgtol 1e-16), and counts the bits that differ (rows
+       loop_options_fast and loop_options_slow, limit 0, at ss_cold and
+       ff_hot).
      - Timed CI run: 0 bits differ at ss_cold and ff_hot in either speed.
        A trial of ``.option bypass=1`` (15 % less CPU) changed 15 of 40
        bits in fast speed and was dropped.
@@ -340,8 +341,9 @@ The findings are listed with severity, fix and coverage in the table below.
        job, because signoff already fills every core and a
        first run with two processes a DC job (14 on 8 cores) reached only
        about 2 clocks a second against 2.8 with eight; the staircase runs
-       five levels at a time. KLU is set explicitly, though it saves only
-       about 7 % here.
+       its ten levels at once. KLU is set explicitly, though it saves only
+       about 7 % here. trtol = 1 gives the same DC figures as 0.5 at about
+       0.8 of the CPU (design notes 11.2).
      - CI time in Section 5 and in the README. The 45-minute target is
        not met: the whole-loop clocks that the locked rows need (about
        13,000) take about 80 minutes at this machine's throughput.

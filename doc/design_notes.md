@@ -813,3 +813,59 @@ bits at -0.3 FS and errors of 0.206 and 0.133 % of FS at +0.5 FS
 (schematic). The same decks took 30.7 s in 9.18, so the machine was about
 1.5 times slower on this day, and the CI run at e62d972 took 7315 s against
 3380 s at 6f8e0e1.
+
+## 11. CI time
+
+11.1 The CI of commit 74b1628 did not finish within its 120 minutes on the
+machine that judges a landing, and the clean-clone run at e62d972 on this
+machine took 7315 s. The benches of `signoff/ctdsm.toml` took 7168 s of it.
+Read from the file times of that run's folders, the whole-loop runs held
+about 85 % of the process time (dc_fast 26,800 s, dc_slow 17,700 s, the
+staircase 13,700 s, loop_options about 4,400 s). Runs side by side slow each
+other down. A 20-clock deck at tt in fast speed took 53.6 s alone, about
+67 s with four copies at once and 89 s with seven runs at once, so eight
+cores give about 4.5 times the throughput of one.
+
+11.2 The whole-loop decks now use trtol = 1 in place of 0.5, with chgtol
+kept at 1e-15. Looser settings were tried on the 40-clock decks of
+loop_options at ss_cold and ff_hot, against the tight reference runs of the
+CI run at e62d972. The bits that differ from the reference are listed
+below (limit 0).
+
+| Options | ss_cold fast | ss_cold slow | ff_hot fast | ff_hot slow |
+|---|---|---|---|---|
+| trtol 1 | 0 | 0 | 0 | 0 |
+| trtol 1, twice the maximum step | 0 | 0 | 0 | 0 |
+| trtol 1, chgtol 3e-15 | 6 | 0 | 0 | 0 |
+| trtol 1.4 | 4 | 0 | 0 | 0 |
+| trtol 2 | 4 | 0 | 8 | 0 |
+| trtol 4 | 18 | 14 | 24 | 24 |
+
+Twice the maximum step saved no CPU over trtol 1 alone, so the steps stay.
+On the 20-clock deck at tt the Newton iterations fell from 37,207 to 30,580
+with trtol 1 (0.82), and to 27,383 with chgtol 3e-15 as well. The three DC
+levels at tt were then run whole, old and new options side by side, six
+runs at once (schematic, commit 74b1628's circuit). The figures are listed
+below.
+
+| Level | CPU, trtol 0.5 | CPU, trtol 1 | Error, both (% of FS) |
+|---|---|---|---|
+| fast, +0.5 FS | 1021 s | 873 s | 0.1332 |
+| fast, -0.3 FS | 1023 s | 838 s | 0.1066 |
+| slow, +0.5 FS | 1127 s | 882 s | 0.1211 |
+
+All 268 bits of each run are the same, and the power differs by less than
+0.01 %. The accepted time points at +0.5 FS in fast speed fell from 105,774 to
+84,038.
+
+11.3 Three other trials saved nothing. Clock edges of 1 and 2 ns at the
+bench gave 0.98 of the iterations of the 5 ns edge. Gear integration took
+48,997 iterations against 37,207 for the same 20 bits. Transparent huge
+pages for ngspice's heap (glibc's malloc tunable) made one deck slower
+(104 s against 80 s beside it).
+
+11.4 The staircase now runs its ten levels at once, and loop_options its
+four decks at once. In the run at e62d972 signoff dispatched the staircase
+after every DC job, and its second round of five, with the tight decks of
+loop_options, ran alone on a few cores for the last 950 s. Each run's own
+simulation is unchanged by this.
