@@ -48,8 +48,8 @@ The pins of the top level `ctdsm` are listed below.
 ## 2. Results
 
 Every figure of the first table comes from ngspice in the `signoff run
-signoff/ctdsm.toml` that `.ci/run` made in a clean clone on 21 December 2026 at
-commit e62d972 (Section 3). The whole-loop benches drive each input
+signoff/ctdsm.toml` that `.ci/run` made in a clean clone on 22 December 2026 at
+commit 63b97a5 (Section 3). The whole-loop benches drive each input
 through 1 kOhm. That configuration simulates every block as its schematic
 (kit devices with junction areas), integ1 included. The first
 integrator is drawn and checked (Section 2.1), but its extracted netlist
@@ -83,7 +83,7 @@ status, are listed below.
 | dc_fast_p50 | <= 1 % of FS | 0.1575 | ss_cold | schematic | met |
 | dc_fast_m30 | <= 1 % of FS | 0.1066 | tt | schematic | met |
 | dc_slow_p50 | <= 1 % of FS | 0.1453 | ff_hot | schematic | met |
-| dc_fast_p50_mismatch | <= 1 % of FS | 0.5329 | tt sample 1 | schematic | met |
+| dc_fast_p50_mismatch | <= 1 % of FS | 0.5208 | tt sample 1 | schematic | met |
 | dc_fast_m30_mismatch | <= 1 % of FS | 0.3731 | tt sample 8 | schematic | met |
 | dc_slow_p50_mismatch | <= 1 % of FS | 0.6056 | tt sample 1 | schematic | met |
 | transfer_fast | <= 1 % of FS | 0.1841 | tt | schematic | met |
@@ -152,8 +152,8 @@ status, are listed below.
 | comp_preamp_high | <= 0 mV | -213.6 | ff_hot | schematic | met |
 | comp_preamp_low | <= 0 mV | -672.7 | ss_cold | schematic | met |
 | comp_start | <= 0 | 0 | tt | schematic | met |
-| dc_fast_p50_3sigma | >= -1 and <= 1 % of FS | -0.8015 | tt, 3sigma of 10 samples | schematic | met |
-| dc_fast_m30_3sigma | >= -1 and <= 1 % of FS | 0.6853 | tt, 3sigma of 10 samples | schematic | met |
+| dc_fast_p50_3sigma | >= -1 and <= 1 % of FS | -0.7949 | tt, 3sigma of 10 samples | schematic | met |
+| dc_fast_m30_3sigma | >= -1 and <= 1 % of FS | 0.6831 | tt, 3sigma of 10 samples | schematic | met |
 | dc_slow_p50_3sigma | >= -1 and <= 1 % of FS | -0.8606 | tt, 3sigma of 10 samples | schematic | met |
 | loop_options_fast | <= 0 bits | 0 | ss_cold | schematic | met |
 | loop_options_slow | <= 0 bits | 0 | ss_cold | schematic | met |
@@ -198,7 +198,7 @@ is shown below.
 ![integ1 layout](doc/integ1_layout.png)
 
 The rows of `signoff/integ1.toml`, from that configuration's run in the same
-CI (commit e62d972; integ1 from its extracted layout, the benches' other blocks
+CI (commit 63b97a5; integ1 from its extracted layout, the benches' other blocks
 from their schematics), are listed below. The configuration ended
 `SIGNOFF PASS`.
 
@@ -237,18 +237,18 @@ found at the crossed corners (design notes Sections 7, 8.7 and 9.14).
 ## 3. Verification time
 
 `.ci/run` was timed in a clean clone of this repository with an empty HOME
-on 8 cores on 21 December 2026, at commit e62d972, with nothing else running on the
-machine: 7315 s (122 minutes) in all. `signoff/ctdsm.toml` took
-7168 s for its benches and 78 s for its planted faults (both caught), and
-ended `SIGNOFF OPEN`: every row that failed is listed in `signoff/pending`.
-`signoff/integ1.toml`, which runs beside it, took about 100 s (DRC 22 s, LVS 6 s,
-extraction 6 s, its benches 54 s, the layout fault 8 s, caught) and ended
-`SIGNOFF PASS`. The tables above come from this run. The same CI took
-3380 s at commit 6f8e0e1 earlier on the same day. The machine was slower
-this time: the 20-clock deck of the circuit before integ2's feed-forward,
-which took 30.7 s in the set below, took 46.6 to 48.9 s on it after this
-run. signoff runs the staircase after every DC row, so its second round
-of five levels ends the run with cores to spare.
+on 8 cores on 22 December 2026, at commit 63b97a5, with no other simulation
+running on the machine: 5742 s (96 minutes) in all. `signoff/ctdsm.toml`
+took 5542 s for its benches and 95 s for its planted faults (both caught),
+and ended `SIGNOFF OPEN`: every row that failed is listed in
+`signoff/pending`. `signoff/integ1.toml`, which runs beside it, took about
+140 s (DRC 37 s, LVS 7 s, extraction 6 s, its benches 76 s, the layout fault
+12 s, caught) and ended `SIGNOFF PASS`. The tables above come from this run.
+The same CI took 7315 s at commit e62d972 on the day before, on a machine
+about as slow as this one, and 3380 s at commit 6f8e0e1 on a faster day. Since
+then the whole-loop decks use trtol = 1 in place of 0.5, which gives the
+same bits in the three DC runs at tt at about 0.8 of the CPU, and the staircase runs its ten
+levels at once (design notes 11).
 
 The whole-loop benches dominate: the locked rows need about 13,000 clocks
 of the whole loop (three corners and ten mismatch samples of the DC benches,
@@ -273,8 +273,8 @@ meet by about 0.65 of a first-cut clock, because the drawn integ1 holds 187
 transistors where its schematic has 118 and each costs a device evaluation
 at every iteration. Its 1,195 wiring capacitors cost nothing measurable. CI
 on the schematic is over the 30 minutes aimed at and the 45 minutes
-targeted, and on the slower machine of this run over its 120-minute
-limit. With the extracted integ1 the whole-loop benches would take about
+targeted, and within its 120-minute limit by 24 minutes on this
+machine. With the extracted integ1 the whole-loop benches would take about
 1.5 times as long, so `signoff/ctdsm.toml` keeps integ1's schematic.
 
 ## 4. Use

@@ -869,3 +869,11 @@ four decks at once. In the run at e62d972 signoff dispatched the staircase
 after every DC job, and its second round of five, with the tight decks of
 loop_options, ran alone on a few cores for the last 950 s. Each run's own
 simulation is unchanged by this.
+
+11.5 The CI run at commit 63b97a5, in a clean clone on the same machine,
+took 5742 s, and the benches of `signoff/ctdsm.toml` 5542 s against 7168 s
+at e62d972. signoff dispatched the staircase 3402 s into its benches, and
+its ten levels took 1886 s together. The last job, assist at ff_hot, ended
+at 5538 s. Every corner figure is as before. In 4 of the 30 mismatch runs
+a bit went the other way, and their errors moved by at most 0.024 % of FS.
+loop_options read 0 bits at both corners in both speeds.
