@@ -20,8 +20,9 @@ rinn   inn_src inn 1k
 * StrongARM's regeneration constant flips the sign of its decision, and the
 * default charge tolerance (10 fC) leaves the femtofarad latch nodes outside
 * the error control, so a held decision can jump at the next breakpoint.
-* trtol = 1 gives the bits of trtol = 0.5 at about 0.8 of the CPU; 1.4 and
-* looser, or a looser chgtol, change bits against the tight reference.
+* trtol = 1 costs about 0.8 of the CPU of 0.5, with the same DC errors at
+* tt. 1.4 and looser, or a looser chgtol, change bits against the tight
+* reference of loop_options.
 .option trtol=1 chgtol=1e-15
 * KLU gives the same time points and bits here with a little less CPU.
 .option klu

@@ -3,8 +3,8 @@
 # loop_options.py    whole-loop error control against a tight reference
 # ==============================================================================
 """Runs the whole loop for 40 clocks in each speed twice, with the error
-control of the loop benches and with a tight reference (trtol 0.05,
-chgtol 1e-16), and prints how many bits differ. The input steps from a large level to a
+control of the loop benches and with the tight reference TIGHT, and
+prints how many bits differ. The input steps from a large level to a
 small one halfway, so that both kinds of decision are met."""
 
 import argparse

@@ -14,10 +14,6 @@ from loop_run import (SPEEDS, collect, complete, level_name, signoff_arguments,
 
 LEVELS = (-0.7, -0.3, 0.0, 0.3, 0.7)
 
-# All ten at once. In rounds of five, signoff dispatched the staircase after
-# every DC job and its second round ended the run alone on a few cores.
-JOBS = 10
-
 
 def worst_error(errors):
     """Largest error and its level, from (level, error) pairs."""
@@ -27,7 +23,7 @@ def worst_error(errors):
 def main(argv=None, simulate=simulate_all):
     parser = argparse.ArgumentParser(description=__doc__)
     signoff_arguments(parser)
-    parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once, default all")
     args = parser.parse_args(argv)
     if not complete(args):
         print("transfer: needs the run folder, header, netlist and supply", file=sys.stderr)
@@ -39,7 +35,9 @@ def main(argv=None, simulate=simulate_all):
             folder = write_deck(f"{args.dir}/{speed}_{level_name(level)}", speed, level,
                                 args.header, args.netlist)
             runs.append((speed, level, folder))
-    codes = simulate([folder for _, _, folder in runs], args.jobs)
+    # All at once. In rounds of five, signoff dispatched the staircase after
+    # every DC job and its second round ended the run alone on a few cores.
+    codes = simulate([folder for _, _, folder in runs], args.jobs or len(runs))
 
     results, complete_set = collect([(level, folder, speed) for speed, level, folder in runs],
                                     codes, args.vdd, "transfer")

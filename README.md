@@ -38,7 +38,7 @@ The pins of the top level `ctdsm` are listed below.
 | Pin | Kind | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | analog in | differential input, full scale +-0.9 V (1.8 Vppd), common mode vcm, resistive, 0.25 MOhm per side (R_in, 0.5 MOhm into OTA1's virtual ground, in parallel with its copy R_g into the assist's conveyor at vcm), so a source resistance R_s per side adds a gain error of R_s / 0.25 MOhm |
+| inp, inn | analog in | differential input, full scale +-0.9 V (1.8 Vppd), common mode vcm, resistive, 0.25 MOhm per side by design (R_in, 0.5 MOhm into OTA1's virtual ground, in parallel with its copy R_g into the assist's conveyor at vcm), so a source resistance R_s per side adds a gain error of R_s / 0.25 MOhm |
 | vref | analog in | DAC reference, 0.900 V, gate load only |
 | vcm | analog in | common-mode reference, vdd / 2, gate load only |
 | clk | digital in | 2.048 MHz or 256 kHz, 50 % duty |
@@ -189,9 +189,10 @@ with the kit's KLayout deck and Magic's full rules, LVS against
 `cells/integ1.spice`, and a capacitance extraction, then runs integ1_loop,
 rin_ref (the drawn R_in against R_ref of dac_bias) and the noise bench on
 the extracted netlist. Every resistor is drawn in the pieces that the
-schematics name. The block is 363.9 x 1546.4 um, far more than the 65,000
-to 75,000 um2 that its devices need, and it is to be redrawn once the whole
-specification is built (design review L27). The floorplan, the matching and
+schematics name. The block is 363.9 x 1546.4 um as `make layout` drew it
+in the CI run of Section 3. That is far more than the 65,000 to 75,000 um2
+that its devices need by the estimate of design review L27, and the block
+is to be redrawn once the whole specification is built. The floorplan, the matching and
 the extracted couplings are described in `doc/integ1_layout.md`. The layout
 is shown below.
 
@@ -246,8 +247,9 @@ and ended `SIGNOFF OPEN`: every row that failed is listed in
 12 s, caught) and ended `SIGNOFF PASS`. The tables above come from this run.
 The same CI took 7315 s at commit e62d972 on the day before, on a machine
 about as slow as this one, and 3380 s at commit 6f8e0e1 on a faster day. Since
-then the whole-loop decks use trtol = 1 in place of 0.5, which gives the
-same bits in the three DC runs at tt at about 0.8 of the CPU, and the staircase runs its ten
+then the whole-loop decks use trtol = 1 in place of 0.5, which gave the
+same bits in the three DC runs at tt at about 0.8 of the CPU (scratch
+runs on the schematic, design notes 11.2), and the staircase runs its ten
 levels at once (design notes 11).
 
 The whole-loop benches dominate: the locked rows need about 13,000 clocks
