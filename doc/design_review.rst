@@ -617,7 +617,7 @@ is covered by the findings and runs listed below.
 ===========================
 
 The ``signoff run signoff/ctdsm.toml`` made by ``.ci/run`` in a clean clone
-on 22 December 2026 at commit 63b97a5 (schematic netlists, integ1
+on 22 December 2026 at commit b744413 (schematic netlists, integ1
 included) met every locked row whose part exists, at every corner and under
 mismatch, and the three mismatch-margin rows (lowest -0.86 % of FS, slow
 speed, against -0.54 % in the run before the resistor pieces and the leaner

@@ -49,7 +49,7 @@ The pins of the top level `ctdsm` are listed below.
 
 Every figure of the first table comes from ngspice in the `signoff run
 signoff/ctdsm.toml` that `.ci/run` made in a clean clone on 22 December 2026 at
-commit 63b97a5 (Section 3). The whole-loop benches drive each input
+commit b744413 (Section 3). The whole-loop benches drive each input
 through 1 kOhm. That configuration simulates every block as its schematic
 (kit devices with junction areas), integ1 included. The first
 integrator is drawn and checked (Section 2.1), but its extracted netlist
@@ -199,7 +199,7 @@ is shown below.
 ![integ1 layout](doc/integ1_layout.png)
 
 The rows of `signoff/integ1.toml`, from that configuration's run in the same
-CI (commit 63b97a5; integ1 from its extracted layout, the benches' other blocks
+CI (commit b744413; integ1 from its extracted layout, the benches' other blocks
 from their schematics), are listed below. The configuration ended
 `SIGNOFF PASS`.
 
@@ -238,13 +238,16 @@ found at the crossed corners (design notes Sections 7, 8.7 and 9.14).
 ## 3. Verification time
 
 `.ci/run` was timed in a clean clone of this repository with an empty HOME
-on 8 cores on 22 December 2026, at commit 63b97a5, with no other simulation
-running on the machine: 5742 s (96 minutes) in all. `signoff/ctdsm.toml`
-took 5542 s for its benches and 95 s for its planted faults (both caught),
+on 8 cores on 22 December 2026, at commit b744413, with no other simulation
+running on the machine: 6406 s (107 minutes) in all. `signoff/ctdsm.toml`
+took 6175 s for its benches and 106 s for its planted faults (both caught),
 and ended `SIGNOFF OPEN`: every row that failed is listed in
 `signoff/pending`. `signoff/integ1.toml`, which runs beside it, took about
-140 s (DRC 37 s, LVS 7 s, extraction 6 s, its benches 76 s, the layout fault
-12 s, caught) and ended `SIGNOFF PASS`. The tables above come from this run.
+120 s (DRC 29 s, LVS 6 s, extraction 5 s, its benches 69 s, the layout fault
+10 s, caught) and ended `SIGNOFF PASS`. The tables above come from this run.
+An earlier run on the same day at commit 63b97a5, whose decks are the same,
+took 5742 s and gave the same values, so the machine's speed varied by
+about 10 % between the two.
 The same CI took 7315 s at commit e62d972 on the day before, on a machine
 about as slow as this one, and 3380 s at commit 6f8e0e1 on a faster day. Since
 then the whole-loop decks use trtol = 1 in place of 0.5, which gave the
@@ -275,7 +278,7 @@ meet by about 0.65 of a first-cut clock, because the drawn integ1 holds 187
 transistors where its schematic has 118 and each costs a device evaluation
 at every iteration. Its 1,195 wiring capacitors cost nothing measurable. CI
 on the schematic is over the 30 minutes aimed at and the 45 minutes
-targeted, and within its 120-minute limit by 24 minutes on this
+targeted, and within its 120-minute limit by 13 minutes on this
 machine. With the extracted integ1 the whole-loop benches would take about
 1.5 times as long, so `signoff/ctdsm.toml` keeps integ1's schematic.
 

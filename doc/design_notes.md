@@ -877,3 +877,6 @@ its ten levels took 1886 s together. The last job, assist at ff_hot, ended
 at 5538 s. Every corner figure is as before. In 4 of the 30 mismatch runs
 a bit went the other way, and their errors moved by at most 0.024 % of FS.
 loop_options read 0 bits at both corners in both speeds.
+A second clean-clone run at commit b744413, whose decks are the same, took
+6406 s (6175 s for the benches) with a byte-identical values.csv, so the
+machine's speed varied by about 10 % between the two runs.
