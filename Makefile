@@ -74,7 +74,7 @@ signoff: setup
 comma   := ,
 CROSSED := ss_cold_nomrc ss_hot ff_low_hot ff_cold tt_rchigh_low tt_rchigh_high \
            tt_rclow_low tt_rclow_high sf_cold sf_hot fs_cold fs_hot
-BLOCK_BENCHES := startup servo_loop dac_op integ1_loop integ2_loop gm_loop comp_timing
+BLOCK_BENCHES := startup servo_loop dac_op integ1_loop integ2_loop integ2_map gm_loop comp_timing
 
 crossed: setup
 	mkdir -p build

@@ -88,6 +88,9 @@ imcn    0        rcn   1u
 
 .control
 set num_threads=1
+* gmin a decade under the default, with which Newton, gmin stepping and
+* source stepping all failed at ss, -20 C, 1.62 V, nominal R and C
+option gmin=1e-13
 let vdd_v = @vdd[dc]
 let vref_v = @vref[dc]
 let high_v = vref_v / 2

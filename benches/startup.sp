@@ -57,6 +57,9 @@ cdout   dout  vss   50f
 
 .control
 set num_threads=1
+* gmin a decade under the default, with which the operating point fell back
+* to a transient at ss and sf, -20 C, 1.62 V with the extracted integ1
+option gmin=1e-13
 
 * ------------------------------------------------------------------------------
 * Operating point with the supplies at their final values

@@ -40,7 +40,7 @@ xmpb y   b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.2
 * Preamp
 * ------------------------------------------------------------------------------
 
-* The pair runs on the ib_comp sink itself, 1 uA fast and 0.25 uA slow.
+* The pair runs on the ib_comp sink itself, 1 uA in both speeds.
 .subckt comp_preamp vdd vss inp inn ib outp outn
 * weak inversion pair, fits vcm = 0.81 V
 xma1 outn inp ib   vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1 ad=1.16   as=1.16   pd=8.58 ps=8.58

@@ -647,3 +647,9 @@ integ1 extracted (design notes 9.19). dac_op and startup's operating point
 fall back at ss, -20 C, 1.62 V with nominal R and C, and the comparator
 leaves 1 uV undecided at fs, 85 C in slow speed; both cases stand in
 ``signoff/pending``, and every other row was met at every crossing.
+After integ2's lead they were run again, on the schematic and with integ1
+extracted (design notes Section 12). The comparator case is mended by a
+preamp current that slow speed no longer divides, and both operating-point
+fallbacks by a gmin of 1e-13 in dac_op and startup. The copy match at fs,
+85 C (1.023 % on the schematic, 0.916 % extracted) stays in
+``signoff/pending``.

@@ -13,12 +13,12 @@ first integrator's virtual ground. The first OTA is assisted: a class-AB Gm copy
 current and a copy of the DAC current are injected at its output, so OTA1
 supplies only the error current through C1. The `slow` pin moves the
 modulator from a 2.048 MHz clock (8 kHz band) to 256 kHz (1 kHz band) by
-multiplying the capacitor banks by eight and dividing the OTA, assist and
-comparator bias currents by four. Every block is a hand-written SPICE
-subcircuit of kit transistors, res_high_po resistors and cap_mim_m3_1
-capacitors. Every resistor is written as the series pieces of at most
-250 um in which it is drawn, sized by `loop/ntf_map.py` with the pieces'
-contact heads included.
+multiplying the capacitor banks by eight and dividing the OTA and assist
+bias currents by four; the comparator's preamp keeps its 1 uA. Every block
+is a hand-written SPICE subcircuit of kit transistors, res_high_po
+resistors and cap_mim_m3_1 capacitors. Every resistor is written as the
+series pieces of at most 250 um in which it is drawn, sized by
+`loop/ntf_map.py` with the pieces' contact heads included.
 
 ## 1. Block diagram
 
@@ -232,8 +232,8 @@ and it did.
 
 The open items are kept in `signoff/pending`: the real-number model, the
 decimator, the extracted integ1 in the benches of `signoff/ctdsm.toml`, the
-copy-change charge rows, the summing-node excursion rows, and the cases
-found at the crossed corners (design notes Sections 7, 8.7 and 9.14).
+copy-change charge rows, the summing-node excursion rows, and the copy
+match at one crossed corner (design notes Sections 7.2 and 12).
 
 ## 3. Verification time
 

@@ -880,3 +880,64 @@ loop_options read 0 bits at both corners in both speeds.
 A second clean-clone run at commit b744413, whose decks are the same, took
 6406 s (6175 s for the benches) with a byte-identical values.csv, so the
 machine's speed varied by about 10 % between the two runs.
+
+## 12. Crossed corners after integ2's lead
+
+12.1 The block benches startup, servo_loop, dac_op, integ1_loop,
+integ2_loop, integ2_map, gm_loop and comp_timing were run at the twelve
+crossings of `benches/crossed.toml` on the circuit of commit 80f0015, once
+on the schematic (`make crossed`, which now holds integ2_map, 6.5 minutes on
+8 cores) and once with integ1 extracted (a scratch configuration that lists
+integ1 alone with its layout key, 7.7 minutes). Three cases failed on the
+schematic: dac_op fell back to a transient operating point at ss, -20 C,
+1.62 V with nominal R and C (dac_copy_match 97.2 %, x1 805 mV from vcm);
+the comparator left both 1 uV overdrives undecided at fs, 85 C in slow
+speed (comp_decisions_slow 6); and dac_copy_match read 1.023 % at fs, 85 C.
+With integ1 extracted, dac_op and startup converged everywhere, the
+comparator case failed alike and dac_copy_match read 0.916 %.
+
+12.2 The comparator case came from the preamp. Its pair and diode loads ran
+on the ib_comp sink, divided by four in slow speed, and at 0.25 uA the lvt
+PMOS loads sit in moderate inversion, so the gain fell to 3.2 dB at fs,
+85 C. ib_comp is now never divided, like ib_servo, and the preamp gains
+10.16 dB in both speeds at fs, 85 C (`make crossed`). This departs from the
+plan's bias ports, which divide ib_comp by four. comp_timing met every row
+at tt, ss_cold and ff_hot on the changed schematic, and at tt `signoff sim`
+of dc_slow read 0.1211 % of FS (the same as before) and 40.91 uW against
+39.64 uW. loop_options read 0 bits at ss_cold and ff_hot in both speeds.
+
+12.3 The dac_op case was Newton's basin, not the circuit: the second
+decision of the same deck solved directly. With the default gmin of 1e-12,
+Newton, dynamic and true gmin stepping and source stepping all failed for
+the first decision. With gmin at 1e-13, 1e-14 or 1e-15 the deck converged
+at all twelve crossings and at tt, ss_cold and ff_hot, and the figures
+agreed with each other to five digits (dac_copy_match 0.85204 % at ff_hot
+against 0.8521 % in CI). More Newton iterations (itl1 = 1000) and more gmin
+steps did not help, and more source steps voided the run. dac_op now sets
+gmin to 1e-13.
+
+12.4 With the merged ib_comp sink, startup's first operating point on the
+extracted integ1 fell back at ss and sf, -20 C, 1.62 V (4 of 48 runs, the
+bias read at 0.024 uA there), where it had converged before the change. The
+schematic converged at every crossing. startup now sets gmin to 1e-13 too,
+and then converged in all 48 runs with integ1 extracted and on the
+schematic at the crossings and at tt, ss_cold and ff_hot, with its rows
+met. dac_copy_match at fs, 85 C on the schematic stays in
+`signoff/pending`.
+
+The worst figures of the other rows at the crossings after these changes
+are listed in the following table (schematic, and extracted integ1 where
+its configuration judges the row).
+
+| Row | Worst, schematic | Worst, integ1 extracted | Where | Limit |
+|---|---|---|---|---|
+| integ1_pm_dm_slow | 68.6 deg | 55.9 deg | sf, 85 C; tt, low R and C, 1.62 V | at least 55 |
+| integ1_pm_cm_slow | 66.9 deg | 60.4 deg | tt, low R and C, 1.62 V | at least 55 |
+| integ2_pm_dm_slow | 69.1 deg | not judged | tt, low R and C, 1.62 V | at least 55 |
+| integ2_prop_fast | 0.965 | not judged | sf, -20 C | 0.9 to 1.1 |
+| dac_servo_pm | 60.3 deg | not judged | tt, low R and C, 1.98 V | at least 55 |
+| bias_startup | 17.7 us | not judged | sf, -20 C, 1.62 V | at most 20 |
+| dac_late_vref | 10.3 us | not judged | sf, -20 C, 1.62 V | at most 20 |
+| comp_delay | 22.1 ns | not judged | tt, high R and C, 1.62 V | at most 40 |
+| dac_main_match | 0.20 % | not judged | ss, -20 C, nominal R and C | at most 1 |
+| dac_copy_match | 1.023 % (missed) | 0.916 % | fs, 85 C | at most 1 |
