@@ -57,8 +57,8 @@ cdout   dout  vss   50f
 
 .control
 set num_threads=1
-* gmin a decade under the default, with which the operating point fell back
-* to a transient at ss and sf, -20 C, 1.62 V with the extracted integ1
+* gmin a decade under the default, chosen by trial: at 1e-12 the operating
+* point fell back at ss and sf, -20 C, 1.62 V, integ1 extracted (notes 12.4)
 option gmin=1e-13
 
 * ------------------------------------------------------------------------------

@@ -897,9 +897,8 @@ With integ1 extracted, dac_op and startup converged everywhere, the
 comparator case failed alike and dac_copy_match read 0.916 %.
 
 12.2 The comparator case came from the preamp. Its pair and diode loads ran
-on the ib_comp sink, divided by four in slow speed, and at 0.25 uA the lvt
-PMOS loads sit in moderate inversion, so the gain fell to 3.2 dB at fs,
-85 C. ib_comp is now never divided, like ib_servo, and the preamp gains
+on the ib_comp sink, divided by four in slow speed, and at 0.25 uA it
+gained 3.2 dB at fs, 85 C against 10.16 dB at 1 uA in fast speed. ib_comp is now never divided, like ib_servo, and the preamp gains
 10.16 dB in both speeds at fs, 85 C (`make crossed`). This departs from the
 plan's bias ports, which divide ib_comp by four. comp_timing met every row
 at tt, ss_cold and ff_hot on the changed schematic, and at tt `signoff sim`
@@ -909,22 +908,38 @@ of dc_slow read 0.1211 % of FS (the same as before) and 40.91 uW against
 12.3 The dac_op case was Newton's basin, not the circuit: the second
 decision of the same deck solved directly. With the default gmin of 1e-12,
 Newton, dynamic and true gmin stepping and source stepping all failed for
-the first decision. With gmin at 1e-13, 1e-14 or 1e-15 the deck converged
-at all twelve crossings and at tt, ss_cold and ff_hot, and the figures
-agreed with each other to five digits (dac_copy_match 0.85204 % at ff_hot
-against 0.8521 % in CI). More Newton iterations (itl1 = 1000) and more gmin
-steps did not help, and more source steps voided the run. dac_op now sets
-gmin to 1e-13.
+the first decision. More Newton iterations (itl1 = 1000) and more gmin
+steps did not help, and more source steps voided the run. A smaller gmin
+solved it, and the figures agreed to four digits with the CI run's
+(dac_copy_match 0.85204 % at ff_hot against 0.8521 %), but which value
+solves is a matter of trial, as the next paragraph shows.
 
 12.4 With the merged ib_comp sink, startup's first operating point on the
 extracted integ1 fell back at ss and sf, -20 C, 1.62 V (4 of 48 runs, the
-bias read at 0.024 uA there), where it had converged before the change. The
-schematic converged at every crossing. startup now sets gmin to 1e-13 too,
-and then converged in all 48 runs with integ1 extracted and on the
-schematic at the crossings and at tt, ss_cold and ff_hot, with its rows
-met. dac_copy_match at fs, 85 C on the schematic stays in
-`signoff/pending`.
+bias read at 0.024 uA there), and the CI run at commit 9960e4d failed
+noise_op and noise_dc of `signoff/integ1.toml`: noise's slow-speed operating
+point fell back at ss_cold, -20 C (x1p 177 mV from vcm). Each of these had
+converged before the change. The three benches were run with each gmin at
+the twelve crossings and at tt, ss_cold and ff_hot, on the schematic and
+with integ1 extracted (`signoff sim`, scratch copies). The runs that fell
+back are listed in the following table.
 
+| gmin | dac_op | startup | noise |
+|---|---|---|---|
+| 1e-12 (default) | ss, -20 C, 1.62 V, schematic | ss and sf, -20 C, 1.62 V, extracted | ss_cold, -20 C, extracted |
+| 1e-13 | none | none | ss_cold, -20 C, extracted |
+| 1e-14 | ss, -20 C, 1.62 V, schematic | none | none |
+| 1e-15 | ss, -20 C, 1.62 V, extracted | none | none |
+
+dac_op and startup now set gmin to 1e-13 and noise to 1e-14, which solves
+every run above. This is a solver setting chosen by trial, not a cure: the
+held benches solve two OTAs that are open at DC inside the servos of
+`benches/held_servo.inc`, their basin is narrow, and a change of the
+circuit can move it again, as the merged sink did. The figure rows judge
+the benches' own fallback counts, so such a move fails CI rather than
+passing a railed figure.
+
+dac_copy_match at fs, 85 C on the schematic stays in `signoff/pending`.
 The worst figures of the other rows at the crossings after these changes
 are listed in the following table (schematic, and extracted integ1 where
 its configuration judges the row).
