@@ -49,7 +49,7 @@ The pins of the top level `ctdsm` are listed below.
 
 Every figure of the first table comes from ngspice in the `signoff run
 signoff/ctdsm.toml` that `.ci/run` made in a clean clone on 22 December 2026 at
-commit b744413 (Section 3). The whole-loop benches drive each input
+commit 6484ba8 (Section 3). The whole-loop benches drive each input
 through 1 kOhm. That configuration simulates every block as its schematic
 (kit devices with junction areas), integ1 included. The first
 integrator is drawn and checked (Section 2.1), but its extracted netlist
@@ -83,9 +83,9 @@ status, are listed below.
 | dc_fast_p50 | <= 1 % of FS | 0.1575 | ss_cold | schematic | met |
 | dc_fast_m30 | <= 1 % of FS | 0.1066 | tt | schematic | met |
 | dc_slow_p50 | <= 1 % of FS | 0.1453 | ff_hot | schematic | met |
-| dc_fast_p50_mismatch | <= 1 % of FS | 0.5208 | tt sample 1 | schematic | met |
-| dc_fast_m30_mismatch | <= 1 % of FS | 0.3731 | tt sample 8 | schematic | met |
-| dc_slow_p50_mismatch | <= 1 % of FS | 0.6056 | tt sample 1 | schematic | met |
+| dc_fast_p50_mismatch | <= 1 % of FS | 0.2665 | tt sample 2 | schematic | met |
+| dc_fast_m30_mismatch | <= 1 % of FS | 0.2398 | tt sample 5 | schematic | met |
+| dc_slow_p50_mismatch | <= 1 % of FS | 0.2422 | tt sample 2 | schematic | met |
 | transfer_fast | <= 1 % of FS | 0.1841 | tt | schematic | met |
 | transfer_slow | <= 1 % of FS | 0.1599 | tt | schematic | met |
 | agree_fast | <= 0.5 % of FS | none | | | not measured |
@@ -97,18 +97,18 @@ status, are listed below.
 | noise_fast | <= 40 uVrms | 32.19 | ss_cold temp=85 | schematic | met |
 | noise_slow | <= 40 uVrms | 16.66 | ss_cold temp=85 | schematic | met |
 | power_fast | <= 150 uW | 74.32 | tt | schematic | met |
-| power_slow | <= 45 uW | 39.64 | tt | schematic | met |
-| power_slow_stretch | <= 30 uW | 39.64 | tt | schematic | missed (stretch) |
+| power_slow | <= 45 uW | 40.91 | tt | schematic | met |
+| power_slow_stretch | <= 30 uW | 40.91 | tt | schematic | missed (stretch) |
 | integ1_pm_dm_fast | >= 55 deg | 87.83 | ff_hot | schematic | met |
 | integ1_pm_cm_fast | >= 55 deg | 80.2 | ff_hot | schematic | met |
 | integ1_pm_dm_slow | >= 55 deg | 70.35 | ff_hot | schematic | met |
 | integ1_pm_cm_slow | >= 55 deg | 68.93 | ff_hot | schematic | met |
 | integ2_pm_dm_fast | >= 55 deg | 72.1 | ff_hot | schematic | met |
 | integ2_pm_cm_fast | >= 55 deg | 82.89 | ff_hot | schematic | met |
-| integ2_pm_dm_slow | >= 55 deg | 68.75 | ff_hot | schematic | met |
+| integ2_pm_dm_slow | >= 55 deg | 68.7 | ff_hot | schematic | met |
 | integ2_pm_cm_slow | >= 55 deg | 68.3 | ff_hot | schematic | met |
 | dac_servo_pm | >= 55 deg | 61.87 | ff_hot | schematic | met |
-| bias_startup | <= 20 us | 16.46 | ss_cold temp=-20 vdd=1.62 | schematic | met |
+| bias_startup | <= 20 us | 16.53 | ss_cold temp=-20 vdd=1.62 | schematic | met |
 | decimator_mismatches | <= 0 words | none | | | not measured |
 | decimator_words | >= 1000 words | none | | | not measured |
 | decimator_reset | <= 0 bits | none | | | not measured |
@@ -121,7 +121,7 @@ status, are listed below.
 | noise_op | >= 1 | 1 | tt temp=-20 | schematic | met |
 | integ2_loop_op | >= 1 | 1 | tt | schematic | met |
 | integ1_loop_vin | <= 5 % of FS | 0.1747 | ff_hot | schematic | met |
-| noise_vin | <= 5 % of FS | 0.201 | ff_hot temp=-20 | schematic | met |
+| noise_vin | <= 5 % of FS | 0.2011 | ff_hot temp=-20 | schematic | met |
 | integ1_loop_dc | <= 0 | 0 | tt | schematic | met |
 | integ2_loop_dc | <= 0 | 0 | tt | schematic | met |
 | servo_loop_dc | <= 0 | 0 | tt | schematic | met |
@@ -131,10 +131,10 @@ status, are listed below.
 | lc_break_dc | <= 0 | 0 | tt | schematic | met |
 | startup_op_match | <= 1 % | 0.02666 | ff_hot temp=-20 vdd=1.98 | schematic | met |
 | dac_servo_headroom | >= 100 mV | 492 | ss_cold | schematic | met |
-| dac_main_match | <= 1 % | 0.1879 | ss_cold | schematic | met |
-| dac_copy_match | <= 1 % | 0.8521 | ff_hot | schematic | met |
+| dac_main_match | <= 1 % | 0.1877 | ss_cold | schematic | met |
+| dac_copy_match | <= 1 % | 0.852 | ff_hot | schematic | met |
 | dac_op_x1 | <= 50 mV | 3.787 | ss_cold | schematic | met |
-| dac_op_vin | <= 5 % of FS | 0.1747 | ff_hot | schematic | met |
+| dac_op_vin | <= 5 % of FS | 0.1748 | ff_hot | schematic | met |
 | lc_break_tian | >= 55 deg | 87.83 | ff_hot | schematic | met |
 | lc_break_lc | >= 55 deg | -99.02 | ff_hot | schematic | missed (stretch) |
 | lc_break_measured | >= 1 | 1 | tt | schematic | met |
@@ -146,15 +146,15 @@ status, are listed below.
 | comp_decisions_fast | <= 0 | 0 | tt | schematic | met |
 | comp_decisions_slow | <= 0 | 0 | tt | schematic | met |
 | comp_meta_window_fast | <= 1 uV | 6.448e-79 | ss_cold | schematic | met |
-| comp_meta_window_slow | <= 1 uV | 4.631e-88 | ss_cold | schematic | met |
+| comp_meta_window_slow | <= 1 uV | 6.46e-79 | ss_cold | schematic | met |
 | comp_window_noise_fast | <= 1 | 2.616e-81 | ss_cold | schematic | met |
-| comp_window_noise_slow | <= 1 | 1.522e-90 | ss_cold | schematic | met |
-| comp_preamp_high | <= 0 mV | -213.6 | ff_hot | schematic | met |
+| comp_window_noise_slow | <= 1 | 2.621e-81 | ss_cold | schematic | met |
+| comp_preamp_high | <= 0 mV | -353 | ff_hot | schematic | met |
 | comp_preamp_low | <= 0 mV | -672.7 | ss_cold | schematic | met |
 | comp_start | <= 0 | 0 | tt | schematic | met |
-| dc_fast_p50_3sigma | >= -1 and <= 1 % of FS | -0.7949 | tt, 3sigma of 10 samples | schematic | met |
-| dc_fast_m30_3sigma | >= -1 and <= 1 % of FS | 0.6831 | tt, 3sigma of 10 samples | schematic | met |
-| dc_slow_p50_3sigma | >= -1 and <= 1 % of FS | -0.8606 | tt, 3sigma of 10 samples | schematic | met |
+| dc_fast_p50_3sigma | >= -1 and <= 1 % of FS | -0.4649 | tt, 3sigma of 10 samples | schematic | met |
+| dc_fast_m30_3sigma | >= -1 and <= 1 % of FS | 0.4407 | tt, 3sigma of 10 samples | schematic | met |
+| dc_slow_p50_3sigma | >= -1 and <= 1 % of FS | -0.4228 | tt, 3sigma of 10 samples | schematic | met |
 | loop_options_fast | <= 0 bits | 0 | ss_cold | schematic | met |
 | loop_options_slow | <= 0 bits | 0 | ss_cold | schematic | met |
 | integ2_int_fast | >= 0.9 and <= 1.1 | 0.9887 | ss_cold | schematic | met |
@@ -163,9 +163,9 @@ status, are listed below.
 | integ2_prop_slow | >= 0.9 and <= 1.1 | 0.9792 | ss_cold | schematic | met |
 | integ2_map_op | >= 1 | 1 | tt | schematic | met |
 | integ2_map_dc | <= 0 | 0 | tt | schematic | met |
-| ota1_share_fast | <= 0.4 | 0.34 | tt | schematic | met |
+| ota1_share_fast | <= 0.4 | 0.3399 | tt | schematic | met |
 | ota1_share_slow | <= 0.2 | 0.1691 | ff_hot | schematic | met |
-| copy_change_charge_fast | <= 6 fC | 6.083 | ss_cold | schematic | missed |
+| copy_change_charge_fast | <= 6 fC | 6.747 | ss_cold | schematic | missed |
 | copy_change_charge_slow | <= 18 fC | 25.98 | ff_hot | schematic | missed |
 | copy_tail_step_fast | <= 50 mV | 11.3 | tt | schematic | met |
 | copy_tail_step_slow | <= 50 mV | 9.2 | ff_hot | schematic | met |
@@ -199,7 +199,7 @@ is shown below.
 ![integ1 layout](doc/integ1_layout.png)
 
 The rows of `signoff/integ1.toml`, from that configuration's run in the same
-CI (commit b744413; integ1 from its extracted layout, the benches' other blocks
+CI (commit 6484ba8; integ1 from its extracted layout, the benches' other blocks
 from their schematics), are listed below. The configuration ended
 `SIGNOFF PASS`.
 
@@ -217,7 +217,7 @@ from their schematics), are listed below. The configuration ended
 | noise_fast | <= 40 uVrms | 32.22 | ss_cold temp=85 | extracted layout | met |
 | noise_slow | <= 40 uVrms | 16.85 | ss_cold temp=85 | extracted layout | met |
 | noise_op | >= 1 | 1 | tt temp=-20 | extracted layout | met |
-| noise_vin | <= 5 % of FS | 0.557 | ss_cold temp=-20 | extracted layout | met |
+| noise_vin | <= 5 % of FS | 0.5571 | ss_cold temp=-20 | extracted layout | met |
 | noise_dc | <= 0 | 0 | tt temp=-20 | extracted layout | met |
 <!-- drawn: end -->
 
@@ -238,22 +238,22 @@ match at one crossed corner (design notes Sections 7.2 and 12).
 ## 3. Verification time
 
 `.ci/run` was timed in a clean clone of this repository with an empty HOME
-on 8 cores on 22 December 2026, at commit b744413, with no other simulation
-running on the machine: 6406 s (107 minutes) in all. `signoff/ctdsm.toml`
-took 6175 s for its benches and 106 s for its planted faults (both caught),
+on 8 cores on 22 December 2026, at commit 6484ba8, with no other simulation
+running on the machine: 2116 s (35 minutes) in all. `signoff/ctdsm.toml`
+took 2017 s for its benches and 40 s for its planted faults (both caught),
 and ended `SIGNOFF OPEN`: every row that failed is listed in
 `signoff/pending`. `signoff/integ1.toml`, which runs beside it, took about
-120 s (DRC 29 s, LVS 6 s, extraction 5 s, its benches 69 s, the layout fault
-10 s, caught) and ended `SIGNOFF PASS`. The tables above come from this run.
-An earlier run on the same day at commit 63b97a5, whose decks are the same,
-took 5742 s and gave the same values, so the machine's speed varied by
-about 10 % between the two.
-The same CI took 7315 s at commit e62d972 on the day before, on a machine
-about as slow as this one, and 3380 s at commit 6f8e0e1 on a faster day. Since
-then the whole-loop decks use trtol = 1 in place of 0.5, which gave the
-same bits in the three DC runs at tt at about 0.8 of the CPU (scratch
-runs on the schematic, design notes 11.2), and the staircase runs its ten
-levels at once (design notes 11).
+55 s (DRC 14 s, LVS 4 s, extraction 3 s, its benches 27 s, the layout fault
+5 s, caught) and ended `SIGNOFF PASS`. The tables above come from this run.
+The same CI took 6406 s at commit b744413 and 5742 s at commit 63b97a5
+earlier that day, whose decks differ only in the comparator's slow-speed
+preamp current and three benches' gmin (design notes 12), 7315 s at commit
+e62d972 the day before, and 3380 s at commit 6f8e0e1 on another day. The
+machines' speed varies by up to a factor of three, so one run's time is no
+bound. From commit 63b97a5 on, the whole-loop decks use trtol = 1 in place
+of 0.5, which gave the same bits in the three DC runs at tt at about 0.8 of
+the CPU (scratch runs on the schematic, design notes 11.2), and the
+staircase runs its ten levels at once (design notes 11).
 
 The whole-loop benches dominate: the locked rows need about 13,000 clocks
 of the whole loop (three corners and ten mismatch samples of the DC benches,
@@ -277,10 +277,11 @@ With integ1 extracted the clock misses the 0.8 of the first cut that it must
 meet by about 0.65 of a first-cut clock, because the drawn integ1 holds 187
 transistors where its schematic has 118 and each costs a device evaluation
 at every iteration. Its 1,195 wiring capacitors cost nothing measurable. CI
-on the schematic is over the 30 minutes aimed at and the 45 minutes
-targeted, and within its 120-minute limit by 13 minutes on this
-machine. With the extracted integ1 the whole-loop benches would take about
-1.5 times as long, so `signoff/ctdsm.toml` keeps integ1's schematic.
+on the schematic is over the 30 minutes aimed at in every run above and
+over the 45 minutes targeted in all but this one, and it stayed within its
+120-minute limit by 13 minutes in the slowest, at b744413. With the
+extracted integ1 the whole-loop benches would take about 1.5 times as long,
+so `signoff/ctdsm.toml` keeps integ1's schematic.
 
 ## 4. Use
 

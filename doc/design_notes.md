@@ -898,8 +898,9 @@ comparator case failed alike and dac_copy_match read 0.916 %.
 
 12.2 The comparator case came from the preamp. Its pair and diode loads ran
 on the ib_comp sink, divided by four in slow speed, and at 0.25 uA it
-gained 3.2 dB at fs, 85 C against 10.16 dB at 1 uA in fast speed. ib_comp is now never divided, like ib_servo, and the preamp gains
-10.16 dB in both speeds at fs, 85 C (`make crossed`). This departs from the
+gained 3.2 dB at fs, 85 C against 10.16 dB at 1 uA in fast speed. ib_comp
+is now never divided, like ib_servo, and the preamp gains 10.16 dB in both
+speeds at fs, 85 C (`make crossed`). This departs from the
 plan's bias ports, which divide ib_comp by four. comp_timing met every row
 at tt, ss_cold and ff_hot on the changed schematic, and at tt `signoff sim`
 of dc_slow read 0.1211 % of FS (the same as before) and 40.91 uW against
@@ -956,3 +957,18 @@ its configuration judges the row).
 | comp_delay | 22.1 ns | not judged | tt, high R and C, 1.62 V | at most 40 |
 | dac_main_match | 0.20 % | not judged | ss, -20 C, nominal R and C | at most 1 |
 | dac_copy_match | 1.023 % (missed) | 0.916 % | fs, 85 C | at most 1 |
+
+12.5 The CI run at commit 6484ba8, in a clean clone with an empty HOME,
+took 2116 s and ended `SIGNOFF OPEN` for `signoff/ctdsm.toml` (every failure
+in `signoff/pending`, both circuit faults caught) and `SIGNOFF PASS` for
+`signoff/integ1.toml`. Against the run at b744413, the DC errors at the
+three corners, power_fast and every slow-speed whole-loop figure
+(copy_change_charge_slow, sum_excursion_slow) read the same; power_slow
+rose from 39.64 to 40.91 uW, comp_preamp_high moved from -213.6 to -353 mV
+at ff_hot, and copy_change_charge_fast at ss_cold rose from 6.08 to 6.75 fC
+(still listed). The mismatch rows changed most: the lowest margin moved from
+-0.86 to -0.46 % of FS and the worst sample from 0.61 to 0.27 % of FS. The
+sink's four devices became one instance, which most likely gives the
+devices after it other random draws from the fixed seed; this was not
+checked, and the ten samples are not taken as a better circuit.
+
