@@ -88,9 +88,6 @@ imcn    0        rcn   1u
 
 .control
 set num_threads=1
-* gmin a decade under the default, chosen by trial: at 1e-12 Newton, gmin
-* and source stepping failed at ss, -20 C, 1.62 V (design notes 12.3)
-option gmin=1e-13
 let vdd_v = @vdd[dc]
 let vref_v = @vref[dc]
 let high_v = vref_v / 2

@@ -649,9 +649,10 @@ fell back at ss, -20 C, 1.62 V with nominal R and C, and the comparator
 left 1 uV undecided at fs, 85 C in slow speed; every other row was met at
 every crossing. After integ2's lead they were run again, on the schematic
 and with integ1 extracted (design notes Section 12). The comparator case is
-mended by a preamp current that slow speed no longer divides. The
-operating-point fallbacks of dac_op, startup and noise (the last in the CI
-run at 9960e4d) pass with a gmin chosen by trial for each bench, 1e-13 or
-1e-14, which is no cure for the held benches' narrow basin. The copy match
+mended by a preamp current that slow speed no longer divides. That change
+moved dac_op's case into the basin and sent startup (integ1 extracted) and
+noise (in the CI run at 9960e4d) into the transient fallback; startup and
+noise pass with a gmin chosen by trial, 1e-13 and 1e-14, which is no cure
+for the held benches' narrow basin. The copy match
 at fs, 85 C (1.023 % on the schematic, 0.916 % extracted) stays in
 ``signoff/pending``.

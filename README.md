@@ -247,7 +247,7 @@ and ended `SIGNOFF OPEN`: every row that failed is listed in
 5 s, caught) and ended `SIGNOFF PASS`. The tables above come from this run.
 The same CI took 6406 s at commit b744413 and 5742 s at commit 63b97a5
 earlier that day, whose decks differ only in the comparator's slow-speed
-preamp current and three benches' gmin (design notes 12), 7315 s at commit
+preamp current and two benches' gmin (design notes 12), 7315 s at commit
 e62d972 the day before, and 3380 s at commit 6f8e0e1 on another day. The
 machines' speed varies by up to a factor of three, so one run's time is no
 bound. From commit 63b97a5 on, the whole-loop decks use trtol = 1 in place

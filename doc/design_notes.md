@@ -910,35 +910,36 @@ of dc_slow read 0.1211 % of FS (the same as before) and 40.91 uW against
 decision of the same deck solved directly. With the default gmin of 1e-12,
 Newton, dynamic and true gmin stepping and source stepping all failed for
 the first decision. More Newton iterations (itl1 = 1000) and more gmin
-steps did not help, and more source steps voided the run. A smaller gmin
-solved it, and the figures agreed to four digits with the CI run's
-(dac_copy_match 0.85204 % at ff_hot against 0.8521 %), but which value
-solves is a matter of trial, as the next paragraph shows.
+steps did not help, and more source steps voided the run. A gmin of 1e-13
+solved it on that circuit, with figures that agreed to four digits with the
+CI run's (dac_copy_match 0.85204 % at ff_hot against 0.8521 %).
 
 12.4 With the merged ib_comp sink, startup's first operating point on the
 extracted integ1 fell back at ss and sf, -20 C, 1.62 V (4 of 48 runs, the
 bias read at 0.024 uA there), and the CI run at commit 9960e4d failed
 noise_op and noise_dc of `signoff/integ1.toml`: noise's slow-speed operating
 point fell back at ss_cold, -20 C (x1p 177 mV from vcm). Each of these had
-converged before the change. The three benches were run with each gmin at
-the twelve crossings and at tt, ss_cold and ff_hot, on the schematic and
-with integ1 extracted (`signoff sim`, scratch copies). The runs that fell
-back are listed in the following table.
+converged before the change. On the circuit with the merged sink, the three
+benches were run with each gmin below at the twelve crossings and at tt,
+ss_cold and ff_hot, on the schematic and with integ1 extracted (`signoff
+sim`, scratch copies). The runs that fell back are listed in the following
+table.
 
 | gmin | dac_op | startup | noise |
 |---|---|---|---|
-| 1e-12 (default) | ss, -20 C, 1.62 V, schematic | ss and sf, -20 C, 1.62 V, extracted | ss_cold, -20 C, extracted |
+| 1e-12 (default) | none | ss and sf, -20 C, 1.62 V, extracted | ss_cold, -20 C, extracted |
 | 1e-13 | none | none | ss_cold, -20 C, extracted |
 | 1e-14 | ss, -20 C, 1.62 V, schematic | none | none |
 | 1e-15 | ss, -20 C, 1.62 V, extracted | none | none |
 
-dac_op and startup now set gmin to 1e-13 and noise to 1e-14, which solves
+The merged sink alone moved dac_op's case of 12.3 into the basin, so dac_op
+keeps the default gmin. startup sets 1e-13 and noise 1e-14, which solves
 every run above. This is a solver setting chosen by trial, not a cure: the
 held benches solve two OTAs that are open at DC inside the servos of
 `benches/held_servo.inc`, their basin is narrow, and a change of the
-circuit can move it again, as the merged sink did. The figure rows judge
-the benches' own fallback counts, so such a move fails CI rather than
-passing a railed figure.
+circuit can move it again, as the merged sink did. The benches' fallback
+rows count such a run, so a move fails CI rather than passing a railed
+figure.
 
 dac_copy_match at fs, 85 C on the schematic stays in `signoff/pending`.
 The worst figures of the other rows at the crossings after these changes
