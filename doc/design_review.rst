@@ -617,7 +617,7 @@ is covered by the findings and runs listed below.
 ===========================
 
 The ``signoff run signoff/ctdsm.toml`` made by ``.ci/run`` in a clean clone
-on 22 December 2026 at commit 6484ba8 (schematic netlists, integ1
+on 22 December 2026 at commit 6beec30 (schematic netlists, integ1
 included) met every locked row whose part exists, at every corner and under
 mismatch, and the three mismatch-margin rows (lowest -0.46 % of FS, fast
 speed at +0.5 FS, against -0.86 % in the run at b744413; bias's ib_comp sink
@@ -640,7 +640,7 @@ locked margin rows met on the extracted netlist at tt, ss_cold and ff_hot
 within 0.0024 % of R_ref, and the noise rows on the extracted integ1 (at most
 32.2 uVrms fast and 16.9 uVrms slow). The planted layout fault failed lvs as
 it must, and the configuration ended ``SIGNOFF PASS``. The README's tables
-are written from both runs' values. The whole CI took 2,116 s, against
+are written from both runs' values. The whole CI took 1,972 s, against
 6,406 s for the run at b744413 on the same day (README, Section 3).
 
 The block benches were then run once at the twelve crossed corners with

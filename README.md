@@ -49,7 +49,7 @@ The pins of the top level `ctdsm` are listed below.
 
 Every figure of the first table comes from ngspice in the `signoff run
 signoff/ctdsm.toml` that `.ci/run` made in a clean clone on 22 December 2026 at
-commit 6484ba8 (Section 3). The whole-loop benches drive each input
+commit 6beec30 (Section 3). The whole-loop benches drive each input
 through 1 kOhm. That configuration simulates every block as its schematic
 (kit devices with junction areas), integ1 included. The first
 integrator is drawn and checked (Section 2.1), but its extracted netlist
@@ -131,10 +131,10 @@ status, are listed below.
 | lc_break_dc | <= 0 | 0 | tt | schematic | met |
 | startup_op_match | <= 1 % | 0.02666 | ff_hot temp=-20 vdd=1.98 | schematic | met |
 | dac_servo_headroom | >= 100 mV | 492 | ss_cold | schematic | met |
-| dac_main_match | <= 1 % | 0.1877 | ss_cold | schematic | met |
-| dac_copy_match | <= 1 % | 0.852 | ff_hot | schematic | met |
+| dac_main_match | <= 1 % | 0.1879 | ss_cold | schematic | met |
+| dac_copy_match | <= 1 % | 0.8521 | ff_hot | schematic | met |
 | dac_op_x1 | <= 50 mV | 3.787 | ss_cold | schematic | met |
-| dac_op_vin | <= 5 % of FS | 0.1748 | ff_hot | schematic | met |
+| dac_op_vin | <= 5 % of FS | 0.1747 | ff_hot | schematic | met |
 | lc_break_tian | >= 55 deg | 87.83 | ff_hot | schematic | met |
 | lc_break_lc | >= 55 deg | -99.02 | ff_hot | schematic | missed (stretch) |
 | lc_break_measured | >= 1 | 1 | tt | schematic | met |
@@ -199,7 +199,7 @@ is shown below.
 ![integ1 layout](doc/integ1_layout.png)
 
 The rows of `signoff/integ1.toml`, from that configuration's run in the same
-CI (commit 6484ba8; integ1 from its extracted layout, the benches' other blocks
+CI (commit 6beec30; integ1 from its extracted layout, the benches' other blocks
 from their schematics), are listed below. The configuration ended
 `SIGNOFF PASS`.
 
@@ -238,16 +238,19 @@ match at one crossed corner (design notes Sections 7.2 and 12).
 ## 3. Verification time
 
 `.ci/run` was timed in a clean clone of this repository with an empty HOME
-on 8 cores on 22 December 2026, at commit 6484ba8, with no other simulation
-running on the machine: 2116 s (35 minutes) in all. `signoff/ctdsm.toml`
-took 2017 s for its benches and 40 s for its planted faults (both caught),
+on 8 cores on 22 December 2026, at commit 6beec30, with no other simulation
+running on the machine: 1972 s (33 minutes) in all. `signoff/ctdsm.toml`
+took 1869 s for its benches and 48 s for its planted faults (both caught),
 and ended `SIGNOFF OPEN`: every row that failed is listed in
 `signoff/pending`. `signoff/integ1.toml`, which runs beside it, took about
-55 s (DRC 14 s, LVS 4 s, extraction 3 s, its benches 27 s, the layout fault
-5 s, caught) and ended `SIGNOFF PASS`. The tables above come from this run.
-The same CI took 6406 s at commit b744413 and 5742 s at commit 63b97a5
-earlier that day, whose decks differ only in the comparator's slow-speed
-preamp current and two benches' gmin (design notes 12), 7315 s at commit
+58 s (DRC 15 s, LVS 4 s, extraction 4 s, its benches 29 s, the layout fault
+6 s, caught) and ended `SIGNOFF PASS`. The tables above come from this run.
+An earlier run at commit 6484ba8, whose dac_op set a gmin of 1e-13, took
+2116 s and differed only in the dac_op rows, by at most 0.00013 percentage
+points of a match error or of FS and 0.00006 mV of x1. The same CI took
+6406 s at commit b744413 and 5742 s at commit 63b97a5 earlier that day,
+whose decks differ only in the comparator's slow-speed preamp current and
+two benches' gmin (design notes 12), 7315 s at commit
 e62d972 the day before, and 3380 s at commit 6f8e0e1 on another day. The
 machines' speed varies by up to a factor of three, so one run's time is no
 bound. From commit 63b97a5 on, the whole-loop decks use trtol = 1 in place

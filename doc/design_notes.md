@@ -972,4 +972,9 @@ at ff_hot, and copy_change_charge_fast at ss_cold rose from 6.08 to 6.75 fC
 sink's four devices became one instance, which most likely gives the
 devices after it other random draws from the fixed seed; this was not
 checked, and the ten samples are not taken as a better circuit.
+The CI run at commit 6beec30, where dac_op keeps the default gmin, took
+1972 s with the same verdicts; its values differ from 6484ba8's only in the
+dac_op rows, by at most 0.00013 percentage points of a match error or of FS
+and 0.00006 mV of x1 (dac_copy_match 0.852111 % against 0.85204 % at
+ff_hot).
 
