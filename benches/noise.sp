@@ -73,10 +73,6 @@ einn    inn_src  ffn   poly(2) xs 0 vd 0 0 -1 -0.5
 
 .control
 set num_threads=1
-* gmin two decades under the default, chosen by trial: at 1e-12 and 1e-13
-* the slow-speed operating point fell back at ss_cold, -20 C with the
-* extracted integ1 (design notes 12.4)
-option gmin=1e-14
 let vdd_v = @vdd[dc]
 let vref_v = @vref[dc]
 

@@ -59,8 +59,8 @@ xmo2b   ib_ota2  ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 mult=3 ad=0
 xmo3a   ib_gm    nd      vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmo3b   ib_gm    ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* comp preamp, never divided: at a quarter it gained 3.2 dB at fs, 85 C
-xmo4    ib_comp  nd      vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo4a   ib_comp  nd      vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo4b   ib_comp  ng_fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * servo tail, never divided
 xmo5    ib_servo nd      vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

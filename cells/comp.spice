@@ -40,7 +40,7 @@ xmpb y   b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.2
 * Preamp
 * ------------------------------------------------------------------------------
 
-* The pair runs on the ib_comp sink itself, 1 uA in both speeds.
+* The pair runs on the ib_comp sink itself, 1 uA fast and 0.25 uA slow.
 .subckt comp_preamp vdd vss inp inn ib outp outn
 * weak inversion pair, fits vcm = 0.81 V
 xma1 outn inp ib   vss sky130_fd_pr__nfet_01v8_lvt w=4    l=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
@@ -58,9 +58,11 @@ xckb outp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * A fully steered pair leaves the off side's load without current, at vdd,
 * and the kick then lifted it 63 mV above vdd at ff_hot. These clamps hold
 * that side about one PMOS threshold above the other, so that the kick
-* starts below the rail. They stay off near balance (gain unchanged).
-xcl1 outn outn outp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcl2 outp outp outn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* starts below the rail. Near balance each still conducts through its
+* channel at zero bias, so they are narrow and long: at w = 1, l = 0.5
+* they cut the slow-speed gain at fs, 85 C from 7.1 to 2.3 dB.
+xcl1 outn outn outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcl2 outp outp outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends comp_preamp
 
 .subckt comp vdd vss clk y2p y2n ib_comp dp dn dout

@@ -553,6 +553,13 @@ The findings are listed with severity, fix and coverage in the table below.
      - A feed-forward capacitor across R2 cancels the pole, and C2 and R_z
        are resized.
      - integ2_map: 0.968 or more.
+   * - L29
+     - Slow speed left ib_comp undivided.
+     - high
+     - Sink split again; narrower, longer preamp clamps keep the slow gain
+       at fs, 85 C.
+     - bias_speed rows, tt: 3.99; comp_timing, fifteen corners: every row
+       met (design notes 13).
 
 Smaller repairs: startup compares its settled currents with the operating
 point (row startup_op_match, limit 1 %, at most 0.027 %), noise reads the

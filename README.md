@@ -13,8 +13,8 @@ first integrator's virtual ground. The first OTA is assisted: a class-AB Gm copy
 current and a copy of the DAC current are injected at its output, so OTA1
 supplies only the error current through C1. The `slow` pin moves the
 modulator from a 2.048 MHz clock (8 kHz band) to 256 kHz (1 kHz band) by
-multiplying the capacitor banks by eight and dividing the OTA and assist
-bias currents by four; the comparator's preamp keeps its 1 uA. Every block
+multiplying the capacitor banks by eight and dividing the OTA, assist and
+comparator bias currents by four. Every block
 is a hand-written SPICE subcircuit of kit transistors, res_high_po
 resistors and cap_mim_m3_1 capacitors. Every resistor is written as the
 series pieces of at most 250 um in which it is drawn, sized by

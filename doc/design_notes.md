@@ -899,12 +899,13 @@ comparator case failed alike and dac_copy_match read 0.916 %.
 12.2 The comparator case came from the preamp. Its pair and diode loads ran
 on the ib_comp sink, divided by four in slow speed, and at 0.25 uA it
 gained 3.2 dB at fs, 85 C against 10.16 dB at 1 uA in fast speed. ib_comp
-is now never divided, like ib_servo, and the preamp gains 10.16 dB in both
-speeds at fs, 85 C (`make crossed`). This departs from the
-plan's bias ports, which divide ib_comp by four. comp_timing met every row
-at tt, ss_cold and ff_hot on the changed schematic, and at tt `signoff sim`
-of dc_slow read 0.1211 % of FS (the same as before) and 40.91 uW against
-39.64 uW. loop_options read 0 bits at ss_cold and ff_hot in both speeds.
+was then never divided, like ib_servo, and the preamp gained 10.16 dB in
+both speeds at fs, 85 C (`make crossed`). This departed from the brief's
+division of the comparator current, and Section 13 undoes it. comp_timing
+met every row at tt, ss_cold and ff_hot on the changed schematic, and at tt
+`signoff sim` of dc_slow read 0.1211 % of FS (the same as before) and
+40.91 uW against 39.64 uW. loop_options read 0 bits at ss_cold and ff_hot
+in both speeds.
 
 12.3 The dac_op case was Newton's basin, not the circuit: the second
 decision of the same deck solved directly. With the default gmin of 1e-12,
@@ -933,8 +934,8 @@ table.
 | 1e-15 | ss, -20 C, 1.62 V, extracted | none | none |
 
 The merged sink alone moved dac_op's case of 12.3 into the basin, so dac_op
-keeps the default gmin. startup sets 1e-13 and noise 1e-14, which solves
-every run above. This is a solver setting chosen by trial, not a cure: the
+kept the default gmin. startup set 1e-13 and noise 1e-14, which solved
+every run above (13.4 gives the settings of the current circuit). This is a solver setting chosen by trial, not a cure: the
 held benches solve two OTAs that are open at DC inside the servos of
 `benches/held_servo.inc`, their basin is narrow, and a change of the
 circuit can move it again, as the merged sink did. The benches' fallback
@@ -978,3 +979,90 @@ dac_op rows, by at most 0.00013 percentage points of a match error or of FS
 and 0.00006 mV of x1 (dac_copy_match 0.852111 % against 0.85204 % at
 ff_hot).
 
+
+## 13. The comparator's bias in slow speed
+
+13.1 The merged ib_comp sink of 12.2 left the comparator's bias undivided
+in slow speed, against the brief's division of the OTA, assist and
+comparator currents by four. No bench compared a bias line between the
+two speeds. `benches/bias_speed.sp` now reads each line of the bias block
+at the operating point of each speed, with every consumer in place, and
+the rows bias_speed_* hold each divided line's fast-over-slow ratio within
+3.6 to 4.4 and the servo tail's within 0.9 to 1.1 at tt. On the circuit of
+commit 6a9c14e, ib_comp read 0.941 uA in both speeds (ratio 0.99997)
+against 3.98 for ib_ota1, ib_ota2 and ib_gm. The sink is split again, one
+unit on `nd` and three on `ng_fast`, and reads 3.99.
+
+13.2 With the division back, the comparator case of 12.1 returned at fs,
+85 C in slow speed: both 1 uV overdrives left undecided (comp_decisions_slow
+6) and a preamp gain of 3.15 dB against 10.16 dB in fast speed. The preamp
+alone, with an ideal tail and the slow-speed 0.25 uA, gained 7.4 dB at tt
+but 2.3 dB at fs, 85 C. The cause was the kick clamps between the preamp
+outputs (pfet_01v8_lvt, w = 1, l = 0.5). At balance their gate, source and
+drain sit at one voltage, yet at fs, 85 C their threshold falls to 0.11 V
+and each conducts 0.25 uS through its channel. The pair between the outputs
+loads each side with 1.0 uS in the differential half circuit, against the
+diode load's 1.13 uS at 0.125 uA. At 1 uA the load's conductance is about
+four times larger, so the clamps cost little in fast speed.
+
+13.3 The clamps are now w = 0.42, l = 1, about a fifth of the conductance.
+The preamp alone gained the following at fs, 85 C and 0.25 uA (scratch
+deck, ideal tail, 2 fF loads on each output), and comp_timing read the
+highest preamp output at ff_hot as given.
+
+| Clamps | Gain, 0.25 uA | Gain, 1 uA | comp_preamp_high at ff_hot |
+|---|---|---|---|
+| lvt, w = 1, l = 0.5 (before) | 2.3 dB | 9.7 dB | -213.6 mV (CI at b744413) |
+| lvt, w = 0.42, l = 1 (now) | 7.1 dB | 10.9 dB | -135.8 mV |
+| lvt, w = 0.42, l = 2 | 7.4 dB | 10.9 dB | -110.7 mV |
+| pfet_01v8, w = 1, l = 0.5 | 7.6 dB | 11.0 dB | not run |
+
+A longer clamp lets the unloaded side climb further before it conducts, and
+the kick then starts nearer the rail, so the shorter of the two lvt sizes
+was kept. Cross-coupled PMOS beside the diode loads (half the diode's
+width) raised the gain at tt by 9 dB but at fs, 85 C only to 6.4 dB,
+because the clamps still loaded the outputs, and were not kept.
+comp_timing at the twelve crossings and at tt, ss_cold and ff_hot (`make
+crossed` for comp_timing, on the schematic) met every row in both speeds.
+The slow-speed preamp gain read 6.4 dB (sf, -20 C) to 8.1 dB (fs, -20 C),
+and the fast one 9.1 to 11.2 dB. comp_preamp_high read -136.6 mV at ff_hot,
+the least margin over the fifteen corners.
+
+13.4 The solver settings of 12.3 and 12.4 were run again at the twelve
+crossings and at tt, ss_cold and ff_hot, on the schematic and with integ1
+extracted (`signoff sim`, scratch copies, 105 runs a view). On the
+restored bias without the clamp change, dac_op at its default gmin fell
+back at ss, -20 C, 1.62 V with nominal R and C on the schematic, as at
+commit 80f0015 (12.1); startup at 1e-13 and noise at 1e-14 solved every
+run. On the final circuit the runs that fell back are listed in the
+following table.
+
+| Bench | gmin | Runs that fell back |
+|---|---|---|
+| dac_op | 1e-13 | none |
+| startup | 1e-12 (default) | ss, -20 C, 1.62 V, nominal R and C, extracted (both crossings that reach that point) |
+| startup | 1e-13 | none |
+| noise | 1e-12 (default) | none |
+| noise | 1e-14 | none |
+
+dac_op and startup now set 1e-13, and noise keeps the default. The values
+remain trial choices for the held benches' narrow basin (12.4), and the
+fallback rows still count every fallback.
+
+13.5 The assist bench was run at tt, ss_cold and ff_hot on the restored
+bias with the former clamps and on the final circuit (`signoff sim`,
+schematic), for the listed rows that a comparator change might move. Its
+figures are listed in the following table. The sum-node rows and
+ota1_share moved by at most 0.1 %.
+
+| Row | Corner | Former clamps | Final circuit | Change |
+|---|---|---|---|---|
+| copy_change_charge_fast | ss_cold | 6.083 fC | 6.453 fC | +6.1 % |
+| copy_change_charge_fast | tt | 3.444 fC | 3.481 fC | +1.1 % |
+| copy_change_charge_slow | tt | 23.437 fC | 23.213 fC | -1.0 % |
+| copy_change_charge_slow | ff_hot | 25.983 fC | 26.908 fC | +3.6 % |
+
+No listed figure worsened by a tenth. Against the merged sink of 12.2
+(6.75 fC in the CI run at 6beec30), copy_change_charge_fast fell.
+dac_copy_match at fs, 85 C read 1.023 % on the schematic and 0.916 % with
+integ1 extracted, as in 12.4, and stays in `signoff/pending`.
