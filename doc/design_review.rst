@@ -624,18 +624,16 @@ is covered by the findings and runs listed below.
 ===========================
 
 The ``signoff run signoff/ctdsm.toml`` made by ``.ci/run`` in a clean clone
-on 22 December 2026 at commit 6beec30 (schematic netlists, integ1
+on 23 December 2026 at commit 8b4d59b (schematic netlists, integ1
 included) met every locked row whose part exists, at every corner and under
-mismatch, and the three mismatch-margin rows (lowest -0.46 % of FS, fast
-speed at +0.5 FS, against -0.86 % in the run at b744413; bias's ib_comp sink
-became one instance in between, which most likely moved the mismatch draws
-of the devices after it, and the cause was not analysed further).
-power_fast read 74.3 uW and power_slow 40.9 uW at tt. integ2's
-coefficients read 0.968 to 1.004 of the mapping (L28). The project rows
-copy_change_charge_fast (6.75 fC at ss_cold, 6.08 fC at b744413) and
-copy_change_charge_slow (26.0 fC at ff_hot) and the summing-node rows of
-L18 (41.0 and 27.4 mV at ss_cold) missed and are listed in
-``signoff/pending`` with their figures. ota1_share_fast read
+mismatch, and the three mismatch-margin rows (lowest -0.86 % of FS, slow
+speed at +0.5 FS). power_fast read 74.3 uW and power_slow 39.6 uW at tt,
+and the bias_speed rows read 3.98 to 3.99 for the divided lines and 1.00
+for the servo tail. integ2's coefficients read 0.968 to 1.004 of the
+mapping (L28). The project rows copy_change_charge_fast (6.45 fC at
+ss_cold) and copy_change_charge_slow (26.9 fC at ff_hot) and the
+summing-node rows of L18 (41.0 and 27.4 mV at ss_cold) missed and are
+listed in ``signoff/pending`` with their figures. ota1_share_fast read
 0.340 at tt against 0.4. The rows of the model and the decimator are
 pending, because those parts are not built yet. Both planted circuit faults
 were caught, and the configuration ended ``SIGNOFF OPEN``.
@@ -647,19 +645,12 @@ locked margin rows met on the extracted netlist at tt, ss_cold and ff_hot
 within 0.0024 % of R_ref, and the noise rows on the extracted integ1 (at most
 32.2 uVrms fast and 16.9 uVrms slow). The planted layout fault failed lvs as
 it must, and the configuration ended ``SIGNOFF PASS``. The README's tables
-are written from both runs' values. The whole CI took 1,972 s, against
-6,406 s for the run at b744413 on the same day (README, Section 3).
+are written from both runs' values. The whole CI took 1,806 s, against
+1,972 s for the run at 6beec30 the day before (README, Section 3).
 
-The block benches were then run once at the twelve crossed corners with
-integ1 extracted (design notes 9.19). dac_op and startup's operating point
-fell back at ss, -20 C, 1.62 V with nominal R and C, and the comparator
-left 1 uV undecided at fs, 85 C in slow speed; every other row was met at
-every crossing. After integ2's lead they were run again, on the schematic
-and with integ1 extracted (design notes Section 12). The comparator case is
-mended by a preamp current that slow speed no longer divides. That change
-moved dac_op's case into the basin and sent startup (integ1 extracted) and
-noise (in the CI run at 9960e4d) into the transient fallback; startup and
-noise pass with a gmin chosen by trial, 1e-13 and 1e-14, which is no cure
-for the held benches' narrow basin. The copy match
-at fs, 85 C (1.023 % on the schematic, 0.916 % extracted) stays in
-``signoff/pending``.
+The block benches were run at the twelve crossed corners, on the schematic
+and with integ1 extracted (design notes Sections 12 and 13). Every row was
+met at every crossing except the copy match at fs, 85 C (1.023 % on the
+schematic, 0.916 % extracted), which stays in ``signoff/pending``. dac_op
+and startup solve their operating points with a gmin of 1e-13, chosen by
+trial, which is no cure for the held benches' narrow basin.

@@ -48,8 +48,8 @@ The pins of the top level `ctdsm` are listed below.
 ## 2. Results
 
 Every figure of the first table comes from ngspice in the `signoff run
-signoff/ctdsm.toml` that `.ci/run` made in a clean clone on 22 December 2026 at
-commit 6beec30 (Section 3). The whole-loop benches drive each input
+signoff/ctdsm.toml` that `.ci/run` made in a clean clone on 23 December 2026 at
+commit 8b4d59b (Section 3). The whole-loop benches drive each input
 through 1 kOhm. That configuration simulates every block as its schematic
 (kit devices with junction areas), integ1 included. The first
 integrator is drawn and checked (Section 2.1), but its extracted netlist
@@ -72,7 +72,8 @@ samples' signed errors, plus and minus three standard deviations. The rows
 integ2_int and integ2_prop compare integ2's y2/x1, read in place with the
 loop held, with the mapping's a2/sT + b: the integrating coefficient at
 fclk/128, scaled by the corner's R2 C product, and the proportional one at
-fclk/8.
+fclk/8. The bias_speed rows hold each bias line's current in fast speed over
+its current in slow speed, with every consumer in place.
 
 The rows of the specification and of the project, with their limits and
 status, are listed below.
@@ -83,9 +84,9 @@ status, are listed below.
 | dc_fast_p50 | <= 1 % of FS | 0.1575 | ss_cold | schematic | met |
 | dc_fast_m30 | <= 1 % of FS | 0.1066 | tt | schematic | met |
 | dc_slow_p50 | <= 1 % of FS | 0.1453 | ff_hot | schematic | met |
-| dc_fast_p50_mismatch | <= 1 % of FS | 0.2665 | tt sample 2 | schematic | met |
-| dc_fast_m30_mismatch | <= 1 % of FS | 0.2398 | tt sample 5 | schematic | met |
-| dc_slow_p50_mismatch | <= 1 % of FS | 0.2422 | tt sample 2 | schematic | met |
+| dc_fast_p50_mismatch | <= 1 % of FS | 0.5208 | tt sample 1 | schematic | met |
+| dc_fast_m30_mismatch | <= 1 % of FS | 0.3731 | tt sample 8 | schematic | met |
+| dc_slow_p50_mismatch | <= 1 % of FS | 0.6056 | tt sample 1 | schematic | met |
 | transfer_fast | <= 1 % of FS | 0.1841 | tt | schematic | met |
 | transfer_slow | <= 1 % of FS | 0.1599 | tt | schematic | met |
 | agree_fast | <= 0.5 % of FS | none | | | not measured |
@@ -97,18 +98,18 @@ status, are listed below.
 | noise_fast | <= 40 uVrms | 32.19 | ss_cold temp=85 | schematic | met |
 | noise_slow | <= 40 uVrms | 16.66 | ss_cold temp=85 | schematic | met |
 | power_fast | <= 150 uW | 74.32 | tt | schematic | met |
-| power_slow | <= 45 uW | 40.91 | tt | schematic | met |
-| power_slow_stretch | <= 30 uW | 40.91 | tt | schematic | missed (stretch) |
+| power_slow | <= 45 uW | 39.64 | tt | schematic | met |
+| power_slow_stretch | <= 30 uW | 39.64 | tt | schematic | missed (stretch) |
 | integ1_pm_dm_fast | >= 55 deg | 87.83 | ff_hot | schematic | met |
 | integ1_pm_cm_fast | >= 55 deg | 80.2 | ff_hot | schematic | met |
 | integ1_pm_dm_slow | >= 55 deg | 70.35 | ff_hot | schematic | met |
 | integ1_pm_cm_slow | >= 55 deg | 68.93 | ff_hot | schematic | met |
 | integ2_pm_dm_fast | >= 55 deg | 72.1 | ff_hot | schematic | met |
 | integ2_pm_cm_fast | >= 55 deg | 82.89 | ff_hot | schematic | met |
-| integ2_pm_dm_slow | >= 55 deg | 68.7 | ff_hot | schematic | met |
+| integ2_pm_dm_slow | >= 55 deg | 68.74 | ff_hot | schematic | met |
 | integ2_pm_cm_slow | >= 55 deg | 68.3 | ff_hot | schematic | met |
 | dac_servo_pm | >= 55 deg | 61.87 | ff_hot | schematic | met |
-| bias_startup | <= 20 us | 16.53 | ss_cold temp=-20 vdd=1.62 | schematic | met |
+| bias_startup | <= 20 us | 16.48 | ss_cold temp=-20 vdd=1.62 | schematic | met |
 | decimator_mismatches | <= 0 words | none | | | not measured |
 | decimator_words | >= 1000 words | none | | | not measured |
 | decimator_reset | <= 0 bits | none | | | not measured |
@@ -121,7 +122,7 @@ status, are listed below.
 | noise_op | >= 1 | 1 | tt temp=-20 | schematic | met |
 | integ2_loop_op | >= 1 | 1 | tt | schematic | met |
 | integ1_loop_vin | <= 5 % of FS | 0.1747 | ff_hot | schematic | met |
-| noise_vin | <= 5 % of FS | 0.2011 | ff_hot temp=-20 | schematic | met |
+| noise_vin | <= 5 % of FS | 0.201 | ff_hot temp=-20 | schematic | met |
 | integ1_loop_dc | <= 0 | 0 | tt | schematic | met |
 | integ2_loop_dc | <= 0 | 0 | tt | schematic | met |
 | servo_loop_dc | <= 0 | 0 | tt | schematic | met |
@@ -131,13 +132,19 @@ status, are listed below.
 | lc_break_dc | <= 0 | 0 | tt | schematic | met |
 | startup_op_match | <= 1 % | 0.02666 | ff_hot temp=-20 vdd=1.98 | schematic | met |
 | dac_servo_headroom | >= 100 mV | 492 | ss_cold | schematic | met |
-| dac_main_match | <= 1 % | 0.1879 | ss_cold | schematic | met |
-| dac_copy_match | <= 1 % | 0.8521 | ff_hot | schematic | met |
+| dac_main_match | <= 1 % | 0.1877 | ss_cold | schematic | met |
+| dac_copy_match | <= 1 % | 0.852 | ff_hot | schematic | met |
 | dac_op_x1 | <= 50 mV | 3.787 | ss_cold | schematic | met |
-| dac_op_vin | <= 5 % of FS | 0.1747 | ff_hot | schematic | met |
+| dac_op_vin | <= 5 % of FS | 0.1748 | ff_hot | schematic | met |
 | lc_break_tian | >= 55 deg | 87.83 | ff_hot | schematic | met |
 | lc_break_lc | >= 55 deg | -99.02 | ff_hot | schematic | missed (stretch) |
 | lc_break_measured | >= 1 | 1 | tt | schematic | met |
+| bias_speed_ota1 | >= 3.6 and <= 4.4 | 3.981 | tt | schematic | met |
+| bias_speed_ota2 | >= 3.6 and <= 4.4 | 3.981 | tt | schematic | met |
+| bias_speed_gm | >= 3.6 and <= 4.4 | 3.977 | tt | schematic | met |
+| bias_speed_comp | >= 3.6 and <= 4.4 | 3.986 | tt | schematic | met |
+| bias_speed_servo | >= 0.9 and <= 1.1 | 1 | tt | schematic | met |
+| bias_speed_dc | <= 0 | 0 | tt | schematic | met |
 | dac_late_vref | <= 20 us | 9.234 | ss_cold temp=-20 vdd=1.62 | schematic | met |
 | comp_edge_spread | <= 50 ps | 5.9 | ss_cold | schematic | met |
 | comp_edge_spread_slow | <= 50 ps | 6 | ss_cold | schematic | met |
@@ -145,16 +152,16 @@ status, are listed below.
 | comp_delay | <= 40 ns | 24.45 | ss_cold | schematic | met |
 | comp_decisions_fast | <= 0 | 0 | tt | schematic | met |
 | comp_decisions_slow | <= 0 | 0 | tt | schematic | met |
-| comp_meta_window_fast | <= 1 uV | 6.448e-79 | ss_cold | schematic | met |
-| comp_meta_window_slow | <= 1 uV | 6.46e-79 | ss_cold | schematic | met |
-| comp_window_noise_fast | <= 1 | 2.616e-81 | ss_cold | schematic | met |
-| comp_window_noise_slow | <= 1 | 2.621e-81 | ss_cold | schematic | met |
-| comp_preamp_high | <= 0 mV | -353 | ff_hot | schematic | met |
-| comp_preamp_low | <= 0 mV | -672.7 | ss_cold | schematic | met |
+| comp_meta_window_fast | <= 1 uV | 6.612e-79 | ss_cold | schematic | met |
+| comp_meta_window_slow | <= 1 uV | 4.654e-88 | ss_cold | schematic | met |
+| comp_window_noise_fast | <= 1 | 2.666e-81 | ss_cold | schematic | met |
+| comp_window_noise_slow | <= 1 | 1.52e-90 | ss_cold | schematic | met |
+| comp_preamp_high | <= 0 mV | -136.6 | ff_hot | schematic | met |
+| comp_preamp_low | <= 0 mV | -671.8 | ss_cold | schematic | met |
 | comp_start | <= 0 | 0 | tt | schematic | met |
-| dc_fast_p50_3sigma | >= -1 and <= 1 % of FS | -0.4649 | tt, 3sigma of 10 samples | schematic | met |
-| dc_fast_m30_3sigma | >= -1 and <= 1 % of FS | 0.4407 | tt, 3sigma of 10 samples | schematic | met |
-| dc_slow_p50_3sigma | >= -1 and <= 1 % of FS | -0.4228 | tt, 3sigma of 10 samples | schematic | met |
+| dc_fast_p50_3sigma | >= -1 and <= 1 % of FS | -0.7949 | tt, 3sigma of 10 samples | schematic | met |
+| dc_fast_m30_3sigma | >= -1 and <= 1 % of FS | 0.6831 | tt, 3sigma of 10 samples | schematic | met |
+| dc_slow_p50_3sigma | >= -1 and <= 1 % of FS | -0.8606 | tt, 3sigma of 10 samples | schematic | met |
 | loop_options_fast | <= 0 bits | 0 | ss_cold | schematic | met |
 | loop_options_slow | <= 0 bits | 0 | ss_cold | schematic | met |
 | integ2_int_fast | >= 0.9 and <= 1.1 | 0.9887 | ss_cold | schematic | met |
@@ -163,10 +170,10 @@ status, are listed below.
 | integ2_prop_slow | >= 0.9 and <= 1.1 | 0.9792 | ss_cold | schematic | met |
 | integ2_map_op | >= 1 | 1 | tt | schematic | met |
 | integ2_map_dc | <= 0 | 0 | tt | schematic | met |
-| ota1_share_fast | <= 0.4 | 0.3399 | tt | schematic | met |
+| ota1_share_fast | <= 0.4 | 0.3398 | tt | schematic | met |
 | ota1_share_slow | <= 0.2 | 0.1691 | ff_hot | schematic | met |
-| copy_change_charge_fast | <= 6 fC | 6.747 | ss_cold | schematic | missed |
-| copy_change_charge_slow | <= 18 fC | 25.98 | ff_hot | schematic | missed |
+| copy_change_charge_fast | <= 6 fC | 6.453 | ss_cold | schematic | missed |
+| copy_change_charge_slow | <= 18 fC | 26.91 | ff_hot | schematic | missed |
 | copy_tail_step_fast | <= 50 mV | 11.3 | tt | schematic | met |
 | copy_tail_step_slow | <= 50 mV | 9.2 | ff_hot | schematic | met |
 | sum_excursion_fast | <= 10 mV | 40.96 | ss_cold | schematic | missed |
@@ -199,7 +206,7 @@ is shown below.
 ![integ1 layout](doc/integ1_layout.png)
 
 The rows of `signoff/integ1.toml`, from that configuration's run in the same
-CI (commit 6beec30; integ1 from its extracted layout, the benches' other blocks
+CI (commit 8b4d59b; integ1 from its extracted layout, the benches' other blocks
 from their schematics), are listed below. The configuration ended
 `SIGNOFF PASS`.
 
@@ -217,7 +224,7 @@ from their schematics), are listed below. The configuration ended
 | noise_fast | <= 40 uVrms | 32.22 | ss_cold temp=85 | extracted layout | met |
 | noise_slow | <= 40 uVrms | 16.85 | ss_cold temp=85 | extracted layout | met |
 | noise_op | >= 1 | 1 | tt temp=-20 | extracted layout | met |
-| noise_vin | <= 5 % of FS | 0.5571 | ss_cold temp=-20 | extracted layout | met |
+| noise_vin | <= 5 % of FS | 0.557 | ss_cold temp=-20 | extracted layout | met |
 | noise_dc | <= 0 | 0 | tt temp=-20 | extracted layout | met |
 <!-- drawn: end -->
 
@@ -233,25 +240,21 @@ and it did.
 The open items are kept in `signoff/pending`: the real-number model, the
 decimator, the extracted integ1 in the benches of `signoff/ctdsm.toml`, the
 copy-change charge rows, the summing-node excursion rows, and the copy
-match at one crossed corner (design notes Sections 7.2 and 12).
+match at one crossed corner (design notes Sections 7.2, 12 and 13).
 
 ## 3. Verification time
 
 `.ci/run` was timed in a clean clone of this repository with an empty HOME
-on 8 cores on 22 December 2026, at commit 6beec30, with no other simulation
-running on the machine: 1972 s (33 minutes) in all. `signoff/ctdsm.toml`
-took 1869 s for its benches and 48 s for its planted faults (both caught),
+on 8 cores on 23 December 2026, at commit 8b4d59b, with no other simulation
+running on the machine: 1806 s (30 minutes) in all. `signoff/ctdsm.toml`
+took 1712 s for its benches and 37 s for its planted faults (both caught),
 and ended `SIGNOFF OPEN`: every row that failed is listed in
 `signoff/pending`. `signoff/integ1.toml`, which runs beside it, took about
-58 s (DRC 15 s, LVS 4 s, extraction 4 s, its benches 29 s, the layout fault
-6 s, caught) and ended `SIGNOFF PASS`. The tables above come from this run.
-An earlier run at commit 6484ba8, whose dac_op set a gmin of 1e-13, took
-2116 s and differed only in the dac_op rows, by at most 0.00013 percentage
-points of a match error or of FS and 0.00006 mV of x1. The same CI took
-6406 s at commit b744413 and 5742 s at commit 63b97a5 earlier that day,
-whose decks differ only in the comparator's slow-speed preamp current and
-two benches' gmin (design notes 12), 7315 s at commit
-e62d972 the day before, and 3380 s at commit 6f8e0e1 on another day. The
+50 s (DRC 13 s, LVS 3 s, extraction 3 s, its benches 26 s, the layout fault
+5 s, caught) and ended `SIGNOFF PASS`. The tables above come from this run.
+The same CI took 1972 s at commit 6beec30 on 22 December 2026, 6406 s at
+commit b744413 earlier that day, 7315 s at commit e62d972 the day before,
+and 3380 s at commit 6f8e0e1 on another day. The
 machines' speed varies by up to a factor of three, so one run's time is no
 bound. From commit 63b97a5 on, the whole-loop decks use trtol = 1 in place
 of 0.5, which gave the same bits in the three DC runs at tt at about 0.8 of
@@ -281,7 +284,7 @@ meet by about 0.65 of a first-cut clock, because the drawn integ1 holds 187
 transistors where its schematic has 118 and each costs a device evaluation
 at every iteration. Its 1,195 wiring capacitors cost nothing measurable. CI
 on the schematic is over the 30 minutes aimed at in every run above and
-over the 45 minutes targeted in all but this one, and it stayed within its
+over the 45 minutes targeted in all but the two newest, and it stayed within its
 120-minute limit by 13 minutes in the slowest, at b744413. With the
 extracted integ1 the whole-loop benches would take about 1.5 times as long,
 so `signoff/ctdsm.toml` keeps integ1's schematic.

@@ -1022,8 +1022,9 @@ the kick then starts nearer the rail, so the shorter of the two lvt sizes
 was kept. Cross-coupled PMOS beside the diode loads (half the diode's
 width) raised the gain at tt by 9 dB but at fs, 85 C only to 6.4 dB,
 because the clamps still loaded the outputs, and were not kept.
-comp_timing at the twelve crossings and at tt, ss_cold and ff_hot (`make
-crossed` for comp_timing, on the schematic) met every row in both speeds.
+comp_timing at the twelve crossings and at tt, ss_cold and ff_hot (`signoff
+sim benches/crossed.toml comp_timing`, schematic) met every row in both
+speeds.
 The slow-speed preamp gain read 6.4 dB (sf, -20 C) to 8.1 dB (fs, -20 C),
 and the fast one 9.1 to 11.2 dB. comp_preamp_high read -136.6 mV at ff_hot,
 the least margin over the fifteen corners.
@@ -1066,3 +1067,21 @@ No listed figure worsened by a tenth. Against the merged sink of 12.2
 (6.75 fC in the CI run at 6beec30), copy_change_charge_fast fell.
 dac_copy_match at fs, 85 C read 1.023 % on the schematic and 0.916 % with
 integ1 extracted, as in 12.4, and stays in `signoff/pending`.
+
+13.6 On the final circuit the block benches of `make crossed` were run at
+the twelve crossings on the schematic and with integ1 extracted (scratch
+configuration as in 12.1), 8.5 minutes each with four cores apiece. No
+operating point fell back. Every row was met except dac_copy_match at fs,
+85 C on the schematic (1.023 %, listed). The least margins of
+integ1_pm_dm_slow (55.9 degrees, extracted, tt, low R and C, 1.62 V),
+dac_servo_pm (60.3 degrees), bias_startup (17.7 us) and comp_delay
+(22.1 ns) equal those in the table of 12.4. comp_preamp_high read
+-143.0 mV at fs, 85 C.
+
+13.7 The CI run at commit 8b4d59b, in a clean clone with an empty HOME, took
+1806 s and ended `SIGNOFF OPEN` for `signoff/ctdsm.toml` (85 of 101 items,
+every failure in `signoff/pending`, both circuit faults caught) and
+`SIGNOFF PASS` for `signoff/integ1.toml`. power_slow read 39.64 uW, as at
+b744413. The mismatch-margin rows read as at b744413 as well (lowest
+-0.86 % of FS), so the merged sink had most likely changed the random draws
+of the devices after it (12.5).
