@@ -89,7 +89,7 @@ imcn    0        rcn   1u
 .control
 set num_threads=1
 * gmin a decade under the default, chosen by trial: at 1e-12 the first
-* decision's operating point fell back at ss, -20 C, 1.62 V (notes 13.3)
+* decision's operating point fell back at ss, -20 C, 1.62 V (notes 13.4)
 option gmin=1e-13
 let vdd_v = @vdd[dc]
 let vref_v = @vref[dc]

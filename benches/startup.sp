@@ -58,7 +58,7 @@ cdout   dout  vss   50f
 .control
 set num_threads=1
 * gmin a decade under the default, chosen by trial: at 1e-12 the operating
-* point fell back at ss, -20 C, 1.62 V, integ1 extracted (notes 13.3)
+* point fell back at ss, -20 C, 1.62 V, integ1 extracted (notes 13.4)
 option gmin=1e-13
 
 * ------------------------------------------------------------------------------

@@ -1006,17 +1006,19 @@ diode load's 1.13 uS at 0.125 uA. At 1 uA the load's conductance is about
 four times larger, so the clamps cost little in fast speed.
 
 13.3 The clamps are now w = 0.42, l = 1, about a fifth of the conductance.
-The preamp alone gained the following at fs, 85 C and 0.25 uA (scratch
-deck, ideal tail, 2 fF loads on each output), and comp_timing read the
-highest preamp output at ff_hot as given.
+The preamp alone gained the following at fs, 85 C (scratch deck, ideal
+tail, 2 fF loads on each output), and comp_timing read the highest preamp
+output at ff_hot as given.
 
 | Clamps | Gain, 0.25 uA | Gain, 1 uA | comp_preamp_high at ff_hot |
 |---|---|---|---|
 | lvt, w = 1, l = 0.5 (before) | 2.3 dB | 9.7 dB | -213.6 mV (CI at b744413) |
-| lvt, w = 0.42, l = 1 (now) | 7.1 dB | 10.9 dB | -135.8 mV |
+| lvt, w = 0.42, l = 1 (now) | 7.1 dB | 10.9 dB | -136.6 mV |
 | lvt, w = 0.42, l = 2 | 7.4 dB | 10.9 dB | -110.7 mV |
 | pfet_01v8, w = 1, l = 0.5 | 7.6 dB | 11.0 dB | not run |
 
+The scratch decks' clamps had no junction areas, and the l = 2 figure comes
+from such a deck; the other comp_timing figures are of the final netlist.
 A longer clamp lets the unloaded side climb further before it conducts, and
 the kick then starts nearer the rail, so the shorter of the two lvt sizes
 was kept. Cross-coupled PMOS beside the diode loads (half the diode's
@@ -1024,9 +1026,8 @@ width) raised the gain at tt by 9 dB but at fs, 85 C only to 6.4 dB,
 because the clamps still loaded the outputs, and were not kept.
 comp_timing at the twelve crossings and at tt, ss_cold and ff_hot (`signoff
 sim benches/crossed.toml comp_timing`, schematic) met every row in both
-speeds.
-The slow-speed preamp gain read 6.4 dB (sf, -20 C) to 8.1 dB (fs, -20 C),
-and the fast one 9.1 to 11.2 dB. comp_preamp_high read -136.6 mV at ff_hot,
+speeds. The slow-speed preamp gain read 6.4 dB (sf, -20 C) to 8.1 dB (fs,
+-20 C), and the fast one 9.1 to 11.2 dB. comp_preamp_high read -136.6 mV at ff_hot,
 the least margin over the fifteen corners.
 
 13.4 The solver settings of 12.3 and 12.4 were run again at the twelve
@@ -1070,7 +1071,8 @@ integ1 extracted, as in 12.4, and stays in `signoff/pending`.
 
 13.6 On the final circuit the block benches of `make crossed` were run at
 the twelve crossings on the schematic and with integ1 extracted (scratch
-configuration as in 12.1), 8.5 minutes each with four cores apiece. No
+configuration as in 12.1), side by side on four cores each, in 12
+minutes. No
 operating point fell back. Every row was met except dac_copy_match at fs,
 85 C on the schematic (1.023 %, listed). The least margins of
 integ1_pm_dm_slow (55.9 degrees, extracted, tt, low R and C, 1.62 V),
