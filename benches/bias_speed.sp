@@ -38,8 +38,9 @@ vgm     ib_gm    gm_in    0
 vcomp   ib_comp  comp_in  0
 vservo  ib_servo servo_in 0
 
-* With the clock stopped the integrators drift to a rail, which moves none
-* of the bias diodes that the sinks feed.
+* The OTA and assist sinks feed bias diodes, but ib_comp feeds the preamp's
+* tail directly, so its drain follows y2. With the clock held low both
+* integrators settle within 1 mV of vcm at tt in either speed.
 xdacref vdd   vss   servo_in vref sg sg ng pg dac_bias
 xint1   vdd   vss   slow vcm inp inn dp dn ng pg ota1_in gm_in x1p x1n x1p x1n integ1
 xint2   vdd   vss   slow vcm x1p x1n ota2_in y2p y2n y2p y2n integ2
@@ -57,82 +58,31 @@ let vdd_v = @vdd[dc]
 
 alter vslow dc = 0
 op
-let ota1_fast = abs(i(vota1))
-let ota2_fast = abs(i(vota2))
-let gm_fast = abs(i(vgm))
-let comp_fast = abs(i(vcomp))
-let servo_fast = abs(i(vservo))
 set fastplot = $curplot
+foreach line ota1 ota2 gm comp servo
+  let fast_$line = abs(i(v$line))
+end
 
 * ------------------------------------------------------------------------------
-* Slow speed
+* Slow speed, currents and ratios
 * ------------------------------------------------------------------------------
-
-alter vslow dc = $&vdd_v
-op
-let ota1_slow = abs(i(vota1))
-let ota2_slow = abs(i(vota2))
-let gm_slow = abs(i(vgm))
-let comp_slow = abs(i(vcomp))
-let servo_slow = abs(i(vservo))
-let ota1_fast = {$fastplot}.ota1_fast
-let ota2_fast = {$fastplot}.ota2_fast
-let gm_fast = {$fastplot}.gm_fast
-let comp_fast = {$fastplot}.comp_fast
-let servo_fast = {$fastplot}.servo_fast
-
-* ------------------------------------------------------------------------------
-* Currents and ratios
-* ------------------------------------------------------------------------------
-
-let ua = 1e6
-let ib_ota1_fast_ua = ua * ota1_fast
-let ib_ota1_slow_ua = ua * ota1_slow
-let ib_ota2_fast_ua = ua * ota2_fast
-let ib_ota2_slow_ua = ua * ota2_slow
-let ib_gm_fast_ua = ua * gm_fast
-let ib_gm_slow_ua = ua * gm_slow
-let ib_comp_fast_ua = ua * comp_fast
-let ib_comp_slow_ua = ua * comp_slow
-let ib_servo_fast_ua = ua * servo_fast
-let ib_servo_slow_ua = ua * servo_slow
-echo "ib_ota1_fast_ua = $&ib_ota1_fast_ua"
-echo "ib_ota1_slow_ua = $&ib_ota1_slow_ua"
-echo "ib_ota2_fast_ua = $&ib_ota2_fast_ua"
-echo "ib_ota2_slow_ua = $&ib_ota2_slow_ua"
-echo "ib_gm_fast_ua = $&ib_gm_fast_ua"
-echo "ib_gm_slow_ua = $&ib_gm_slow_ua"
-echo "ib_comp_fast_ua = $&ib_comp_fast_ua"
-echo "ib_comp_slow_ua = $&ib_comp_slow_ua"
-echo "ib_servo_fast_ua = $&ib_servo_fast_ua"
-echo "ib_servo_slow_ua = $&ib_servo_slow_ua"
 
 * A dead line reads 0 A in both speeds, so its ratio prints 0.
-let ota1_ratio = 0
-let ota2_ratio = 0
-let gm_ratio = 0
-let comp_ratio = 0
-let servo_ratio = 0
-if ota1_slow > 1n
-  let ota1_ratio = ota1_fast / ota1_slow
+alter vslow dc = $&vdd_v
+op
+foreach line ota1 ota2 gm comp servo
+  let fast = {$fastplot}.fast_$line
+  let slow = abs(i(v$line))
+  let fast_ua = 1e6 * fast
+  let slow_ua = 1e6 * slow
+  let ratio = 0
+  if slow > 1n
+    let ratio = fast / slow
+  end
+  echo "fast_ua_$line = $&fast_ua"
+  echo "slow_ua_$line = $&slow_ua"
+  echo "ratio_$line = $&ratio"
 end
-if ota2_slow > 1n
-  let ota2_ratio = ota2_fast / ota2_slow
-end
-if gm_slow > 1n
-  let gm_ratio = gm_fast / gm_slow
-end
-if comp_slow > 1n
-  let comp_ratio = comp_fast / comp_slow
-end
-if servo_slow > 1n
-  let servo_ratio = servo_fast / servo_slow
-end
-echo "ota1_ratio = $&ota1_ratio"
-echo "ota2_ratio = $&ota2_ratio"
-echo "gm_ratio = $&gm_ratio"
-echo "comp_ratio = $&comp_ratio"
-echo "servo_ratio = $&servo_ratio"
 .endc
 
 .end

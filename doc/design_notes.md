@@ -741,7 +741,7 @@ tt); every decision from 10 uV up was right, and fast speed passed. This
 came with the preamp of 9.3, since the first cut met every comparator row
 at every crossing (7.1). Neither case was mended in this change.
 
-## 10. integ2's lead and the loop mapping
+## 10. integ2's lead capacitor and the loop mapping
 
 10.1 In fast speed the modulator did not realise the mapped NTF. integ2's
 0.31 pF lead from y2 to its summing node (9.13) sat across a single 1.34 pF
@@ -881,7 +881,7 @@ A second clean-clone run at commit b744413, whose decks are the same, took
 6406 s (6175 s for the benches) with a byte-identical values.csv, so the
 machine's speed varied by about 10 % between the two runs.
 
-## 12. Crossed corners after integ2's lead
+## 12. Crossed corners after integ2's lead capacitor
 
 12.1 The block benches startup, servo_loop, dac_op, integ1_loop,
 integ2_loop, integ2_map, gm_loop and comp_timing were run at the twelve
@@ -900,8 +900,9 @@ comparator case failed alike and dac_copy_match read 0.916 %.
 on the ib_comp sink, divided by four in slow speed, and at 0.25 uA it
 gained 3.2 dB at fs, 85 C against 10.16 dB at 1 uA in fast speed. ib_comp
 was then never divided, like ib_servo, and the preamp gained 10.16 dB in
-both speeds at fs, 85 C (`make crossed`). This departed from the brief's
-division of the comparator current, and Section 13 undoes it. comp_timing
+both speeds at fs, 85 C (`make crossed`). This departed from the
+specification's division of the comparator current, and Section 13 undoes
+it. comp_timing
 met every row at tt, ss_cold and ff_hot on the changed schematic, and at tt
 `signoff sim` of dc_slow read 0.1211 % of FS (the same as before) and
 40.91 uW against 39.64 uW. loop_options read 0 bits at ss_cold and ff_hot
@@ -983,7 +984,7 @@ ff_hot).
 ## 13. The comparator's bias in slow speed
 
 13.1 The merged ib_comp sink of 12.2 left the comparator's bias undivided
-in slow speed, against the brief's division of the OTA, assist and
+in slow speed, against the specification's division of the OTA, assist and
 comparator currents by four. No bench compared a bias line between the
 two speeds. `benches/bias_speed.sp` now reads each line of the bias block
 at the operating point of each speed, with every consumer in place, and
@@ -1002,7 +1003,7 @@ outputs (pfet_01v8_lvt, w = 1, l = 0.5). At balance their gate, source and
 drain sit at one voltage, yet at fs, 85 C their threshold falls to 0.11 V
 and each conducts 0.25 uS through its channel. The pair between the outputs
 loads each side with 1.0 uS in the differential half circuit, against the
-diode load's 1.13 uS at 0.125 uA. At 1 uA the load's conductance is about
+diode load's 1.13 uS at 0.125 uA. At 1 uA the load's conductance is two to
 four times larger, so the clamps cost little in fast speed.
 
 13.3 The clamps are now w = 0.42, l = 1, about a fifth of the conductance.
@@ -1041,6 +1042,7 @@ following table.
 
 | Bench | gmin | Runs that fell back |
 |---|---|---|
+| dac_op | 1e-12 (default) | ss, -20 C, 1.62 V, nominal R and C, schematic |
 | dac_op | 1e-13 | none |
 | startup | 1e-12 (default) | ss, -20 C, 1.62 V, nominal R and C, extracted (both crossings that reach that point) |
 | startup | 1e-13 | none |
